@@ -1,0 +1,1 @@
+"""Leaf cells: netlist, layout drawing and footprint of each"""

@@ -1,0 +1,68 @@
+"""compile: inputs it refuses, and repeatable output"""
+
+import filecmp
+
+import pytest
+
+from argsizer.cli import main
+from argsizer.sizing import SizesError
+from argsizer.tech import KitError
+from argsizer.tile import compile_tile
+from conftest import CASES, HAND_SIZES, build
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sizes_absent.json", "sizes file not found"),
+    ("sizes_garbled.json", "not valid JSON"),
+    ("sizes_narrow_write.json", "gaincell.mw.w_um: width 0.295 um is under the sg13_hv_nmos minimum of 0.30 um"),
+    ("sizes_short_read.json", "gaincell.mr.l_um: length 0.445 um is under the sg13_hv_nmos minimum of 0.45 um"),
+    ("sizes_wide_storage.json", "gaincell.ms.w_um: width 10.005 um is over the sg13_hv_nmos maximum"),
+    ("sizes_missing_device.json", "gaincell.mr is missing"),
+])
+def test_bad_sizes_fail_and_leave_no_build_folder(tmp_path, capsys, case, message):
+    out = tmp_path / "hub16x8"
+    with pytest.raises(SizesError, match=message):
+        compile_tile(16, 8, CASES / case, out)
+    assert list(tmp_path.iterdir()) == []
+
+    # The command line says the same and exits non-zero
+    status = main(["compile", "--words", "16", "--bits", "8", "--sizes", str(CASES / case), "--out", str(out)])
+    assert status != 0
+    assert message in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_failed_compile_keeps_an_earlier_build(tmp_path):
+    out = tmp_path / "hub16x8"
+    compile_tile(16, 8, HAND_SIZES, out)
+    before = sorted(path.name for path in out.iterdir())
+    with pytest.raises(SizesError):
+        compile_tile(16, 8, CASES / "sizes_narrow_write.json", out)
+    assert sorted(path.name for path in out.iterdir()) == before
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["hub16x8"]
+
+
+def test_minimum_width_is_accepted(tmp_path):
+    tile = compile_tile(16, 8, CASES / "sizes_minimum.json", tmp_path / "hub16x8")
+    assert "XMr RBL RWL X VSS sg13_hv_nmos w=0.3u l=0.45u" in tile.gaincell.netlist()
+
+
+def test_unknown_kit_fails(tmp_path, capsys):
+    out = tmp_path / "hub16x8"
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        compile_tile(16, 8, HAND_SIZES, out, kit="nokit")
+    status = main(["compile", "--words", "16", "--bits", "8", "--sizes", str(HAND_SIZES),
+                   "--out", str(out), "--kit", "nokit"])
+    assert status != 0
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_same_inputs_give_identical_files(hub16x8, tmp_path):
+    again = build(tmp_path / "hub16x8")
+    names = sorted(path.name for path in hub16x8.iterdir())
+    assert names == sorted(path.name for path in again.iterdir())
+    assert "hub16x8.gds" in names and "hub16x8.spice" in names
+    match, mismatch, errors = filecmp.cmpfiles(hub16x8, again, names, shallow=False)
+    print(f"{len(match)} files compared byte for byte")
+    assert mismatch == [] and errors == []

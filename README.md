@@ -1,0 +1,47 @@
+# argsizer
+
+argsizer builds small burst buffers for the 3.3 V always-on domain of SG13G2 sensor hubs. A buffer is a ring-pointer FIFO of three-transistor gain cells: the hub powers it, fills it, drains it and powers it off. argsizer sizes the periphery from equations, writes one SPICE subcircuit and one klayout.db script per leaf cell, tiles them into one layout with make, and proves its numbers in ngspice.
+
+The first product is hub16x8, 16 words of 8 bits. Today hub16x8 is the gain-cell array alone, with its word lines, bit lines and VSS as ports. Pointers, periphery, the sizer and the views follow. signoff/pending lists every part that is not built or not met yet.
+
+## Set-up
+
+On a fresh machine, from the repository's root:
+
+```
+make signoff      # builds hub16x8 from source and runs signoff run on it
+make test         # passes the tests
+```
+
+Both commands first install the package and its Python dependencies into build/venv.
+
+## Tools you need
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off: DRC, LVS, extraction and the specification's rows. Only a last line of SIGNOFF PASS is signed off. |
+| ngspice 45 | Simulation, with PDK=ihp-sg13g2, the kit's .spiceinit and cornerMOShv.lib |
+| Magic, Netgen, KLayout | Extraction, LVS and DRC under `signoff` |
+| IHP SG13G2 kit | In $PDK_ROOT/ihp-sg13g2 |
+| Python 3.11 | The package; numpy, pandas, spicelib and klayout come from PyPI |
+
+## Building one tile by hand
+
+```
+build/venv/bin/argsizer compile --words 16 --bits 8 --sizes specs/hand_sizes.json --out build/hub16x8
+make -C build/hub16x8 PYTHON=$PWD/build/venv/bin/python
+```
+
+compile writes the leaf netlists and layout scripts, the tile netlist hub16x8.spice, the tiler tile.py, footprints.json and a Makefile. make draws each leaf cell and then the tile, build/hub16x8/hub16x8.gds. Nothing under build/ is committed.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| argsizer/ | The Python package; argsizer/cells/ holds one module per leaf cell |
+| specs/ | Sizes files; hand_sizes.json stands in until the sizer exists |
+| benches/ | ngspice decks with a title line, run by `signoff sim` and `signoff run` |
+| signoff/ | hub16x8.toml, the locked limits files and the pending list |
+| tests/ | pytest; tests/cases/ holds the inputs the tests use |
+| doc/ | Design notes, the design-review table and the datasheets |
+| .ci/run | Installs, tests, builds every design and signs each off |
