@@ -43,3 +43,19 @@ def test_footprint_pins_lie_inside_the_cell():
     for name, pin in footprint.pins.items():
         assert 0 <= pin["x_um"] <= footprint.width_um, name
         assert 0 <= pin["y_um"] <= footprint.height_um, name
+
+
+def test_unequal_storage_and_read_widths_step_clear_of_both_gates():
+    for ms_w, mr_w in ((1.0, 0.3), (0.3, 1.0)):
+        devices = hand_devices()
+        devices["ms"]["w_um"], devices["mr"]["w_um"] = ms_w, mr_w
+        cell = GainCell(devices)
+        bands = cell.bands()
+        lower_strip = next(box for box in cell.drawing().boxes if box[0] == "Activ")
+        step = lower_strip[4]
+        print(f"Ms {ms_w} um, Mr {mr_w} um: step at {step} nm")
+        assert bands["rwl"][0] - bands["ms_gate"][1] == 300
+        if ms_w > mr_w:
+            assert step - bands["ms_gate"][1] == 230
+        else:
+            assert bands["rwl"][0] - step == 230

@@ -24,7 +24,6 @@ class GainCell:
     ports = ("WWL", "WBL", "RWL", "RBL", "VSS")
 
     def __init__(self, devices):
-        self.devices = devices
         self.mw = devices["mw"]
         self.ms = devices["ms"]
         self.mr = devices["mr"]
@@ -45,7 +44,14 @@ class GainCell:
         ms_l, mr_l, mw_l = nm(self.ms["l_um"]), nm(self.mr["l_um"]), nm(self.mw["l_um"])
         cont, to_gate = RULES["cont"], RULES["cont_to_gate"]
         ms_gate = (cont // 2 + to_gate, cont // 2 + to_gate + ms_l)
-        rwl = (ms_gate[1] + RULES["hv_gate_space"], ms_gate[1] + RULES["hv_gate_space"] + mr_l)
+
+        # Widen the gap between Ms and Mr where their widths differ: the
+        # step in the strip must lie a full extension past the wider gate
+        # and a poly space before the narrower one (Act.c, Gat.d)
+        gap = RULES["hv_gate_space"]
+        if self.ms["w_um"] != self.mr["w_um"]:
+            gap = max(gap, RULES["activ_extension"] + RULES["poly_to_activ"])
+        rwl = (ms_gate[1] + gap, ms_gate[1] + gap + mr_l)
         storage_top = rwl[1] + to_gate + cont + RULES["activ_encl_cont"]
         wwl_bottom = storage_top + RULES["poly_to_activ"]
         wwl = (wwl_bottom, wwl_bottom + mw_l)
@@ -73,7 +79,12 @@ class GainCell:
 
         # Storage and read strip: VSS contact, Ms, X, Mr, RBL contact
         edge = half + enclosure
-        middle = bands["ms_gate"][1] + rules["hv_gate_space"] // 2
+        if ms_w > mr_w:
+            middle = bands["ms_gate"][1] + rules["activ_extension"]
+        elif ms_w < mr_w:
+            middle = bands["rwl"][0] - rules["activ_extension"]
+        else:
+            middle = (bands["ms_gate"][1] + bands["rwl"][0]) // 2
         drawing.box("Activ", storage_left, -edge, storage_left + ms_w, middle)
         drawing.box("Activ", storage_left, middle, storage_left + mr_w, bands["storage_top"])
         contact_x = storage_left + enclosure

@@ -28,6 +28,8 @@ The cell is 1.89 um wide and 2.94 um high, 5.56 um2 drawn. The storage strip (VS
 
 Each row ends in a row-edge cell 1.2 um wide on either side. The write side straps WWL to a Metal1 pad, the read side straps RWL. Both tie the substrate under the VSS rail and join the rails with a Metal2 spine. hub16x8 is 17.52 um by 47.04 um between its abutment edges. The area figure of `signoff run`, 903.05 um2, also counts the thick-oxide margin.
 
+Where Ms and Mr differ in width, the strip steps between them, and the gap between the two gates grows from 0.25 um to 0.30 um so that the step clears both gates. The generator was also built at the six other sets of sizes in tests/cases/layout_*.json and at 8 words by 3 bits, each compiled into build/hub16x8 in turn and run through `signoff run signoff/hub16x8.toml --only drawn`. DRC, LVS and extraction passed for each.
+
 ## Study
 
 benches/gaincell.sp drives the extracted array from its ports with ideal sources, which stand in for the periphery. It writes 0x55 into word 0 and 0xAA into word 15 through 10 ns word-line pulses with 0.2 ns edges. Then it reads both words through 10 ns read pulses, with RBL0 and RBL1 clamped at VDD for the read currents and RBL2 and RBL3 precharged and left floating. It is a study, and no spec row is claimed from it. The figures below come from this run:
