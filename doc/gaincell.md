@@ -71,4 +71,4 @@ At ff and 85 C a held 0 reads as a 1 after about 57 us, so the column periphery 
 
 ## Run times
 
-On this machine, one `signoff run signoff/hub16x8.toml` took 13.5 s in all: DRC 12 s, LVS 2 s and extraction 2 s, side by side. The study bench took 65 s at tt alone on one thread, and 85 s for the three corners side by side. The held-read bench takes under 20 s for one corner.
+On this machine, one `signoff run signoff/hub16x8.toml` took 13.5 s in all: DRC 12 s, LVS 2 s and extraction 2 s, side by side. The study bench took 65 s at tt alone on one thread, and 85 s for the three corners side by side. The held-read bench takes under 20 s for one corner. A whole `.ci/run` on a clean clone took 75 s, most of it installing the Python packages.
