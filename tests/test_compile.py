@@ -1,6 +1,7 @@
 """compile: inputs it refuses, and repeatable output"""
 
 import filecmp
+import json
 
 import pytest
 
@@ -66,3 +67,14 @@ def test_same_inputs_give_identical_files(hub16x8, tmp_path):
     match, mismatch, errors = filecmp.cmpfiles(hub16x8, again, names, shallow=False)
     print(f"{len(match)} files compared byte for byte")
     assert mismatch == [] and errors == []
+
+
+@pytest.mark.parametrize("case", sorted(path.name for path in CASES.glob("layout_*.json")))
+def test_layout_cases_compile_with_their_sizes(tmp_path, case):
+    devices = json.loads((CASES / case).read_text())["cells"]["gaincell"]["devices"]
+    tile = compile_tile(16, 8, CASES / case, tmp_path / "hub16x8")
+    netlist = (tmp_path / "hub16x8" / "hub16x8.spice").read_text().splitlines()
+    for name, sizes in devices.items():
+        line = next(line for line in netlist if line.startswith(f"XM{name[1]} "))
+        assert f"w={sizes['w_um']:g}u l={sizes['l_um']:g}u" in line, case
+    print(f"{case}: gain cell {tile.drawings['gaincell'].width} x {tile.row_height} nm")

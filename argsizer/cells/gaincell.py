@@ -49,7 +49,7 @@ class GainCell:
         # step in the strip must lie a full extension past the wider gate
         # and a poly space before the narrower one (Act.c, Gat.d)
         gap = RULES["hv_gate_space"]
-        if self.ms["w_um"] != self.mr["w_um"]:
+        if nm(self.ms["w_um"]) != nm(self.mr["w_um"]):
             gap = max(gap, RULES["activ_extension"] + RULES["poly_to_activ"])
         rwl = (ms_gate[1] + gap, ms_gate[1] + gap + mr_l)
         storage_top = rwl[1] + to_gate + cont + RULES["activ_encl_cont"]
