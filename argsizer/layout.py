@@ -100,10 +100,12 @@ def leaf_script(drawing, source):
     return "\n".join(lines)
 
 
-def tiler_script(top, leaves, placements, ports, source):
-    """Return a klayout.db script that places leaf cells and labels the ports.
+def tiler_script(top, leaves, placements, ports, source, wires=()):
+    """Return a klayout.db script that places leaf cells, draws wires and labels the ports.
 
-    placements holds (cell, x, y, mirrored) in nm; ports holds (name, layer, box).
+    placements holds (cell, x, y, orientation) in nm with orientation R0, M0
+    (mirrored about the x axis), M90 (about the y axis) or R180; wires holds
+    (layer, box); ports holds (name, layer, box).
     """
     lines = [
         f"# {top} tiler",
@@ -114,8 +116,12 @@ def tiler_script(top, leaves, placements, ports, source):
         "",
         "PLACEMENTS = [",
     ]
-    for cell, x, y, mirrored in placements:
-        lines.append(f"    ({cell!r}, {x}, {y}, {mirrored}),")
+    for cell, x, y, orientation in placements:
+        lines.append(f"    ({cell!r}, {x}, {y}, {orientation!r}),")
+    lines += ["]", "", "WIRES = ["]
+    for layer, box in wires:
+        number, datatype = LAYERS[layer]
+        lines.append(f"    ({number}, {datatype}, {tuple(box)}),  # {layer}")
     lines += ["]", "", "PORTS = ["]
     for name, layer, box in ports:
         drawn, pin, label = LAYERS[layer], LAYERS[layer + ".pin"], LAYERS[layer + ".label"]
@@ -131,9 +137,14 @@ def tiler_script(top, leaves, placements, ports, source):
         f"top = layout.create_cell({top!r})",
         "",
         "# Place by abutment",
-        "for cell, x, y, mirrored in PLACEMENTS:",
-        "    rotation = db.Trans.M0 if mirrored else db.Trans.R0",
-        "    top.insert(db.CellInstArray(layout.cell(cell).cell_index(), db.Trans(rotation, x, y)))",
+        "ORIENTATIONS = {'R0': db.Trans.R0, 'M0': db.Trans.M0, 'M90': db.Trans.M90, 'R180': db.Trans.R180}",
+        "for cell, x, y, orientation in PLACEMENTS:",
+        "    trans = db.Trans(ORIENTATIONS[orientation], x, y)",
+        "    top.insert(db.CellInstArray(layout.cell(cell).cell_index(), trans))",
+        "",
+        "# Draw the wires between the leaf cells",
+        "for number, datatype, box in WIRES:",
+        "    top.shapes(layout.layer(number, datatype)).insert(db.Box(*box))",
         "",
         "# Label every port on metal in the top cell",
         "for name, drawn, pin, label, box in PORTS:",

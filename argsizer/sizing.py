@@ -8,13 +8,29 @@ from .tech import MODEL_RANGE
 FORMAT = "argsizer-sizes-1"
 
 # Device kind of every sized device, by cell
+N, P = "sg13_hv_nmos", "sg13_hv_pmos"
 DEVICE_KINDS = {
-    "gaincell": {
-        "mw": "sg13_hv_nmos",
-        "ms": "sg13_hv_nmos",
-        "mr": "sg13_hv_nmos",
+    "gaincell": {"mw": N, "ms": N, "mr": N},
+    "tspc": {
+        "m1": P, "m2": P, "m3": N, "m4": P, "m5": N, "m6": N, "m7": P, "m8": N, "m9": P, "m10": N,
+        "reset_n": N, "reset_p": P, "keep_n": N, "keep_p": P,
+    },
+    "wwl_driver": {
+        "nand_n": N, "nand_p": P, "inv1_n": N, "inv1_p": P, "inv2_n": N, "inv2_p": P,
+        "final_n": N, "final_p": P,
+    },
+    "rwl_driver": {"nand_n": N, "nand_p": P, "final_n": N, "final_p": P},
+    "pointer_head": {
+        f"{stage}_{kind}": (N if kind == "n" else P)
+        for stage in ("reset_inv", "reset_buf", "clock_inv", "latch", "latch_inv", "latch_keep",
+                      "gate", "clock", "window_nand", "window")
+        for kind in ("n", "p")
     },
 }
+
+# The write driver's final stage is drawn in fingers that a twentieth of
+# it can keep (design review, finding 5)
+FINGER_MULTIPLES = {("wwl_driver", "final_n"): 20, ("wwl_driver", "final_p"): 20}
 
 
 class SizesError(ValueError):
@@ -56,7 +72,19 @@ def check_sizes(data, where="sizes"):
                 raise SizesError(f"{where}: {cell}.{device} is missing")
             for key in ("w_um", "l_um"):
                 check_dimension(sizes.get(key), kind, key[0], f"{where}: {cell}.{device}.{key}")
+            check_fingers(sizes.get("fingers", 1), FINGER_MULTIPLES.get((cell, device), 1),
+                          f"{where}: {cell}.{device}.fingers")
     return cells
+
+
+def check_fingers(value, multiple, where):
+    """Raise SizesError unless value is a whole finger count of the needed multiple."""
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise SizesError(f"{where}: expected a whole number of fingers, found {value!r}")
+    if value % multiple:
+        raise SizesError(f"{where}: {value} fingers is not a multiple of {multiple}, "
+                         "so a twentieth of the stage cannot be drawn")
+    return value
 
 
 def check_dimension(value, kind, dimension, where):

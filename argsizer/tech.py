@@ -15,6 +15,7 @@ LAYERS = {
     "Metal2.pin": (10, 2),
     "Metal2.label": (10, 25),
     "pSD": (14, 0),
+    "NWell": (31, 0),
     "ThickGateOx": (44, 0),
 }
 

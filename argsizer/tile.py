@@ -1,4 +1,4 @@
-"""Array tile: arrangement, netlist, tiler script and build folder"""
+"""Tile: array, pointers and word-line drivers, with its netlist, tiler script and build folder"""
 
 import json
 import shutil
@@ -6,99 +6,401 @@ import tempfile
 from pathlib import Path
 
 from .cells.gaincell import GainCell
+from .cells.head import PointerHead
+from .cells.rowcell import RowCell
 from .cells.rowedge import RowEdge
+from .cells.tspc import Tspc
+from .cells.wldriver import WordLineDriver
 from .layout import leaf_script, tiler_script
 from .netlist import bus, subckt, wrap
 from .sizing import load_sizes
 from .tech import check_kit
+
+GAP = 1400          # between the lowest slot and the pointer head
+HEAD_HEIGHT = 5880  # least head height, for the tracks the head's routing needs
+HOP = 700           # ring hops run this far outside the slots
+LINE = 105          # half width of a tile-level Metal1 line
+LANDING = 145
+VIA = 95
+TRACK = 100
+
 
 
 class TileError(ValueError):
     """A tile that cannot be built"""
 
 
-class ArrayTile:
-    """words x bits gain cells with a row edge on each side.
+def orient(orientation, origin, point):
+    """Map a leaf point into the tile."""
+    (ox, oy), (x, y) = origin, point
+    if orientation in ("M90", "R180"):
+        x = -x
+    if orientation in ("M0", "R180"):
+        y = -y
+    return ox + x, oy + y
 
-    Even rows are drawn as the cell is, odd rows mirrored about their
-    shared WBL edge, so each pair of rows shares its VSS and WBL contacts.
+
+class Side:
+    """One pointer side: head, two flip-flop columns and two driver columns."""
+
+    def __init__(self, tile, side, cells, height, jog):
+        self.side = side
+        slot_tracks = RowCell.track_places(height)
+        middle = len(slot_tracks) // 2
+        outputs = (middle - 1, middle)
+        index = {y: i for i, y in enumerate(slot_tracks)}
+        lines = (index[jog], index[height - jog])
+        if set(outputs) & set(lines):
+            raise TileError(f"the {side} word-line jog falls on a pointer output track")
+        driver_sizes = cells["wwl_driver" if side == "write" else "rwl_driver"]
+
+        self.flipflop_first_set = Tspc(cells["tspc"], "set", "first", height, outputs)
+        self.flipflop_first = Tspc(cells["tspc"], "clear", "first", height, outputs)
+        self.flipflop_second = Tspc(cells["tspc"], "clear", "second", height, outputs)
+        self.driver_first = WordLineDriver(driver_sizes, side, "first", height, outputs + lines)
+        self.driver_second = WordLineDriver(driver_sizes, side, "second", height, outputs + lines)
+
+        # Columns, left to right as drawn; the read side is placed mirrored
+        self.columns = [("ff_a", self.flipflop_first), ("ff_b", self.flipflop_second),
+                        ("drv_a", self.driver_first), ("drv_b", self.driver_second)]
+        self.column_x = {}
+        x = 0
+        for key, cell in self.columns:
+            self.column_x[key] = x
+            x += cell.drawing().width
+        self.width = x
+
+        # Head lanes line up with the columns' lanes
+        def lanes(key, cell, wanted):
+            drawing = cell.drawing()
+            found = []
+            for entry in cell.cell.placed:
+                if entry[0] == "column" and entry[3] in wanted:
+                    found.append((self.column_x[key] + entry[1], entry[3], wanted[entry[3]]))
+            return found
+
+        ff_lanes = {"vss": None, "vdd": None, "clock": "CLKP", "reset": "RSTI", "reset_bar": "RSTB"}
+        drv_lanes = {"window": "WIN", "vdd": None, "vss": None}
+        layout = []
+        for x_lane, key, net in lanes("ff_a", self.flipflop_first, ff_lanes):
+            layout += [("at", x_lane), ("column", f"a_{key}", net)]
+        layout += [("column", "port_clk", "CLK"), ("column", "port_en", "EN"), ("column", "port_rst", "RST"),
+                   ("group", "register")]
+        for x_lane, key, net in lanes("ff_b", self.flipflop_second, ff_lanes):
+            layout += [("at", x_lane), ("column", f"b_{key}", net)]
+        layout.append(("group", "window"))
+        for x_lane, key, net in lanes("drv_a", self.driver_first, drv_lanes):
+            layout += [("at", x_lane), ("column", f"c_{key}", net)]
+        if side == "write":
+            layout.append(("group", "gate"))
+        for x_lane, key, net in lanes("drv_b", self.driver_second, drv_lanes):
+            layout += [("at", x_lane), ("column", f"d_{key}", net)]
+        if side == "read":
+            layout.append(("group", "gate"))
+        self.head_height = max(height, HEAD_HEIGHT)
+        self.head = PointerHead(cells["pointer_head"], cells["tspc"], side, self.head_height, layout)
+        self.leaves = [self.flipflop_first_set, self.flipflop_first, self.flipflop_second,
+                       self.driver_first, self.driver_second, self.head]
+
+
+class Tile:
+    """words x bits gain cells between a write side and a read side.
+
+    Rows pair into slots two rows high.  In each slot the first flip-flop
+    column holds pointer bit s and the second holds bit words-1-s, so the
+    ring runs up one column and down the other (report, Figure 4.3).
+    Even slots are drawn as the cells are, odd slots mirrored.
     """
 
     def __init__(self, name, words, bits, cells):
-        if words < 2 or words % 2:
-            raise TileError(f"words must be an even number of at least 2, not {words}")
+        if words < 4 or words % 2:
+            raise TileError(f"words must be an even number of at least 4, not {words}")
         if bits < 1:
             raise TileError(f"bits must be at least 1, not {bits}")
         self.name, self.words, self.bits = name, words, bits
+        self.slots = words // 2
         self.gaincell = GainCell(cells["gaincell"]["devices"])
         bands = self.gaincell.bands()
-        self.write_edge = RowEdge("write", bands)
-        self.read_edge = RowEdge("read", bands)
-        self.leaves = (self.gaincell, self.write_edge, self.read_edge)
-        self.drawings = {leaf.name: leaf.drawing() for leaf in self.leaves}
         self.row_height = bands["height"]
+        self.slot_height = 2 * self.row_height
+
+        # Each word line meets its driver on the slot track nearest its strap
+        tracks = RowCell.track_places(self.slot_height)
+
+        def nearest(band):
+            middle = (band[0] + band[1]) // 2
+            return min((y for y in tracks if y < self.row_height), key=lambda y: abs(y - middle))
+
+        write_jog, read_jog = nearest(bands["wwl"]), nearest(bands["rwl"])
+        self.write_edge = RowEdge("write", bands, write_jog)
+        self.read_edge = RowEdge("read", bands, read_jog)
+        self.write = Side(self, "write", cells, self.slot_height, write_jog)
+        self.read = Side(self, "read", cells, self.slot_height, read_jog)
+        self.leaves = [self.gaincell, self.write_edge, self.read_edge] + self.write.leaves + self.read.leaves
+        self.drawings = {leaf.name: leaf.drawing() for leaf in self.leaves}
         self.cell_width = self.drawings["gaincell"].width
 
+        # Across the tile: write side, row edge, array, row edge, read side
+        self.array_x = self.write.width + self.write_edge.width
+        self.read_edge_x = self.array_x + bits * self.cell_width
+        self.read_x = self.read_edge_x + self.read_edge.width
+        self.width = self.read_x + self.read.width
+        self.wires = []
+
+    # Logical word of each physical row
+
+    def word_of_row(self, row):
+        slot = row // 2
+        upper = row % 2 == 1
+        first = upper if slot % 2 else not upper
+        return slot if first else self.words - 1 - slot
+
     def ports(self):
-        return (bus("WWL", self.words) + bus("RWL", self.words)
-                + bus("WBL", self.bits) + bus("RBL", self.bits) + ["VSS"])
+        return ["CLK", "WE", "RE", "RST"] + bus("WBL", self.bits) + bus("RBL", self.bits) + ["VDD", "VSS"]
 
     def column_x(self, bit):
-        return self.write_edge.width + bit * self.cell_width
+        return self.array_x + bit * self.cell_width
 
-    def row_place(self, word, x, y):
-        """Map a leaf point of row word into the tile."""
-        if word % 2:
-            return x, (word + 1) * self.row_height - y
-        return x, word * self.row_height + y
+    def row_place(self, row, x, y):
+        if row % 2:
+            return x, (row + 1) * self.row_height - y
+        return x, row * self.row_height + y
+
+    # Placements of every leaf
+
+    def side_origin(self, side, key, slot=None):
+        """Orientation and origin of a column cell of one side in a slot (None: the head)."""
+        cells = dict(side.columns)
+        if key == "head":
+            width = side.head.drawing().width
+            y, mirrored = -GAP, True
+        else:
+            width = cells[key].drawing().width
+            mirrored = slot % 2 == 1
+            y = (slot + 1) * self.slot_height if mirrored else slot * self.slot_height
+        if side.side == "write":
+            x = side.column_x.get(key, 0)
+            return ("M0" if mirrored else "R0"), (x, y)
+        x = self.read_x + side.width - side.column_x.get(key, 0)
+        return ("R180" if mirrored else "M90"), (x, y)
 
     def placements(self):
-        right_x = self.column_x(self.bits)
-        for word in range(self.words):
-            mirrored = bool(word % 2)
-            _, y = self.row_place(word, 0, 0)
-            yield (self.write_edge.name, 0, y, mirrored)
+        for row in range(self.words):
+            orientation = "M0" if row % 2 else "R0"
+            _, y = self.row_place(row, 0, 0)
+            yield (self.write_edge.name, 0 + self.write.width, y, orientation)
             for bit in range(self.bits):
-                yield ("gaincell", self.column_x(bit), y, mirrored)
-            yield (self.read_edge.name, right_x, y, mirrored)
+                yield ("gaincell", self.column_x(bit), y, orientation)
+            yield (self.read_edge.name, self.read_edge_x, y, orientation)
+        for side in (self.write, self.read):
+            for slot in range(self.slots):
+                for key, cell in side.columns:
+                    if key == "ff_a" and slot == 0:
+                        cell = side.flipflop_first_set
+                    orientation, (x, y) = self.side_origin(side, key, slot)
+                    yield (cell.name, x, y, orientation)
+            orientation, (x, y) = self.side_origin(side, "head")
+            yield (side.head.name, x, y, orientation)
+
+    def pin(self, side, key, slot, cell, name):
+        """Tile point of a pin of a column cell or the head."""
+        x0, y0, x1, y1 = self.drawings[cell.name].pins[name].box
+        orientation, origin = self.side_origin(side, key, slot)
+        return orient(orientation, origin, ((x0 + x1) // 2, (y0 + y1) // 2))
+
+    # Wires drawn in the tile
+
+    def line(self, x, y0, y1):
+        y0, y1 = sorted((y0, y1))
+        self.wires.append(("Metal1", (x - LINE, y0 - LANDING, x + LINE, y1 + LANDING)))
+
+    def via(self, x, y):
+        self.wires.append(("Via1", (x - VIA, y - VIA, x + VIA, y + VIA)))
+
+    def track(self, x0, x1, y):
+        x0, x1 = sorted((x0, x1))
+        self.wires.append(("Metal2", (x0 - LANDING, y - TRACK, x1 + LANDING, y + TRACK)))
+
+    def lane_x(self, side, key, cell, lane):
+        entry = next(e for e in cell.cell.placed if e[0] == "column" and e[3] == lane)
+        orientation, origin = self.side_origin(side, key, 0)
+        return orient(orientation, origin, (entry[1], 0))[0]
+
+    def wire_side(self, side):
+        head, slots = side.head, self.slots
+        bottom = -GAP - side.head_height
+        top = slots * self.slot_height
+
+        # Pointer clock, resets and window: a line per column from the head
+        for key, nets in (("ff_a", {"CLK": "CLKP", "RST": "RSTI", "RSTB": "RSTB"}),
+                          ("ff_b", {"CLK": "CLKP", "RST": "RSTI", "RSTB": "RSTB"}),
+                          ("drv_a", {"WIN": "WIN"}), ("drv_b", {"WIN": "WIN"})):
+            cell = dict(side.columns)[key]
+            lanes = {"CLK": "clock", "RST": "reset", "RSTB": "reset_bar", "WIN": "window"}
+            prefix = {"ff_a": "a", "ff_b": "b", "drv_a": "c", "drv_b": "d"}[key]
+            for net, global_net in nets.items():
+                points = [self.pin(side, key, slot, cell, f"{net}@{lanes[net]}") for slot in range(slots)]
+                points.append(self.pin(side, "head", None, head, f"{global_net}@{prefix}_{lanes[net]}"))
+                x = points[0][0]
+                self.line(x, min(p[1] for p in points), max(p[1] for p in points))
+                for point in points:
+                    self.via(*point)
+
+        # Supply straps through every rail
+        for key, prefix in (("ff_a", "a"), ("ff_b", "b"), ("drv_a", "c"), ("drv_b", "d")):
+            cell = dict(side.columns)[key]
+            for lane, net in (("vdd", "VDD"), ("vss", "VSS")):
+                x = self.lane_x(side, key, cell, lane)
+                self.line(x, bottom, top)
+                rails = [k * self.slot_height for k in range(slots + 1)
+                         if (k % 2 == 0) == (net == "VSS")]
+                rails.append(-GAP if net == "VSS" else bottom)
+                for y in rails:
+                    self.via(x, y)
+
+        # Ring: up the first column, down the second, hops outside the slots
+        first, second = side.flipflop_first, side.flipflop_second
+
+        def ring(slot):
+            return "ring_even" if slot % 2 == 0 else "ring_odd"
+
+        for slot in range(slots - 1):
+            cell = side.flipflop_first_set if slot == 0 else first
+            q = self.pin(side, "ff_a", slot, cell, f"Q@{ring(slot)}")
+            d = self.pin(side, "ff_a", slot + 1, first, f"D@{ring(slot)}")
+            self.line(q[0], q[1], d[1])
+            self.via(*q)
+            self.via(*d)
+        for slot in range(slots - 1, 0, -1):
+            q = self.pin(side, "ff_b", slot, second, f"Q@{ring(slot)}")
+            d = self.pin(side, "ff_b", slot - 1, second, f"D@{ring(slot)}")
+            self.line(q[0], q[1], d[1])
+            self.via(*q)
+            self.via(*d)
+        last = slots - 1
+        hops = [
+            (self.pin(side, "ff_a", last, first if last else side.flipflop_first_set, f"Q@{ring(last)}"),
+             self.pin(side, "ff_b", last, second, f"D@{ring(last + 1)}"), top + HOP),
+            (self.pin(side, "ff_b", 0, second, f"Q@{ring(0)}"),
+             self.pin(side, "ff_a", 0, side.flipflop_first_set, f"D@{ring(1)}"), -HOP),
+        ]
+        for start, end, y in hops:
+            self.line(start[0], start[1], y)
+            self.line(end[0], end[1], y)
+            self.track(start[0], end[0], y)
+            for point in (start, end, (start[0], y), (end[0], y)):
+                self.via(*point)
+
+    def wire(self):
+        self.wires = []
+        for side in (self.write, self.read):
+            self.wire_side(side)
+
+        # Clock and reset buses under both heads, port pins below them
+        bottom = -GAP - self.write.head_height
+        ports = []
+        for net, y in (("CLK", bottom - HOP), ("RST", bottom - 2 * HOP)):
+            points = [self.pin(side, "head", None, side.head, f"{net}@port_{net.lower()}")
+                      for side in (self.write, self.read)]
+            for point in points:
+                self.line(point[0], point[1], y)
+                self.via(*point)
+                self.via(point[0], y)
+            self.track(points[0][0], points[1][0], y)
+            ports.append((net, "Metal2", (points[0][0] - LANDING, y - TRACK, points[0][0] + LANDING, y + TRACK)))
+        for side, net in ((self.write, "WE"), (self.read, "RE")):
+            point = self.pin(side, "head", None, side.head, "EN@port_en")
+            y = bottom - 3 * HOP
+            self.line(point[0], point[1], y)
+            self.via(*point)
+            ports.append((net, "Metal1", (point[0] - LINE, y - LANDING, point[0] + LINE, y + LANDING)))
+        # Join the two sides' supplies under everything else
+        y = bottom - 4 * HOP
+        points = [self.lane_x(side, "ff_a", side.flipflop_first, "vdd") for side in (self.write, self.read)]
+        for x in points:
+            self.line(x, bottom, y)
+            self.via(x, y)
+        self.track(points[0], points[1], y)
+        vdd_x = self.lane_x(self.write, "ff_a", self.write.flipflop_first, "vdd")
+        ports.append(("VDD", "Metal1", (vdd_x - LINE, -GAP + 300, vdd_x + LINE, -300)))
+        return ports
 
     def port_boxes(self):
-        def place(leaf, pin, word, x_offset):
+        ports = self.wire()
+
+        def place(leaf, pin, row, x_offset):
             x0, y0, x1, y1 = self.drawings[leaf].pins[pin].box
-            xa, ya = self.row_place(word, x0 + x_offset, y0)
-            xb, yb = self.row_place(word, x1 + x_offset, y1)
+            xa, ya = self.row_place(row, x0 + x_offset, y0)
+            xb, yb = self.row_place(row, x1 + x_offset, y1)
             return (min(xa, xb), min(ya, yb), max(xa, xb), max(ya, yb))
 
-        right_x = self.column_x(self.bits)
-        boxes = []
-        for word in range(self.words):
-            boxes.append((f"WWL[{word}]", "Metal1", place(self.write_edge.name, "WWL", word, 0)))
-        for word in range(self.words):
-            boxes.append((f"RWL[{word}]", "Metal1", place(self.read_edge.name, "RWL", word, right_x)))
         top = self.words - 1
+        boxes = list(ports)
         for line in ("WBL", "RBL"):
             for bit in range(self.bits):
                 boxes.append((f"{line}[{bit}]", "Metal2", place("gaincell", line, top, self.column_x(bit))))
-        boxes.append(("VSS", "Metal2", place(self.write_edge.name, "VSS", 0, 0)))
+        boxes.append(("VSS", "Metal2", place(self.write_edge.name, "VSS", 0, self.write.width)))
         return boxes
+
+    def thick_oxide(self):
+        """One thick-oxide region over the whole tile, so that no gap is left between cells."""
+        margin = 600
+        low = -GAP - self.write.head_height - 4 * HOP - margin
+        high = self.slots * self.slot_height + HOP + margin
+        return [("ThickGateOx", (-margin, low, self.width + margin, high))]
+
+    # Netlist
 
     def netlist(self, source):
         body = []
-        for word in range(self.words):
+        for row in range(self.words):
+            word = self.word_of_row(row)
             for bit in range(self.bits):
-                body.append(f"Xcell_{word}_{bit} WWL[{word}] WBL[{bit}] RWL[{word}] RBL[{bit}] VSS gaincell")
+                body.append(f"Xcell_{row}_{bit} WWL{word} WBL[{bit}] RWL{word} RBL[{bit}] VSS gaincell")
+        for side, letter, enable, line in ((self.write, "W", "WE", "WWL"), (self.read, "R", "RE", "RWL")):
+            nets = {name: f"{name}{letter}" for name in ("CLKP", "RSTI", "RSTB", "WIN")}
+            body.append(f"Xhead{letter} CLK {enable} RST {nets['CLKP']} {nets['RSTI']} {nets['RSTB']} "
+                        f"{nets['WIN']} VDD VSS {side.head.name}")
+            words = self.words
+
+            def pointer(k):
+                return f"P{letter}{k % words}"
+
+            for slot in range(self.slots):
+                first_bit, second_bit = slot, words - 1 - slot
+                first = side.flipflop_first_set if slot == 0 else side.flipflop_first
+                control = f"{nets['CLKP']} {nets['RSTI']} {nets['RSTB']}"
+                body.append(f"Xff{letter}{first_bit} {pointer(first_bit - 1)} {control} "
+                            f"{pointer(first_bit)} VDD VSS {first.name}")
+                body.append(f"Xff{letter}{second_bit} {pointer(second_bit - 1)} {control} "
+                            f"{pointer(second_bit)} VDD VSS {pointer(first_bit)} {side.flipflop_second.name}")
+                body.append(f"Xwl{letter}{first_bit} {pointer(first_bit)} {nets['WIN']} {line}{first_bit} "
+                            f"{pointer(second_bit)} VDD VSS {side.driver_first.name}")
+                body.append(f"Xwl{letter}{second_bit} {pointer(second_bit)} {nets['WIN']} {line}{second_bit} "
+                            f"{line}{first_bit} VDD VSS {side.driver_second.name}")
         header = subckt(self.name, self.ports(), body).split("\n", 1)
+        leaves = [self.gaincell.netlist()]
+        seen = set()
+        for leaf in self.write.leaves + self.read.leaves:
+            if leaf.name not in seen:
+                seen.add(leaf.name)
+                leaves.append(leaf.netlist())
         return "".join([
             f"* {self.name} tile netlist\n",
             f"* Generated by argsizer from {source}; do not edit.\n",
-            self.gaincell.netlist(),
+            "\n".join(leaves),
             "\n",
             wrap(header[0]) + "\n",
             header[1],
         ])
 
+    def leaf_netlist(self, leaf):
+        if hasattr(leaf, "netlist"):
+            return leaf.netlist()
+        raise TileError(f"{leaf.name} has no netlist")
+
     def makefile(self):
-        leaves = " ".join(leaf.name for leaf in self.leaves)
+        leaves = " ".join(sorted(self.drawings))
         return "\n".join([
             f"# {self.name} build",
             "# Generated by argsizer; do not edit.",
@@ -119,14 +421,16 @@ class ArrayTile:
 
     def files(self, source):
         files = {}
-        for leaf in self.leaves:
-            files[f"{leaf.name}.spice"] = (f"* {leaf.name} leaf netlist\n"
-                                           f"* Generated by argsizer from {source}; do not edit.\n"
-                                           + leaf.netlist())
-            files[f"{leaf.name}.py"] = leaf_script(self.drawings[leaf.name], source)
+        for name, drawing in self.drawings.items():
+            leaf = next(leaf for leaf in self.leaves if leaf.name == name)
+            files[f"{name}.spice"] = (f"* {name} leaf netlist\n"
+                                      f"* Generated by argsizer from {source}; do not edit.\n"
+                                      + self.leaf_netlist(leaf))
+            files[f"{name}.py"] = leaf_script(drawing, source)
         files[f"{self.name}.spice"] = self.netlist(source)
-        files["tile.py"] = tiler_script(self.name, [leaf.name for leaf in self.leaves],
-                                        list(self.placements()), self.port_boxes(), source)
+        ports = self.port_boxes()
+        files["tile.py"] = tiler_script(self.name, sorted(self.drawings), list(self.placements()),
+                                        ports, source, self.wires + self.thick_oxide())
         footprints = {name: vars(drawing.footprint()) for name, drawing in self.drawings.items()}
         files["footprints.json"] = json.dumps(footprints, indent=2, sort_keys=True) + "\n"
         files["Makefile"] = self.makefile()
@@ -139,7 +443,7 @@ def compile_tile(words, bits, sizes, out, kit="ihp-sg13g2", name=None):
     out = Path(out)
     name = name or out.name
     cells = load_sizes(sizes)
-    tile = ArrayTile(name, words, bits, cells)
+    tile = Tile(name, words, bits, cells)
     files = tile.files(Path(sizes).name)
 
     # Write beside the target, then swap it in whole

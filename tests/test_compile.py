@@ -19,6 +19,9 @@ from conftest import CASES, HAND_SIZES, build
     ("sizes_short_read.json", "gaincell.mr.l_um: length 0.445 um is under the sg13_hv_nmos minimum of 0.45 um"),
     ("sizes_wide_storage.json", "gaincell.ms.w_um: width 10.005 um is over the sg13_hv_nmos maximum"),
     ("sizes_missing_device.json", "gaincell.mr is missing"),
+    ("sizes_narrow_final.json", "wwl_driver.final_n.w_um: width 0.295 um is under the sg13_hv_nmos minimum of 0.30 um"),
+    ("sizes_nineteen_fingers.json", "wwl_driver.final_p.fingers: 19 fingers is not a multiple of 20"),
+    ("sizes_short_keeper.json", "tspc.keep_p.l_um: length 0.395 um is under the sg13_hv_pmos minimum of 0.40 um"),
 ])
 def test_bad_sizes_fail_and_leave_no_build_folder(tmp_path, capsys, case, message):
     out = tmp_path / "hub16x8"

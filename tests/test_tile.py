@@ -36,8 +36,8 @@ def test_cells_sit_on_the_footprint_pitch(hub16x8):
 
 def test_every_port_is_labelled_on_metal_inside_the_tile(hub16x8):
     layout, top = read_top(hub16x8)
-    ports = ([f"WWL[{i}]" for i in range(16)] + [f"RWL[{i}]" for i in range(16)]
-             + [f"WBL[{i}]" for i in range(8)] + [f"RBL[{i}]" for i in range(8)] + ["VSS"])
+    ports = (["CLK", "WE", "RE", "RST"] + [f"WBL[{i}]" for i in range(8)]
+             + [f"RBL[{i}]" for i in range(8)] + ["VDD", "VSS"])
     box = top.bbox()
     found = {}
     for metal in (8, 10):
@@ -51,4 +51,19 @@ def test_every_port_is_labelled_on_metal_inside_the_tile(hub16x8):
     print(f"{len(found)} port labels on metal")
     assert sorted(found) == sorted(ports)
     assert all(found[f"WBL[{i}]"] == 10 for i in range(8))
-    assert all(found[f"WWL[{i}]"] == 8 for i in range(16))
+    assert found["CLK"] == found["RST"] == 10
+
+
+def test_periphery_slots_abut_the_rows(hub16x8):
+    layout, top = read_top(hub16x8)
+    footprints = json.loads((hub16x8 / "footprints.json").read_text())
+    slot = round(footprints["tspc_clear_first"]["height_um"] * 1000)
+    row = round(footprints["gaincell"]["height_um"] * 1000)
+    assert slot == 2 * row
+    bottoms = set()
+    for instance in top.each_inst():
+        if instance.cell.name.startswith(("tspc_", "wwl_", "rwl_")):
+            corners = [instance.trans * db.Point(0, y) for y in (0, slot)]
+            bottoms.add(min(point.y for point in corners))
+    print(f"periphery slots at {sorted(bottoms)}")
+    assert sorted(bottoms) == [index * slot for index in range(8)]

@@ -13,11 +13,12 @@ class RowEdge:
 
     width = 1200
 
-    def __init__(self, side, bands):
+    def __init__(self, side, bands, jog=None):
         if side not in ("write", "read"):
             raise ValueError(f"row edge side must be write or read, not {side!r}")
         self.side = side
         self.bands = bands
+        self.jog = jog
         self.name = f"rowedge_{side}"
         self.word_line = "WWL" if side == "write" else "RWL"
         self.ports = (self.word_line, "VSS")
@@ -58,6 +59,11 @@ class RowEdge:
         box("GatPoly", 650, middle - 150, 950, middle + 150)
         box("Cont", 720, middle - 80, 880, middle + 80)
         pad = box("Metal1", 650, middle - 150, 950, middle + 150)
+
+        # Meet the driver's Metal1 jog on its track
+        if self.jog is not None:
+            box("Metal1", 650, min(middle - 150, self.jog - 105), 950, max(middle + 150, self.jog + 105))
+            box("Metal1", 0, self.jog - 105, 950, self.jog + 105)
 
         # Give the other word line its end cap past the last cell
         if self.side == "read":

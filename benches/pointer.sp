@@ -1,0 +1,143 @@
+pointer bench: ring pointers and word lines through the tile ports
+* Reset, then 20 write-enabled and 20 read-enabled cycles at 50 MHz.  WE
+* drops for the cycle of edge 11 and RE for the cycle of edge 16, each
+* 1 ns after the edge before.  After every edge, the word line of each side
+* that the count of enabled edges selects must be the only one high.
+
+.param period=20n first=40n
+
+* Tile under test; bit lines are held, since the pointers do not use them
+Xdut CLK WE RE RST WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7
++ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 VDD 0 hub16x8
+
+Vdd VDD 0 {vdd}
+Vwbl0 WBL0 0 0
+Vwbl1 WBL1 0 0
+Vwbl2 WBL2 0 0
+Vwbl3 WBL3 0 0
+Vwbl4 WBL4 0 0
+Vwbl5 WBL5 0 0
+Vwbl6 WBL6 0 0
+Vwbl7 WBL7 0 0
+Vrbl0 RBL0 0 {vdd}
+Vrbl1 RBL1 0 {vdd}
+Vrbl2 RBL2 0 {vdd}
+Vrbl3 RBL3 0 {vdd}
+Vrbl4 RBL4 0 {vdd}
+Vrbl5 RBL5 0 {vdd}
+Vrbl6 RBL6 0 {vdd}
+Vrbl7 RBL7 0 {vdd}
+
+* Rising edge n is at first + (n-1) period; reset ends with CLK low
+Vclk CLK 0 pulse(0 {vdd} {first-0.1n} 0.2n 0.2n {period/2-0.2n} {period})
+Vrst RST 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
+
+* WE: enabled at edges 1-10 and 12-21; RE: edges 2-15 and 17-22
+Vwe WE 0 pwl(0 0 21n 0 21.2n {vdd}
++ {first+9*period+1n} {vdd} {first+9*period+1.2n} 0
++ {first+10*period+1n} 0 {first+10*period+1.2n} {vdd}
++ {first+20*period+1n} {vdd} {first+20*period+1.2n} 0)
+Vre RE 0 pwl(0 0 {first+1n} 0 {first+1.2n} {vdd}
++ {first+14*period+1n} {vdd} {first+14*period+1.2n} 0
++ {first+15*period+1n} 0 {first+15*period+1.2n} {vdd}
++ {first+21*period+1n} {vdd} {first+21*period+1.2n} 0)
+
+.save v(CLK) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5)
++ v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11)
++ v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
++ v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5)
++ v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11)
++ v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
+
+* Coarse step: the sources' breakpoints set the steps at the edges
+.tran 1n 482n
+
+.control
+run
+let supply = v(VDD)[0]
+let half = supply / 2
+let low_limit = 0.1 * supply
+let high_limit = 0.9 * supply
+
+* Walk the 22 cycles and judge every word line of both sides
+let write_errors = 0
+let read_errors = 0
+let write_count = 0
+let read_count = 0
+let write_previous = -1
+let read_previous = -1
+let n = 1
+while n <= 22
+  let edge = 40e-9 + (n - 1) * 20e-9
+  let sample = edge + 17e-9
+  let cycle_end = edge + 20e-9
+  let write_selected = -1
+  let read_selected = -1
+  if (n le 21) and (n ne 11)
+    let write_count = write_count + 1
+    let write_selected = write_count - 16 * floor(write_count / 16)
+  end
+  if (n ge 2) and (n le 22) and (n ne 16)
+    let read_count = read_count + 1
+    let read_selected = read_count - 16 * floor(read_count / 16)
+  end
+  let k = 0
+  while k < 16
+    meas tran level find v(xdut.wwl$&k) at=$&sample
+    meas tran peak max v(xdut.wwl$&k) from=$&edge to=$&cycle_end
+    if k eq write_selected
+      if level lt high_limit
+        let write_errors = write_errors + 1
+      end
+    else
+      if (k ne write_previous) and (peak gt low_limit)
+        let write_errors = write_errors + 1
+      end
+    end
+    meas tran level find v(xdut.rwl$&k) at=$&sample
+    meas tran peak max v(xdut.rwl$&k) from=$&edge to=$&cycle_end
+    if k eq read_selected
+      if level lt high_limit
+        let read_errors = read_errors + 1
+      end
+    else
+      if (k ne read_previous) and (peak gt low_limit)
+        let read_errors = read_errors + 1
+      end
+    end
+    let k = k + 1
+  end
+  let write_previous = write_selected
+  let read_previous = read_selected
+  let n = n + 1
+end
+echo "wwl_errors = $&write_errors"
+echo "rwl_errors = $&read_errors"
+
+* Delay and slew on word 5 of each side: write cycle 5, read cycle 6
+meas tran wwl_rise_delay trig v(CLK) val=half fall=5 targ v(xdut.wwl5) val=half rise=1
+meas tran wwl_fall_delay trig v(CLK) val=half rise=6 targ v(xdut.wwl5) val=half fall=1
+meas tran wwl_rise trig v(xdut.wwl5) val=low_limit rise=1 targ v(xdut.wwl5) val=high_limit rise=1
+meas tran wwl_fall trig v(xdut.wwl5) val=high_limit fall=1 targ v(xdut.wwl5) val=low_limit fall=1
+meas tran rwl_rise_delay trig v(CLK) val=half fall=6 targ v(xdut.rwl5) val=half rise=1
+meas tran rwl_fall_delay trig v(CLK) val=half rise=7 targ v(xdut.rwl5) val=half fall=1
+meas tran rwl_rise trig v(xdut.rwl5) val=low_limit rise=1 targ v(xdut.rwl5) val=high_limit rise=1
+meas tran rwl_fall trig v(xdut.rwl5) val=high_limit fall=1 targ v(xdut.rwl5) val=low_limit fall=1
+let wwl_rise_delay_ns = wwl_rise_delay * 1e9
+let wwl_fall_delay_ns = wwl_fall_delay * 1e9
+let wwl_rise_ns = wwl_rise * 1e9
+let wwl_fall_ns = wwl_fall * 1e9
+let rwl_rise_delay_ns = rwl_rise_delay * 1e9
+let rwl_fall_delay_ns = rwl_fall_delay * 1e9
+let rwl_rise_ns = rwl_rise * 1e9
+let rwl_fall_ns = rwl_fall * 1e9
+echo "wwl_rise_delay_ns = $&wwl_rise_delay_ns"
+echo "wwl_fall_delay_ns = $&wwl_fall_delay_ns"
+echo "wwl_rise_ns = $&wwl_rise_ns"
+echo "wwl_fall_ns = $&wwl_fall_ns"
+echo "rwl_rise_delay_ns = $&rwl_rise_delay_ns"
+echo "rwl_fall_delay_ns = $&rwl_fall_delay_ns"
+echo "rwl_rise_ns = $&rwl_rise_ns"
+echo "rwl_fall_ns = $&rwl_fall_ns"
+.endc
+.end

@@ -1,0 +1,101 @@
+"""Pointers and word-line drivers: netlists and sizes"""
+
+import json
+import re
+
+import pytest
+
+from argsizer.cells.tspc import Tspc
+from argsizer.cells.wldriver import WordLineDriver
+from argsizer.tile import Tile
+from conftest import HAND_SIZES
+
+SLOT = 5880
+TRACKS = (5, 6)
+
+
+def hand_cells():
+    return json.loads(HAND_SIZES.read_text())["cells"]
+
+
+def devices_of(netlist):
+    found = {}
+    for line in netlist.splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            found[fields[0]] = fields
+    return found
+
+
+@pytest.mark.parametrize("reset, device, kind, node, gate, rail", [
+    ("set", "XMR1", "sg13_hv_pmos", "Y1", "RSTB", "VDD"),
+    ("set", "XMR2", "sg13_hv_nmos", "QB", "RST", "VSS"),
+    ("clear", "XMR1", "sg13_hv_nmos", "Y2", "RST", "VSS"),
+    ("clear", "XMR2", "sg13_hv_pmos", "QB", "RSTB", "VDD"),
+])
+def test_flipflop_reset_device_sits_on_its_node(reset, device, kind, node, gate, rail):
+    flipflop = Tspc(hand_cells()["tspc"], reset, "first", SLOT, TRACKS)
+    fields = devices_of(flipflop.netlist())[device]
+    print(reset, " ".join(fields[:6]))
+    assert fields[1:6] == [node, gate, rail, rail, kind]
+
+
+def test_flipflop_keepers_hold_every_node_that_floats_while_clk_is_low():
+    devices = devices_of(Tspc(hand_cells()["tspc"], "clear", "first", SLOT, TRACKS).netlist())
+    kept = {}
+    for name, fields in devices.items():
+        if name.startswith("XK"):
+            kept.setdefault(fields[1], set()).add(fields[5])
+    assert kept == {node: {"sg13_hv_nmos", "sg13_hv_pmos"} for node in ("Y1", "Y2", "QB")}
+
+
+def tile_netlist():
+    tile = Tile("hub16x8", 16, 8, hand_cells())
+    return tile, tile.netlist("hand_sizes.json")
+
+
+@pytest.mark.parametrize("letter", ["W", "R"])
+def test_ring_joins_each_flipflop_to_the_next_and_the_last_to_the_first(letter):
+    _, netlist = tile_netlist()
+    follows = {}
+    for line in netlist.splitlines():
+        match = re.match(rf"Xff{letter}(\d+) (\S+) \S+ \S+ \S+ (\S+) ", line)
+        if match:
+            follows[match.group(2)] = match.group(3)
+    print(f"side {letter}: {len(follows)} flip-flops")
+    assert len(follows) == 16
+    for bit in range(16):
+        assert follows[f"P{letter}{(bit - 1) % 16}"] == f"P{letter}{bit}"
+
+
+@pytest.mark.parametrize("letter", ["W", "R"])
+def test_exactly_flipflop_zero_resets_to_one(letter):
+    _, netlist = tile_netlist()
+    set_cells = [line.split()[0] for line in netlist.splitlines()
+                 if line.startswith(f"Xff{letter}") and line.rstrip().endswith("tspc_set_first")]
+    assert set_cells == [f"Xff{letter}0"]
+
+
+def test_every_word_sits_on_one_row_of_each_side():
+    tile, netlist = tile_netlist()
+    rows = [tile.word_of_row(row) for row in range(16)]
+    print("words by row:", rows)
+    assert sorted(rows) == list(range(16))
+    assert rows[:2] == [0, 15]
+    for line in ("WWL", "RWL"):
+        drivers = re.findall(rf"Xwl\w+ \S+ \S+ {line}(\d+) ", netlist)
+        assert sorted(int(word) for word in drivers) == list(range(16))
+
+
+def test_write_final_stage_is_twenty_fingers_of_legal_width():
+    driver = WordLineDriver(hand_cells()["wwl_driver"], "write", "first", SLOT, (5, 6, 4, 7))
+    devices = devices_of(driver.netlist())
+    for prefix in ("XFN_", "XFP_"):
+        fingers = [fields for name, fields in devices.items() if name.startswith(prefix)]
+        widths = {float(fields[6][2:-1]) for fields in fingers}
+        print(prefix, len(fingers), "fingers of", widths, "um")
+        assert len(fingers) % 20 == 0 and len(fingers) >= 20
+        assert len(widths) == 1 and min(widths) >= 0.30
+        assert {fields[2] for fields in fingers} == {"A2"}
+        assert {fields[1] for fields in fingers} | {fields[3] for fields in fingers} == \
+            {"WL", "VSS" if prefix == "XFN_" else "VDD"}
