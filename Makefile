@@ -23,10 +23,28 @@ hub16x8: $(VENV)/installed
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -v
 
+# Race study on the leaf netlists, one run folder per corner
+RACE_CORNERS := tt:mos_tt:27:3.30 ss:mos_ss:85:2.97 ff:mos_ff:-40:3.63
+race: hub16x8
+	@for corner in $(RACE_CORNERS); do \
+	  set -- $$(echo $$corner | tr : ' '); \
+	  folder=build/race/$$1; mkdir -p $$folder; \
+	  cp $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$folder/.spiceinit; \
+	  echo 'set num_threads=1' >> $$folder/.spiceinit; \
+	  printf '.lib cornerMOShv.lib %s\n.temp %s\n.param vdd=%s\n.include %s\n.include %s\n' \
+	    $$2 $$3 $$4 $(CURDIR)/build/hub16x8/tspc_set_first.spice \
+	    $(CURDIR)/build/hub16x8/tspc_clear_first.spice > $$folder/setup.sp; \
+	  cp benches/race.sp $$folder/race.sp; \
+	  echo "race study at $$1"; \
+	  (cd $$folder && PDK=ihp-sg13g2 ngspice -b race.sp > race.log 2>&1) || { tail $$folder/race.log; exit 1; }; \
+	  grep -q '^race_errors_within_gate_delay = ' $$folder/race.log || { echo "race study at $$1 printed no verdict"; exit 1; }; \
+	  grep -E '^(gate_delay_ps|race)' $$folder/race.log; \
+	done
+
 signoff: all
 	signoff run signoff/hub16x8.toml
 
 clean:
 	rm -rf build
 
-.PHONY: all test signoff clean $(DESIGNS)
+.PHONY: all test signoff race clean $(DESIGNS)

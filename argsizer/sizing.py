@@ -13,7 +13,8 @@ DEVICE_KINDS = {
     "gaincell": {"mw": N, "ms": N, "mr": N},
     "tspc": {
         "m1": P, "m2": P, "m3": N, "m4": P, "m5": N, "m6": N, "m7": P, "m8": N, "m9": P, "m10": N,
-        "reset_n": N, "reset_p": P, "keep_n": N, "keep_p": P,
+        "reset_n": N, "reset_p": P, "keep_n": N, "keep_p": P, "keep_clock_n": N, "keep_clock_p": P,
+        "clock_n": N, "clock_p": P,
     },
     "wwl_driver": {
         "nand_n": N, "nand_p": P, "inv1_n": N, "inv1_p": P, "inv2_n": N, "inv2_p": P,

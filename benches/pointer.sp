@@ -10,7 +10,8 @@ pointer bench: ring pointers and word lines through the tile ports
 Xdut CLK WE RE RST WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 VDD 0 hub16x8
 
-Vdd VDD 0 {vdd}
+* Power up from 0 V with reset held, so that no operating point is needed
+Vdd VDD 0 pwl(0 0 10n {vdd})
 Vwbl0 WBL0 0 0
 Vwbl1 WBL1 0 0
 Vwbl2 WBL2 0 0
@@ -42,7 +43,8 @@ Vre RE 0 pwl(0 0 {first+1n} 0 {first+1.2n} {vdd}
 + {first+15*period+1n} 0 {first+15*period+1.2n} {vdd}
 + {first+21*period+1n} {vdd} {first+21*period+1.2n} 0)
 
-.save v(CLK) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5)
+.save v(VDD) v(CLK) v(xdut.clkpw) v(xdut.winw) v(xdut.clkpr) v(xdut.winr)
++ v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5)
 + v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11)
 + v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
 + v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5)
@@ -50,11 +52,11 @@ Vre RE 0 pwl(0 0 {first+1n} 0 {first+1.2n} {vdd}
 + v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
 
 * Coarse step: the sources' breakpoints set the steps at the edges
-.tran 1n 482n
+.tran 1n 482n uic
 
 .control
 run
-let supply = v(VDD)[0]
+let supply = vecmax(v(VDD))
 let half = supply / 2
 let low_limit = 0.1 * supply
 let high_limit = 0.9 * supply
@@ -114,15 +116,25 @@ end
 echo "wwl_errors = $&write_errors"
 echo "rwl_errors = $&read_errors"
 
-* Delay and slew on word 5 of each side: write cycle 5, read cycle 6
-meas tran wwl_rise_delay trig v(CLK) val=half fall=5 targ v(xdut.wwl5) val=half rise=1
-meas tran wwl_fall_delay trig v(CLK) val=half rise=6 targ v(xdut.wwl5) val=half fall=1
-meas tran wwl_rise trig v(xdut.wwl5) val=low_limit rise=1 targ v(xdut.wwl5) val=high_limit rise=1
-meas tran wwl_fall trig v(xdut.wwl5) val=high_limit fall=1 targ v(xdut.wwl5) val=low_limit fall=1
-meas tran rwl_rise_delay trig v(CLK) val=half fall=6 targ v(xdut.rwl5) val=half rise=1
-meas tran rwl_fall_delay trig v(CLK) val=half rise=7 targ v(xdut.rwl5) val=half fall=1
-meas tran rwl_rise trig v(xdut.rwl5) val=low_limit rise=1 targ v(xdut.rwl5) val=high_limit rise=1
-meas tran rwl_fall trig v(xdut.rwl5) val=high_limit fall=1 targ v(xdut.rwl5) val=low_limit fall=1
+* Delay and slew on word 5 of each side: write cycle 5, read cycle 6.
+* Each measure starts 1 ns before the cycle's rising edge, past any step of the
+* word line while the supply ramps up.
+let write_cycle = 40e-9 + 4 * 20e-9 - 1e-9
+let read_cycle = write_cycle + 20e-9
+meas tran wwl_rise_delay trig v(CLK) val=$&half fall=1 td=$&write_cycle targ v(xdut.wwl5) val=$&half rise=1 td=$&write_cycle
+meas tran wwl_fall_delay trig v(CLK) val=$&half rise=2 td=$&write_cycle targ v(xdut.wwl5) val=$&half fall=1 td=$&write_cycle
+meas tran wwl_rise trig v(xdut.wwl5) val=$&low_limit rise=1 td=$&write_cycle targ v(xdut.wwl5) val=$&high_limit rise=1 td=$&write_cycle
+meas tran wwl_fall trig v(xdut.wwl5) val=$&high_limit fall=1 td=$&write_cycle targ v(xdut.wwl5) val=$&low_limit fall=1 td=$&write_cycle
+meas tran rwl_rise_delay trig v(CLK) val=$&half fall=1 td=$&read_cycle targ v(xdut.rwl5) val=$&half rise=1 td=$&read_cycle
+meas tran rwl_fall_delay trig v(CLK) val=$&half rise=2 td=$&read_cycle targ v(xdut.rwl5) val=$&half fall=1 td=$&read_cycle
+meas tran rwl_rise trig v(xdut.rwl5) val=$&low_limit rise=1 td=$&read_cycle targ v(xdut.rwl5) val=$&high_limit rise=1 td=$&read_cycle
+meas tran rwl_fall trig v(xdut.rwl5) val=$&high_limit fall=1 td=$&read_cycle targ v(xdut.rwl5) val=$&low_limit fall=1 td=$&read_cycle
+meas tran clkp_delay trig v(CLK) val=$&half rise=1 td=$&write_cycle targ v(xdut.clkpw) val=$&half rise=1 td=$&write_cycle
+meas tran window_delay trig v(CLK) val=$&half fall=1 td=$&write_cycle targ v(xdut.winw) val=$&half rise=1 td=$&write_cycle
+let clkp_delay_ns = clkp_delay * 1e9
+let window_delay_ns = window_delay * 1e9
+echo "clkp_delay_ns = $&clkp_delay_ns"
+echo "window_delay_ns = $&window_delay_ns"
 let wwl_rise_delay_ns = wwl_rise_delay * 1e9
 let wwl_fall_delay_ns = wwl_fall_delay * 1e9
 let wwl_rise_ns = wwl_rise * 1e9

@@ -42,11 +42,15 @@ def test_flipflop_reset_device_sits_on_its_node(reset, device, kind, node, gate,
 
 def test_flipflop_keepers_hold_every_node_that_floats_while_clk_is_low():
     devices = devices_of(Tspc(hand_cells()["tspc"], "clear", "first", SLOT, TRACKS).netlist())
-    kept = {}
-    for name, fields in devices.items():
-        if name.startswith("XK"):
-            kept.setdefault(fields[1], set()).add(fields[5])
-    assert kept == {node: {"sg13_hv_nmos", "sg13_hv_pmos"} for node in ("Y1", "Y2", "QB")}
+
+    # QB has a full keeper from Q
+    assert devices["XKQN"][1:6] == ["QB", "Q", "VSS", "VSS", "sg13_hv_nmos"]
+    assert devices["XKQP"][1:6] == ["QB", "Q", "VDD", "VDD", "sg13_hv_pmos"]
+
+    # Y1 is held high and Y2 low, each only while CLK is low
+    assert devices["XKY1P"][1:4] == ["Y1", "QB", "KX1"] and devices["XKC1P"][1:4] == ["KX1", "CLK", "VDD"]
+    assert devices["XKY2N"][1:4] == ["Y2", "QB", "KX2"] and devices["XKC2N"][1:4] == ["KX2", "CLKB", "VSS"]
+    assert devices["XCBN"][1:4] == ["CLKB", "CLK", "VSS"]
 
 
 def tile_netlist():
@@ -99,3 +103,27 @@ def test_write_final_stage_is_twenty_fingers_of_legal_width():
         assert {fields[2] for fields in fingers} == {"A2"}
         assert {fields[1] for fields in fingers} | {fields[3] for fields in fingers} == \
             {"WL", "VSS" if prefix == "XFN_" else "VDD"}
+
+
+def test_window_uses_the_registered_enable_and_never_the_latch():
+    from argsizer.cells.head import PointerHead
+
+    cells = hand_cells()
+    head = PointerHead(cells["pointer_head"], cells["tspc"], "write", SLOT, [("group", "register"),
+                       ("group", "window"), ("group", "gate"), ("column", "ports", ["CLK", "EN", "RST"]),
+                       ("column", "lines", ["CLKP", "RSTI", "RSTB", "WIN"])])
+    devices = devices_of(head.netlist())
+
+    # ENR is the enable register's output, clocked by CLK itself
+    drivers = {name for name, fields in devices.items() if "ENR" in (fields[1], fields[3])}
+    assert drivers == {"XEM9", "XEM10"}
+    assert devices["XEM2"][2] == "CLK" and devices["XEM5"][2] == "CLK"
+    assert devices["XEM1"][2] == "EN"
+
+    # The window gate reads ENR; only the pointer clock gate reads the latch
+    window = {name: fields for name, fields in devices.items() if name[1:3] in ("WP", "WN")}
+    print("window gates:", sorted(fields[2] for fields in window.values()))
+    assert {fields[2] for fields in window.values()} == {"WCLKB", "ENR"}
+    readers = {name for name, fields in devices.items() if fields[2] == "L"}
+    print("latch readers:", sorted(readers))
+    assert readers == {"XGP2", "XGN2", "XKP1", "XKN2"}

@@ -10,7 +10,7 @@ class Tspc:
     The devices keep the names of the Hybrid Josephson CMOS FIFO report
     (Figures 4.2, 4.4 and 4.5).  reset is "set" (Q goes to 1 while RST is
     high) or "clear".  CLK may stop low for any time, so Y1, Y2 and QB,
-    which float while CLK is low, each have a weak keeper inverter.
+    which float while CLK is low, each have a weak keeper.
     Where the cell stands in a pointer column decides its flavour: "first"
     sends Q out at the right edge on the output track, "second" carries the
     first cell's Q through on that track and sends its own Q out on the
@@ -50,13 +50,20 @@ class Tspc:
         else:
             add("MR1", "nmos", "Y2", "RST", "VSS", "reset_n")
             add("MR2", "pmos", "QB", "RSTB", "VDD", "reset_p")
-        # Keepers of the nodes that float while CLK is low
+        # Keepers of the nodes that float while CLK is low.  QB has a full
+        # keeper from Q.  Y1 is held high and Y2 low, the levels whose loss
+        # would turn on M7 or M8 against QB; the other drift of each only
+        # turns one of them off, which the QB keeper covers.  Both Y keepers
+        # are switched off while CLK is high, so that they never fight the
+        # evaluation at the rising edge while D is still changing.
         add("KQN", "nmos", "QB", "Q", "VSS", "keep_n")
         add("KQP", "pmos", "QB", "Q", "VDD", "keep_p")
-        add("KY1N", "nmos", "Y1", "QB", "VSS", "keep_n")
-        add("KY1P", "pmos", "Y1", "QB", "VDD", "keep_p")
-        add("KY2N", "nmos", "Y2", "QB", "VSS", "keep_n")
-        add("KY2P", "pmos", "Y2", "QB", "VDD", "keep_p")
+        add("KY1P", "pmos", "Y1", "QB", "KX1", "keep_p")
+        add("KC1P", "pmos", "KX1", "CLK", "VDD", "keep_clock_p")
+        add("KY2N", "nmos", "Y2", "QB", "KX2", "keep_n")
+        add("KC2N", "nmos", "KX2", "CLKB", "VSS", "keep_clock_n")
+        add("CBP", "pmos", "CLKB", "CLK", "VDD", "clock_p")
+        add("CBN", "nmos", "CLKB", "CLK", "VSS", "clock_n")
         self.devices = devices
 
         reset_n = "MR2" if reset == "set" else "MR1"
@@ -74,14 +81,16 @@ class Tspc:
             ("strip", ["M5", "M6"]),
             ("strip", [reset_n]),
             ("strip", ["M10"]),
-            ("strip", ["KQN", "KY1N"]),
-            ("strip", ["KY2N"]),
+            ("strip", ["KQN"]),
+            ("strip", ["KY2N", "KC2N"]),
+            ("strip", ["CBN"]),
+            ("strip", ["CBP"]),
             ("strip", ["M1", "M2"]),
             ("strip", ["M4", "M7"]),
             ("strip", [reset_p]),
             ("strip", ["M9"]),
-            ("strip", ["KQP", "KY1P"]),
-            ("strip", ["KY2P"]),
+            ("strip", ["KQP"]),
+            ("strip", ["KY1P", "KC1P"]),
             ("tap", "well"),
         ]
         output, through = tracks

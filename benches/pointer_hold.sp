@@ -1,0 +1,140 @@
+pointer hold bench: CLK stopped low with the keepers holding
+* Reset, three write-enabled and two read-enabled cycles, one idle cycle,
+* then CLK stays low for 100 us.  The three enabled cycles after the stop
+* must select the next words of each side.  Run it at 85 C (--at temp=85).
+
+* The control block repeats stop and resume
+.param period=20n first=40n
+.param stop={first+3*period+period/2}
+.param resume={stop+100u}
+
+* Tile under test; bit lines are held, since the pointers do not use them
+Xdut CLK WE RE RST WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7
++ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 VDD 0 hub16x8
+
+* Power up from 0 V with reset held, so that no operating point is needed
+Vdd VDD 0 pwl(0 0 10n {vdd})
+Vwbl0 WBL0 0 0
+Vwbl1 WBL1 0 0
+Vwbl2 WBL2 0 0
+Vwbl3 WBL3 0 0
+Vwbl4 WBL4 0 0
+Vwbl5 WBL5 0 0
+Vwbl6 WBL6 0 0
+Vwbl7 WBL7 0 0
+Vrbl0 RBL0 0 {vdd}
+Vrbl1 RBL1 0 {vdd}
+Vrbl2 RBL2 0 {vdd}
+Vrbl3 RBL3 0 {vdd}
+Vrbl4 RBL4 0 {vdd}
+Vrbl5 RBL5 0 {vdd}
+Vrbl6 RBL6 0 {vdd}
+Vrbl7 RBL7 0 {vdd}
+
+* Four edges, the stop after the fourth, then four more edges
+Vclk_before CLK_BEFORE 0 pulse(0 {vdd} {first-0.1n} 0.2n 0.2n {period/2-0.2n} {period} 4)
+Vclk_after CLK_AFTER 0 pulse(0 {vdd} {resume-0.1n} 0.2n 0.2n {period/2-0.2n} {period} 4)
+Bclk CLK 0 v=v(CLK_BEFORE)+v(CLK_AFTER)
+Vrst RST 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
+
+* WE: edges 1-3 and 5-7; RE: edges 1-2 and 5-7; both rise again during the stop
+Vwe WE 0 pwl(0 0 21n 0 21.2n {vdd} {first+2*period+1n} {vdd} {first+2*period+1.2n} 0
++ {first+3*period+1n} 0 {first+3*period+1.2n} {vdd}
++ {resume+2*period+1n} {vdd} {resume+2*period+1.2n} 0)
+Vre RE 0 pwl(0 0 21n 0 21.2n {vdd} {first+period+1n} {vdd} {first+period+1.2n} 0
++ {first+3*period+1n} 0 {first+3*period+1.2n} {vdd}
++ {resume+2*period+1n} {vdd} {resume+2*period+1.2n} 0)
+
+.save v(VDD) v(CLK) v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4)
++ v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11)
++ v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15) v(xdut.rwl0) v(xdut.rwl1)
++ v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7) v(xdut.rwl8)
++ v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14)
++ v(xdut.rwl15) v(xdut.pw3) v(xdut.xffw3.qb) v(xdut.xffw3.y1) v(xdut.pw4)
++ v(xdut.xffw4.qb) v(xdut.xffw4.y2)
+
+* Coarse step: the stop runs on steps of a few microseconds
+.tran 10n {resume+4*period} uic
+
+.control
+run
+let supply = vecmax(v(VDD))
+let low_limit = 0.1 * supply
+let high_limit = 0.9 * supply
+let stop = 110e-9
+let resume = stop + 100e-6
+
+* Every word line stays low through the stop
+let errors = 0
+let k = 0
+while k < 16
+  meas tran peak max v(xdut.wwl$&k) from=$&stop to=$&resume
+  if peak gt low_limit
+    let errors = errors + 1
+  end
+  meas tran peak max v(xdut.rwl$&k) from=$&stop to=$&resume
+  if peak gt low_limit
+    let errors = errors + 1
+  end
+  let k = k + 1
+end
+
+* After the stop: write words 4, 5, 6 and read words 3, 4, 5, then an idle cycle
+let write_previous = -1
+let read_previous = -1
+let n = 1
+while n <= 4
+  let edge = resume + (n - 1) * 20e-9
+  let sample = edge + 17e-9
+  let cycle_end = edge + 20e-9
+  let write_selected = -1
+  let read_selected = -1
+  if n le 3
+    let write_selected = 3 + n
+    let read_selected = 2 + n
+  end
+  let k = 0
+  while k < 16
+    meas tran level find v(xdut.wwl$&k) at=$&sample
+    meas tran peak max v(xdut.wwl$&k) from=$&edge to=$&cycle_end
+    if k eq write_selected
+      if level lt high_limit
+        let errors = errors + 1
+      end
+    else
+      if (k ne write_previous) and (peak gt low_limit)
+        let errors = errors + 1
+      end
+    end
+    meas tran level find v(xdut.rwl$&k) at=$&sample
+    meas tran peak max v(xdut.rwl$&k) from=$&edge to=$&cycle_end
+    if k eq read_selected
+      if level lt high_limit
+        let errors = errors + 1
+      end
+    else
+      if (k ne read_previous) and (peak gt low_limit)
+        let errors = errors + 1
+      end
+    end
+    let k = k + 1
+  end
+  let write_previous = write_selected
+  let read_previous = read_selected
+  let n = n + 1
+end
+echo "hold_errors = $&errors"
+
+* Kept levels: flip-flop 3 holds a 1 and flip-flop 4 a 0 through the stop
+meas tran q3 min v(xdut.pw3) from=$&stop to=$&resume
+meas tran y1_3 min v(xdut.xffw3.y1) from=$&stop to=$&resume
+meas tran qb4 min v(xdut.xffw4.qb) from=$&stop to=$&resume
+meas tran q4 max v(xdut.pw4) from=$&stop to=$&resume
+meas tran y2_4 max v(xdut.xffw4.y2) from=$&stop to=$&resume
+meas tran qb3 max v(xdut.xffw3.qb) from=$&stop to=$&resume
+let kept_high = min(q3, min(y1_3, qb4))
+let kept_low = max(q4, max(y2_4, qb3))
+echo "kept_high_min_v = $&kept_high"
+echo "kept_low_max_v = $&kept_low"
+.endc
+.end
