@@ -53,8 +53,9 @@ Vre RE 0 pwl(0 0 21n 0 21.2n {vdd} {first+period+1n} {vdd} {first+period+1.2n} 0
 + v(xdut.rwl15) v(xdut.pw3) v(xdut.xffw3.qb) v(xdut.xffw3.y1) v(xdut.pw4)
 + v(xdut.xffw4.qb) v(xdut.xffw4.y2)
 
-* Coarse step: the stop runs on steps of a few microseconds
-.tran 10n {resume+4*period} uic
+* A tstep of 1 us sets the step limit, so the stop runs on steps of up to
+* 1 us; the sources' breakpoints set the steps at the edges
+.tran 1u {resume+4*period} uic
 
 .control
 run

@@ -35,8 +35,13 @@ Findings of the design review
      - high
      - Word lines are qualified by WE and RE registered at the rising edge;
        the gate's latch clocks the pointers only.
-     - Not built yet: the pattern bench with its isolated write and read.
-       Pending row hub16x8:spec:pattern.
+     - tests/test_pointer.py (test_window_uses_the_registered_enable_and_never_the_latch)
+       checks in the head's netlist that WIN is gated by ENR and that only
+       the pointer clock gate reads the latch. benches/pointer.sp drops WE
+       and RE for one cycle each, 1 ns after an edge, and counts word-line
+       errors on the extracted tile at tt, ss and ff (pointer notes). The
+       pattern bench with its isolated write and read is not built yet;
+       pending row hub16x8:spec:pattern.
    * - 3
      - EN low for a short time leaves VDDP charged, so the pointers keep stale
        words and READY rises at once.
@@ -57,15 +62,24 @@ Findings of the design review
      - high
      - The final write word-line stage is a multiple of 20 equal fingers of at
        least 0.30 um; the fault keeps one finger in twenty.
-     - Not built yet. Pending row unbuilt:fault:wl_driver_twentieth.
+     - tests/test_pointer.py (test_write_final_stage_is_twenty_fingers_of_legal_width)
+       checks 20 fingers of 0.30 um in each device of the write driver's
+       final stage, and tests/test_compile.py refuses a sizes file with 19
+       fingers. LVS in ``signoff run`` holds the layout to the netlist. The
+       fault entry needs the write bench; pending row
+       unbuilt:fault:wl_driver_twentieth.
    * - 6
      - On two cores a pattern run of 110 to 140 s puts one sign-off of both
        tiles near 54 minutes of simulation.
      - high
      - The pattern bench is held to 60 s by breakpoint-driven steps, C-only
        extraction and saving only ports.
-     - The array's sign-off time is recorded in the gain-cell notes. The
-       pattern bench and the two-core CI timing are not built yet.
+     - The array's sign-off time is recorded in the gain-cell notes. With
+       its pointers and word-line drivers the extracted tile has 2,022
+       devices, and the pointer bench (482 ns) took about 5.5 min of CPU time
+       per corner (pointer notes, Budget), so the 60 s pattern run is not in
+       reach yet. The pattern bench and the two-core CI timing are not built
+       yet.
    * - 7
      - A stored 0 under a high WBL at ff and 85 C rises, and the plan's 3 fF
        storage node and stored-1-only case were wrong.
@@ -138,3 +152,28 @@ written. Case 2 was also shown on the extracted array.
        keeps the rule.
      - Not built yet: the wake logic. Pending row
        unbuilt:case:enable_until_ready.
+
+Cases found while building
+--------------------------
+
+These cases were found by the project's own runs, not by a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The first flip-flop had full keeper inverters on Y1 and Y2, driven
+       from QB. At the rising edge they pull the second stage back to the old
+       state while D, the previous flip-flop's Q, is already changing. On the
+       extracted tile at ss the ring lost its bit at the second edge, and the
+       race study failed from 0.6 gate delays of skew at tt.
+     - high
+     - Y1 is held only high and Y2 only low, the levels whose loss would turn
+       on M7 or M8, and both keepers are switched off while CLK is high.
+     - benches/pointer.sp at tt, ss and ff and ``make race`` (pointer notes).

@@ -86,8 +86,8 @@ class PointerHead:
                 ("tap", "substrate"),
                 ("strip", ["EM3", "EM8"]), ("strip", ["EM5", "EM6"]), ("strip", ["EMR1"]),
                 ("strip", ["EM10"]), ("strip", ["EKQN"]), ("strip", ["EKY2N", "EKC2N"]), ("strip", ["ECBN"]),
-                ("strip", ["ECBP"]), ("strip", ["EM1", "EM2"]), ("strip", ["EM4", "EM7"]), ("strip", ["EMR2"]),
-                ("strip", ["EM9"]), ("strip", ["EKQP"]), ("strip", ["EKY1P", "EKC1P"]),
+                ("strip", ["ECBP"]), ("strip", ["EKY1P", "EKC1P"]), ("strip", ["EM1", "EM2"]),
+                ("strip", ["EM4", "EM7"]), ("strip", ["EMR2"]), ("strip", ["EM9"]), ("strip", ["EKQP"]),
                 ("tap", "well"),
             ],
             "gate": [

@@ -85,12 +85,12 @@ class Tspc:
             ("strip", ["KY2N", "KC2N"]),
             ("strip", ["CBN"]),
             ("strip", ["CBP"]),
+            ("strip", ["KY1P", "KC1P"]),
             ("strip", ["M1", "M2"]),
             ("strip", ["M4", "M7"]),
             ("strip", [reset_p]),
             ("strip", ["M9"]),
             ("strip", ["KQP"]),
-            ("strip", ["KY1P", "KC1P"]),
             ("tap", "well"),
         ]
         output, through = tracks

@@ -46,14 +46,16 @@ class WordLineDriver:
         def named(prefix):
             return [d.name for d in devices if d.name == prefix or d.name.startswith(prefix + "_")]
 
+        # Keep the NAND and the taper beside the window lane, so that WIN,
+        # P and the inner stages stay short; only A2 and WL span the final stage
         items = [("column", "window", "WIN"), ("column", "vdd", None), ("column", "vss", None),
-                 ("tap", "well"), ("strip", ["NP1", "NP2"])]
+                 ("tap", "substrate"), ("strip", ["NN1", "NN2"])]
+        if side == "write":
+            items += [("strip", named("I1N")), ("strip", named("I2N"))]
+        items += [("tap", "well"), ("strip", ["NP1", "NP2"])]
         if side == "write":
             items += [("strip", named("I1P")), ("strip", named("I2P"))]
-        items += [("strip", named("FP")), ("tap", "well"), ("strip", named("FN"))]
-        if side == "write":
-            items += [("strip", named("I2N")), ("strip", named("I1N"))]
-        items += [("strip", ["NN1", "NN2"]), ("tap", "substrate")]
+        items += [("strip", named("FP")), ("tap", "well"), ("strip", named("FN")), ("tap", "substrate")]
 
         first_out, second_out, first_line, second_line = tracks
         if flavour == "first":

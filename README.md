@@ -2,7 +2,7 @@
 
 argsizer builds small burst buffers for the 3.3 V always-on domain of SG13G2 sensor hubs. A buffer is a ring-pointer FIFO of three-transistor gain cells: the hub powers it, fills it, drains it and powers it off. argsizer sizes the periphery from equations, writes one SPICE subcircuit and one klayout.db script per leaf cell, tiles them into one layout with make, and proves its numbers in ngspice.
 
-The first product is hub16x8, 16 words of 8 bits. Today hub16x8 is the gain-cell array alone, with its word lines, bit lines and VSS as ports. Pointers, periphery, the sizer and the views follow. signoff/pending lists every part that is not built or not met yet.
+The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array with its two ring pointers and word-line drivers, and its bit lines are still ports. The column periphery, the wake logic, the sizer and the views follow. signoff/pending lists every part that is not built or not met yet.
 
 ## Set-up
 
@@ -33,6 +33,16 @@ make -C build/hub16x8 PYTHON=$PWD/build/venv/bin/python
 ```
 
 compile writes the leaf netlists and layout scripts, the tile netlist hub16x8.spice, the tiler tile.py, footprints.json and a Makefile. make draws each leaf cell and then the tile, build/hub16x8/hub16x8.gds. Nothing under build/ is committed.
+
+## Studies
+
+Benches that no row judges are studies. You run them by hand, and the design notes in doc/ record their figures with the command that made them.
+
+```
+signoff sim signoff/hub16x8.toml pointer                              # word lines after every edge, at tt, ss and ff
+signoff sim signoff/hub16x8.toml pointer_hold --corner ff --at temp=85  # CLK stopped low for 100 us
+make race                                                             # race of two pointer rings with skewed clocks
+```
 
 ## Repository
 

@@ -4,6 +4,8 @@ The gain cell is the three-transistor cell of the Hybrid Josephson CMOS FIFO rep
 
 ## Ports
 
+These are the cell's ports. In the tile, WWL and RWL are driven by the word-line drivers (see the pointer notes) and WBL and RBL are still ports of hub16x8.
+
 | Port | Layer in the tile | Function |
 |---|---|---|
 | WWL | GatPoly, strapped to Metal1 at the write-side row edge | Write word line, gate of Mw |
@@ -26,13 +28,13 @@ The sizes come from specs/hand_sizes.json until the sizer exists.
 
 The cell is 1.89 um wide and 2.94 um high, 5.56 um2 drawn. The storage strip (VSS contact, Ms, Mr, RBL contact) and the write strip (SN contact, Mw, WBL contact) lie side by side. The VSS contact sits on the bottom edge and the WBL contact on the top edge, so rows are mirrored in pairs and share both. WWL and RWL run across the row in poly, and WBL and RBL along the column in Metal2. One thick-oxide region covers the whole array.
 
-Each row ends in a row-edge cell 1.2 um wide on either side. The write side straps WWL to a Metal1 pad, the read side straps RWL. Both tie the substrate under the VSS rail and join the rails with a Metal2 spine. hub16x8 is 17.52 um by 47.04 um between its abutment edges. The area figure of `signoff run`, 903.05 um2, also counts the thick-oxide margin.
+Each row ends in a row-edge cell 1.2 um wide on either side. The write side straps WWL to a Metal1 pad, the read side straps RWL. Both tie the substrate under the VSS rail and join the rails with a Metal2 spine. The array with its row edges is 17.52 um by 47.04 um between its abutment edges.
 
 Where Ms and Mr differ in width, the strip steps between them, and the gap between the two gates grows from 0.25 um to 0.30 um so that the step clears both gates. The generator was also built at the six other sets of sizes in tests/cases/layout_*.json and at 8 words by 3 bits, each compiled into build/hub16x8 in turn and run through `signoff run signoff/hub16x8.toml --only drawn`. DRC, LVS and extraction passed for each.
 
 ## Study
 
-benches/gaincell.sp drives the extracted array from its ports with ideal sources, which stand in for the periphery. It writes 0x55 into word 0 and 0xAA into word 15 through 10 ns word-line pulses with 0.2 ns edges. Then it reads both words through 10 ns read pulses, with RBL0 and RBL1 clamped at VDD for the read currents and RBL2 and RBL3 precharged and left floating. It is a study, and no spec row is claimed from it. The figures below come from this run:
+benches/gaincell.sp drives the extracted array from its ports with ideal sources, which stand in for the periphery. It writes 0x55 into word 0 and 0xAA into word 15 through 10 ns word-line pulses with 0.2 ns edges. Then it reads both words through 10 ns read pulses, with RBL0 and RBL1 clamped at VDD for the read currents and RBL2 and RBL3 precharged and left floating. It is a study, and no spec row is claimed from it. It ran on the array-only tile of commit d814eb9, whose word lines were ports. Since the word-line drivers joined the tile, this deck and benches/rbl_hold.sp are kept as the record of those runs and are no longer benches of signoff/hub16x8.toml. The figures below come from this run:
 
 ```
 signoff sim signoff/hub16x8.toml gaincell
