@@ -40,6 +40,17 @@ def fingers(name, kind, drain, gate, source, size):
     return devices
 
 
+class DeviceList(list):
+    """Devices of one cell, each added by its key in the cell's sizes"""
+
+    def __init__(self, sizes):
+        super().__init__()
+        self.sizes = sizes
+
+    def add(self, name, kind, drain, gate, source, key):
+        self.extend(fingers(name, kind, drain, gate, source, self.sizes[key]))
+
+
 def netlist(name, ports, devices):
     lines = [f".subckt {name} {' '.join(ports)}"]
     lines += [device.line() for device in devices]

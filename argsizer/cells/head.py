@@ -1,6 +1,6 @@
 """Pointer head: enable register, clock gate, access window and reset buffers"""
 
-from .devices import fingers
+from .devices import DeviceList, fingers
 from .rowcell import RowCell
 from .tspc import Tspc
 
@@ -20,11 +20,8 @@ class PointerHead:
     def __init__(self, sizes, flipflop_sizes, side, height, layout):
         self.side = side
         self.name = f"head_{side}"
-        size = sizes["devices"]
-        devices = []
-
-        def add(name, kind, drain, gate, source, key):
-            devices.extend(fingers(name, kind, drain, gate, source, size[key]))
+        devices = DeviceList(sizes["devices"])
+        add = devices.add
 
         # Reset buffers
         add("RBP", "pmos", "RSTB", "RST", "VDD", "reset_inv_p")

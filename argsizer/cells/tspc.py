@@ -1,6 +1,6 @@
 """TSPC split-output-latch flip-flop with keepers"""
 
-from .devices import fingers
+from .devices import DeviceList
 from .rowcell import RowCell
 
 
@@ -24,11 +24,8 @@ class Tspc:
             raise ValueError(f"flip-flop reset must be set or clear, not {reset!r}")
         self.reset, self.flavour = reset, flavour
         self.name = f"tspc_{reset}_{flavour}"
-        size = sizes["devices"]
-        devices = []
-
-        def add(name, kind, drain, gate, source, key):
-            devices.extend(fingers(name, kind, drain, gate, source, size[key]))
+        devices = DeviceList(sizes["devices"])
+        add = devices.add
 
         # Input stage, split output X1 and X2
         add("M1", "pmos", "X1", "D", "VDD", "m1")

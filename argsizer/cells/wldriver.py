@@ -1,6 +1,6 @@
 """Word-line drivers"""
 
-from .devices import fingers
+from .devices import DeviceList
 from .rowcell import RowCell
 
 
@@ -20,11 +20,8 @@ class WordLineDriver:
             raise ValueError(f"word-line driver side must be write or read, not {side!r}")
         self.side, self.flavour = side, flavour
         self.name = f"{'wwl' if side == 'write' else 'rwl'}_{flavour}"
-        size = sizes["devices"]
-        devices = []
-
-        def add(name, kind, drain, gate, source, key):
-            devices.extend(fingers(name, kind, drain, gate, source, size[key]))
+        devices = DeviceList(sizes["devices"])
+        add = devices.add
 
         # NAND of pointer and window
         add("NP1", "pmos", "NB", "P", "VDD", "nand_p")
