@@ -3,6 +3,7 @@
 import argparse
 import sys
 
+from .cells.rowcell import CellError
 from .sizing import SizesError
 from .tech import KitError
 from .tile import TileError, compile_tile
@@ -24,7 +25,7 @@ def main(argv=None):
         try:
             tile = compile_tile(arguments.words, arguments.bits, arguments.sizes,
                                 arguments.out, kit=arguments.kit)
-        except (SizesError, KitError, TileError) as error:
+        except (SizesError, KitError, TileError, CellError) as error:
             print(f"argsizer: error: {error}", file=sys.stderr)
             return 2
         print(f"argsizer: wrote {arguments.out} ({tile.words} words x {tile.bits} bits)")

@@ -5,6 +5,7 @@ import json
 
 import pytest
 
+from argsizer.cells.rowcell import CellError
 from argsizer.cli import main
 from argsizer.sizing import SizesError
 from argsizer.tech import KitError
@@ -81,3 +82,14 @@ def test_layout_cases_compile_with_their_sizes(tmp_path, case):
         line = next(line for line in netlist if line.startswith(f"XM{name[1]} "))
         assert f"w={sizes['w_um']:g}u l={sizes['l_um']:g}u" in line, case
     print(f"{case}: gain cell {tile.drawings['gaincell'].width} x {tile.row_height} nm")
+
+
+def test_cell_that_cannot_be_drawn_fails_and_leaves_no_build_folder(tmp_path, capsys):
+    out = tmp_path / "hub16x8"
+    case = CASES / "sizes_wide_flipflop.json"
+    with pytest.raises(CellError, match="NWell reaches past the cell"):
+        compile_tile(16, 8, case, out)
+    status = main(["compile", "--words", "16", "--bits", "8", "--sizes", str(case), "--out", str(out)])
+    assert status == 2
+    assert "argsizer: error: tspc_set_first: an NWell reaches past the cell" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []

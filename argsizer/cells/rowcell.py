@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from ..layout import Drawing, DrawingError
+from ..layout import Drawing
 from ..tech import RULES
 
 
@@ -279,7 +279,6 @@ class RowCell:
             if index < len(strip):
                 device = strip[index]
                 length = nm(device.l_um)
-                gate_centre = x + length // 2
                 terminals.append(self.draw_gate(drawing, device, x, length, ya, yb))
                 x += length
         drawing.box("Activ", x0, ya, x, yb)
@@ -405,10 +404,8 @@ class RowCell:
                     raise CellError(f"{self.name}: two nets overlap on track {index}")
 
         # Draw tracks, vias and stubs
-        self.track_of = {}
         for net, (left, right) in spans.items():
             y = self.tracks[chosen[net]]
-            self.track_of[net] = y
             drawing.box("Metal2", left, y - TRACK, right, y + TRACK)
             for terminal in by_net.get(net, []):
                 if terminal.y0 is None:
