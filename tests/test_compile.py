@@ -93,3 +93,23 @@ def test_cell_that_cannot_be_drawn_fails_and_leaves_no_build_folder(tmp_path, ca
     assert status == 2
     assert "argsizer: error: tspc_set_first: an NWell reaches past the cell" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("fingers, message", [
+    (40, None),
+    (21, "21 fingers is not a multiple of 20"),
+    (0, "expected a whole number of fingers, found 0"),
+    (20.0, "expected a whole number of fingers, found 20.0"),
+    ("20", "expected a whole number of fingers, found '20'"),
+])
+def test_write_final_stage_finger_counts(fingers, message):
+    from argsizer.sizing import check_sizes
+
+    data = json.loads(HAND_SIZES.read_text())
+    data["cells"]["wwl_driver"]["devices"]["final_n"]["fingers"] = fingers
+    print("fingers", repr(fingers))
+    if message is None:
+        assert check_sizes(data)["wwl_driver"]["devices"]["final_n"]["fingers"] == 40
+    else:
+        with pytest.raises(SizesError, match=message):
+            check_sizes(data)

@@ -2,7 +2,7 @@
 
 from .devices import DeviceList, fingers
 from .rowcell import RowCell
-from .tspc import Tspc
+from .tspc import flipflop_devices
 
 
 class PointerHead:
@@ -30,10 +30,10 @@ class PointerHead:
         add("RIN", "nmos", "RSTI", "RSTB", "VSS", "reset_buf_n")
 
         # Enable register: the pointer flip-flop, cleared by reset
-        register = Tspc(flipflop_sizes, "clear", "first", height, (0, 1))
+        register = flipflop_devices(flipflop_sizes, "clear")
         rename = {"D": "EN", "CLK": "CLK", "RST": "RSTI", "RSTB": "RSTB", "Q": "ENR",
                   "VDD": "VDD", "VSS": "VSS"}
-        for device in register.devices:
+        for device in register:
             nets = [rename.get(net, "E" + net) for net in (device.drain, device.gate, device.source)]
             devices.extend(fingers("E" + device.name, device.kind, nets[0], nets[1], nets[2],
                                    {"w_um": device.w_um, "l_um": device.l_um}))
