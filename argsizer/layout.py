@@ -104,7 +104,8 @@ def tiler_script(top, leaves, placements, ports, source, wires=()):
     """Return a klayout.db script that places leaf cells, draws wires and labels the ports.
 
     placements holds (cell, x, y, orientation) in nm with orientation R0, M0
-    (mirrored about the x axis), M90 (about the y axis) or R180; wires holds
+    (mirrored about the x axis), M90 (about the y axis), R180, R90 (turned
+    a quarter anticlockwise) or M45 (mirrored about the diagonal); wires holds
     (layer, box); ports holds (name, layer, box).
     """
     lines = [
@@ -137,7 +138,8 @@ def tiler_script(top, leaves, placements, ports, source, wires=()):
         f"top = layout.create_cell({top!r})",
         "",
         "# Place by abutment",
-        "ORIENTATIONS = {'R0': db.Trans.R0, 'M0': db.Trans.M0, 'M90': db.Trans.M90, 'R180': db.Trans.R180}",
+        "ORIENTATIONS = {'R0': db.Trans.R0, 'M0': db.Trans.M0, 'M90': db.Trans.M90, 'R180': db.Trans.R180,",
+        "                'R90': db.Trans.R90, 'M45': db.Trans.M45}",
         "for cell, x, y, orientation in PLACEMENTS:",
         "    trans = db.Trans(ORIENTATIONS[orientation], x, y)",
         "    top.insert(db.CellInstArray(layout.cell(cell).cell_index(), trans))",

@@ -27,6 +27,15 @@ DEVICE_KINDS = {
                       "gate", "clock", "window_nand", "window")
         for kind in ("n", "p")
     },
+    "column": {
+        "latch_n": N, "latch_p": P, "latch_keep_n": N, "latch_keep_p": P, "write_n": N, "write_p": P,
+        "precharge_p": P, "keep_p": P, "sense_n": N, "sense_p": P,
+    },
+    "column_head": {
+        f"{stage}_{kind}": (N if kind == "n" else P)
+        for stage in ("clock_in", "clock", "clock_bar", "delay", "precharge_nand", "write_nand", "write_clock")
+        for kind in ("n", "p")
+    },
 }
 
 # The write driver's final stage is drawn in fingers that a twentieth of

@@ -1,10 +1,11 @@
-"""Tile: array, pointers and word-line drivers, with its netlist, tiler script and build folder"""
+"""Tile: array, pointers, word-line drivers and column periphery, with its netlist, tiler script and build folder"""
 
 import json
 import shutil
 import tempfile
 from pathlib import Path
 
+from .cells.column import ColumnCell, ColumnHead
 from .cells.gaincell import GainCell
 from .cells.head import PointerHead
 from .cells.rowcell import RowCell
@@ -23,7 +24,14 @@ LINE = 105          # half width of a tile-level Metal1 line
 LANDING = 145
 VIA = 95
 TRACK = 100
-
+COLUMN_HEIGHT = 5670  # least width of a column group, for the tracks of its cells
+JOG_START = 700     # first bit-line jog above the array
+JOG_PITCH = 620
+PAD = 195           # half side of a Metal2 landing between Via1 and Via2
+STUB = 130          # half width of a bit line, as the gain cell draws it
+CLEAR = 210         # Metal1 and Metal2 spacing, rounded up
+INSET = {"WBL": 300, "RBL": 900, "D": 300, "Q": 900}  # Via2 from a column cell's end
+HEAD_GAP = 1300     # between the column head and the first group: two NWell margins
 
 
 class TileError(ValueError):
@@ -33,6 +41,10 @@ class TileError(ValueError):
 def orient(orientation, origin, point):
     """Map a leaf point into the tile."""
     (ox, oy), (x, y) = origin, point
+    if orientation == "R90":
+        return ox - y, oy + x
+    if orientation == "M45":
+        return ox + y, oy + x
     if orientation in ("M90", "R180"):
         x = -x
     if orientation in ("M0", "R180"):
@@ -102,6 +114,64 @@ class Side:
                        self.driver_first, self.driver_second, self.head]
 
 
+class Columns:
+    """Column periphery above the array: a column head and a column cell per bit.
+
+    Each column cell is a periphery strip turned upright and as many columns
+    wide as its tracks need (three gain cells of the hand-set sizes), so a
+    group of that many columns holds as many cells, one per tier.
+    Bit lines reach the upper tiers, and D and Q leave the lower ones, on
+    Metal3 over the cells.  The head stands left of the first group and
+    drives the clock lanes that run across every cell.
+    """
+
+    NETS = {"write_clock": "CW", "write_clock_bar": "CWB", "precharge": "PCHB",
+            "d_clock": "CK", "d_clock_bar": "CKB", "q_clock": "CK", "q_clock_bar": "CKB",
+            "vss": None, "vdd": None}
+
+    def __init__(self, cells, cell_width, bits):
+        self.bits = bits
+        self.per_group = -(-COLUMN_HEIGHT // cell_width)
+        self.height = self.per_group * cell_width
+        self.groups = -(-bits // self.per_group)
+        count = min(self.per_group, bits)
+        if count < 2:
+            raise TileError("the column head needs two tiers of column cells, so at least two bits")
+        self.tiers = [ColumnCell(cells["column"], cells["tspc"], self.height, tier, count, False)
+                      for tier in range(count)]
+        self.turned = [ColumnCell(cells["column"], cells["tspc"], self.height, tier, count, True)
+                       for tier in range(count)]
+        self.length = self.tiers[0].drawing().width
+        self.lanes = sorted((entry[1], entry[3], entry[4]) for entry in self.tiers[0].cell.placed
+                            if entry[0] == "column")
+
+        # Head lanes line up with the lanes of every tier
+        after = {(0, "d_clock_bar"): [("column", "port_clk", "CLK"), ("group", "clock")],
+                 (0, "q_clock_bar"): [("group", "precharge")],
+                 (1, "d_clock_bar"): [("group", "delay")],
+                 (1, "q_clock_bar"): [("group", "write")]}
+        layout = []
+        for tier in range(len(self.tiers)):
+            for x, key, _ in self.lanes:
+                layout += [("at", tier * self.length + x), ("column", f"{key}_{tier}", self.NETS[key])]
+                layout += after.get((tier, key), [])
+        self.head = ColumnHead(cells["column_head"], self.height, layout)
+        placed = {entry[3]: entry[1] for entry in self.head.cell.placed if entry[0] == "column"}
+        for tier in range(len(self.tiers)):
+            for x, key, _ in self.lanes:
+                if placed[f"{key}_{tier}"] != tier * self.length + x:
+                    raise TileError(f"column head lane {key} of tier {tier} is off its column cells")
+        self.leaves = self.tiers + self.turned + [self.head]
+
+    def cell(self, group, tier):
+        """Even groups are turned, so that their VDD rail meets the head's."""
+        return self.turned[tier] if group % 2 == 0 else self.tiers[tier]
+
+    def bit_of(self, group, tier):
+        bit = group * self.per_group + tier
+        return bit if tier < len(self.tiers) and bit < self.bits else None
+
+
 class Tile:
     """words x bits gain cells between a write side and a read side.
 
@@ -135,7 +205,9 @@ class Tile:
         self.read_edge = RowEdge("read", bands, read_jog)
         self.write = Side("write", cells, self.slot_height, write_jog)
         self.read = Side("read", cells, self.slot_height, read_jog)
-        self.leaves = [self.gaincell, self.write_edge, self.read_edge] + self.write.leaves + self.read.leaves
+        self.columns = Columns(cells, self.gaincell.drawing().width, bits)
+        self.leaves = ([self.gaincell, self.write_edge, self.read_edge] + self.write.leaves + self.read.leaves
+                       + self.columns.leaves)
         self.drawings = {leaf.name: leaf.drawing() for leaf in self.leaves}
         self.cell_width = self.drawings["gaincell"].width
 
@@ -145,6 +217,7 @@ class Tile:
         self.read_x = self.read_edge_x + self.read_edge.width
         self.width = self.read_x + self.read.width
         self.wires = []
+        self.plan_jogs()
 
     # Logical word of each physical row
 
@@ -155,7 +228,7 @@ class Tile:
         return slot if first else self.words - 1 - slot
 
     def ports(self):
-        return ["CLK", "WE", "RE", "RST"] + bus("WBL", self.bits) + bus("RBL", self.bits) + ["VDD", "VSS"]
+        return ["CLK", "WE", "RE", "RST"] + bus("D", self.bits) + bus("Q", self.bits) + ["VDD", "VSS"]
 
     def column_x(self, bit):
         return self.array_x + bit * self.cell_width
@@ -197,6 +270,84 @@ class Tile:
                     yield (cell.name, x, y, orientation)
             orientation, (x, y) = self.side_origin(side, "head")
             yield (side.head.name, x, y, orientation)
+        columns = self.columns
+        for group in range(columns.groups):
+            for tier in range(len(columns.tiers)):
+                if columns.bit_of(group, tier) is not None:
+                    orientation, (x, y) = self.column_origin(group, tier)
+                    yield (columns.cell(group, tier).name, x, y, orientation)
+        orientation, (x, y) = self.column_origin(None, 0)
+        yield (columns.head.name, x, y, orientation)
+
+    # Column periphery geometry
+
+    def column_origin(self, group, tier):
+        """Orientation and origin of a column cell (group None: the column head).
+
+        Groups alternate their orientation, so that neighbours meet rail to
+        rail on the same supply, VDD on the left of the first group.
+        """
+        columns = self.columns
+        y = self.column_y + tier * columns.length
+        if group is None:
+            return "M45", (self.array_x - HEAD_GAP - columns.height, y)
+        x = self.array_x + group * columns.height
+        return ("R90", (x + columns.height, y)) if group % 2 == 0 else ("M45", (x, y))
+
+    def column_pin(self, group, tier, name):
+        columns = self.columns
+        cell = columns.head if group is None else columns.cell(group, tier)
+        x0, y0, x1, y1 = self.drawings[cell.name].pins[name].box
+        orientation, origin = self.column_origin(group, tier)
+        return orient(orientation, origin, ((x0 + x1) // 2, (y0 + y1) // 2))
+
+    def plan_jogs(self):
+        """Give every bit line a jog level between the array and the column cells.
+
+        A line's Metal2 landing must not meet another line's bit line that is
+        still rising, so such a line jogs below it.
+        """
+        columns, top = self.columns, self.slots * self.slot_height
+        self.column_y = 0
+        gaincell = self.drawings["gaincell"]
+        lines = []
+        for bit in range(self.bits):
+            group, tier = divmod(bit, columns.per_group)
+            for name in ("WBL", "RBL"):
+                x0, _, x1, _ = gaincell.pins[name].box
+                source = self.column_x(bit) + (x0 + x1) // 2
+                target = self.column_pin(group, tier, f"{name}<")[0]
+                lines.append({"bit": bit, "name": name, "tier": tier, "source": source, "target": target})
+        # A landing, or a short jog drawn on Metal2, must not meet a bit line
+        # still rising beside it
+        reach = STUB + PAD + CLEAR
+        for line in lines:
+            line["metal2"] = abs(line["target"] - line["source"]) < reach
+            ends = (line["source"], line["target"]) if line["metal2"] else (line["target"],)
+            line["footprint"] = (min(ends) - PAD, max(ends) + PAD)
+        below = {index: [other for other, line in enumerate(lines) if other != index
+                         and lines[index]["footprint"][0] - STUB - CLEAR < line["source"]
+                         < lines[index]["footprint"][1] + STUB + CLEAR]
+                 for index in range(len(lines))}
+        levels, spans = {}, {}
+        while len(levels) < len(lines):
+            ready = [index for index in range(len(lines))
+                     if index not in levels and all(other in levels for other in below[index])]
+            if not ready:
+                raise TileError("the bit-line jogs above the array cannot be ordered")
+            for index in ready:
+                line = lines[index]
+                span = (min(line["source"], line["target"]) - PAD, max(line["source"], line["target"]) + PAD)
+                level = max([levels[other] + 1 for other in below[index]], default=0)
+                while any(span[0] < b + 2 * CLEAR and a < span[1] + 2 * CLEAR for a, b in spans.get(level, [])):
+                    level += 1
+                levels[index] = level
+                spans.setdefault(level, []).append(span)
+        for index, line in enumerate(lines):
+            line["y"] = top + JOG_START + levels[index] * JOG_PITCH
+        self.jogs = lines
+        self.column_y = top + JOG_START + (max(levels.values()) + 1) * JOG_PITCH + 500
+        self.column_top = self.column_y + len(columns.tiers) * columns.length + HOP
 
     def pin(self, side, key, slot, cell, name):
         """Tile point of a pin of a column cell or the head."""
@@ -216,6 +367,18 @@ class Tile:
     def track(self, x0, x1, y):
         x0, x1 = sorted((x0, x1))
         self.wires.append(("Metal2", (x0 - LANDING, y - TRACK, x1 + LANDING, y + TRACK)))
+
+    def across(self, x0, x1, y):
+        """Metal1 along x, at least as long as the Metal1 area rule needs."""
+        x0, x1 = sorted((x0, x1))
+        grow = max(0, 430 - (x1 - x0 + 2 * LANDING) + 1) // 2
+        self.wires.append(("Metal1", (x0 - LANDING - grow, y - LINE, x1 + LANDING + grow, y + LINE)))
+
+    def upper(self, x, y0, y1, vias=2):
+        """Metal3 from y0 to y1, with a Via2 at y0 and, unless vias is 1, at y1."""
+        self.wires.append(("Metal3", (x - TRACK, min(y0, y1) - LANDING, x + TRACK, max(y0, y1) + LANDING)))
+        for y in (y0, y1)[:vias]:
+            self.wires.append(("Via2", (x - VIA, y - VIA, x + VIA, y + VIA)))
 
     def lane_x(self, side, key, cell, lane):
         entry = next(e for e in cell.cell.placed if e[0] == "column" and e[3] == lane)
@@ -287,6 +450,91 @@ class Tile:
             for point in (start, end, (start[0], y), (end[0], y)):
                 self.via(*point)
 
+
+    def wire_columns(self):
+        columns, top = self.columns, self.slots * self.slot_height
+        tiers = range(len(columns.tiers))
+        ports = []
+
+        # Bit lines: up from the array, across, up on Metal3.  A short jog
+        # stays on Metal2, since two vias that close would touch.  Vias on
+        # neighbouring tracks are staggered along the cell: Magic merges
+        # two vias that are 220 nm apart into one contact.
+        for line in self.jogs:
+            source, target, y = line["source"], line["target"], line["y"]
+            self.wires.append(("Metal2", (source - STUB, top - STUB, source + STUB, y + LANDING)))
+            if line["metal2"]:
+                left, right = sorted((source, target))
+                self.wires.append(("Metal2", (left - PAD, y - PAD, right + PAD, y + PAD)))
+            else:
+                self.via(source, y)
+                self.across(source, target, y)
+                self.via(target, y)
+                self.wires.append(("Metal2", (target - PAD, y - PAD, target + PAD, y + PAD)))
+            self.upper(target, y, self.column_y + line["tier"] * columns.length + INSET[line["name"]])
+
+        # D and Q: up on Metal3 from each cell's far end to the top
+        for group in range(columns.groups):
+            for tier in tiers:
+                bit = columns.bit_of(group, tier)
+                if bit is None:
+                    continue
+                for name in ("D", "Q"):
+                    x = self.column_pin(group, tier, f"{name}>")[0]
+                    start = self.column_y + (tier + 1) * columns.length - INSET[name]
+                    self.upper(x, start, self.column_top - LANDING, vias=1)
+                    ports.append((f"{name}[{bit}]", "Metal3",
+                                  (x - TRACK, self.column_top - 600, x + TRACK, self.column_top)))
+
+        # Clock lanes across the head and every cell
+        for tier in tiers:
+            for _, key, net in columns.lanes:
+                if net is None:
+                    continue
+                points = [self.column_pin(None, 0, f"{columns.NETS[key]}@{key}_{tier}")]
+                points += [self.column_pin(group, tier, f"{net}@{key}") for group in range(columns.groups)
+                           if columns.bit_of(group, tier) is not None]
+                self.across(min(p[0] for p in points), max(p[0] for p in points), points[0][1])
+                for point in points:
+                    self.via(*point)
+
+        # Supply lanes: through every rail of their net, out to the write side's straps
+        side, cell = self.write, self.write.driver_second
+        strap = {net: self.lane_x(side, "drv_b", cell, net.lower()) for net in ("VDD", "VSS")}
+        head_x = self.array_x - HEAD_GAP - columns.height
+        jump = head_x - 800
+        highest = top
+        for tier in tiers:
+            groups = [group for group in range(columns.groups) if columns.bit_of(group, tier) is not None]
+            right = self.array_x + (max(groups) + 1) * columns.height
+            for x_lane, key, net in columns.lanes:
+                if key not in ("vss", "vdd"):
+                    continue
+                y = self.column_y + tier * columns.length + x_lane
+                highest = max(highest, y)
+                rails = [self.array_x + boundary * columns.height for boundary in range(columns.groups + 1)
+                         if (boundary % 2 == 0) == (key == "vdd")
+                         and (boundary in groups or boundary - 1 in groups)]
+                if tier * columns.length + x_lane < columns.head.cell.width:
+                    rails.append(head_x if key == "vss" else head_x + columns.height)
+                if key == "vss":
+                    self.across(strap["VSS"] + LANDING - LINE, right, y)
+                else:
+                    self.across(jump, right, y)
+                    self.via(jump, y)
+                    self.track(strap["VDD"], jump, y)
+                    self.via(strap["VDD"], y)
+                for x in rails:
+                    self.via(x, y)
+        for net in ("VDD", "VSS"):
+            self.line(strap[net], top, highest)
+
+        # CLK: from the port bus up to the column head on Metal3
+        bottom = -GAP - self.write.head_height
+        point = self.column_pin(None, 0, "CLK@port_clk")
+        self.upper(point[0], bottom - HOP, point[1])
+        return ports
+
     def wire(self):
         self.wires = []
         for side in (self.write, self.read):
@@ -319,7 +567,7 @@ class Tile:
         self.track(points[0], points[1], y)
         vdd_x = self.lane_x(self.write, "ff_a", self.write.flipflop_first, "vdd")
         ports.append(("VDD", "Metal1", (vdd_x - LINE, -GAP + 300, vdd_x + LINE, -300)))
-        return ports
+        return ports + self.wire_columns()
 
     def port_boxes(self):
         ports = self.wire()
@@ -330,11 +578,7 @@ class Tile:
             xb, yb = self.row_place(row, x1 + x_offset, y1)
             return (min(xa, xb), min(ya, yb), max(xa, xb), max(ya, yb))
 
-        top = self.words - 1
         boxes = list(ports)
-        for line in ("WBL", "RBL"):
-            for bit in range(self.bits):
-                boxes.append((f"{line}[{bit}]", "Metal2", place("gaincell", line, top, self.column_x(bit))))
         boxes.append(("VSS", "Metal2", place(self.write_edge.name, "VSS", 0, self.write.width)))
         return boxes
 
@@ -342,7 +586,7 @@ class Tile:
         """One thick-oxide region over the whole tile, so that no gap is left between cells."""
         margin = 600
         low = -GAP - self.write.head_height - 4 * HOP - margin
-        high = self.slots * self.slot_height + HOP + margin
+        high = self.column_top + margin
         return [("ThickGateOx", (-margin, low, self.width + margin, high))]
 
     # Netlist
@@ -352,7 +596,7 @@ class Tile:
         for row in range(self.words):
             word = self.word_of_row(row)
             for bit in range(self.bits):
-                body.append(f"Xcell_{row}_{bit} WWL{word} WBL[{bit}] RWL{word} RBL[{bit}] VSS gaincell")
+                body.append(f"Xcell_{row}_{bit} WWL{word} WBL{bit} RWL{word} RBL{bit} VSS gaincell")
         for side, letter, enable, line in ((self.write, "W", "WE", "WWL"), (self.read, "R", "RE", "RWL")):
             nets = {name: f"{name}{letter}" for name in ("CLKP", "RSTI", "RSTB", "WIN")}
             body.append(f"Xhead{letter} CLK {enable} RST {nets['CLKP']} {nets['RSTI']} {nets['RSTB']} "
@@ -374,10 +618,16 @@ class Tile:
                             f"{pointer(second_bit)} VDD VSS {side.driver_first.name}")
                 body.append(f"Xwl{letter}{second_bit} {pointer(second_bit)} {nets['WIN']} {line}{second_bit} "
                             f"{line}{first_bit} VDD VSS {side.driver_second.name}")
+        columns = self.columns
+        body.append(f"Xcolumn_head CLK CK CKB CW CWB PCHB VDD VSS {columns.head.name}")
+        for bit in range(self.bits):
+            cell = columns.cell(*divmod(bit, columns.per_group))
+            body.append(f"Xcolumn{bit} D[{bit}] Q[{bit}] WBL{bit} RBL{bit} CK CKB CK CKB CW CWB PCHB VDD VSS "
+                        f"{cell.name}")
         header = subckt(self.name, self.ports(), body).split("\n", 1)
         leaves = [self.gaincell.netlist()]
         seen = set()
-        for leaf in self.write.leaves + self.read.leaves:
+        for leaf in self.write.leaves + self.read.leaves + columns.leaves:
             if leaf.name not in seen:
                 seen.add(leaf.name)
                 leaves.append(leaf.netlist())

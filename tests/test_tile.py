@@ -36,11 +36,11 @@ def test_cells_sit_on_the_footprint_pitch(hub16x8):
 
 def test_every_port_is_labelled_on_metal_inside_the_tile(hub16x8):
     layout, top = read_top(hub16x8)
-    ports = (["CLK", "WE", "RE", "RST"] + [f"WBL[{i}]" for i in range(8)]
-             + [f"RBL[{i}]" for i in range(8)] + ["VDD", "VSS"])
+    ports = (["CLK", "WE", "RE", "RST"] + [f"D[{i}]" for i in range(8)]
+             + [f"Q[{i}]" for i in range(8)] + ["VDD", "VSS"])
     box = top.bbox()
     found = {}
-    for metal in (8, 10):
+    for metal in (8, 10, 30):
         label_layer = layout.find_layer(metal, 25)
         metal_region = db.Region(top.begin_shapes_rec(layout.find_layer(metal, 0)))
         for shape in top.shapes(label_layer).each():
@@ -50,7 +50,7 @@ def test_every_port_is_labelled_on_metal_inside_the_tile(hub16x8):
             found[shape.text.string] = metal
     print(f"{len(found)} port labels on metal")
     assert sorted(found) == sorted(ports)
-    assert all(found[f"WBL[{i}]"] == 10 for i in range(8))
+    assert all(found[f"D[{i}]"] == found[f"Q[{i}]"] == 30 for i in range(8))
     assert found["CLK"] == found["RST"] == 10
 
 

@@ -69,8 +69,12 @@ class Tspc:
         return self.cell.drawing
 
 
-def flipflop_devices(sizes, reset):
-    """Devices of one flip-flop, named as in the report"""
+def flipflop_devices(sizes, reset, local_clock=True):
+    """Devices of one flip-flop, named as in the report.
+
+    reset None leaves out the reset devices; local_clock False leaves out
+    the clock inverter, for a flip-flop on shared CLK and CLKB lines.
+    """
     devices = DeviceList(sizes["devices"])
     add = devices.add
 
@@ -91,7 +95,7 @@ def flipflop_devices(sizes, reset):
     if reset == "set":
         add("MR1", "pmos", "Y1", "RSTB", "VDD", "reset_p")
         add("MR2", "nmos", "QB", "RST", "VSS", "reset_n")
-    else:
+    elif reset == "clear":
         add("MR1", "nmos", "Y2", "RST", "VSS", "reset_n")
         add("MR2", "pmos", "QB", "RSTB", "VDD", "reset_p")
     # Keepers of the nodes that float while CLK is low.  QB has a full
@@ -106,6 +110,7 @@ def flipflop_devices(sizes, reset):
     add("KC1P", "pmos", "KX1", "CLK", "VDD", "keep_clock_p")
     add("KY2N", "nmos", "Y2", "QB", "KX2", "keep_n")
     add("KC2N", "nmos", "KX2", "CLKB", "VSS", "keep_clock_n")
-    add("CBP", "pmos", "CLKB", "CLK", "VDD", "clock_p")
-    add("CBN", "nmos", "CLKB", "CLK", "VSS", "clock_n")
+    if local_clock:
+        add("CBP", "pmos", "CLKB", "CLK", "VDD", "clock_p")
+        add("CBN", "nmos", "CLKB", "CLK", "VSS", "clock_n")
     return devices

@@ -1,0 +1,220 @@
+"""Column periphery: registers, write driver, precharge and read sense"""
+
+from .devices import DeviceList, fingers
+from .rowcell import RowCell
+from .tspc import flipflop_devices
+
+
+def register_devices(flipflop_sizes, prefix, data, clock, clock_bar, output):
+    """A pointer flip-flop without reset, on shared clock lines."""
+    rename = {"D": data, "CLK": clock, "CLKB": clock_bar, "Q": output, "VDD": "VDD", "VSS": "VSS"}
+    devices = []
+    for device in flipflop_devices(flipflop_sizes, None, local_clock=False):
+        nets = [rename.get(net, prefix + net) for net in (device.drain, device.gate, device.source)]
+        devices += fingers(prefix + device.name, device.kind, nets[0], nets[1], nets[2],
+                           {"w_um": device.w_um, "l_um": device.l_um})
+    return devices
+
+
+class ColumnCell:
+    """The periphery of one bit, drawn along its column.
+
+    The D register captures D at the rising CLK edge.  The write data
+    latch is transparent while CW is high, which starts a fixed delay after
+    the edge, so WBL changes only after the word line has fallen (design
+    review, finding 1).  WBL is the latch's own output stage.  RBL is
+    precharged while PCHB is low and held by a weak keeper; the sense
+    inverter drives SO, which the Q register samples at the rising edge.
+    """
+
+    ports = ("D", "Q", "WBL", "RBL", "DCK", "DCKB", "QCK", "QCKB", "CW", "CWB", "PCHB", "VDD", "VSS")
+
+    def __init__(self, sizes, flipflop_sizes, height, tier, tiers, turned):
+        self.tier, self.turned = tier, turned
+        self.name = f"column_{tier}{'_turned' if turned else ''}"
+        devices = DeviceList(sizes["devices"])
+        add = devices.add
+
+        # Write data latch; WBL feeds back to the latch node LB
+        add("LN1", "nmos", "LB", "DR", "LX1", "latch_n")
+        add("LN2", "nmos", "LX1", "CW", "VSS", "latch_n")
+        add("LP1", "pmos", "LB", "DR", "LX2", "latch_p")
+        add("LP2", "pmos", "LX2", "CWB", "VDD", "latch_p")
+        add("FN1", "nmos", "LB", "WBL", "FX1", "latch_keep_n")
+        add("FN2", "nmos", "FX1", "CWB", "VSS", "latch_keep_n")
+        add("FP1", "pmos", "LB", "WBL", "FX2", "latch_keep_p")
+        add("FP2", "pmos", "FX2", "CW", "VDD", "latch_keep_p")
+
+        # Write driver
+        add("WN", "nmos", "WBL", "LB", "VSS", "write_n")
+        add("WP", "pmos", "WBL", "LB", "VDD", "write_p")
+
+        # Precharge, keeper and sense inverter
+        add("PC", "pmos", "RBL", "PCHB", "VDD", "precharge_p")
+        add("KP", "pmos", "RBL", "SO", "VDD", "keep_p")
+        add("SN", "nmos", "SO", "RBL", "VSS", "sense_n")
+        add("SP", "pmos", "SO", "RBL", "VDD", "sense_p")
+
+        # D and Q registers
+        devices.extend(register_devices(flipflop_sizes, "D", "D", "DCK", "DCKB", "DR"))
+        devices.extend(register_devices(flipflop_sizes, "Q", "SO", "QCK", "QCKB", "Q"))
+        self.devices = devices
+
+        def named(*prefixes):
+            return [d.name for d in devices
+                    if any(d.name == p or d.name.startswith(p + "_") for p in prefixes)]
+
+        def register(prefix):
+            return [
+                ("column", f"{prefix.lower()}_clock", prefix + "CK"),
+                ("column", f"{prefix.lower()}_clock_bar", prefix + "CKB"),
+                ("tap", "substrate"),
+                ("strip", [prefix + "M3"]), ("strip", [prefix + "M5", prefix + "M6"]),
+                ("strip", [prefix + "M8"]), ("strip", [prefix + "M10"]), ("strip", [prefix + "KQN"]),
+                ("strip", [prefix + "KY2N", prefix + "KC2N"]),
+                ("strip", [prefix + "KY1P", prefix + "KC1P"]), ("strip", [prefix + "M1", prefix + "M2"]),
+                ("strip", [prefix + "M4", prefix + "M7"]), ("strip", [prefix + "M9"]),
+                ("strip", [prefix + "KQP"]),
+                ("tap", "well"),
+            ]
+
+        # From the array outwards: write latch and driver, D register,
+        # read sense, Q register, so that DR and SO stay short
+        items = [
+            ("column", "vss", None),
+            ("column", "write_clock", "CW"),
+            ("column", "write_clock_bar", "CWB"),
+            ("tap", "substrate"),
+            ("strip", ["LN2", "LN1", "FN1", "FN2"]),
+            ("strip", named("WN")),
+            ("tap", "well"),
+            ("strip", named("WP")),
+            ("strip", ["FP2", "FP1", "LP1", "LP2"]),
+            ("column", "vdd", None),
+        ]
+        items += register("D")
+        items += [
+            ("column", "precharge", "PCHB"),
+            ("tap", "substrate"),
+            ("strip", named("SN")),
+            ("tap", "well"),
+            ("strip", named("SP")),
+            ("strip", named("KP")),
+            ("strip", named("PC")),
+        ]
+        items += register("Q")
+        # Each tier of a column group keeps two tracks of its own at the
+        # cell ends, so that the Metal3 lines over the group never meet.  D
+        # and Q share them with WBL and RBL, whose lines run below the cell.
+        # The tracks follow the bit lines' order across the group, which a
+        # turned cell reverses.
+        if turned:
+            wbl = 2 * (tiers - 1 - tier)
+            rbl = wbl + 1
+        else:
+            rbl = 2 * tier
+            wbl = rbl + 1
+        data, output = wbl, rbl
+        edges = {"WBL": ("left", wbl), "RBL": ("left", rbl), "D": ("right", data), "Q": ("right", output)}
+        self.cell = RowCell(self.name, height, devices, items, edges, self.ports)
+
+    def netlist(self):
+        return self.cell.netlist()
+
+    def drawing(self):
+        return self.cell.drawing
+
+
+class ColumnHead:
+    """Clocks of the column cells, from the CLK port.
+
+    CK and CKB clock the D and Q registers.  A chain of inverters delays
+    CK; PCHB is low while CK and its second delayed copy are both high, so
+    the precharge starts only after the Q register has sampled.  CW is high
+    while CK and its sixth delayed copy are both high, so the write data
+    latch opens only after the word line has fallen (design review,
+    finding 1), and it closes with CK, before the next write pulse.
+    """
+
+    ports = ("CLK", "CK", "CKB", "CW", "CWB", "PCHB", "VDD", "VSS")
+    PRECHARGE_TAP = 2
+    WRITE_TAP = 6
+
+    def __init__(self, sizes, height, layout):
+        self.name = "column_head"
+        devices = DeviceList(sizes["devices"])
+        add = devices.add
+
+        # Clock buffer and clock bar
+        add("CIP", "pmos", "CKI", "CLK", "VDD", "clock_in_p")
+        add("CIN", "nmos", "CKI", "CLK", "VSS", "clock_in_n")
+        add("CKP", "pmos", "CK", "CKI", "VDD", "clock_p")
+        add("CKN", "nmos", "CK", "CKI", "VSS", "clock_n")
+        add("CBP", "pmos", "CKB", "CK", "VDD", "clock_bar_p")
+        add("CBN", "nmos", "CKB", "CK", "VSS", "clock_bar_n")
+
+        # Delay chain
+        for stage in range(1, self.WRITE_TAP + 1):
+            before = "CK" if stage == 1 else f"E{stage - 1}"
+            add(f"DP{stage}", "pmos", f"E{stage}", before, "VDD", "delay_p")
+            add(f"DN{stage}", "nmos", f"E{stage}", before, "VSS", "delay_n")
+
+        # Precharge window
+        tap = f"E{self.PRECHARGE_TAP}"
+        add("PP1", "pmos", "PCHB", "CK", "VDD", "precharge_nand_p")
+        add("PP2", "pmos", "PCHB", tap, "VDD", "precharge_nand_p")
+        add("PN1", "nmos", "PCHB", "CK", "PX", "precharge_nand_n")
+        add("PN2", "nmos", "PX", tap, "VSS", "precharge_nand_n")
+
+        # Write latch window
+        tap = f"E{self.WRITE_TAP}"
+        add("WP1", "pmos", "CWB", "CK", "VDD", "write_nand_p")
+        add("WP2", "pmos", "CWB", tap, "VDD", "write_nand_p")
+        add("WN1", "nmos", "CWB", "CK", "WX", "write_nand_n")
+        add("WN2", "nmos", "WX", tap, "VSS", "write_nand_n")
+        add("CWP", "pmos", "CW", "CWB", "VDD", "write_clock_p")
+        add("CWN", "nmos", "CW", "CWB", "VSS", "write_clock_n")
+        self.devices = devices
+
+        def named(*prefixes):
+            return [d.name for d in devices
+                    if any(d.name == p or d.name.startswith(p + "_") for p in prefixes)]
+
+        def chain(stages):
+            return ([("tap", "substrate")] + [("strip", [f"DN{s}"]) for s in stages]
+                    + [("tap", "well")] + [("strip", [f"DP{s}"]) for s in reversed(stages)])
+
+        precharge_stages = range(1, self.PRECHARGE_TAP + 1)
+        write_stages = range(self.PRECHARGE_TAP + 1, self.WRITE_TAP + 1)
+        groups = {
+            "clock": [
+                ("tap", "substrate"),
+                ("strip", named("CIN")), ("strip", named("CKN")), ("strip", named("CBN")),
+                ("tap", "well"),
+                ("strip", named("CBP")), ("strip", named("CKP")), ("strip", named("CIP")),
+            ],
+            "precharge": chain(precharge_stages) + [
+                ("tap", "substrate"), ("strip", ["PN2", "PN1"]),
+                ("tap", "well"), ("strip", ["PP1", "PP2"]),
+            ],
+            "delay": chain(write_stages),
+            "write": [
+                ("tap", "substrate"), ("strip", ["WN2", "WN1"]), ("strip", named("CWN")),
+                ("tap", "well"), ("strip", named("CWP")), ("strip", ["WP1", "WP2"]),
+            ],
+        }
+
+        # The tiler gives the lanes that must line up with the column cells
+        items = []
+        for entry in layout:
+            if entry[0] == "group":
+                items += groups[entry[1]]
+            else:
+                items.append(entry)
+        self.cell = RowCell(self.name, height, devices, items, {}, self.ports)
+
+    def netlist(self):
+        return self.cell.netlist()
+
+    def drawing(self):
+        return self.cell.drawing
