@@ -29,7 +29,7 @@ DEVICE_KINDS = {
     },
     "column": {
         "latch_n": N, "latch_p": P, "latch_keep_n": N, "latch_keep_p": P, "write_n": N, "write_p": P,
-        "precharge_p": P, "keep_p": P, "sense_n": N, "sense_p": P,
+        "precharge_p": P, "keep_p": P, "sense_n": N, "sense_p": P, "hold_n": N, "hold_p": P,
     },
     "column_head": {
         f"{stage}_{kind}": (N if kind == "n" else P)

@@ -22,7 +22,9 @@ class ColumnCell:
     The D register captures D at the rising CLK edge.  The write data
     latch is transparent while CW is high, which starts a fixed delay after
     the edge, so WBL changes only after the word line has fallen (design
-    review, finding 1).  WBL is the latch's own output stage.  RBL is
+    review, finding 1).  WBL is the latch's own output stage.  Two slow
+    inverters delay D, for the hold of the D register behind its buffered
+    clock.  RBL is
     precharged while PCHB is low and held by a weak keeper; the sense
     inverter drives SO, which the Q register samples at the rising edge.
     """
@@ -55,8 +57,15 @@ class ColumnCell:
         add("SN", "nmos", "SO", "RBL", "VSS", "sense_n")
         add("SP", "pmos", "SO", "RBL", "VDD", "sense_p")
 
+        # Hold delay of D: the D register's clock comes through the column
+        # head's buffer, so D at the port may change before that edge ends
+        add("IP1", "pmos", "DB", "D", "VDD", "hold_p")
+        add("IN1", "nmos", "DB", "D", "VSS", "hold_n")
+        add("IP2", "pmos", "DD", "DB", "VDD", "hold_p")
+        add("IN2", "nmos", "DD", "DB", "VSS", "hold_n")
+
         # D and Q registers
-        devices.extend(register_devices(flipflop_sizes, "D", "D", "DCK", "DCKB", "DR"))
+        devices.extend(register_devices(flipflop_sizes, "D", "DD", "DCK", "DCKB", "DR"))
         devices.extend(register_devices(flipflop_sizes, "Q", "SO", "QCK", "QCKB", "Q"))
         self.devices = devices
 
@@ -92,6 +101,8 @@ class ColumnCell:
             ("strip", ["FP2", "FP1", "LP1", "LP2"]),
             ("column", "vdd", None),
         ]
+        items += [("tap", "substrate"), ("strip", ["IN1"]), ("strip", ["IN2"]),
+                  ("tap", "well"), ("strip", ["IP2"]), ("strip", ["IP1"])]
         items += register("D")
         items += [
             ("column", "precharge", "PCHB"),
@@ -128,12 +139,12 @@ class ColumnCell:
 class ColumnHead:
     """Clocks of the column cells, from the CLK port.
 
-    CK and CKB clock the D and Q registers.  A chain of inverters delays
-    CK; PCHB is low while CK and its second delayed copy are both high, so
-    the precharge starts only after the Q register has sampled.  CW is high
-    while CK and its sixth delayed copy are both high, so the write data
-    latch opens only after the word line has fallen (design review,
-    finding 1), and it closes with CK, before the next write pulse.
+    CK and CKB clock the D and Q registers.  PCHB is low while CK and a
+    copy delayed by two inverters are both high, so the precharge starts
+    only after the Q register has sampled.  CW is high while CK and a copy
+    delayed by six inverters are both high, so the write data latch opens
+    only after the word line has fallen (design review, finding 1), and it
+    closes with CK, before the next write pulse.
     """
 
     ports = ("CLK", "CK", "CKB", "CW", "CWB", "PCHB", "VDD", "VSS")
@@ -153,21 +164,23 @@ class ColumnHead:
         add("CBP", "pmos", "CKB", "CK", "VDD", "clock_bar_p")
         add("CBN", "nmos", "CKB", "CK", "VSS", "clock_bar_n")
 
-        # Delay chain
-        for stage in range(1, self.WRITE_TAP + 1):
-            before = "CK" if stage == 1 else f"E{stage - 1}"
-            add(f"DP{stage}", "pmos", f"E{stage}", before, "VDD", "delay_p")
-            add(f"DN{stage}", "nmos", f"E{stage}", before, "VSS", "delay_n")
+        # Two delay chains from CK, each beside the gate it feeds, so that no
+        # slow delayed edge runs along the head
+        for chain, stages in (("P", self.PRECHARGE_TAP), ("W", self.WRITE_TAP)):
+            for stage in range(1, stages + 1):
+                before = "CK" if stage == 1 else f"{chain}{stage - 1}"
+                add(f"{chain}DP{stage}", "pmos", f"{chain}{stage}", before, "VDD", "delay_p")
+                add(f"{chain}DN{stage}", "nmos", f"{chain}{stage}", before, "VSS", "delay_n")
 
         # Precharge window
-        tap = f"E{self.PRECHARGE_TAP}"
+        tap = f"P{self.PRECHARGE_TAP}"
         add("PP1", "pmos", "PCHB", "CK", "VDD", "precharge_nand_p")
         add("PP2", "pmos", "PCHB", tap, "VDD", "precharge_nand_p")
         add("PN1", "nmos", "PCHB", "CK", "PX", "precharge_nand_n")
         add("PN2", "nmos", "PX", tap, "VSS", "precharge_nand_n")
 
         # Write latch window
-        tap = f"E{self.WRITE_TAP}"
+        tap = f"W{self.WRITE_TAP}"
         add("WP1", "pmos", "CWB", "CK", "VDD", "write_nand_p")
         add("WP2", "pmos", "CWB", tap, "VDD", "write_nand_p")
         add("WN1", "nmos", "CWB", "CK", "WX", "write_nand_n")
@@ -180,12 +193,10 @@ class ColumnHead:
             return [d.name for d in devices
                     if any(d.name == p or d.name.startswith(p + "_") for p in prefixes)]
 
-        def chain(stages):
-            return ([("tap", "substrate")] + [("strip", [f"DN{s}"]) for s in stages]
-                    + [("tap", "well")] + [("strip", [f"DP{s}"]) for s in reversed(stages)])
+        def chain(name, stages):
+            return ([("tap", "substrate")] + [("strip", [f"{name}DN{s}"]) for s in range(1, stages + 1)]
+                    + [("tap", "well")] + [("strip", [f"{name}DP{s}"]) for s in range(stages, 0, -1)])
 
-        precharge_stages = range(1, self.PRECHARGE_TAP + 1)
-        write_stages = range(self.PRECHARGE_TAP + 1, self.WRITE_TAP + 1)
         groups = {
             "clock": [
                 ("tap", "substrate"),
@@ -193,11 +204,11 @@ class ColumnHead:
                 ("tap", "well"),
                 ("strip", named("CBP")), ("strip", named("CKP")), ("strip", named("CIP")),
             ],
-            "precharge": chain(precharge_stages) + [
+            "precharge": chain("P", self.PRECHARGE_TAP) + [
                 ("tap", "substrate"), ("strip", ["PN2", "PN1"]),
                 ("tap", "well"), ("strip", ["PP1", "PP2"]),
             ],
-            "delay": chain(write_stages),
+            "delay": chain("W", self.WRITE_TAP),
             "write": [
                 ("tap", "substrate"), ("strip", ["WN2", "WN1"]), ("strip", named("CWN")),
                 ("tap", "well"), ("strip", named("CWP")), ("strip", ["WP1", "WP2"]),
