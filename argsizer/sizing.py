@@ -31,9 +31,13 @@ DEVICE_KINDS = {
         "latch_n": N, "latch_p": P, "latch_keep_n": N, "latch_keep_p": P, "write_n": N, "write_p": P,
         "precharge_p": P, "keep_p": P, "sense_n": N, "sense_p": P, "hold_n": N, "hold_p": P,
     },
+    "column_register": {
+        "m1": P, "m2": P, "m3": N, "m4": P, "m5": N, "m6": N, "m7": P, "m8": N, "m9": P, "m10": N,
+        "keep_n": N, "keep_p": P, "keep_clock_n": N, "keep_clock_p": P, "clock_n": N, "clock_p": P,
+    },
     "column_head": {
         f"{stage}_{kind}": (N if kind == "n" else P)
-        for stage in ("clock_in", "clock", "clock_bar", "delay", "precharge_nand", "write_nand", "write_clock")
+        for stage in ("clock_in", "clock", "delay", "precharge_nand", "write_nand", "write_clock")
         for kind in ("n", "p")
     },
 }

@@ -126,8 +126,7 @@ class Columns:
     """
 
     NETS = {"write_clock": "CW", "write_clock_bar": "CWB", "precharge": "PCHB",
-            "d_clock": "CK", "d_clock_bar": "CKB", "q_clock": "CK", "q_clock_bar": "CKB",
-            "vss": None, "vdd": None}
+            "d_clock": "CK", "q_clock": "CK", "vss": None, "vdd": None}
 
     def __init__(self, cells, cell_width, bits):
         self.bits = bits
@@ -137,19 +136,19 @@ class Columns:
         count = min(self.per_group, bits)
         if count < 2:
             raise TileError("the column head needs two tiers of column cells, so at least two bits")
-        self.tiers = [ColumnCell(cells["column"], cells["tspc"], self.height, tier, count, False)
+        self.tiers = [ColumnCell(cells["column"], cells["column_register"], self.height, tier, count, False)
                       for tier in range(count)]
-        self.turned = [ColumnCell(cells["column"], cells["tspc"], self.height, tier, count, True)
+        self.turned = [ColumnCell(cells["column"], cells["column_register"], self.height, tier, count, True)
                        for tier in range(count)]
         self.length = self.tiers[0].drawing().width
         self.lanes = sorted((entry[1], entry[3], entry[4]) for entry in self.tiers[0].cell.placed
                             if entry[0] == "column")
 
         # Head lanes line up with the lanes of every tier
-        after = {(0, "d_clock_bar"): [("column", "port_clk", "CLK"), ("group", "clock")],
-                 (0, "q_clock_bar"): [("group", "precharge")],
-                 (1, "d_clock_bar"): [("group", "delay")],
-                 (1, "q_clock_bar"): [("group", "write")]}
+        after = {(0, "d_clock"): [("column", "port_clk", "CLK"), ("group", "clock")],
+                 (0, "q_clock"): [("group", "precharge")],
+                 (1, "d_clock"): [("group", "delay")],
+                 (1, "q_clock"): [("group", "write")]}
         layout = []
         for tier in range(len(self.tiers)):
             for x, key, _ in self.lanes:
@@ -619,10 +618,10 @@ class Tile:
                 body.append(f"Xwl{letter}{second_bit} {pointer(second_bit)} {nets['WIN']} {line}{second_bit} "
                             f"{line}{first_bit} VDD VSS {side.driver_second.name}")
         columns = self.columns
-        body.append(f"Xcolumn_head CLK CK CKB CW CWB PCHB VDD VSS {columns.head.name}")
+        body.append(f"Xcolumn_head CLK CK CW CWB PCHB VDD VSS {columns.head.name}")
         for bit in range(self.bits):
             cell = columns.cell(*divmod(bit, columns.per_group))
-            body.append(f"Xcolumn{bit} D[{bit}] Q[{bit}] WBL{bit} RBL{bit} CK CKB CK CKB CW CWB PCHB VDD VSS "
+            body.append(f"Xcolumn{bit} D[{bit}] Q[{bit}] WBL{bit} RBL{bit} CK CK CW CWB PCHB VDD VSS "
                         f"{cell.name}")
         header = subckt(self.name, self.ports(), body).split("\n", 1)
         leaves = [self.gaincell.netlist()]

@@ -10,8 +10,13 @@ pointer bench: ring pointers and word lines through the tile ports
 Xdut CLK WE RE RST WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 VDD 0 hub16x8
 
-* Power up from 0 V with reset held, so that no operating point is needed
-Vdd VDD 0 pwl(0 0 10n {vdd})
+* Power up from 0 V with reset held, so that no operating point is needed.
+* The ramp has a breakpoint every 0.5 ns: one long first step through
+* the ramp left some runs of the tile without convergence at 2 ns.
+Vdd VDD 0 pwl(0 0 0.5n {vdd*1/20} 1n {vdd*2/20} 1.5n {vdd*3/20} 2n {vdd*4/20} 2.5n
++ {vdd*5/20} 3n {vdd*6/20} 3.5n {vdd*7/20} 4n {vdd*8/20} 4.5n {vdd*9/20} 5n {vdd*10/20}
++ 5.5n {vdd*11/20} 6n {vdd*12/20} 6.5n {vdd*13/20} 7n {vdd*14/20} 7.5n {vdd*15/20} 8n
++ {vdd*16/20} 8.5n {vdd*17/20} 9n {vdd*18/20} 9.5n {vdd*19/20} 10n {vdd*20/20})
 Vwbl0 WBL0 0 0
 Vwbl1 WBL1 0 0
 Vwbl2 WBL2 0 0

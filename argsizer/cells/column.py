@@ -5,11 +5,15 @@ from .rowcell import RowCell
 from .tspc import flipflop_devices
 
 
-def register_devices(flipflop_sizes, prefix, data, clock, clock_bar, output):
-    """A pointer flip-flop without reset, on shared clock lines."""
-    rename = {"D": data, "CLK": clock, "CLKB": clock_bar, "Q": output, "VDD": "VDD", "VSS": "VSS"}
+def register_devices(flipflop_sizes, prefix, data, clock, output):
+    """A pointer flip-flop without reset, with its own clock inverter.
+
+    The inverter stays local: a shared CLKB lagged CLK by over a nanosecond
+    at ss, and the Y2 keeper it gates then fought the evaluation.
+    """
+    rename = {"D": data, "CLK": clock, "Q": output, "VDD": "VDD", "VSS": "VSS"}
     devices = []
-    for device in flipflop_devices(flipflop_sizes, None, local_clock=False):
+    for device in flipflop_devices(flipflop_sizes, None):
         nets = [rename.get(net, prefix + net) for net in (device.drain, device.gate, device.source)]
         devices += fingers(prefix + device.name, device.kind, nets[0], nets[1], nets[2],
                            {"w_um": device.w_um, "l_um": device.l_um})
@@ -29,7 +33,7 @@ class ColumnCell:
     inverter drives SO, which the Q register samples at the rising edge.
     """
 
-    ports = ("D", "Q", "WBL", "RBL", "DCK", "DCKB", "QCK", "QCKB", "CW", "CWB", "PCHB", "VDD", "VSS")
+    ports = ("D", "Q", "WBL", "RBL", "DCK", "QCK", "CW", "CWB", "PCHB", "VDD", "VSS")
 
     def __init__(self, sizes, flipflop_sizes, height, tier, tiers, turned):
         self.tier, self.turned = tier, turned
@@ -65,8 +69,8 @@ class ColumnCell:
         add("IN2", "nmos", "DD", "DB", "VSS", "hold_n")
 
         # D and Q registers
-        devices.extend(register_devices(flipflop_sizes, "D", "DD", "DCK", "DCKB", "DR"))
-        devices.extend(register_devices(flipflop_sizes, "Q", "SO", "QCK", "QCKB", "Q"))
+        devices.extend(register_devices(flipflop_sizes, "D", "DD", "DCK", "DR"))
+        devices.extend(register_devices(flipflop_sizes, "Q", "SO", "QCK", "Q"))
         self.devices = devices
 
         def named(*prefixes):
@@ -76,11 +80,11 @@ class ColumnCell:
         def register(prefix):
             return [
                 ("column", f"{prefix.lower()}_clock", prefix + "CK"),
-                ("column", f"{prefix.lower()}_clock_bar", prefix + "CKB"),
                 ("tap", "substrate"),
                 ("strip", [prefix + "M3"]), ("strip", [prefix + "M5", prefix + "M6"]),
                 ("strip", [prefix + "M8"]), ("strip", [prefix + "M10"]), ("strip", [prefix + "KQN"]),
-                ("strip", [prefix + "KY2N", prefix + "KC2N"]),
+                ("strip", [prefix + "KY2N", prefix + "KC2N"]), ("strip", [prefix + "CBN"]),
+                ("strip", [prefix + "CBP"]),
                 ("strip", [prefix + "KY1P", prefix + "KC1P"]), ("strip", [prefix + "M1", prefix + "M2"]),
                 ("strip", [prefix + "M4", prefix + "M7"]), ("strip", [prefix + "M9"]),
                 ("strip", [prefix + "KQP"]),
@@ -139,7 +143,7 @@ class ColumnCell:
 class ColumnHead:
     """Clocks of the column cells, from the CLK port.
 
-    CK and CKB clock the D and Q registers.  PCHB is low while CK and a
+    CK clocks the D and Q registers.  PCHB is low while CK and a
     copy delayed by two inverters are both high, so the precharge starts
     only after the Q register has sampled.  CW is high while CK and a copy
     delayed by six inverters are both high, so the write data latch opens
@@ -147,7 +151,7 @@ class ColumnHead:
     closes with CK, before the next write pulse.
     """
 
-    ports = ("CLK", "CK", "CKB", "CW", "CWB", "PCHB", "VDD", "VSS")
+    ports = ("CLK", "CK", "CW", "CWB", "PCHB", "VDD", "VSS")
     PRECHARGE_TAP = 2
     WRITE_TAP = 6
 
@@ -156,13 +160,11 @@ class ColumnHead:
         devices = DeviceList(sizes["devices"])
         add = devices.add
 
-        # Clock buffer and clock bar
+        # Clock buffer
         add("CIP", "pmos", "CKI", "CLK", "VDD", "clock_in_p")
         add("CIN", "nmos", "CKI", "CLK", "VSS", "clock_in_n")
         add("CKP", "pmos", "CK", "CKI", "VDD", "clock_p")
         add("CKN", "nmos", "CK", "CKI", "VSS", "clock_n")
-        add("CBP", "pmos", "CKB", "CK", "VDD", "clock_bar_p")
-        add("CBN", "nmos", "CKB", "CK", "VSS", "clock_bar_n")
 
         # Two delay chains from CK, each beside the gate it feeds, so that no
         # slow delayed edge runs along the head
@@ -200,9 +202,9 @@ class ColumnHead:
         groups = {
             "clock": [
                 ("tap", "substrate"),
-                ("strip", named("CIN")), ("strip", named("CKN")), ("strip", named("CBN")),
+                ("strip", named("CIN")), ("strip", named("CKN")),
                 ("tap", "well"),
-                ("strip", named("CBP")), ("strip", named("CKP")), ("strip", named("CIP")),
+                ("strip", named("CKP")), ("strip", named("CIP")),
             ],
             "precharge": chain("P", self.PRECHARGE_TAP) + [
                 ("tap", "substrate"), ("strip", ["PN2", "PN1"]),

@@ -1,0 +1,70 @@
+# Column periphery
+
+Each bit of hub16x8 has a column cell above the array: the D register, the write data latch and write driver on WBL, the RBL precharge, keeper and sense inverter, and the Q register. One column head, left of the column cells, makes their clocks from the CLK port. The circuit follows the Access timing and Periphery sections of the architecture.
+
+## Ports
+
+These are the ports of hub16x8 as built so far. EN and READY come with the wake logic.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | Clock; may stop low for any time |
+| WE | input | Write enable, sampled at the rising CLK edge |
+| RE | input | Read enable, sampled at the rising CLK edge |
+| RST | input | Pointer reset, high with CLK low; stands in for the wake logic |
+| D[7:0] | input | Write data, sampled at the rising CLK edge |
+| Q[7:0] | output | Read data, from one edge after the read's edge until the next edge |
+| VDD | supply | 3.3 V |
+| VSS | ground | |
+
+## Operation
+
+A write enabled at a rising edge captures D at that edge. In the low phase that follows, the word line of the newly selected word is high, and WBL holds the captured data. A read enabled at a rising edge raises the selected read word line in the low phase. A stored 1 turns on the storage transistor and discharges RBL, and the sense inverter gives SO high. The Q register samples SO at the next rising edge, so Q shows the word for the cycle after the read. The Q register samples at every edge, so after a cycle without a read Q is 0.
+
+| Phase | Column cell |
+|---|---|
+| Rising CLK | D and Q registers sample; WWL and RWL of the last access fall |
+| CLK high, after the precharge delay | Precharge pulls every RBL to VDD |
+| CLK high, after the write delay | The write data latch is transparent and WBL takes the captured data |
+| CLK low | The latch holds WBL; the selected word line is high; SO follows RBL |
+
+## Circuit
+
+### Column cell
+
+| Part | Devices | Function |
+|---|---|---|
+| Hold delay | IN1, IP1, IN2, IP2 | Two inverters of L = 2 um delay D into the D register |
+| D register | D-prefixed pointer flip-flop without reset | Samples D at the rising edge of CK into DR |
+| Write data latch | LN1, LN2, LP1, LP2, FN1, FN2, FP1, FP2 | Clocked inverter from DR, transparent while CW is high, with a clocked feedback from WBL |
+| Write driver | WN, WP | Drives WBL from the latch node LB |
+| Precharge | PC | Pulls RBL to VDD while PCHB is low |
+| Keeper | KP | Weak pmos, 0.3/2.0 um, holds a high RBL while SO is low |
+| Sense inverter | SN, SP | SO from RBL, with a strong pmos so that it trips above half VDD |
+| Q register | Q-prefixed pointer flip-flop without reset | Samples SO at the rising edge of CK into Q |
+
+The two registers are the pointer flip-flop of the pointer notes without its reset devices, with smaller devices of their own in the sizes file. Each keeps its local clock inverter. With a CKB shared by all column cells, CKB fell more than 1 ns after CK rose at ss, and the Y2 keeper it gates held the first write's 1 at 0.9 V. The write data latch holds WBL while CLK is low, for as long as the clock stops, because its feedback is static. The D register's clock comes through the column head's buffer, so the hold delay keeps D at the register stable until that edge has passed.
+
+### Column head
+
+| Part | Function |
+|---|---|
+| Clock buffer | CK from CLK through two inverters, the second of 4 and 2 fingers |
+| Precharge window | PCHB = NAND(CK, CK after two inverters), so the precharge starts after the Q register has sampled |
+| Write window | CW = AND(CK, CK after six inverters), and CWB, so WBL changes only after the word line has fallen (design review, finding 1); the latch closes with CK, before the next write pulse |
+
+Each window gate has its own delay chain from CK, beside the gate. A delayed edge that ran along the head picked up its wire and was three times slower in the extracted tile than in the schematic.
+
+## Layout
+
+A column cell is a periphery strip of the pointer notes turned upright. It is 5.67 um wide, three columns of gain cells, because the registers need the 12 tracks of a strip that high. So each group of three columns holds three column cells stacked above the array, one per tier, and hub16x8 has three groups. The third group holds bits 6 and 7 and reaches one column past the array. Groups alternate their orientation, so that neighbouring groups meet on a shared VSS or VDD rail.
+
+| Item | Place |
+|---|---|
+| Bit lines | Up on Metal2 from the array, across on Metal1, then up on Metal3 to their cell's lower end |
+| D and Q | From their cell's upper end up on Metal3 to the pins at the top of the tile |
+| Clock lanes | Metal1 lines across the head and every cell of a tier: CK (twice), CW, CWB and PCHB |
+| Supply lanes | Metal1 lines through every rail of their net, out to the straps of the write side's second driver column |
+| CLK | Metal3 from the CLK bus under the pointer heads up to the column head |
+
+Each tier keeps two tracks of its own at both cell ends, one for WBL and D and one for RBL and Q, so no two Metal3 lines of a group meet. Vias on neighbouring tracks are staggered, because Magic merges two vias 220 nm apart into one contact and shorted D to Q in the first build. The bit-line jogs take levels so that no landing meets a bit line still rising beside it. For the smallest gain cell of the test cases (bit lines 510 nm apart) no such order exists, and compile stops with an error; that case is a listed miss of the compile tests.
