@@ -26,9 +26,16 @@ Findings of the design review
      - high
      - WBL changes only after every WWL is below 10 % of VDDP, with three
        nominal fall times of margin.
-     - Not built yet: the write bench (1 then 0, 0 then 1,
-       write.hold_margin_ns). Pending rows hub16x8:spec:stored_one and
-       stored_zero.
+     - The write data latch opens only when CK and CK after four inverters
+       are both high (column notes). benches/write.sp writes 0x55 and 0xAA
+       alternately into words 1 to 15 and 0, so every bit goes 1 then 0 and
+       0 then 1 between neighbouring writes, and prints write.hold_margin_ns
+       with the stored levels, at tt, ss and ff in ``signoff run`` (rows
+       stored_one and stored_zero). tests/test_write_bench.py checks the
+       margin's post script: the least margin picked in both orders, a slow
+       word-line fall, and a WBL change inside the pulse read as a negative
+       margin. The pattern bench's wrap from word 15 to word 0 covers it at
+       the ports.
    * - 2
      - A latch clock gate carries the next cycle's enable through the low
        phase, so the last write of a burst and every isolated access are lost.
@@ -39,9 +46,13 @@ Findings of the design review
        checks in the head's netlist that WIN is gated by ENR and that only
        the pointer clock gate reads the latch. benches/pointer.sp drops WE
        and RE for one cycle each, 1 ns after an edge, and counts word-line
-       errors on the extracted tile at tt, ss and ff (pointer notes). The
-       pattern bench with its isolated write and read is not built yet;
-       pending row hub16x8:spec:pattern.
+       errors on the extracted tile at tt, ss and ff (pointer notes).
+       benches/pattern.sp has an isolated write, an isolated read and bursts
+       that end on word 0, with WE, RE and D changing 1 ns after each edge,
+       and is judged on the Q ports in ``signoff run`` (rows pattern and
+       pattern_mismatch). tests/test_pattern_bench.py replays the deck's
+       sources through two ring pointers and checks the words each edge
+       writes and reads.
    * - 3
      - EN low for a short time leaves VDDP charged, so the pointers keep stale
        words and READY rises at once.
@@ -66,7 +77,8 @@ Findings of the design review
        checks 20 fingers of 0.30 um in each device of the write driver's
        final stage, and tests/test_compile.py refuses a sizes file with 19
        fingers. LVS in ``signoff run`` holds the layout to the netlist. The
-       fault entry needs the write bench; pending row
+       write bench exists now; the fault's patch, its clean and patched runs
+       at ss and its entry are not written yet. Pending row
        unbuilt:fault:wl_driver_twentieth.
    * - 6
      - On two cores a pattern run of 110 to 140 s puts one sign-off of both
@@ -74,12 +86,11 @@ Findings of the design review
      - high
      - The pattern bench is held to 60 s by breakpoint-driven steps, C-only
        extraction and saving only ports.
-     - The array's sign-off time is recorded in the gain-cell notes. With
-       its pointers and word-line drivers the extracted tile has 2,022
-       devices, and the pointer bench (482 ns) took about 5.5 min of CPU time
-       per corner (pointer notes, Budget), so the 60 s pattern run is not in
-       reach yet. The pattern bench and the two-core CI timing are not built
-       yet.
+     - Not met. The budget notes record the devices of the extracted tile
+       (2,472), the time of one pattern run and of the whole ``signoff run``,
+       each with the run that made it. A pattern run takes minutes, not 60 s,
+       so the 60-minute two-core CI of the plan is out of reach with this
+       tile; the two-core run has not been timed.
    * - 7
      - A stored 0 under a high WBL at ff and 85 C rises, and the plan's 3 fF
        storage node and stored-1-only case were wrong.
@@ -105,7 +116,8 @@ Findings of the design review
        pattern bench reads the Q ports only; every port is labelled on metal
        in the top cell.
      - tests/test_tile.py checks that every port of hub16x8 is labelled on
-       metal inside the tile. The fault entries are not built yet.
+       metal inside the tile, and benches/pattern.sp reads only the Q ports.
+       The fault entries are not built yet.
 
 Cases of the second review
 --------------------------
@@ -130,8 +142,11 @@ written. Case 2 was also shown on the extracted array.
      - D is captured at the undelayed CLK edge, and the delayed edge only
        passes the captured value to WBL. Benches change D at a stated hold
        time near zero.
-     - Not built yet: the column periphery. Pending row
-       unbuilt:case:write_data_capture.
+     - Built: the D register takes D at the rising edge of CK, the buffered
+       CLK, and the write data latch only passes its output on (column
+       notes). The benches still change D 1 ns after the edge, as the
+       specification states; no run changes it at a hold near zero yet.
+       Pending row unbuilt:case:write_data_capture.
    * - 2
      - A read of 0 held by a clock stopped low leaves RBL floating. The off
        read transistors of the other 15 words discharge it, and the 0 reads
@@ -140,8 +155,9 @@ written. Case 2 was also shown on the extracted array.
      - The column periphery gets an RBL keeper, and the read sizing counts its
        current. A retention case stops CLK right after reading a 0.
      - benches/rbl_hold.sp on the extracted array: at ff and 85 C, RBL
-       reaches half VDD 57 us after the read starts. The keeper is not built
-       yet; pending row unbuilt:case:rbl_keeper.
+       reaches half VDD 57 us after the read starts. The keeper is built
+       (column notes); the retention case that checks it needs the retention
+       bench. Pending row unbuilt:case:rbl_keeper.
    * - 3
      - WE or RE high during wake moves a pointer before the hub sees READY,
        so the hub's first counted word is not word 1, and an edge between
@@ -177,3 +193,31 @@ These cases were found by the project's own runs, not by a review.
      - Y1 is held only high and Y2 only low, the levels whose loss would turn
        on M7 or M8, and both keepers are switched off while CLK is high.
      - benches/pointer.sp at tt, ss and ff and ``make race`` (pointer notes).
+   * - 2
+     - The column registers shared one CKB from the column head. At ss CKB
+       fell more than 1 ns after CK rose, and the Y2 keeper it gates held the
+       second stage near 0.9 V, so the first write of 1 after reset stored 0.
+     - high
+     - Each column register keeps its own clock inverter, as the pointer
+       flip-flops do.
+     - ``signoff sim`` of the write bench at ss (column notes).
+   * - 3
+     - The first tile shorted D to Q in every column. Magic merges vias less
+       than about 230 nm apart into one contact, and the D and Q vias at the
+       top of each column cell stood 220 nm apart on neighbouring tracks.
+     - high
+     - Vias on neighbouring tracks are staggered along the cell.
+     - LVS in ``signoff run``.
+   * - 4
+     - Runs stopped on a time step too small at the node between the two
+       series nmos of one write data latch, a node of a few attofarads: at ff
+       in a study, then in the write run at tt and in several mismatch runs
+       of the pattern in a ``signoff run``. Without KLU, and with a larger
+       gmin or a shunt on every node, the ff run stopped at the same place.
+     - high
+     - The write data latch is built of transfer gates and has no such node.
+       Every sign-off run also damps the trapezoidal rule (xmu = 0.4 in the
+       configuration's spice options), which alone carried the ff study past
+       that point.
+     - The write and pattern runs in ``signoff run``.
+

@@ -26,7 +26,8 @@ class ColumnCell:
     The D register captures D at the rising CLK edge.  The write data
     latch is transparent while CW is high, which starts a fixed delay after
     the edge, so WBL changes only after the word line has fallen (design
-    review, finding 1).  WBL is the latch's own output stage.  Two slow
+    review, finding 1).  WBL is the latch's own output stage, and the latch
+    closes through WBL.  Two slow
     inverters delay D, for the hold of the D register behind its buffered
     clock.  RBL is
     precharged while PCHB is low and held by a weak keeper; the sense
@@ -41,19 +42,20 @@ class ColumnCell:
         devices = DeviceList(sizes["devices"])
         add = devices.add
 
-        # Write data latch; WBL feeds back to the latch node LB
-        add("LN1", "nmos", "LB", "DR", "LX1", "latch_n")
-        add("LN2", "nmos", "LX1", "CW", "VSS", "latch_n")
-        add("LP1", "pmos", "LB", "DR", "LX2", "latch_p")
-        add("LP2", "pmos", "LX2", "CWB", "VDD", "latch_p")
-        add("FN1", "nmos", "LB", "WBL", "FX1", "latch_keep_n")
-        add("FN2", "nmos", "FX1", "CWB", "VSS", "latch_keep_n")
-        add("FP1", "pmos", "LB", "WBL", "FX2", "latch_keep_p")
-        add("FP2", "pmos", "FX2", "CW", "VDD", "latch_keep_p")
+        # Write data latch: transfer gates into LB and back from WBL, so that
+        # no node of the latch hangs between two off transistors.  Such a
+        # node in a clocked-inverter latch stopped runs at tt and ff on a
+        # time step too small.
+        add("TN", "nmos", "LB", "CW", "DR", "latch_n")
+        add("TP", "pmos", "LB", "CWB", "DR", "latch_p")
+        add("FN", "nmos", "LB", "CWB", "WBL", "latch_keep_n")
+        add("FP", "pmos", "LB", "CW", "WBL", "latch_keep_p")
+        add("BN", "nmos", "LBX", "LB", "VSS", "latch_n")
+        add("BP", "pmos", "LBX", "LB", "VDD", "latch_p")
 
         # Write driver
-        add("WN", "nmos", "WBL", "LB", "VSS", "write_n")
-        add("WP", "pmos", "WBL", "LB", "VDD", "write_p")
+        add("WN", "nmos", "WBL", "LBX", "VSS", "write_n")
+        add("WP", "pmos", "WBL", "LBX", "VDD", "write_p")
 
         # Precharge, keeper and sense inverter
         add("PC", "pmos", "RBL", "PCHB", "VDD", "precharge_p")
@@ -98,11 +100,11 @@ class ColumnCell:
             ("column", "write_clock", "CW"),
             ("column", "write_clock_bar", "CWB"),
             ("tap", "substrate"),
-            ("strip", ["LN2", "LN1", "FN1", "FN2"]),
+            ("strip", ["TN"]), ("strip", ["FN"]), ("strip", ["BN"]),
             ("strip", named("WN")),
             ("tap", "well"),
             ("strip", named("WP")),
-            ("strip", ["FP2", "FP1", "LP1", "LP2"]),
+            ("strip", ["BP"]), ("strip", ["FP"]), ("strip", ["TP"]),
             ("column", "vdd", None),
         ]
         items += [("tap", "substrate"), ("strip", ["IN1"]), ("strip", ["IN2"]),
@@ -146,14 +148,14 @@ class ColumnHead:
     CK clocks the D and Q registers.  PCHB is low while CK and a
     copy delayed by two inverters are both high, so the precharge starts
     only after the Q register has sampled.  CW is high while CK and a copy
-    delayed by six inverters are both high, so the write data latch opens
+    delayed by four inverters are both high, so the write data latch opens
     only after the word line has fallen (design review, finding 1), and it
     closes with CK, before the next write pulse.
     """
 
     ports = ("CLK", "CK", "CW", "CWB", "PCHB", "VDD", "VSS")
     PRECHARGE_TAP = 2
-    WRITE_TAP = 6
+    WRITE_TAP = 4
 
     def __init__(self, sizes, height, layout):
         self.name = "column_head"

@@ -2,7 +2,7 @@
 
 argsizer builds small burst buffers for the 3.3 V always-on domain of SG13G2 sensor hubs. A buffer is a ring-pointer FIFO of three-transistor gain cells: the hub powers it, fills it, drains it and powers it off. argsizer sizes the periphery from equations, writes one SPICE subcircuit and one klayout.db script per leaf cell, tiles them into one layout with make, and proves its numbers in ngspice.
 
-The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array with its two ring pointers and word-line drivers, and its bit lines are still ports. The column periphery, the wake logic, the sizer and the views follow. signoff/pending lists every part that is not built or not met yet.
+The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, and its column periphery, with ports CLK, WE, RE, RST, D[7:0], Q[7:0], VDD and VSS. The wake logic, the sizer and the views follow. signoff/pending lists every part that is not built or not met yet.
 
 ## Set-up
 
@@ -33,6 +33,17 @@ make -C build/hub16x8 PYTHON=$PWD/build/venv/bin/python
 ```
 
 compile writes the leaf netlists and layout scripts, the tile netlist hub16x8.spice, the tiler tile.py, footprints.json and a Makefile. make draws each leaf cell and then the tile, build/hub16x8/hub16x8.gds. Nothing under build/ is committed.
+
+## Benches
+
+`signoff run` judges the rows of the specification on the extracted tile. You can run one bench while you work:
+
+```
+signoff sim signoff/hub16x8.toml write                          # stored 1 and 0 and the write hold, at tt, ss and ff
+signoff sim signoff/hub16x8.toml pattern --corner tt --samples 0  # the 32-access pattern and its energy
+```
+
+The write bench writes 16 words and prints write.stored_one_v, write.stored_zero_v and write.hold_margin_ns. The pattern bench writes 16 words and reads them back on the Q ports, and prints pattern.bit_errors and pattern.energy_pj. Both hand their data to a post script in benches/, which computes the figures. benches/pattern.sp is generated: edit the table in benches/make_pattern.py and run `python3 benches/make_pattern.py`.
 
 ## Studies
 

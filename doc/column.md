@@ -36,14 +36,14 @@ A write enabled at a rising edge captures D at that edge. In the low phase that 
 |---|---|---|
 | Hold delay | IN1, IP1, IN2, IP2 | Two inverters of L = 2 um delay D into the D register |
 | D register | D-prefixed pointer flip-flop without reset | Samples D at the rising edge of CK into DR |
-| Write data latch | LN1, LN2, LP1, LP2, FN1, FN2, FP1, FP2 | Clocked inverter from DR, transparent while CW is high, with a clocked feedback from WBL |
-| Write driver | WN, WP | Drives WBL from the latch node LB |
+| Write data latch | TN, TP, BN, BP, FN, FP | Transfer gate from DR into LB while CW is high, inverter to LBX, and a weak transfer gate from WBL back into LB while CW is low |
+| Write driver | WN, WP | Drives WBL from LBX |
 | Precharge | PC | Pulls RBL to VDD while PCHB is low |
 | Keeper | KP | Weak pmos, 0.3/2.0 um, holds a high RBL while SO is low |
 | Sense inverter | SN, SP | SO from RBL, with a strong pmos so that it trips above half VDD |
 | Q register | Q-prefixed pointer flip-flop without reset | Samples SO at the rising edge of CK into Q |
 
-The two registers are the pointer flip-flop of the pointer notes without its reset devices, with smaller devices of their own in the sizes file. Each keeps its local clock inverter. With a CKB shared by all column cells, CKB fell more than 1 ns after CK rose at ss, and the Y2 keeper it gates held the first write's 1 at 0.9 V. The write data latch holds WBL while CLK is low, for as long as the clock stops, because its feedback is static. The D register's clock comes through the column head's buffer, so the hold delay keeps D at the register stable until that edge has passed.
+The two registers are the pointer flip-flop of the pointer notes without its reset devices, with smaller devices of their own in the sizes file. Each keeps its local clock inverter. With a CKB shared by all column cells, CKB fell more than 1 ns after CK rose at ss, and the Y2 keeper it gates held the first write's 1 at 0.9 V. The write data latch holds WBL while CLK is low, for as long as the clock stops, because its feedback is static. It is built of transfer gates, so none of its nodes hangs between two off transistors. The first latch was a clocked inverter, and the node between its two series nmos, with a few attofarads on it, stopped runs at tt and ff on a time step too small. The D register's clock comes through the column head's buffer, so the hold delay keeps D at the register stable until that edge has passed.
 
 ### Column head
 
@@ -51,7 +51,7 @@ The two registers are the pointer flip-flop of the pointer notes without its res
 |---|---|
 | Clock buffer | CK from CLK through two inverters, the second of 4 and 2 fingers |
 | Precharge window | PCHB = NAND(CK, CK after two inverters), so the precharge starts after the Q register has sampled |
-| Write window | CW = AND(CK, CK after six inverters), and CWB, so WBL changes only after the word line has fallen (design review, finding 1); the latch closes with CK, before the next write pulse |
+| Write window | CW = AND(CK, CK after four inverters), and CWB, so WBL changes only after the word line has fallen (design review, finding 1); the latch closes with CK, before the next write pulse |
 
 Each window gate has its own delay chain from CK, beside the gate. A delayed edge that ran along the head picked up its wire and was three times slower in the extracted tile than in the schematic.
 
