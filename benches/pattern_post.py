@@ -1,76 +1,14 @@
 """Pattern bench figures from pattern.txt"""
 
-import math
 import os
 import sys
-from bisect import bisect_left
 from pathlib import Path
 
 from make_pattern import CYCLES, WORDS, WORDS_MOVED, reads
+from waveform import Unmeasurable, read_table, rising_edges, value_at
 
 SAMPLE_BEFORE_EDGE = 0.5e-9
 ONE_ABOVE, ZERO_BELOW = 0.8, 0.2
-
-
-class Unmeasurable(Exception):
-    pass
-
-
-def read_table(path, wanted):
-    """Time and the wanted columns of a wrdata file, each a list of floats."""
-    if not path.is_file():
-        raise Unmeasurable(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise Unmeasurable(f"{path} is empty")
-    header = [name.lower() for name in lines[0].split()]
-    if header[:1] != ["time"]:
-        raise Unmeasurable(f"{path.name} does not start with a time column")
-    missing = [name for name in wanted if name not in header]
-    if missing:
-        raise Unmeasurable(f"{path.name} has no column {missing[0]}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise Unmeasurable(f"{path.name} line {number} has {len(words)} values, not {len(header)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise Unmeasurable(f"{path.name} line {number} is not all numbers") from None
-        if not all(map(math.isfinite, values)):
-            raise Unmeasurable(f"{path.name} line {number} holds a value that is not finite")
-        if rows and values[0] < rows[-1][0]:
-            raise Unmeasurable(f"{path.name} line {number} goes back in time")
-        rows.append(values)
-    if len(rows) < 2:
-        raise Unmeasurable(f"{path.name} holds fewer than two time points")
-
-    columns = list(zip(*rows))
-    table = {"time": list(columns[0])}
-    for name in wanted:
-        table[name] = list(columns[header.index(name)])
-    print(f"read {len(rows)} time points of {len(wanted)} vectors from {path.name}")
-    return table
-
-
-def value_at(time, values, at):
-    """Linear interpolation of values at the moment at."""
-    if not time[0] <= at <= time[-1]:
-        raise Unmeasurable(f"{at * 1e9:.3f} ns lies outside the run")
-    index = max(1, bisect_left(time, at))
-    t0, t1 = time[index - 1], time[index]
-    if t1 == t0:
-        return values[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (at - t0) / (t1 - t0)
-
-
-def rising_edges(time, clock, supply):
-    """Moments where CLK rises through half the supply."""
-    half = supply / 2
-    return [time[index - 1] + (time[index] - time[index - 1]) * (half - clock[index - 1]) / (clock[index] - clock[index - 1])
-            for index in range(1, len(time)) if clock[index - 1] < half <= clock[index]]
 
 
 def energy(time, power, start, stop):

@@ -8,9 +8,8 @@ pointer hold bench: CLK stopped low with the keepers holding
 .param stop={first+3*period+period/2}
 .param resume={stop+100u}
 
-* Tile under test; bit lines are held, since the pointers do not use them
-Xdut CLK WE RE RST WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7
-+ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 VDD 0 hub16x8
+* Tile under test; D is held low and Q left open, since the pointers use neither
+Xdut CLK WE RE RST D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD 0 hub16x8
 
 * Power up from 0 V with reset held, so that no operating point is needed.
 * The ramp has a breakpoint every 0.5 ns: one long first step through
@@ -19,22 +18,14 @@ Vdd VDD 0 pwl(0 0 0.5n {vdd*1/20} 1n {vdd*2/20} 1.5n {vdd*3/20} 2n {vdd*4/20} 2.
 + {vdd*5/20} 3n {vdd*6/20} 3.5n {vdd*7/20} 4n {vdd*8/20} 4.5n {vdd*9/20} 5n {vdd*10/20}
 + 5.5n {vdd*11/20} 6n {vdd*12/20} 6.5n {vdd*13/20} 7n {vdd*14/20} 7.5n {vdd*15/20} 8n
 + {vdd*16/20} 8.5n {vdd*17/20} 9n {vdd*18/20} 9.5n {vdd*19/20} 10n {vdd*20/20})
-Vwbl0 WBL0 0 0
-Vwbl1 WBL1 0 0
-Vwbl2 WBL2 0 0
-Vwbl3 WBL3 0 0
-Vwbl4 WBL4 0 0
-Vwbl5 WBL5 0 0
-Vwbl6 WBL6 0 0
-Vwbl7 WBL7 0 0
-Vrbl0 RBL0 0 {vdd}
-Vrbl1 RBL1 0 {vdd}
-Vrbl2 RBL2 0 {vdd}
-Vrbl3 RBL3 0 {vdd}
-Vrbl4 RBL4 0 {vdd}
-Vrbl5 RBL5 0 {vdd}
-Vrbl6 RBL6 0 {vdd}
-Vrbl7 RBL7 0 {vdd}
+Vd0 D0 0 0
+Vd1 D1 0 0
+Vd2 D2 0 0
+Vd3 D3 0 0
+Vd4 D4 0 0
+Vd5 D5 0 0
+Vd6 D6 0 0
+Vd7 D7 0 0
 
 * Four edges, the stop after the fourth, then four more edges
 Vclk_before CLK_BEFORE 0 pulse(0 {vdd} {first-0.1n} 0.2n 0.2n {period/2-0.2n} {period} 4)

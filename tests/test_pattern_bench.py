@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, read_columns, run_on_stand_in
 
 DECK = ROOT / "benches" / "pattern.sp"
 POST = ROOT / "benches" / "pattern_post.py"
@@ -124,26 +124,8 @@ def run_post(folder):
 
 def run_bench(folder, waves, period_ns=None):
     """Run the deck as signoff lays it out, with the row's parameters appended, then the post script."""
-    title, body = DECK.read_text().split("\n", 1)
-    body = "\n".join(line for line in body.splitlines() if line.strip().lower() != ".end")
-    tail = f".param vdd={VDD}\n" + (f".param period_ns={period_ns}\n" if period_ns else "")
-    tail += ".param " + " ".join(f"signoff_spare{n}=0" for n in range(3)) + "\n.end\n"
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "standin.sp").write_text(stand_in(waves))
-    (folder / "run.sp").write_text(f"* {title}\n.param vdd={VDD}\n.include standin.sp\n{body}\n{tail}")
-    print(f"running the pattern bench on the stand-in, period_ns {period_ns or 'default'}")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    if result.returncode or re.search(r"(?m)^\s*Error|failed!|Timestep too small", log):
-        raise RuntimeError("pattern bench did not run cleanly:\n" + log[-2000:])
+    run_on_stand_in(DECK, folder, stand_in(waves), VDD, period_ns)
     return run_post(folder)
-
-
-def read_columns(path):
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    rows = [[float(word) for word in line.split()] for line in lines[1:]]
-    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
 def applied(columns, at_ns):

@@ -53,8 +53,8 @@ def waveform(selected, word, level=VDD, glitch=None):
 def stand_in(write=WRITE, read=READ, drop=None, levels=None, glitches=None):
     """A hub16x8 of ideal sources with the given word-line sequence."""
     levels, glitches = levels or {}, glitches or {}
-    lines = [".subckt hub16x8 CLK WE RE RST " + " ".join(f"WBL{b}" for b in range(8)) + " "
-             + " ".join(f"RBL{b}" for b in range(8)) + " VDD VSS"]
+    lines = [".subckt hub16x8 CLK WE RE RST " + " ".join(f"D{b}" for b in range(8)) + " "
+             + " ".join(f"Q{b}" for b in range(8)) + " VDD VSS"]
     for prefix, selected in (("wwl", write), ("rwl", read)):
         for word in range(16):
             name = f"{prefix}{word}"

@@ -30,8 +30,8 @@ def stand_in(after=AFTER, stray=None, kept=None):
     kept = kept or {}
     lines = [".subckt stand_ff params: level_qb=0 level_y1=0 level_y2=0",
              "Vqb qb 0 {level_qb}", "Vy1 y1 0 {level_y1}", "Vy2 y2 0 {level_y2}", ".ends",
-             ".subckt hub16x8 CLK WE RE RST " + " ".join(f"WBL{b}" for b in range(8)) + " "
-             + " ".join(f"RBL{b}" for b in range(8)) + " VDD VSS"]
+             ".subckt hub16x8 CLK WE RE RST " + " ".join(f"D{b}" for b in range(8)) + " "
+             + " ".join(f"Q{b}" for b in range(8)) + " VDD VSS"]
     for prefix in ("wwl", "rwl"):
         for word in range(16):
             starts = [40.0 + 20.0 * n for n, w in enumerate(BEFORE[prefix]) if w == word]

@@ -1,7 +1,7 @@
 """Column periphery: registers, write driver, precharge and read sense"""
 
 from .devices import DeviceList, fingers
-from .rowcell import RowCell
+from .rowcell import RowCell, with_groups
 from .tspc import flipflop_devices
 
 
@@ -220,12 +220,7 @@ class ColumnHead:
         }
 
         # The tiler gives the lanes that must line up with the column cells
-        items = []
-        for entry in layout:
-            if entry[0] == "group":
-                items += groups[entry[1]]
-            else:
-                items.append(entry)
+        items = with_groups(layout, groups)
         self.cell = RowCell(self.name, height, devices, items, {}, self.ports)
 
     def netlist(self):

@@ -1,7 +1,7 @@
 """Pointer head: enable register, clock gate, access window and reset buffers"""
 
 from .devices import DeviceList, fingers
-from .rowcell import RowCell
+from .rowcell import RowCell, with_groups
 from .tspc import flipflop_devices
 
 
@@ -105,12 +105,7 @@ class PointerHead:
         }
 
         # The tiler gives the lanes that must line up with the columns above
-        items = []
-        for entry in layout:
-            if entry[0] == "group":
-                items += groups[entry[1]]
-            else:
-                items.append(entry)
+        items = with_groups(layout, groups)
         self.cell = RowCell(self.name, height, devices, items, {}, self.ports)
 
     def netlist(self):

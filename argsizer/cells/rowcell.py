@@ -41,6 +41,17 @@ class CellError(ValueError):
     """A periphery cell that cannot be drawn"""
 
 
+def with_groups(layout, groups):
+    """Items of a layout whose ("group", name) entries stand for groups[name]."""
+    items = []
+    for entry in layout:
+        if entry[0] == "group":
+            items += groups[entry[1]]
+        else:
+            items.append(entry)
+    return items
+
+
 @dataclass
 class Terminal:
     net: str

@@ -4,18 +4,7 @@ Each side of hub16x8 has a ring pointer of 16 flip-flops, a word-line driver for
 
 ## Ports
 
-These are the ports of hub16x8 as built so far. EN and READY come with the wake logic, D and Q with the column periphery.
-
-| Port | Direction | Function |
-|---|---|---|
-| CLK | input | Clock; may stop low for any time |
-| WE | input | Write enable, sampled at the rising CLK edge |
-| RE | input | Read enable, sampled at the rising CLK edge |
-| RST | input | Pointer reset, high with CLK low; stands in for the wake logic |
-| WBL[7:0] | input | Write bit lines, driven by the bench until the column periphery exists |
-| RBL[7:0] | inout | Read bit lines, held by the bench until the column periphery exists |
-| VDD | supply | 3.3 V |
-| VSS | ground | |
+The ports of hub16x8 are listed in the column notes. The pointers use CLK, WE, RE and RST.
 
 ## Circuit
 
@@ -87,6 +76,8 @@ All periphery cells are drawn by one strip generator (argsizer/cells/rowcell.py)
 The tile is 276.72 um wide: 166.23 um of write side, 17.52 um of array with its row edges and 92.97 um of read side. The slots span the 47.04 um of the array. The heads, a 1.4 um gap for the lower ring turn, the CLK, RST and VDD buses and the WE and RE stubs add 10.2 um below, and the upper ring turn 0.85 um above. The extracted tile has 2,022 devices: 384 in the array, 640 in the flip-flops, 784 in the write drivers (640 of them the final-stage fingers), 96 in the read drivers and 118 in the heads. DRC, LVS and extraction pass in `signoff run`. The generator was also built at the smallest and the largest gain cell of tests/cases (slots of 4.78 and 9.08 um), at 8 x 8 and at 16 x 3, each compiled into build/hub16x8 in turn and run through `signoff run signoff/hub16x8.toml --only drawn`. DRC, LVS and extraction passed for each.
 
 ## Pointer bench
+
+The runs on this page were made on the tile before its column periphery was added, when the bit lines were ports, and with a power-up ramp of one 10 ns step. The pointer benches now hold D low and leave Q open, and ramp the supply in 0.5 ns steps; they have not been run again on the whole tile.
 
 benches/pointer.sp runs on the extracted tile. After a reset it gives 20 write-enabled and 20 read-enabled cycles at 50 MHz, with WE and RE each dropped for one cycle 1 ns after an edge (WE at edge 11, RE at edge 16). After every edge it checks both sides. The word line that the count of enabled edges selects must be above 90 % of VDD late in the low phase, and every other word line must stay below 10 % of VDD for the whole cycle, except the one selected before, which is falling. The tile powers up from 0 V with RST high, so no operating point is needed. The figures below come from this run, on the extracted netlist:
 
