@@ -12,8 +12,17 @@ write bench: stored levels and write hold on the storage nodes
 .param period_ns=20
 .param period={period_ns*1n} first=40n
 
-* Tile under test, with Q left open
+* Tile under test.  Each Q drives 10 fF, the hub's input and its wire.  One
+* run with nothing on Q stopped on a time step too small while the Q outputs switched.
 Xdut CLK WE RE RST D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD 0 hub16x8
+Cq0 Q0 0 10f
+Cq1 Q1 0 10f
+Cq2 Q2 0 10f
+Cq3 Q3 0 10f
+Cq4 Q4 0 10f
+Cq5 Q5 0 10f
+Cq6 Q6 0 10f
+Cq7 Q7 0 10f
 
 * Power up from 0 V with reset held, so that no operating point is needed.
 * The ramp has a breakpoint every 0.5 ns: one long first step through

@@ -68,3 +68,21 @@ A column cell is a periphery strip of the pointer notes turned upright. It is 5.
 | CLK | Metal3 from the CLK bus under the pointer heads up to the column head |
 
 Each tier keeps two tracks of its own at both cell ends, one for WBL and D and one for RBL and Q, so no two Metal3 lines of a group meet. Vias on neighbouring tracks are staggered, because Magic merges two vias 220 nm apart into one contact and shorted D to Q in the first build. The bit-line jogs take levels so that no landing meets a bit line still rising beside it. For the smallest gain cell of the test cases (bit lines 510 nm apart) no such order exists, and compile stops with an error; that case is a listed miss of the compile tests.
+
+## Runs
+
+### Write bench
+
+`signoff run signoff/hub16x8.toml` runs benches/write.sp on the extracted tile. It writes 0x55 and 0xAA alternately into words 1 to 15 and 0, so each bit goes 1 then 0 and 0 then 1 between neighbouring words, and the corner words 15 and 0 take both levels. Each storage node is sampled as its word line falls through 10 % of VDD.
+
+| Corner | write.stored_one_v | write.stored_zero_v | write.hold_margin_ns |
+|---|---|---|---|
+| tt, 27 C, 3.30 V | 2.201 | -0.306 | 1.70 |
+| ss, 85 C, 2.97 V | 1.912 | -0.280 | 2.49 |
+| ff, -40 C, 3.63 V | 2.494 | -0.321 | 1.20 |
+
+The limits are a stored 1 of at least 1.5 V and a stored 0 from -0.5 V to 0.3 V. The hold margin is the time from the word line's 10 % point to the first WBL change. Three nominal fall times of the write word line are 0.63 ns (pointer notes), and the least margin, at ff, is 1.20 ns.
+
+A written 0 ends below 0 V: as the word line falls, the write transistor's channel charge and overlap pull the storage node down.
+
+The stored 1 is checked against a hand calculation, the word-line level minus the write transistor's threshold at its own source bias. A DC sweep of the 0.3/1.0 um write transistor with gate and drain at 3.3 V passes the kit's threshold current (100 nA at W/L = 1/0.45, per square) at a source level of 2.28 V at tt. The write bench's 2.20 V lies 0.08 V below it, the charge lost as the word line falls. tests/test_stored_level.py repeats the comparison on one gain cell with the tile's word-line edges, and checks that a sample on the rising edge would read about 0 V.
