@@ -220,4 +220,14 @@ These cases were found by the project's own runs, not by a review.
        configuration's spice options), which alone carried the ff study past
        that point.
      - The write and pattern runs in ``signoff run``.
+   * - 5
+     - A mismatch run of the pattern bench stopped on a time step too small
+       at 43 ns, while the Q outputs, with nothing on them, switched for the
+       first time. The same sample ran through with 10 fF on each Q, with the
+       default step tolerances, and with gear integration, so the cause was
+       not pinned down.
+     - medium
+     - The write and pattern benches load each Q with 10 fF, the hub's input
+       and its wire.
+     - The 40 mismatch runs and the corner runs of ``signoff run``.
 

@@ -26,9 +26,9 @@ LOAD = 100e-6
 
 # Edges of the writes and reads by hand, numbered from 1, with their words
 BURST = [*range(2, 16), 0]
-WRITE_EDGES = {2: 1} | {4 + index: word for index, word in enumerate(BURST)}
-READ_EDGES = {20: 1} | {22 + index: word for index, word in enumerate(BURST)}
-LAST_EDGE = 38
+WRITE_EDGES = {1: 1} | {3 + index: word for index, word in enumerate(BURST)}
+READ_EDGES = {18: 1} | {20 + index: word for index, word in enumerate(BURST)}
+LAST_EDGE = 36
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
@@ -38,7 +38,7 @@ def edge(n, period):
 
 
 def energy_pj(current, period):
-    """Energy per word of a constant current drawn from edge 1 to edge 38."""
+    """Energy per word of a constant current drawn from edge 1 to edge 36."""
     return VDD * current * (edge(LAST_EDGE, period) - edge(1, period)) * 1e-9 / 16 * 1e12
 
 
@@ -176,9 +176,9 @@ def test_table_follows_the_plan():
     assert writes == WRITE_EDGES and reads == READ_EDGES
     assert len(make_pattern.CYCLES) == LAST_EDGE
 
-    # One isolated write and one isolated read, idle on each side
-    assert make_pattern.CYCLES[0] == make_pattern.CYCLES[2] == (None, None)
-    assert make_pattern.CYCLES[18] == make_pattern.CYCLES[20] == (None, None)
+    # One isolated write and one isolated read: no access of their kind on either side
+    assert make_pattern.CYCLES[1] == (None, None)
+    assert make_pattern.CYCLES[16][1] is None and make_pattern.CYCLES[18] == (None, None)
 
     # Lone 1s in the corner words, and a mix in bits 1-6 of the others
     assert WORDS[0] == 0x01 and WORDS[15] == 0x80
@@ -193,8 +193,8 @@ def test_table_follows_the_plan():
 
 @needs_ngspice
 def test_clean_run_has_no_errors_and_the_hand_energy(tmp_path):
-    # 3.3 V times 100 uA over 37 cycles of 20 ns, shared by 16 words
-    assert energy_pj(LOAD, PERIOD) == pytest.approx(15.2625)
+    # 3.3 V times 100 uA over 35 cycles of 20 ns, shared by 16 words
+    assert energy_pj(LOAD, PERIOD) == pytest.approx(14.4375)
     result, figures = run_bench(tmp_path, waveforms())
     assert result.returncode == 0
     assert figures["bit_errors"] == 0
@@ -241,18 +241,18 @@ def test_post_gives_the_hand_figures(tmp_path):
 @pytest.mark.parametrize("bit, level, errors", [(1, 0.79, 1), (1, 0.81, 0), (0, 0.21, 1), (0, 0.19, 0)],
                          ids=["one_just_low", "one_just_high_enough", "zero_just_high", "zero_just_low_enough"])
 def test_q_level_just_past_and_just_inside_its_threshold(tmp_path, bit, level, errors):
-    # Word 5 (0x7E), read at edge 25, has a 1 in bit 1 and a 0 in bit 0
-    _, figures = post_on(tmp_path, levels={(25, bit): level})
+    # Word 5 (0x7E), read at edge 23, has a 1 in bit 1 and a 0 in bit 0
+    _, figures = post_on(tmp_path, levels={(23, bit): level})
     assert figures["bit_errors"] == errors
 
 
 def test_one_wrong_bit_is_one_error(tmp_path):
-    # Bit 7 of word 15 (0x80), read at edge 35, comes back 0
-    _, figures = post_on(tmp_path, levels={(35, 7): 0})
+    # Bit 7 of word 15 (0x80), read at edge 33, comes back 0
+    _, figures = post_on(tmp_path, levels={(33, 7): 0})
     assert figures["bit_errors"] == 1
 
 
-@pytest.mark.parametrize("edge_number, shown, errors", [(36, 15, 2), (26, 5, 6)],
+@pytest.mark.parametrize("edge_number, shown, errors", [(34, 15, 2), (24, 5, 6)],
                          ids=["word_0_as_word_15", "word_6_as_word_5"])
 def test_one_wrong_word_counts_each_differing_bit(tmp_path, edge_number, shown, errors):
     assert bin(WORDS[READ_EDGES[edge_number]] ^ WORDS[shown]).count("1") == errors

@@ -52,6 +52,7 @@ Benches that no row judges are studies. You run them by hand, and the design not
 ```
 signoff sim signoff/hub16x8.toml pointer                              # word lines after every edge, at tt, ss and ff
 signoff sim signoff/hub16x8.toml pointer_hold --corner ff --at temp=85  # CLK stopped low for 100 us
+signoff sim signoff/hub16x8.toml idle --corner tt                     # energy of the clock alone, per cycle and per edge
 make race                                                             # race of two pointer rings with skewed clocks
 ```
 
