@@ -216,9 +216,10 @@ These cases were found by the project's own runs, not by a review.
        gmin or a shunt on every node, the ff run stopped at the same place.
      - high
      - The write data latch is built of transfer gates and has no such node.
-       Every sign-off run also damps the trapezoidal rule (xmu = 0.4 in the
-       configuration's spice options), which alone carried the ff study past
-       that point.
+       A damped trapezoidal rule (xmu = 0.4) alone had carried the ff study
+       past that point, and the sign-off runs used it for a while. It was
+       dropped again: with KLU it stopped a pattern run at ff at 47 ns, and
+       the same run went through without it, and without KLU.
      - The write and pattern runs in ``signoff run``.
    * - 5
      - A mismatch run of the pattern bench stopped on a time step too small

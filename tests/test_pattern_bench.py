@@ -219,7 +219,7 @@ def test_period_appended_after_the_deck_halves_the_timing(tmp_path):
     assert figures["energy_pj"] == pytest.approx(energy_pj(LOAD, PERIOD) / 2, rel=2e-3)
 
     columns = read_columns(tmp_path / "pattern.txt")
-    assert max(columns["time"]) == pytest.approx((edge(LAST_EDGE, 10.0) + 5.0) * 1e-9, rel=1e-6)
+    assert max(columns["time"]) == pytest.approx((edge(LAST_EDGE, 10.0) + 1.0) * 1e-9, rel=1e-6)
     written, writes, reads = check_stimulus(columns, 10.0)
     assert writes == WRITE_EDGES and reads == READ_EDGES and written == WORDS
 

@@ -23,15 +23,14 @@ def register_devices(flipflop_sizes, prefix, data, clock, output):
 class ColumnCell:
     """The periphery of one bit, drawn along its column.
 
-    The D register captures D at the rising CLK edge.  The write data
-    latch is transparent while CW is high, which starts a fixed delay after
-    the edge, so WBL changes only after the word line has fallen (design
-    review, finding 1).  WBL is the latch's own output stage, and the latch
-    closes through WBL.  Two slow
-    inverters delay D, for the hold of the D register behind its buffered
-    clock.  RBL is
-    precharged while PCHB is low and held by a weak keeper; the sense
-    inverter drives SO, which the Q register samples at the rising edge.
+    The D register captures D at the rising CLK edge.  Two slow inverters
+    delay D, for the hold of the D register behind its buffered clock.  The
+    write data latch is transparent while CW is high, which starts a fixed
+    delay after the edge, so WBL changes only after the word line has
+    fallen (design review, finding 1).  WBL is the latch's own output
+    stage, and the latch closes through WBL.  RBL is precharged while PCHB
+    is low and held by a weak keeper; the sense inverter drives SO, which
+    the Q register samples at the rising edge.
     """
 
     ports = ("D", "Q", "WBL", "RBL", "DCK", "QCK", "CW", "CWB", "PCHB", "VDD", "VSS")

@@ -21,7 +21,7 @@ The plan expected 1,300 to 1,500. The 640 fingers of the write drivers' final st
 
 ## Pattern run
 
-Each run is one ngspice process on one thread, with KLU and xmu = 0.4 from the configuration and the default step tolerances. Before the pattern was cut from 38 edges to 36, one run took 570 to 657 s of wall time at tt and 606 s at ff, while six other runs shared the eight cores. Those runs were of decks copied from a `signoff run` folder, at tt nominal, three mismatch seeds and ff. The plan's budget is 60 s, so a pattern run takes about ten times its budget.
+Each run is one ngspice process on one thread, with KLU from the configuration and the default step tolerances. Before the pattern was cut from 38 edges to 36, one run took 570 to 657 s of wall time at tt and 606 s at ff, while six other runs shared the eight cores. Those runs were of decks copied from a `signoff run` folder, at tt nominal, three mismatch seeds and ff. The plan's budget is 60 s, so a pattern run takes about ten times its budget.
 
 Twice the default relative tolerance and a trtol of 14 took about a quarter off a run. They were tried and dropped: in two sign-off attempts with them, one run each stopped on a time step too small, and a run at ff with gear integration and the same tolerances read one bit wrong.
 
