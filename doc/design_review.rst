@@ -87,10 +87,11 @@ Findings of the design review
      - The pattern bench is held to 60 s by breakpoint-driven steps, C-only
        extraction and saving only ports.
      - Not met. The budget notes record the devices of the extracted tile
-       (2,472), the time of one pattern run and of the whole ``signoff run``,
-       each with the run that made it. A pattern run takes minutes, not 60 s,
-       so the 60-minute two-core CI of the plan is out of reach with this
-       tile; the two-core run has not been timed.
+       (2,468), the time of one pattern run and of the whole ``signoff run``,
+       each with the run that made it. A pattern run takes about 10 min, not
+       60 s, and ``.ci/run`` took 65.7 min on eight cores, over its 60. The
+       two-core CI of the plan is out of reach with this tile and has not
+       been timed.
    * - 7
      - A stored 0 under a high WBL at ff and 85 C rises, and the plan's 3 fF
        storage node and stored-1-only case were wrong.

@@ -13,7 +13,7 @@ make signoff      # builds hub16x8 from source and runs signoff run on it
 make test         # passes the tests
 ```
 
-Both commands first install the package and its Python dependencies into build/venv.
+Both commands first install the package and its Python dependencies into build/venv. A whole sign-off of hub16x8 runs 49 simulations of the extracted tile and takes about an hour on eight cores (doc/budget.md).
 
 ## Tools you need
 

@@ -73,16 +73,36 @@ Each tier keeps two tracks of its own at both cell ends, one for WBL and D and o
 
 ### Write bench
 
-`signoff run signoff/hub16x8.toml` runs benches/write.sp on the extracted tile. It writes 0x55 and 0xAA alternately into words 1 to 15 and 0, so each bit goes 1 then 0 and 0 then 1 between neighbouring words, and the corner words 15 and 0 take both levels. Each storage node is sampled as its word line falls through 10 % of VDD.
+The figures on this page come from the `signoff run signoff/hub16x8.toml` of `.ci/run` on a clean clone of commit 3760320. Its write bench, benches/write.sp, writes 0x55 and 0xAA alternately into words 1 to 15 and 0, so each bit goes 1 then 0 and 0 then 1 between neighbouring words, and the corner words 15 and 0 take both levels. Each storage node is sampled as its word line falls through 10 % of VDD.
 
 | Corner | write.stored_one_v | write.stored_zero_v | write.hold_margin_ns |
 |---|---|---|---|
-| tt, 27 C, 3.30 V | 2.201 | -0.306 | 1.70 |
-| ss, 85 C, 2.97 V | 1.912 | -0.280 | 2.49 |
-| ff, -40 C, 3.63 V | 2.494 | -0.321 | 1.20 |
+| tt, 27 C, 3.30 V | 2.203 | -0.307 | 1.70 |
+| ss, 85 C, 2.97 V | 1.913 | -0.263 | 2.59 |
+| ff, -40 C, 3.63 V | 2.497 | -0.293 | 1.19 |
 
-The limits are a stored 1 of at least 1.5 V and a stored 0 from -0.5 V to 0.3 V. The hold margin is the time from the word line's 10 % point to the first WBL change. Three nominal fall times of the write word line are 0.63 ns (pointer notes), and the least margin, at ff, is 1.20 ns.
+The limits are a stored 1 of at least 1.5 V and a stored 0 from -0.5 V to 0.3 V. The hold margin is the time from the word line's 10 % point to the first WBL change. Three nominal fall times of the write word line are 0.63 ns (pointer notes), and the least margin, at ff, is 1.19 ns.
 
 A written 0 ends below 0 V: as the word line falls, the write transistor's channel charge and overlap pull the storage node down.
 
-The stored 1 is checked against a hand calculation, the word-line level minus the write transistor's threshold at its own source bias. A DC sweep of the 0.3/1.0 um write transistor with gate and drain at 3.3 V passes the kit's threshold current (100 nA at W/L = 1/0.45, per square) at a source level of 2.28 V at tt. The write bench's 2.20 V lies 0.08 V below it, the charge lost as the word line falls. tests/test_stored_level.py repeats the comparison on one gain cell with the tile's word-line edges, and checks that a sample on the rising edge would read about 0 V.
+The stored 1 is checked against a hand calculation, the word-line level minus the write transistor's threshold at its own source bias. A DC sweep of the 0.3/1.0 um write transistor with gate and drain at 3.3 V passes the kit's threshold current (100 nA at W/L = 1/0.45, per square) at a source level of 2.28 V at tt. The write bench's 2.20 V at tt lies 0.08 V below it, the charge lost as the word line falls. tests/test_stored_level.py repeats the comparison on one gain cell with the tile's word-line edges, and checks that a sample on the rising edge would read about 0 V.
+
+### Pattern bench
+
+The pattern bench, benches/pattern.sp, runs the 32 accesses of the specification: an isolated write of word 1, a burst of writes to words 2 to 15 and 0, an isolated read of word 1, and a burst of reads of words 2 to 15 and 0. WE, RE and D change 1 ns after each rising edge. The bench judges the Q ports alone, each loaded with 10 fF, and prints the supply energy of the 35 cycles of the pattern divided by the 16 words.
+
+| Run | pattern.bit_errors | pattern.energy_pj |
+|---|---|---|
+| tt, 27 C, 3.30 V | 0 | 69.70 |
+| ss, 85 C, 2.97 V | 0 | 54.82 |
+| ff, -40 C, 3.63 V | 0 | 87.90 |
+| tt, 40 mismatch samples | 0 in every sample | 69.62 to 69.81 |
+| 100 MHz (stretch), tt, ss, ff | 0, 0, 0 | 68.94, 52.97, 86.90 |
+
+So the pattern and pattern_mismatch rows are met, and so is the 100 MHz stretch row. The energy row (at most 40 pJ at tt) and its 20 pJ stretch bound are missed.
+
+### Energy
+
+The energy row asks for 40 pJ per word at tt, and the tile takes 69.7 pJ. That is 1.12 nJ over the 35 cycles, or 31.9 pJ a cycle. A study run with no access at all, `signoff sim signoff/hub16x8.toml idle --corner tt`, takes 15.1 pJ a cycle, 6.3 pJ on the rising edge and 8.4 pJ on the falling one. It was made on this tile before the solver options settled on KLU alone. So about half of the pattern's energy is the clock alone, and each access adds about 18 pJ.
+
+The column registers and the column head's clocks switch at every edge, whether a word moves or not, and the hand-set sizes of the pointer flip-flops and clock buffers are larger than their loads need. Gating the column registers' clocks with the registered WE and RE, and sizes from the sizer, are the next steps. The energy row and its 20 pJ stretch row stay open in signoff/pending.
