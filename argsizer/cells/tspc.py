@@ -69,12 +69,8 @@ class Tspc:
         return self.cell.drawing
 
 
-def flipflop_devices(sizes, reset, local_clock=True):
-    """Devices of one flip-flop, named as in the report.
-
-    reset None leaves out the reset devices; local_clock False leaves out
-    the clock inverter, for a flip-flop on shared CLK and CLKB lines.
-    """
+def flipflop_devices(sizes, reset):
+    """Devices of one flip-flop, named as in the report; reset None leaves out the reset devices."""
     devices = DeviceList(sizes["devices"])
     add = devices.add
 
@@ -110,7 +106,6 @@ def flipflop_devices(sizes, reset, local_clock=True):
     add("KC1P", "pmos", "KX1", "CLK", "VDD", "keep_clock_p")
     add("KY2N", "nmos", "Y2", "QB", "KX2", "keep_n")
     add("KC2N", "nmos", "KX2", "CLKB", "VSS", "keep_clock_n")
-    if local_clock:
-        add("CBP", "pmos", "CLKB", "CLK", "VDD", "clock_p")
-        add("CBN", "nmos", "CLKB", "CLK", "VSS", "clock_n")
+    add("CBP", "pmos", "CLKB", "CLK", "VDD", "clock_p")
+    add("CBN", "nmos", "CLKB", "CLK", "VSS", "clock_n")
     return devices
