@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from make_pattern import CYCLES, WORDS, WORDS_MOVED, reads
-from waveform import Unmeasurable, read_table, rising_edges, value_at
+from waveform import Unmeasurable, read_table, supply_and_edges, value_at
 
 SAMPLE_BEFORE_EDGE = 0.5e-9
 ONE_ABOVE, ZERO_BELOW = 0.8, 0.2
@@ -21,10 +21,7 @@ def energy(time, power, start, stop):
 
 def figures(table):
     time = table["time"]
-    supply = max(table["vdd"])
-    if supply <= 0:
-        raise Unmeasurable("the supply never rises")
-    edges = rising_edges(time, table["clk"], supply)
+    supply, edges = supply_and_edges(table)
     if len(edges) < len(CYCLES):
         raise Unmeasurable(f"only {len(edges)} rising CLK edges, and the pattern needs {len(CYCLES)}")
 

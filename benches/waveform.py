@@ -98,3 +98,11 @@ def rising_edges(time, clock, supply):
     """Moments where CLK rises through half the supply."""
     return [t0 + (t1 - t0) * (supply / 2 - v0) / (v1 - v0)
             for t0, v0, t1, v1 in segments(time, clock, time[0]) if v0 < supply / 2 <= v1]
+
+
+def supply_and_edges(table):
+    """Highest supply level and the rising CLK edges of a table with vdd and clk."""
+    supply = max(table["vdd"])
+    if supply <= 0:
+        raise Unmeasurable("the supply never rises")
+    return supply, rising_edges(table["time"], table["clk"], supply)

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from waveform import Unmeasurable, crossing, leaves_level, read_table, rising_edges, value_at
+from waveform import Unmeasurable, crossing, leaves_level, read_table, supply_and_edges, value_at
 
 WRITES = 16
 ROW_OF_WORD = [0, 3, 4, 7, 8, 11, 12, 15, 14, 13, 10, 9, 6, 5, 2, 1]
@@ -21,10 +21,7 @@ def word_of(write):
 
 def figures(table):
     time = table["time"]
-    supply = max(table["vdd"])
-    if supply <= 0:
-        raise Unmeasurable("the supply never rises")
-    edges = rising_edges(time, table["clk"], supply)
+    supply, edges = supply_and_edges(table)
     if len(edges) < WRITES + 1:
         raise Unmeasurable(f"only {len(edges)} rising CLK edges, and the writes need {WRITES + 1}")
 
