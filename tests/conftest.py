@@ -1,5 +1,6 @@
 """Shared helpers for the argsizer tests"""
 
+import os
 import re
 import subprocess
 import sys
@@ -50,3 +51,37 @@ def read_columns(path):
     names = lines[0].split()
     rows = [[float(word) for word in line.split()] for line in lines[1:]]
     return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def pwl(points):
+    """PWL pairs of (time in ns, value)."""
+    return " ".join(f"{time:.4f}n {value:.6g}" for time, value in points)
+
+
+def value_at(points, at):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= at <= t1:
+            return v0 + (v1 - v0) * (at - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def write_wrdata(path, columns, stop, garble=None, damage=("e-", "e-x")):
+    """A data file as wrdata writes it, at every breakpoint of the waveforms."""
+    times = sorted({time for points in columns.values() for time, _ in points if 0 < time < stop} | {stop})
+    lines = [" ".join(["time", "time"] + list(columns))]
+    for time in times:
+        values = [time * 1e-9, time * 1e-9] + [value_at(points, time) for points in columns.values()]
+        lines.append(" ".join(f"{value:.8e}" for value in values))
+    if garble:
+        lines[garble] = lines[garble].replace(*damage, 1)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote a {path.name} of {len(times)} time points and {len(columns)} vectors")
+
+
+def run_post(post, folder):
+    """Run a post script on a run folder as signoff does; return the result and its figures."""
+    result = subprocess.run([sys.executable, str(post.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True,
+                            env=os.environ | {"SIGNOFF_DIR": str(folder)})
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    print(f"{post.stem} exit {result.returncode}", figures, result.stderr.strip())
+    return result, figures

@@ -1,15 +1,11 @@
 """Pattern bench: bit errors and energy on the Q ports, on a stand-in tile of ideal sources"""
 
 import importlib.util
-import os
-import re
 import shutil
-import subprocess
-import sys
 
 import pytest
 
-from conftest import ROOT, read_columns, run_on_stand_in
+from conftest import ROOT, pwl, read_columns, run_on_stand_in, run_post, value_at, write_wrdata
 
 DECK = ROOT / "benches" / "pattern.sp"
 POST = ROOT / "benches" / "pattern_post.py"
@@ -77,8 +73,6 @@ def waveforms(period=PERIOD, levels=None, swaps=None, late=False, load=LOAD, bur
     return waves
 
 
-def pwl(points):
-    return " ".join(f"{time:.4f}n {value:.6g}" for time, value in points)
 
 
 def stand_in(waves):
@@ -91,41 +85,22 @@ def stand_in(waves):
     return "\n".join(lines) + "\n"
 
 
-def value_at(points, at):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= at <= t1:
-            return v0 + (v1 - v0) * (at - t0) / (t1 - t0)
-    return points[-1][1]
 
 
 def write_table(folder, waves, period=PERIOD, stop=None, drop=None, garble=None):
     """A pattern.txt as wrdata writes it, at every breakpoint of the waveforms."""
-    stop = stop or edge(LAST_EDGE, period) + period / 2
     columns = dict(waves)
     columns["vdd#branch"] = [(time, -amperes) for time, amperes in columns.pop("load")]
-    names = [name for name in columns if name != drop]
-    times = sorted({time for points in columns.values() for time, _ in points if 0 < time < stop} | {stop})
-    lines = [" ".join(["time", "time"] + names)]
-    for time in times:
-        lines.append(" ".join(f"{value:.8e}" for value in [time * 1e-9, time * 1e-9] + [value_at(columns[name], time) for name in names]))
-    if garble:
-        lines[garble] = lines[garble].replace("e", "E+", 1)
-    (folder / "pattern.txt").write_text("\n".join(lines) + "\n")
-    print(f"wrote a pattern.txt of {len(times)} time points and {len(names)} vectors")
+    columns = {name: points for name, points in columns.items() if name != drop}
+    write_wrdata(folder / "pattern.txt", columns, stop or edge(LAST_EDGE, period) + period / 2, garble, ("e", "E+"))
 
 
-def run_post(folder):
-    result = subprocess.run([sys.executable, str(POST.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True,
-                            env=os.environ | {"SIGNOFF_DIR": str(folder)})
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-    print(f"pattern_post exit {result.returncode}", figures, result.stderr.strip())
-    return result, figures
 
 
 def run_bench(folder, waves, period_ns=None):
     """Run the deck as signoff lays it out, with the row's parameters appended, then the post script."""
     run_on_stand_in(DECK, folder, stand_in(waves), VDD, period_ns)
-    return run_post(folder)
+    return run_post(POST, folder)
 
 
 def applied(columns, at_ns):
@@ -229,7 +204,7 @@ def test_period_appended_after_the_deck_halves_the_timing(tmp_path):
 def post_on(tmp_path, **changes):
     table = {key: changes.pop(key) for key in ("stop", "drop", "garble") if key in changes}
     write_table(tmp_path, waveforms(**changes), period=changes.get("period", PERIOD), **table)
-    return run_post(tmp_path)
+    return run_post(POST, tmp_path)
 
 
 def test_post_gives_the_hand_figures(tmp_path):
@@ -290,6 +265,6 @@ def test_post_fails_where_a_figure_cannot_be_computed(tmp_path, case, message):
 
 
 def test_post_fails_without_its_data_file(tmp_path):
-    result, figures = run_post(tmp_path)
+    result, figures = run_post(POST, tmp_path)
     assert result.returncode != 0 and not figures
     assert "pattern.txt is missing" in result.stderr

@@ -1,15 +1,12 @@
 """Write bench: stored levels and write hold, on a stand-in tile of ideal sources"""
 
-import os
 import re
 import shutil
-import subprocess
-import sys
 import tomllib
 
 import pytest
 
-from conftest import ROOT, read_columns, run_on_stand_in
+from conftest import ROOT, pwl, read_columns, run_on_stand_in, run_post, value_at, write_wrdata
 
 DECK = ROOT / "benches" / "write.sp"
 POST = ROOT / "benches" / "write_post.py"
@@ -95,8 +92,6 @@ def waveforms(period=PERIOD, levels=None, fall_ramps=None, wbl_delays=None, sile
     return waves
 
 
-def pwl(points):
-    return " ".join(f"{time:.4f}n {value:.4f}" for time, value in points)
 
 
 def stand_in(waves):
@@ -117,39 +112,20 @@ def stand_in(waves):
     return "\n".join(lines) + "\n"
 
 
-def value_at(points, at):
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= at <= t1:
-            return v0 + (v1 - v0) * (at - t0) / (t1 - t0)
-    return points[-1][1]
 
 
 def write_table(folder, waves, stop=None, drop=None, garble=None):
     """A write.txt as wrdata writes it, at every breakpoint of the waveforms."""
-    stop = stop or edge(18, PERIOD)
-    times = sorted({time for points in waves.values() for time, _ in points if 0 < time < stop} | {stop})
-    names = [name for name in waves if name != drop]
-    lines = [" ".join(["time", "time"] + names)]
-    for time in times:
-        lines.append(" ".join(f"{value:.8e}" for value in [time * 1e-9, time * 1e-9] + [value_at(waves[name], time) for name in names]))
-    if garble:
-        lines[garble] = lines[garble].replace("e-", "e-x", 1)
-    (folder / "write.txt").write_text("\n".join(lines) + "\n")
-    print(f"wrote a write.txt of {len(times)} time points and {len(names)} vectors")
+    columns = {name: points for name, points in waves.items() if name != drop}
+    write_wrdata(folder / "write.txt", columns, stop or edge(18, PERIOD), garble)
 
 
-def run_post(folder):
-    result = subprocess.run([sys.executable, str(POST.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True,
-                            env=os.environ | {"SIGNOFF_DIR": str(folder)})
-    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-    print(f"write_post exit {result.returncode}", figures, result.stderr.strip())
-    return result, figures
 
 
 def run_bench(folder, waves, period_ns=None, extra=""):
     """Run the deck as signoff lays it out, with the row's parameters appended, then the post script."""
     run_on_stand_in(DECK, folder, stand_in(waves), VDD, period_ns, extra)
-    return run_post(folder)
+    return run_post(POST, folder)
 
 
 def sample(columns, name, at_ns):
@@ -206,7 +182,7 @@ def test_period_appended_after_the_deck_halves_the_timing(tmp_path):
 def post_on(tmp_path, **changes):
     table = {key: changes.pop(key) for key in ("stop", "drop", "garble") if key in changes}
     write_table(tmp_path, waveforms(**changes), **table)
-    return run_post(tmp_path)
+    return run_post(POST, tmp_path)
 
 
 def test_post_gives_the_hand_calculated_figures(tmp_path):
@@ -290,7 +266,7 @@ def test_post_fails_where_a_figure_cannot_be_computed(tmp_path, case, message):
 
 
 def test_post_fails_without_its_data_file(tmp_path):
-    result, figures = run_post(tmp_path)
+    result, figures = run_post(POST, tmp_path)
     assert result.returncode != 0 and not figures
     assert "write.txt is missing" in result.stderr
 
@@ -301,6 +277,6 @@ def test_post_fails_on_a_short_line(tmp_path):
     lines = path.read_text().splitlines()
     lines[100] = lines[100].rsplit(" ", 1)[0]
     path.write_text("\n".join(lines) + "\n")
-    result, figures = run_post(tmp_path)
+    result, figures = run_post(POST, tmp_path)
     assert result.returncode != 0 and not figures
     assert "line 101 has" in result.stderr
