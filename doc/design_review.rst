@@ -233,3 +233,15 @@ These cases were found by the project's own runs, not by a review.
        and its wire.
      - The 40 mismatch runs and the corner runs of ``signoff run``.
 
+   * - 6
+     - Runs stopped on a time step too small with the supply raised in one
+       ramp, at 2.35 ns, and with tanh-shaped sources in place of the
+       breakpoints, at 38.5 ns. ngspice named node xffw6_qb each time, as
+       it did in the earlier failures under relaxed tolerances. That node
+       is the first one of the extracted netlist, so the message does not
+       locate the cause, which was not pinned down.
+     - medium
+     - The benches keep the supply ramp of 20 steps and sources with
+       breakpoints, with which no run has stopped.
+     - The write and pattern runs in ``signoff run``; the runs are listed
+       in the budget notes.

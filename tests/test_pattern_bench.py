@@ -73,8 +73,6 @@ def waveforms(period=PERIOD, levels=None, swaps=None, late=False, load=LOAD, bur
     return waves
 
 
-
-
 def stand_in(waves):
     """A hub16x8 of ideal sources: Q plays the given waveforms and the load draws from VDD."""
     lines = [".subckt hub16x8 CLK WE RE RST " + " ".join(f"D{b}" for b in range(8)) + " "
@@ -85,16 +83,12 @@ def stand_in(waves):
     return "\n".join(lines) + "\n"
 
 
-
-
 def write_table(folder, waves, period=PERIOD, stop=None, drop=None, garble=None):
     """A pattern.txt as wrdata writes it, at every breakpoint of the waveforms."""
     columns = dict(waves)
     columns["vdd#branch"] = [(time, -amperes) for time, amperes in columns.pop("load")]
     columns = {name: points for name, points in columns.items() if name != drop}
     write_wrdata(folder / "pattern.txt", columns, stop or edge(LAST_EDGE, period) + period / 2, garble, ("e", "E+"))
-
-
 
 
 def run_bench(folder, waves, period_ns=None):

@@ -92,8 +92,6 @@ def waveforms(period=PERIOD, levels=None, fall_ramps=None, wbl_delays=None, sile
     return waves
 
 
-
-
 def stand_in(waves):
     """A hub16x8 of ideal sources that play the given waveforms."""
     lines = []
@@ -112,14 +110,10 @@ def stand_in(waves):
     return "\n".join(lines) + "\n"
 
 
-
-
 def write_table(folder, waves, stop=None, drop=None, garble=None):
     """A write.txt as wrdata writes it, at every breakpoint of the waveforms."""
     columns = {name: points for name, points in waves.items() if name != drop}
     write_wrdata(folder / "write.txt", columns, stop or edge(18, PERIOD), garble)
-
-
 
 
 def run_bench(folder, waves, period_ns=None, extra=""):

@@ -63,11 +63,14 @@ class ColumnCell:
         add("SP", "pmos", "SO", "RBL", "VDD", "sense_p")
 
         # Hold delay of D: the D register's clock comes through the column
-        # head's buffer, so D at the port may change before that edge ends
+        # head's buffer, so D at the port may change before that edge ends.
+        # Only the first inverter is long.  DD runs beside DR and the clock
+        # lane, and behind a long inverter those edges lifted it a volt
+        # above VDD.
         add("IP1", "pmos", "DB", "D", "VDD", "hold_p")
         add("IN1", "nmos", "DB", "D", "VSS", "hold_n")
-        add("IP2", "pmos", "DD", "DB", "VDD", "hold_p")
-        add("IN2", "nmos", "DD", "DB", "VSS", "hold_n")
+        add("IP2", "pmos", "DD", "DB", "VDD", "hold_drive_p")
+        add("IN2", "nmos", "DD", "DB", "VSS", "hold_drive_n")
 
         # D and Q registers
         devices.extend(register_devices(flipflop_sizes, "D", "DD", "DCK", "DR"))
@@ -123,13 +126,14 @@ class ColumnCell:
         # cell ends, so that the Metal3 lines over the group never meet.  D
         # and Q share them with WBL and RBL, whose lines run below the cell.
         # The tracks follow the bit lines' order across the group, which a
-        # turned cell reverses.
+        # turned cell reverses.  Every other track stays free of Metal3:
+        # on neighbouring tracks D coupled 49 fF into Q of the same bit.
         if turned:
-            wbl = 2 * (tiers - 1 - tier)
-            rbl = wbl + 1
+            wbl = 4 * (tiers - 1 - tier)
+            rbl = wbl + 2
         else:
-            rbl = 2 * tier
-            wbl = rbl + 1
+            rbl = 4 * tier
+            wbl = rbl + 2
         data, output = wbl, rbl
         edges = {"WBL": ("left", wbl), "RBL": ("left", rbl), "D": ("right", data), "Q": ("right", output)}
         self.cell = RowCell(self.name, height, devices, items, edges, self.ports)

@@ -21,9 +21,48 @@ The plan expected 1,300 to 1,500. The 640 fingers of the write drivers' final st
 
 ## Pattern run
 
-Each run is one ngspice process on one thread, with KLU from the configuration and the default step tolerances. In the `signoff run` of `.ci/run` on a clean clone of commit 3760320, the 46 runs of the 36-edge pattern took 497 to 634 s each, 593 s on average, and the 3 write runs 372 to 382 s, eight runs at a time on the eight cores. The plan's budget is 60 s, so a pattern run takes about ten times its budget. No run was timed alone on a quiet machine.
+Each run is one ngspice process on one thread, with KLU from the configuration. One run of the pattern deck at tt, alone on the eight-core machine and with `rusage all` appended, took 615 s with the default step tolerances. It ran on the netlist that the `signoff run` of commit 30fb4ab extracted, which is the tile of today. The plan's budget is 60 s, so a run takes about ten times its budget.
 
-Twice the default relative tolerance and a trtol of 14 took about a quarter off a run. They were tried and dropped: in two sign-off attempts with them, one run each stopped on a time step too small, and a run at ff with gear integration and the same tolerances read one bit wrong.
+| Part of that run | Figure |
+|---|---|
+| Accepted and rejected time points | 3,181 and 665 |
+| Newton iterations | 17,827, or 4.6 a time point |
+| Device evaluation (matrix load) | 498 s |
+| Factor and solve | 81 s |
+| Netlist parsing and subcircuit expansion | 15 s |
+
+A profile of that run (perf, 20 s of samples) puts about 70 % of the time in the evaluation of the PSP model, so the cost goes with the number of transistors times the number of Newton iterations. A chain of six hv inverters alone needs 3.8 iterations a time point, so the tile's 4.6 are not far off the model's own. The time points follow the activity: about 57 after each rising edge and 33 after each falling one, of which about 24 restart the step after a source's breakpoint.
+
+### Step control
+
+These settings were each tried on the same tt run, four to ten runs at a time. Times under load are not comparable, so the table gives the counts.
+
+| Setting | Newton iterations | Time points | Energy, pJ | Kept |
+|---|---|---|---|---|
+| Default | 17,827 | 3,846 | 69.70 | |
+| itl4 = 5 or 20 | 17,827 | 3,846 | | no: every rejection comes from the truncation error, none from Newton |
+| vntol = 1e-5, abstol = 1e-11 | 17,477 | 3,858 | 69.66 | no |
+| trtol = 10 | 16,536 | 3,373 | 69.79 | no |
+| Gear integration | 22,510 | 5,300 | | no |
+| Smooth (tanh) sources in place of the breakpoints | 17,119 | 3,257 | 70.83 | no |
+| chgtol = 3e-14 | 15,335 | 3,002 | 69.94 | no |
+| chgtol = 1e-13 | 13,151 | 2,221 | 70.18 | pattern bench only |
+
+With chgtol = 1e-13 the pattern deck reads the same bits as a default run at every point compared, and its energy and Q edges barely move. The default runs are those of the `signoff run` of commit 3760320, and the Q edges are the 50 % crossings of every Q transition in the tt run.
+
+| Run | Bit errors, default and 1e-13 | Energy, pJ, default and 1e-13 |
+|---|---|---|
+| tt | 0 and 0 | 69.70 and 70.18 |
+| ss | 0 and 0 | 54.82 and 54.89 |
+| ff | 0 and 0 | 87.90 and 88.56 |
+| 100 MHz at tt, ss and ff | 0 and 0 at each | not kept in the default run |
+| Mismatch sample 5 | 0 and 0 | 69.81 and 70.32 |
+| Mismatch sample 23 | 0 and 0 | 69.74 and 70.23 |
+| Largest shift of a Q edge at tt | | 34 ps |
+
+The write bench keeps the default. Under chgtol = 1e-13 its stored 1 moved by 6 mV or less, but its stored 0 at ff moved from -0.293 V to -0.067 V and its hold margin at tt from 1.70 to 1.39 ns, because the storage node holds only about 1 fF.
+
+A supply ramp in one step, in place of the 20 steps of 0.5 ns, would save about 70 time points. With the default tolerances the tt run tried with it stopped on a time step too small at 2.35 ns, while three runs with trtol = 10 went through it at tt, ss and ff. The run with smooth sources stopped the same way at 38.5 ns (design review, case 6 found while building). The stepped ramp stays.
 
 ## Sign-off
 
