@@ -2,6 +2,9 @@
 
 KITS = ("ihp-sg13g2",)
 
+# Process corners of the kit's cornerMOShv.lib, each a mos_<name> section
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
 # GDS layer and datatype of each drawing layer
 LAYERS = {
     "Activ": (1, 0),

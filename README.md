@@ -34,6 +34,21 @@ make -C build/hub16x8 PYTHON=$PWD/build/venv/bin/python
 
 compile writes the leaf netlists and layout scripts, the tile netlist hub16x8.spice, the tiler tile.py, footprints.json and a Makefile. make draws each leaf cell and then the tile, build/hub16x8/hub16x8.gds. Nothing under build/ is committed.
 
+## Specification files
+
+A specification file, such as specs/hub16x8.toml, holds what the sizer sizes a tile for. argsizer.spec reads it and checks every key. The `argsizer size` command that will use it is not built yet.
+
+| Key | Unit | Meaning |
+|---|---|---|
+| kit | | Process kit, ihp-sg13g2 |
+| words, bits | | Tile size |
+| vdd | V | Nominal supply |
+| clock_period_ns | ns | Clock period to size for |
+| hold_us, hold_temp | us, C | Longest hold with the clock stopped, and its temperature |
+| [[corner]] name, process, vdd, temp | V, C | One table per corner, with process tt, ss, ff, sf or fs |
+
+The corners are those of the matching locked limits file, and a test keeps them equal. A missing or garbled file, an unknown or missing key, a size or time of zero or less, or an unknown kit is refused with one line that names the file and the key.
+
 ## Benches
 
 `signoff run` judges the rows of the specification on the extracted tile. You can run one bench while you work:
@@ -61,7 +76,7 @@ make race                                                             # race of 
 | Path | Contents |
 |---|---|
 | argsizer/ | The Python package; argsizer/cells/ holds one module per leaf cell |
-| specs/ | Sizes files; hand_sizes.json stands in until the sizer exists |
+| specs/ | Specification files for the sizer, and sizes files; hand_sizes.json stands in until the sizer exists |
 | benches/ | ngspice decks with a title line, run by `signoff sim` and `signoff run` |
 | signoff/ | hub16x8.toml, the locked limits files and the pending list |
 | tests/ | pytest; tests/cases/ holds the inputs the tests use |
