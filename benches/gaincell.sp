@@ -98,51 +98,10 @@ echo "one_estimate_v = $&one_estimate_v"
 
 tran 0.02n 75n
 
-* Sample the stored levels once both writes are over
-meas tran sn_0_0 find v(xdut.xcell_0_0.sn) at=38n
-meas tran sn_0_1 find v(xdut.xcell_0_1.sn) at=38n
-meas tran sn_15_0 find v(xdut.xcell_15_0.sn) at=38n
-meas tran sn_15_1 find v(xdut.xcell_15_1.sn) at=38n
-meas tran sn_start find v(xdut.xcell_0_0.sn) at=4n
-
-* Take the storage charge from the WBL0 source, held steady over the word 0 write
-meas tran q_before find v(QWBL) at=3n
-meas tran q_after find v(QWBL) at=19n
-
-* Take the clamped read currents at the end of each read pulse, once the
-* X node of the selected cell has charged
-meas tran i_0_0 find i(vrbl0) at=54.9n
-meas tran i_0_1 find i(vrbl1) at=54.9n
-meas tran i_15_0 find i(vrbl0) at=69.9n
-meas tran i_15_1 find i(vrbl1) at=69.9n
-
-* Time the precharged reads of a 1 from RWL to RBL at half VDD
-let half = v(PRE)[0] / 2
-meas tran t_0_2 trig v(RWL0) val=$&half rise=1 targ v(RBL2) val=$&half fall=1
-meas tran t_15_3 trig v(RWL15) val=$&half rise=1 targ v(RBL3) val=$&half fall=1
-
-* Read the floating bit lines at the end of each precharged read
-meas tran rbl_0_2 find v(RBL2) at=54.9n
-meas tran rbl_0_3 find v(RBL3) at=54.9n
-meas tran rbl_15_2 find v(RBL2) at=69.9n
-meas tran rbl_15_3 find v(RBL3) at=69.9n
-
-* Report the worst of each kind
-let stored_one_v = min(sn_0_0, sn_15_1)
-let stored_zero_v = max(sn_0_1, sn_15_0)
-let sn_cap_ff = (q_before - q_after) / (sn_0_0 - sn_start) * 1e15
-let read_one_ua = min(-i_0_0, -i_15_1) * 1e6
-let read_zero_na = max(-i_0_1, -i_15_0) * 1e9
-let read_one_ns = max(t_0_2, t_15_3) * 1e9
-let rbl_one_v = max(rbl_0_2, rbl_15_3)
-let rbl_zero_v = min(rbl_0_3, rbl_15_2)
-echo "stored_one_v = $&stored_one_v"
-echo "stored_zero_v = $&stored_zero_v"
-echo "sn_cap_ff = $&sn_cap_ff"
-echo "read_one_ua = $&read_one_ua"
-echo "read_zero_na = $&read_zero_na"
-echo "read_one_ns = $&read_one_ns"
-echo "rbl_one_v = $&rbl_one_v"
-echo "rbl_zero_v = $&rbl_zero_v"
+* Write every saved vector, on one time column, into the run folder.
+* benches/gaincell_post.py samples it and picks the worst of each kind.
+set wr_singlescale
+set wr_vecnames
+wrdata gaincell.txt all
 .endc
 .end

@@ -3,7 +3,7 @@ pointer hold bench: CLK stopped low with the keepers holding
 * then CLK stays low for 100 us.  The three enabled cycles after the stop
 * must select the next words of each side.  Run it at 85 C (--at temp=85).
 
-* The control block repeats stop and resume
+* The control block and benches/pointer_hold_post.py repeat stop and resume
 .param period=20n first=40n
 .param stop={first+3*period+period/2}
 .param resume={stop+100u}
@@ -122,16 +122,10 @@ while n <= 4
 end
 echo "hold_errors = $&errors"
 
-* Kept levels: flip-flop 3 holds a 1 and flip-flop 4 a 0 through the stop
-meas tran q3 min v(xdut.pw3) from=$&stop to=$&resume
-meas tran y1_3 min v(xdut.xffw3.y1) from=$&stop to=$&resume
-meas tran qb4 min v(xdut.xffw4.qb) from=$&stop to=$&resume
-meas tran q4 max v(xdut.pw4) from=$&stop to=$&resume
-meas tran y2_4 max v(xdut.xffw4.y2) from=$&stop to=$&resume
-meas tran qb3 max v(xdut.xffw3.qb) from=$&stop to=$&resume
-let kept_high = min(q3, min(y1_3, qb4))
-let kept_low = max(q4, max(y2_4, qb3))
-echo "kept_high_min_v = $&kept_high"
-echo "kept_low_max_v = $&kept_low"
+* Write the kept nodes into the run folder.  benches/pointer_hold_post.py
+* picks the lowest kept high and the highest kept low through the stop.
+set wr_singlescale
+set wr_vecnames
+wrdata pointer_hold.txt xdut.pw3 xdut.xffw3.y1 xdut.xffw4.qb xdut.pw4 xdut.xffw4.y2 xdut.xffw3.qb
 .endc
 .end

@@ -1,18 +1,16 @@
-"""Pointer hold bench: its judgement of a clock stop, on a stand-in tile of ideal sources"""
+"""Pointer hold bench: its judgement of a clock stop, and its post script, on a stand-in tile of ideal sources"""
 
 import re
-import shutil
 import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_post
 
 DECK = ROOT / "benches" / "pointer_hold.sp"
+POST = ROOT / "benches" / "pointer_hold_post.py"
 VDD = 3.63
 STOP, RESUME, PERIOD = 110.0, 110.0 + 100e3, 20.0
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 # Words selected in the cycles after the stop, and before it
 AFTER = {"wwl": [4, 5, 6], "rwl": [3, 4, 5]}
@@ -57,6 +55,12 @@ def run_bench(tmp_path, **changes):
     if result.returncode or re.search(r"failed!|Error", log):
         raise RuntimeError("pointer hold bench did not run cleanly:\n" + log[-2000:])
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log, re.M)}
+
+    # Take the kept levels from the post script, as signoff does
+    post, kept = run_post(POST, tmp_path)
+    if post.returncode:
+        raise RuntimeError("pointer hold post script failed: " + post.stderr)
+    figures |= kept
     print({name: figures.get(name) for name in ("hold_errors", "kept_high_min_v", "kept_low_max_v")})
     return figures
 

@@ -40,6 +40,17 @@ benches/gaincell.sp drives the extracted array from its ports with ideal sources
 signoff sim signoff/hub16x8.toml gaincell
 ```
 
+At that time the deck computed the figures in its own control block. It now writes its vectors to gaincell.txt in the run folder, and benches/gaincell_post.py takes the same samples at the same times and prints the figures. Where the deck watches two cells, the post script reports the worse one. The study has not been run since the change. To run it again, on a tile whose hub16x8 has the array's ports, you list the bench with its post script in the sign-off configuration and run the command above:
+
+```
+[[bench]]
+name = "gaincell"
+deck = "benches/gaincell.sp"
+post = "python3 benches/gaincell_post.py"
+```
+
+You can also run the post script alone on a run folder that holds gaincell.txt, with `SIGNOFF_DIR=FOLDER python3 benches/gaincell_post.py`.
+
 | Figure | tt, 27 C, 3.30 V | ss, 85 C, 2.97 V | ff, -40 C, 3.63 V | Meaning |
 |---|---|---|---|---|
 | stored_one_v | 2.156 | 1.870 | 2.452 | Lowest SN of a written 1, at 38 ns, once both writes are over |
@@ -50,9 +61,15 @@ signoff sim signoff/hub16x8.toml gaincell
 | read_one_ns | 0.125 | 0.187 | 0.085 | RWL at half VDD to a floating RBL at half VDD, reading a 1 |
 | rbl_zero_v | 3.290 | 2.961 | 3.621 | Floating RBL at the end of the read of a 0 |
 
+The study also prints rbl_one_v, the highest floating RBL at the end of the read of a 1, which the table leaves out.
+
 A written 0 ends below VSS because the falling WWL couples into SN through Mw. The read current of a 0 is mostly the X node of the selected cell still charging through Mr.
 
 The bench takes Gear steps of at most 20 ps. With trapezoidal steps of 1 ns the read current of a 0 rang by tens of nA and the stored 0 moved by 12 mV.
+
+### Tests of the post script
+
+tests/test_study_picks.py runs benches/gaincell_post.py on stand-in tables. Each pick is given the worse value in the first cell and then in the second, and the stored 1 and 0 are set just past and just inside the limits of the stored_one and stored_zero rows. A missing gaincell.txt, a missing vector, a garbled line, a run that ends early, a read of a 1 that never falls and a 1 that never rises each stop the script with a one-line message and no figures. The test also runs the deck on a stand-in array of ideal sources, so the table that the deck writes is known to hold every vector that the post script reads.
 
 ### Hand checks
 

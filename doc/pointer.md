@@ -114,7 +114,7 @@ tests/test_pointer_bench.py runs the deck's judgement on a stand-in tile of idea
 
 ### Clock stopped low
 
-benches/pointer_hold.sp runs on the extracted tile at ff and 85 C. After a reset, three write-enabled and two read-enabled cycles and one idle cycle, CLK stays low for 100 us with WE and RE high. A tstep of 1 us sets the step limit, so the stop runs on steps of up to 1 us. Then three enabled cycles must select write words 4, 5 and 6 and read words 3, 4 and 5, and no word line may rise during the stop. The bench also reads the kept levels of two write flip-flops through the stop: flip-flop 3 holds a 1 (Q, floating Y1) and flip-flop 4 a 0 (floating Y2, QB high).
+benches/pointer_hold.sp runs on the extracted tile at ff and 85 C. After a reset, three write-enabled and two read-enabled cycles and one idle cycle, CLK stays low for 100 us with WE and RE high. A tstep of 1 us sets the step limit, so the stop runs on steps of up to 1 us. Then three enabled cycles must select write words 4, 5 and 6 and read words 3, 4 and 5, and no word line may rise during the stop. The bench also reads the kept levels of two write flip-flops through the stop. Flip-flop 3 holds a 1 (Q, floating Y1) and flip-flop 4 a 0 (floating Y2, QB high). The deck writes these six nodes to pointer_hold.txt, and benches/pointer_hold_post.py, the post script of the bench in signoff/hub16x8.toml, prints the lowest kept high and the highest kept low between the stop and the resume.
 
 ```
 signoff sim signoff/hub16x8.toml pointer_hold --corner ff --at temp=85
@@ -127,9 +127,9 @@ signoff sim signoff/hub16x8.toml pointer_hold --corner ff --at temp=85
 | Highest kept low level (kept_low_max_v) | 0.016 V |
 | Run time, one thread | 2 min 29 s |
 
-An earlier run of the same bench with a 10 ns step limit through the stop took 13 min 1 s and gave the same three figures to four digits.
+An earlier run of the same bench with a 10 ns step limit through the stop took 13 min 1 s and gave the same three figures to four digits. Both runs were made while the deck still picked the kept levels in its control block. The bench has not been run on the tile since the picks moved into the post script.
 
-tests/test_pointer_hold_bench.py runs the deck's judgement on a stand-in tile: a clean hold, a word line high during the stop, a pointer that does not advance after it, and the lowest and highest kept levels picked from nodes in three different orders.
+tests/test_pointer_hold_bench.py runs the deck and its post script on a stand-in tile: a clean hold, a word line high during the stop, a pointer that does not advance after it, and the lowest and highest kept levels picked from nodes in three different orders. tests/test_study_picks.py runs the post script alone on stand-in tables. It places the worst kept high and the worst kept low on each node in all six orders, checks that a level before the stop or after the resume is not counted, and stops with a message on a missing pointer_hold.txt, a missing node, a garbled line or a run that ends before the resume.
 
 ### Race
 
