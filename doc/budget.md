@@ -46,9 +46,9 @@ These settings were each tried on the same tt run, four to ten runs at a time. T
 | Gear integration | 22,510 | 5,300 | | no |
 | Smooth (tanh) sources in place of the breakpoints | 17,119 | 3,257 | 70.83 | no |
 | chgtol = 3e-14 | 15,335 | 3,002 | 69.94 | no |
-| chgtol = 1e-13 | 13,151 | 2,221 | 70.18 | pattern bench only |
+| chgtol = 1e-13 | 13,151 | 2,221 | 70.18 | no: two runs stopped on a time step too small |
 
-With chgtol = 1e-13 the pattern deck reads the same bits as a default run at every point compared, and its energy and Q edges barely move. The default runs are those of the `signoff run` of commit 3760320, and the Q edges are the 50 % crossings of every Q transition in the tt run.
+With chgtol = 1e-13 the pattern deck read the same bits as a default run at every point compared, and its energy and Q edges barely moved. The default runs are those of the `signoff run` of commit 3760320, and the Q edges are the 50 % crossings of every Q transition in the tt run.
 
 | Run | Bit errors, default and 1e-13 | Energy, pJ, default and 1e-13 |
 |---|---|---|
@@ -60,7 +60,7 @@ With chgtol = 1e-13 the pattern deck reads the same bits as a default run at eve
 | Mismatch sample 23 | 0 and 0 | 69.74 and 70.23 |
 | Largest shift of a Q edge at tt | | 34 ps |
 
-The write bench keeps the default. Under chgtol = 1e-13 its stored 1 moved by 6 mV or less, but its stored 0 at ff moved from -0.293 V to -0.067 V and its hold margin at tt from 1.70 to 1.39 ns, because the storage node holds only about 1 fF.
+It was dropped all the same. In the `.ci/run` of commit 1268106, which carried it, mismatch sample 1 stopped on a time step too small at 82 ns, and that CI was stopped. The same sample went through once the coupling of D into Q and DD was cut (design review, case 7 found while building), but the ff run then stopped the same way at 322 ns. The write bench would have suffered too: under this floor its stored 0 at ff moved from -0.293 V to -0.067 V and its hold margin at tt from 1.70 to 1.39 ns, because the storage node holds only about 1 fF.
 
 A supply ramp in one step, in place of the 20 steps of 0.5 ns, would save about 70 time points. With the default tolerances the tt run tried with it stopped on a time step too small at 2.35 ns, while three runs with trtol = 10 went through it at tt, ss and ff. The run with smooth sources stopped the same way at 38.5 ns (design review, case 6 found while building). The stepped ramp stays.
 
