@@ -245,3 +245,21 @@ These cases were found by the project's own runs, not by a review.
        breakpoints, with which no run has stopped.
      - The write and pattern runs in ``signoff run``; the runs are listed
        in the budget notes.
+   * - 7
+     - D and Q of each bit rose to the top of the tile on neighbouring
+       Metal3 tracks, and D coupled 49 fF into Q, whose own wire was 63 fF.
+       In the pattern run at tt a rising D lifted Q to 4.66 V and a falling
+       one pulled Q to -1.51 V. DD, the D register's input, sat behind an
+       inverter of L = 2 um beside DR and the clock lane and was lifted a
+       volt above VDD. Forward-biased junctions of that kind were the
+       likely cause of the runs that stopped on a time step too small in
+       mismatch sample 1 under a loosened step control.
+     - high
+     - The Metal3 lines of a column group take every other track, and the
+       second inverter of the hold delay is a short one. In the extracted
+       tile D couples 13 fF into Q of the same bit, and the tt pattern run
+       keeps Q between -0.55 and 3.98 V and DD between -0.21 and 3.49 V.
+       Q still overshoots by 0.68 V, from D of its own and the next bit.
+     - Not covered by a test or a row. The levels come from one run of the
+       pattern deck at tt on the extracted tile with the column nodes
+       saved, outside ``signoff run``, and no bench prints them.

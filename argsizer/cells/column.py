@@ -63,14 +63,11 @@ class ColumnCell:
         add("SP", "pmos", "SO", "RBL", "VDD", "sense_p")
 
         # Hold delay of D: the D register's clock comes through the column
-        # head's buffer, so D at the port may change before that edge ends.
-        # Only the first inverter is long.  DD runs beside DR and the clock
-        # lane, and behind a long inverter those edges lifted it a volt
-        # above VDD.
+        # head's buffer, so D at the port may change before that edge ends
         add("IP1", "pmos", "DB", "D", "VDD", "hold_p")
         add("IN1", "nmos", "DB", "D", "VSS", "hold_n")
-        add("IP2", "pmos", "DD", "DB", "VDD", "hold_drive_p")
-        add("IN2", "nmos", "DD", "DB", "VSS", "hold_drive_n")
+        add("IP2", "pmos", "DD", "DB", "VDD", "hold_p")
+        add("IN2", "nmos", "DD", "DB", "VSS", "hold_n")
 
         # D and Q registers
         devices.extend(register_devices(flipflop_sizes, "D", "DD", "DCK", "DR"))

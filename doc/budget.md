@@ -60,7 +60,7 @@ With chgtol = 1e-13 the pattern deck read the same bits as a default run at ever
 | Mismatch sample 23 | 0 and 0 | 69.74 and 70.23 |
 | Largest shift of a Q edge at tt | | 34 ps |
 
-It was dropped all the same. In the `.ci/run` of commit 1268106, which carried it, mismatch sample 1 stopped on a time step too small at 82 ns, and that CI was stopped. The same sample went through once the coupling of D into Q and DD was cut (design review, case 7 found while building), but the ff run then stopped the same way at 322 ns. The write bench would have suffered too: under this floor its stored 0 at ff moved from -0.293 V to -0.067 V and its hold margin at tt from 1.70 to 1.39 ns, because the storage node holds only about 1 fF.
+It was dropped all the same. In the `.ci/run` of commit 1268106, which carried it, mismatch sample 1 stopped on a time step too small at 82 ns, and that CI was stopped. Once the coupling of D into Q and DD was cut (design review, case 7 found while building), the same sample ran past that point to 443 ns before the run was ended, but the ff run then stopped the same way at 322 ns. The write bench would have suffered too: under this floor its stored 0 at ff moved from -0.293 V to -0.067 V and its hold margin at tt from 1.70 to 1.39 ns, because the storage node holds only about 1 fF.
 
 A supply ramp in one step, in place of the 20 steps of 0.5 ns, would save about 70 time points. With the default tolerances the tt run tried with it stopped on a time step too small at 2.35 ns, while three runs with trtol = 10 went through it at tt, ss and ff. The run with smooth sources stopped the same way at 38.5 ns (design review, case 6 found while building). The stepped ramp stays.
 
