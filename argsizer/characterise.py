@@ -1,0 +1,563 @@
+"""Device and wire constants for the sizer"""
+
+import json
+import math
+import os
+import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from .tech import MODEL_RANGE, RULES, check_kit
+
+GENERATED = "by argsizer characterise; do not edit by hand"
+CONSTANTS = Path(__file__).resolve().parent / "data" / "device_constants.json"
+MODELS = "cornerMOShv.lib"
+DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp_c: float
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 3.30, 27.0),
+    "ss": Corner("ss", "mos_ss", 2.97, 85.0),
+    "ff": Corner("ff", "mos_ff", 3.63, -40.0),
+}
+
+# Draw every device at the shortest length the project uses
+LENGTH_UM = {device: MODEL_RANGE[device]["l"][0] for device in DEVICES}
+WIDTH_UM = 1.0
+LEAKAGE_TEMP_C = 85.0
+LINEAR_VDS = 0.05
+THRESHOLD_VDS = 0.1
+# Threshold current of the kit notes, 100 nA at W/L = 1/0.45, per square
+THRESHOLD_CURRENT_PER_SQUARE = 100e-9 * 0.45
+
+# Fan-out-of-four chain: each stage four times the one before
+CHAIN_WN_UM, CHAIN_WP_UM = 1.0, 2.0
+CHAIN_SIZES = (1, 4, 16, 64, 256)
+MEASURED_STAGE = 3
+FANOUT = 4
+
+# Wire layers: Magic types, and where their width and spacing come from
+WIRES = {
+    "poly": {"types": "allpoly", "width": ("kit", "Gat_a"), "spacing": ("project", "poly_space")},
+    "metal1": {"types": "allm1", "width": ("project", "metal1_width"), "spacing": ("project", "metal1_space")},
+    "metal2": {"types": "allm2", "width": ("project", "metal2_width"), "spacing": ("project", "metal2_space")},
+}
+
+DEFINITIONS = {
+    "delay_resistance_ohm_um": (
+        "R*W = t50 * W / (ln 2 * C_load) for the edge the device drives (fall for sg13_hv_nmos, rise for "
+        "sg13_hv_pmos), on the third stage of a fan-out-of-four chain, driven by the stage before it. "
+        "W is that device's width in the stage and C_load = 4 * (Cg_n * Wn + Cg_p * Wp) + Cd_n * Wn + Cd_p * Wp "
+        "with the stage's Wn and Wp and this file's gate and drain capacitance per um at the same corner. "
+        "t50 runs from the input's 50 % crossing to the output's."),
+    "gate_capacitance_ff_per_um": (
+        "Charge drawn by the gate over a full swing, off rail to on rail, divided by VDD and W, "
+        "with drain, source and bulk held at the source rail."),
+    "drain_capacitance_ff_per_um": (
+        "Charge drawn by the drain over a full swing, source rail to the other rail, divided by VDD and W, "
+        "with the device off (gate, source and bulk at the source rail) and the kit's default drain area "
+        "and perimeter for one finger."),
+    "saturation_current_ua_per_um": "|Id| / W at |Vgs| = |Vds| = VDD.",
+    "linear_resistance_ohm_um": f"|Vds| * W / |Id| at |Vds| = {LINEAR_VDS} V, |Vgs| = VDD.",
+    "threshold_v": (
+        f"|Vgs| at which |Id| = 45 nA * W / L (100 nA at W/L = 1/0.45), |Vds| = {THRESHOLD_VDS} V, "
+        "at the corner's temperature."),
+    "off_current_pa_per_um_85c": "|Id| / W at Vgs = 0, |Vds| = VDD, 85 C, with the corner's process and supply.",
+}
+
+
+class CharacteriseError(RuntimeError):
+    """A characterisation that could not be made"""
+
+
+class KitNgspice(NGspiceSimulator):
+    """ngspice as the kit expects it"""
+
+    # Clear spicelib's default compatibility mode, because the kit's
+    # .spiceinit and models are written for ngspice's own behaviour
+    _compatibility_mode = None
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    root: Path
+
+    @property
+    def spiceinit(self):
+        return self.root / self.name / "libs.tech" / "ngspice" / ".spiceinit"
+
+    @property
+    def models(self):
+        return self.root / self.name / "libs.tech" / "ngspice" / "models" / MODELS
+
+    @property
+    def extraction_rules(self):
+        return self.root / self.name / "libs.tech" / "magic" / f"{self.name}-extract.tech"
+
+    @property
+    def layout_rules(self):
+        return self.root / self.name / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+
+
+def open_kit(name, root=None):
+    """Return the kit after checking its name and the files characterisation reads."""
+    check_kit(name)
+    if root is None:
+        if "PDK_ROOT" not in os.environ:
+            raise CharacteriseError("PDK_ROOT is not set, so the kit's models cannot be found")
+        root = os.environ["PDK_ROOT"]
+    kit = Kit(name, Path(root))
+    for path in (kit.spiceinit, kit.models):
+        if not path.is_file():
+            raise CharacteriseError(f"{path}: not found")
+    return kit
+
+
+def check_sections(kit, corners):
+    """Raise CharacteriseError unless the model file has each corner's section."""
+    text = kit.models.read_text(errors="replace")
+    sections = set(re.findall(r"(?im)^\s*\.lib\s+(\S+)\s*$", text))
+    for corner in corners:
+        if corner.section not in sections:
+            raise CharacteriseError(f"{kit.models}: no section {corner.section} for corner {corner.name}")
+
+
+# Decks
+
+def header(title, kit, corner, temp_c):
+    return f"{title}\n.lib {kit.models} {corner.section}\n.temp {temp_c:g}\n"
+
+
+def device_line(name, device, drain, gate, source, bulk, width=WIDTH_UM, size=None):
+    multiplier = f" m={size}" if size is not None else ""
+    return f"{name} {drain} {gate} {source} {bulk} {device} w={width:g}u l={LENGTH_UM[device]:g}u ng=1{multiplier}\n"
+
+
+def device_deck(kit, corner, device):
+    """DC figures at the corner's temperature, then the gate and drain charge over one swing."""
+    vdd = corner.vdd
+    nmos = device == "sg13_hv_nmos"
+    rail = "0" if nmos else "vdd"
+    on, off = (vdd, 0.0) if nmos else (0.0, vdd)
+    sign = -1 if nmos else 1
+    threshold_current = THRESHOLD_CURRENT_PER_SQUARE * WIDTH_UM / LENGTH_UM[device]
+
+    def drain_at(vds):
+        return vds if nmos else vdd - vds
+
+    swing_gate = f"pwl(0 {off:g} 1n {off:g} 2n {on:g})"
+    swing_drain = f"pwl(0 {0.0 if nmos else vdd:g} 1n {0.0 if nmos else vdd:g} 2n {vdd if nmos else 0.0:g})"
+    deck = header(f"{device} at {corner.name}", kit, corner, corner.temp_c)
+    deck += f"Vdd vdd 0 {vdd:g}\n"
+    deck += device_line("X1", device, "d1", "g1", rail, rail)
+    deck += f"Vd1 d1 0 {drain_at(vdd):g}\nVg1 g1 0 {on:g}\n"
+    deck += device_line("X2", device, rail, "g2", rail, rail)
+    deck += f"Vg2 g2 0 {swing_gate}\n"
+    deck += device_line("X3", device, "d3", rail, rail, rail)
+    deck += f"Vd3 d3 0 {swing_drain}\n"
+    deck += f""".control
+op
+let current = {sign}*i(vd1)
+echo saturation_current_a = $&current
+alter vd1 dc={drain_at(LINEAR_VDS):g}
+op
+let resistance = {LINEAR_VDS:g}/({sign}*i(vd1))
+echo linear_resistance_ohm = $&resistance
+alter vd1 dc={drain_at(THRESHOLD_VDS):g}
+dc vg1 {off:g} {on:g} {0.001 if nmos else -0.001:g}
+let current = {sign}*i(vd1)
+meas dc gate_at when current={threshold_current:.6g}
+let threshold = abs(gate_at - {off:g})
+echo threshold_v = $&threshold
+tran 2p 3n
+meas tran gate_charge integ i(vg2) from=0.5n to=3n
+meas tran drain_charge integ i(vd3) from=0.5n to=3n
+let gate = abs(gate_charge)
+let drain = abs(drain_charge)
+echo gate_charge_c = $&gate
+echo drain_charge_c = $&drain
+.endc
+.end
+"""
+    return deck
+
+
+def leakage_deck(kit, corner, device):
+    """Off current at 85 C with the corner's process and supply."""
+    vdd = corner.vdd
+    nmos = device == "sg13_hv_nmos"
+    rail = "0" if nmos else "vdd"
+    sign = -1 if nmos else 1
+    deck = header(f"{device} off current at {corner.name}, 85 C", kit, corner, LEAKAGE_TEMP_C)
+    deck += f"Vdd vdd 0 {vdd:g}\n"
+    deck += device_line("X1", device, "d1", rail, rail, rail)
+    deck += f"Vd1 d1 0 {vdd if nmos else 0.0:g}\n"
+    deck += f""".control
+op
+let current = {sign}*i(vd1)
+echo off_current_a = $&current
+.endc
+.end
+"""
+    return deck
+
+
+def chain_deck(kit, corner, wn=CHAIN_WN_UM, wp=CHAIN_WP_UM):
+    """Fan-out-of-four chain; the third stage's fall and rise delays."""
+    vdd = corner.vdd
+    half = vdd / 2
+    deck = header(f"fan-out-of-four chain at {corner.name}", kit, corner, corner.temp_c)
+    deck += ".subckt inverter in out vdd size=1\n"
+    deck += f"Xp out in vdd vdd sg13_hv_pmos w={wp:g}u l={LENGTH_UM['sg13_hv_pmos']:g}u ng=1 m={{size}}\n"
+    deck += f"Xn out in 0 0 sg13_hv_nmos w={wn:g}u l={LENGTH_UM['sg13_hv_nmos']:g}u ng=1 m={{size}}\n"
+    deck += ".ends\n"
+    deck += f"Vdd vdd 0 {vdd:g}\n"
+    deck += f"Vin n0 0 pwl(0 0 1n 0 1.1n {vdd:g} 11n {vdd:g} 11.1n 0)\n"
+    for stage, size in enumerate(CHAIN_SIZES, 1):
+        deck += f"X{stage} n{stage - 1} n{stage} vdd inverter size={size}\n"
+    driver, measured = f"n{MEASURED_STAGE - 1}", f"n{MEASURED_STAGE}"
+    deck += f""".control
+tran 2p 21n
+meas tran fall trig v({driver}) val={half:g} rise=1 targ v({measured}) val={half:g} fall=1
+meas tran rise trig v({driver}) val={half:g} fall=1 targ v({measured}) val={half:g} rise=1
+echo fall_delay_s = $&fall
+echo rise_delay_s = $&rise
+.endc
+.end
+"""
+    return deck
+
+
+# Runs
+
+@dataclass(frozen=True)
+class Run:
+    corner: Corner
+    name: str
+    deck: str
+    figures: tuple
+
+
+def run_deck(run, kit, folder):
+    """Run one deck in its own folder through spicelib; return its figures by name."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = kit.spiceinit.read_text()
+    (folder / ".spiceinit").write_text(spiceinit.rstrip("\n") + "\nset num_threads=1\n")
+    netlist = folder / "run.sp"
+    netlist.write_text(run.deck)
+    code = KitNgspice.run(netlist, cwd=folder, exe_log=True)
+    log = ""
+    for path in (folder / "run.log", folder / "run.exe.log"):
+        if path.is_file():
+            log += path.read_text(errors="replace")
+    if code:
+        raise CharacteriseError(f"{run.corner.name} {run.name}: ngspice exited with {code} (see {folder / 'run.log'})")
+    error = re.search(r"(?mi)^\s*error\b.*$", log)
+    if error:
+        raise CharacteriseError(f"{run.corner.name} {run.name}: ngspice reported '{' '.join(error.group(0).split())}' "
+                                f"(see {folder / 'run.log'})")
+    figures = {}
+    for name in run.figures:
+        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
+        try:
+            value = float(found[-1]) if found else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or value <= 0:
+            shown = found[-1] if found else "nothing"
+            raise CharacteriseError(f"{run.corner.name} {run.name}: ngspice printed {shown} for {name} "
+                                    f"(see {folder / 'run.log'})")
+        figures[name] = value
+    return figures
+
+
+def plan_runs(kit, corners):
+    """Every run the constants need: both devices at each corner, and its chain."""
+    runs = []
+    for corner in corners:
+        for device in DEVICES:
+            runs.append(Run(corner, f"{device} device", device_deck(kit, corner, device),
+                            ("saturation_current_a", "linear_resistance_ohm", "threshold_v",
+                             "gate_charge_c", "drain_charge_c")))
+            runs.append(Run(corner, f"{device} leakage", leakage_deck(kit, corner, device), ("off_current_a",)))
+        runs.append(Run(corner, "chain", chain_deck(kit, corner), ("fall_delay_s", "rise_delay_s")))
+    return runs
+
+
+def run_all(runs, kit, work, jobs, report=print):
+    """Run every deck, a worker per job, one progress line per run; return figures by run."""
+    results = {}
+    done = 0
+    if not KitNgspice.is_available():
+        raise CharacteriseError("ngspice was not found, so nothing can be measured")
+
+    # Set the kit for every ngspice run, which inherits this environment
+    os.environ.update({"PDK": kit.name, "PDK_ROOT": str(kit.root)})
+
+    def one(run):
+        folder = Path(work).resolve() / f"{run.corner.name}_{run.name.replace(' ', '_')}"
+        if folder.exists():
+            shutil.rmtree(folder)
+        return run, run_deck(run, kit, folder)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for run, figures in pool.map(one, runs):
+            done += 1
+            report(f"characterise: run {done}/{len(runs)} {run.corner.name} {run.name}: "
+                   + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
+            results[(run.corner.name, run.name)] = figures
+    return results
+
+
+# Constants
+
+def significant(value, digits=6):
+    """Value rounded to a number of significant digits, for a stable file."""
+    return float(f"{value:.{digits}g}")
+
+
+def device_constants(corner, device, results):
+    """Per-um constants of one device at one corner from its runs."""
+    figures = results[(corner.name, f"{device} device")]
+    leakage = results[(corner.name, f"{device} leakage")]
+    return {
+        "gate_capacitance_ff_per_um": figures["gate_charge_c"] / corner.vdd / WIDTH_UM * 1e15,
+        "drain_capacitance_ff_per_um": figures["drain_charge_c"] / corner.vdd / WIDTH_UM * 1e15,
+        "saturation_current_ua_per_um": figures["saturation_current_a"] / WIDTH_UM * 1e6,
+        "linear_resistance_ohm_um": figures["linear_resistance_ohm"] * WIDTH_UM,
+        "threshold_v": figures["threshold_v"],
+        "off_current_pa_per_um_85c": leakage["off_current_a"] / WIDTH_UM * 1e12,
+    }
+
+
+def chain_load_ff(nmos, pmos, wn=CHAIN_WN_UM, wp=CHAIN_WP_UM, fanout=FANOUT):
+    """Load of one chain stage of widths wn and wp, in fF."""
+    gate = nmos["gate_capacitance_ff_per_um"] * wn + pmos["gate_capacitance_ff_per_um"] * wp
+    drain = nmos["drain_capacitance_ff_per_um"] * wn + pmos["drain_capacitance_ff_per_um"] * wp
+    return fanout * gate + drain
+
+
+def corner_constants(corner, results, devices):
+    """Every device's constants at one corner, with its in-chain delay resistance."""
+    measured = {device: device_constants(corner, device, results) for device in DEVICES}
+    chain = results[(corner.name, "chain")]
+    load = chain_load_ff(measured["sg13_hv_nmos"], measured["sg13_hv_pmos"])
+    edges = {"sg13_hv_nmos": ("fall", CHAIN_WN_UM), "sg13_hv_pmos": ("rise", CHAIN_WP_UM)}
+    entry = {
+        "process": corner.section,
+        "vdd_v": corner.vdd,
+        "temp_c": corner.temp_c,
+        "chain": {
+            "fall_t50_ps": significant(chain["fall_delay_s"] * 1e12),
+            "rise_t50_ps": significant(chain["rise_delay_s"] * 1e12),
+            "stage_load_ff": significant(load),
+        },
+        "devices": {},
+    }
+    for device in devices:
+        edge, width = edges[device]
+        t50 = chain[f"{edge}_delay_s"]
+        constants = {"delay_edge": edge,
+                     "delay_resistance_ohm_um": significant(t50 * width / (math.log(2) * load * 1e-15))}
+        constants.update({name: significant(value) for name, value in measured[device].items()})
+        entry["devices"][device] = constants
+    return entry
+
+
+# Wire capacitance from the Magic extraction rules
+
+KEYWORDS = ("defaultareacap", "defaultperimeter", "defaultsidewall")
+
+
+class RulesError(CharacteriseError):
+    """Extraction rules that cannot be read"""
+
+
+def read_extraction_rules(path, types):
+    """Area, perimeter and sidewall coefficients of each Magic type list, nominal variant.
+
+    The extract section's first style variant, "()", is the nominal one.
+    Lines under a "variants" line apply to the variants it lists, or to
+    all of them for "*".
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise RulesError(f"{path}: extraction rules not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise RulesError(f"{path}: cannot read extraction rules ({error})") from None
+
+    found = {name: {} for name in types}
+    in_extract = False
+    seen_extract = False
+    units = None
+    active = True
+    for number, line in enumerate(lines, 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if not in_extract:
+            if words == ["extract"]:
+                in_extract = seen_extract = True
+            continue
+        keyword = words[0]
+        if keyword == "end":
+            break
+        if keyword == "units":
+            units = words[1] if len(words) > 1 else ""
+        elif keyword == "variants":
+            listed = "".join(words[1:]).split(",")
+            active = listed == ["*"] or "()" in listed
+        elif keyword in KEYWORDS and active and len(words) > 1 and words[1] in types:
+            count = 3 if keyword == "defaultsidewall" else 2
+            values = words[3:]
+            try:
+                numbers = [float(value) for value in values]
+            except ValueError:
+                numbers = []
+            if len(words) < 4 or not numbers or len(numbers) > 2 or (keyword != "defaultsidewall" and len(values) != 1):
+                raise RulesError(f"{path}:{number}: cannot read '{line.strip()}'")
+            if keyword in found[words[1]]:
+                raise RulesError(f"{path}:{number}: second {keyword} for {words[1]} in the nominal variant")
+            found[words[1]][keyword] = numbers + [0.0] * (count - 1 - len(numbers))
+    if not seen_extract:
+        raise RulesError(f"{path}: no extract section")
+    if units != "microns":
+        raise RulesError(f"{path}: extract section gives units {units or 'none'}, expected microns")
+    for name in types:
+        for keyword in KEYWORDS:
+            if keyword not in found[name]:
+                raise RulesError(f"{path}: no {keyword} line for {name} in the nominal variant")
+    return found
+
+
+def read_layout_rule(kit, name):
+    """One rule value in um from the kit's layout rules (techParams)."""
+    try:
+        value = json.loads(kit.layout_rules.read_text())["techParams"][name]
+    except FileNotFoundError:
+        raise RulesError(f"{kit.layout_rules}: not found") from None
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise RulesError(f"{kit.layout_rules}: no techParams value {name}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise RulesError(f"{kit.layout_rules}: techParams {name} is {value!r}, expected a positive length")
+    return float(value)
+
+
+def wire_rule(kit, source):
+    """Width or spacing in um, from the project's rules or the kit's."""
+    origin, name = source
+    if origin == "project":
+        return RULES[name] / 1000, f"argsizer/tech.py RULES['{name}']"
+    return read_layout_rule(kit, name), f"{kit.layout_rules.name} techParams {name}"
+
+
+def wire_capacitance(coefficients, width, spacing):
+    """Capacitance per um of wire to ground and to one neighbour, in fF/um."""
+    area = coefficients["defaultareacap"][0]
+    perimeter = coefficients["defaultperimeter"][0]
+    sidewall, offset = coefficients["defaultsidewall"]
+    if spacing + offset <= 0:
+        raise RulesError(f"spacing {spacing} um with sidewall offset {offset} um leaves no distance")
+    return (area * width + 2 * perimeter) / 1000, sidewall / (spacing + offset) / 1000
+
+
+def wire_constants(kit):
+    """Wire capacitance per um of poly, Metal1 and Metal2 at drawn width and spacing."""
+    rules = read_extraction_rules(kit.extraction_rules, [wire["types"] for wire in WIRES.values()])
+    layers = {}
+    for layer, wire in WIRES.items():
+        width, width_source = wire_rule(kit, wire["width"])
+        spacing, spacing_source = wire_rule(kit, wire["spacing"])
+        coefficients = rules[wire["types"]]
+        ground, neighbour = wire_capacitance(coefficients, width, spacing)
+        layers[layer] = {
+            "magic_types": wire["types"],
+            "width_um": width,
+            "width_from": width_source,
+            "spacing_um": spacing,
+            "spacing_from": spacing_source,
+            "area_af_per_um2": coefficients["defaultareacap"][0],
+            "perimeter_af_per_um": coefficients["defaultperimeter"][0],
+            "sidewall_af_per_um": coefficients["defaultsidewall"][0],
+            "sidewall_offset_um": coefficients["defaultsidewall"][1],
+            "ground_ff_per_um": significant(ground),
+            "neighbour_ff_per_um": significant(neighbour),
+        }
+    return {
+        "source": f"{kit.extraction_rules.name}, extract section, nominal variant ()",
+        "formula": {
+            "ground_ff_per_um": "(defaultareacap * width + 2 * defaultperimeter) / 1000, an isolated wire",
+            "neighbour_ff_per_um": "defaultsidewall / (spacing + offset) / 1000, to one neighbour",
+            "units": ("units microns in the extract section: defaultareacap in aF/um2, defaultperimeter in aF/um "
+                      "of edge, defaultsidewall in aF/um of facing run at 1 um of distance, its offset in um"),
+        },
+        "layers": layers,
+    }
+
+
+# Command
+
+def characterise(kit, corners, devices, work, jobs, command, report=print):
+    """Measure and return the constants document; nothing is written here."""
+    check_sections(kit, corners)
+    wires = wire_constants(kit)
+    runs = plan_runs(kit, corners)
+    report(f"characterise: {len(runs)} runs at {', '.join(c.name for c in corners)}, {jobs} at a time")
+    results = run_all(runs, kit, work, jobs, report)
+    return {
+        "generated": GENERATED,
+        "command": command,
+        "kit": kit.name,
+        "models": MODELS,
+        "definitions": DEFINITIONS,
+        "drawn": {device: {"w_um": WIDTH_UM, "l_um": LENGTH_UM[device]} for device in DEVICES},
+        "chain": {
+            "wn_um": CHAIN_WN_UM,
+            "wp_um": CHAIN_WP_UM,
+            "stage_sizes": list(CHAIN_SIZES),
+            "measured_stage": MEASURED_STAGE,
+            "input_edge_ps": 100,
+        },
+        "corners": {corner.name: corner_constants(corner, results, devices) for corner in corners},
+        "wires": wires,
+    }
+
+
+def parse_corners(text):
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    unknown = [name for name in names if name not in CORNERS]
+    if not names or unknown:
+        raise CharacteriseError(f"unknown corner {', '.join(unknown) or '(none)'}: use {', '.join(CORNERS)}")
+    return [CORNERS[name] for name in names]
+
+
+def parse_devices(text):
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    unknown = [name for name in names if name not in DEVICES]
+    if not names or unknown:
+        raise CharacteriseError(f"unknown device {', '.join(unknown) or '(none)'}: use {', '.join(DEVICES)}")
+    return names
+
+
+def write_constants(document, out):
+    """Write the document whole, or not at all."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_suffix(out.suffix + ".partial")
+    partial.write_text(json.dumps(document, indent=2) + "\n")
+    partial.replace(out)
