@@ -215,8 +215,12 @@ echo off_current_a = $&current
     return deck
 
 
-def chain_deck(kit, corner, wn=CHAIN_WN_UM, wp=CHAIN_WP_UM):
-    """Fan-out-of-four chain; the third stage's fall and rise delays."""
+def chain_deck(kit, corner, wn=CHAIN_WN_UM, wp=CHAIN_WP_UM, step=False):
+    """Fan-out-of-four chain; the third stage's fall and rise delays.
+
+    With step set, an ideal 1 ps step drives the third stage in place of
+    the stage before it, as a step-driven characterisation would.
+    """
     vdd = corner.vdd
     half = vdd / 2
     deck = header(f"fan-out-of-four chain at {corner.name}", kit, corner, corner.temp_c)
@@ -226,9 +230,13 @@ def chain_deck(kit, corner, wn=CHAIN_WN_UM, wp=CHAIN_WP_UM):
     deck += ".ends\n"
     deck += f"Vdd vdd 0 {vdd:g}\n"
     deck += f"Vin n0 0 pwl(0 0 1n 0 1.1n {vdd:g} 11n {vdd:g} 11.1n 0)\n"
-    for stage, size in enumerate(CHAIN_SIZES, 1):
-        deck += f"X{stage} n{stage - 1} n{stage} vdd inverter size={size}\n"
     driver, measured = f"n{MEASURED_STAGE - 1}", f"n{MEASURED_STAGE}"
+    if step:
+        driver = "step"
+        deck += f"Vstep step 0 pwl(0 0 1n 0 1.001n {vdd:g} 11n {vdd:g} 11.001n 0)\n"
+    for stage, size in enumerate(CHAIN_SIZES, 1):
+        source = driver if stage == MEASURED_STAGE else f"n{stage - 1}"
+        deck += f"X{stage} {source} n{stage} vdd inverter size={size}\n"
     deck += f""".control
 tran 2p 21n
 meas tran fall trig v({driver}) val={half:g} rise=1 targ v({measured}) val={half:g} fall=1
@@ -273,11 +281,11 @@ def run_deck(run, kit, folder):
     for name in run.figures:
         found = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
         try:
-            value = float(found[-1]) if found else math.nan
+            value = float(found[0]) if len(found) == 1 else math.nan
         except ValueError:
             value = math.nan
         if not math.isfinite(value) or value <= 0:
-            shown = found[-1] if found else "nothing"
+            shown = found[0] if len(found) == 1 else f"{len(found)} values" if found else "nothing"
             raise CharacteriseError(f"{run.corner.name} {run.name}: ngspice printed {shown} for {name} "
                                     f"(see {folder / 'run.log'})")
         figures[name] = value

@@ -220,3 +220,16 @@ def test_in_chain_delay_against_ln2_r_c(tmp_path, kit, committed):
         assert 0.75 < ratio < 1.33
         assert not 0.75 < swapped[edge] / measured[f"{edge}_delay_s"] < 1.33
         assert not 0.75 < 2 * ratio < 1.33
+
+
+def test_a_step_driven_stage_is_faster_than_the_same_stage_in_the_chain(tmp_path, kit, committed):
+    # Design review, finding 10: a step-driven stage gives only 0.56 to 0.68
+    # of its in-chain delay, so constants taken from it would underpredict
+    run = ch.Run(TT, "step chain", ch.chain_deck(kit, TT, step=True), ("fall_delay_s", "rise_delay_s"))
+    step = ch.run_all([run], kit, tmp_path, 1)[("tt", "step chain")]
+    chain = committed["corners"]["tt"]["chain"]
+    for edge in ("fall", "rise"):
+        ratio = step[f"{edge}_delay_s"] * 1e12 / chain[f"{edge}_t50_ps"]
+        print(f"{edge}: step-driven {step[f'{edge}_delay_s'] * 1e12:.1f} ps, in the chain {chain[f'{edge}_t50_ps']} ps, "
+              f"ratio {ratio:.3f}")
+        assert 0.5 < ratio < 0.8

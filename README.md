@@ -56,11 +56,15 @@ signoff sim signoff/hub16x8.toml idle --corner tt                     # energy o
 make race                                                             # race of two pointer rings with skewed clocks
 ```
 
+## Device constants
+
+The sizer's device and wire constants live in argsizer/data/device_constants.json. The file is generated: after a kit update you measure it again with `build/venv/bin/argsizer characterise --out argsizer/data/device_constants.json` and commit the result. doc/characterise.md gives the definitions and the figures.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
-| argsizer/ | The Python package; argsizer/cells/ holds one module per leaf cell |
+| argsizer/ | The Python package; argsizer/cells/ holds one module per leaf cell, argsizer/data/ the generated device constants |
 | specs/ | Sizes files; hand_sizes.json stands in until the sizer exists |
 | benches/ | ngspice decks with a title line, run by `signoff sim` and `signoff run` |
 | signoff/ | hub16x8.toml, the locked limits files and the pending list |

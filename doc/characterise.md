@@ -1,0 +1,107 @@
+# Device constants
+
+The sizer predicts delays, settling and leakage from a small set of constants per micron of device width and of wire length. `argsizer characterise` measures the device constants in ngspice on the kit's models and reads the wire capacitance from the kit's Magic extraction rules. Its output, argsizer/data/device_constants.json, is committed and ships with the package.
+
+## Running it
+
+```
+build/venv/bin/argsizer characterise --out argsizer/data/device_constants.json
+```
+
+The command makes five ngspice runs per corner, each in its own folder under build/characterise with the kit's .spiceinit and `set num_threads=1`, through spicelib with PDK=ihp-sg13g2 and cornerMOShv.lib. It prints one line per run. The whole set of 15 runs takes about 11 s on one worker.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--out FILE` | argsizer/data/device_constants.json | Constants file to write |
+| `--corners` | tt,ss,ff | Corners to measure |
+| `--devices` | sg13_hv_nmos,sg13_hv_pmos | Devices to write; both are always run, because the chain's load needs both |
+| `--jobs N` | one per core | ngspice runs at a time |
+| `--work DIR` | build/characterise | Folder for the run folders |
+| `--kit` | ihp-sg13g2 | Kit name; any other stops the command |
+
+Any failure stops the command with one line naming the run or file and exit status 2, and nothing is written: a missing kit file or corner section, a garbled extraction rule, an ngspice error, or a run that prints no figure, or a figure of zero or below.
+
+## Corners
+
+| Corner | Model section | VDD | Temperature |
+|---|---|---|---|
+| tt | mos_tt | 3.30 V | 27 C |
+| ss | mos_ss | 2.97 V | 85 C |
+| ff | mos_ff | 3.63 V | -40 C |
+
+The off current is measured at 85 C with each corner's process and supply.
+
+## What is measured
+
+Every device is drawn 1 um wide with ng = 1, nmos at L = 0.45 um and pmos at L = 0.40 um, the shortest lengths the project draws.
+
+| Constant | Definition |
+|---|---|
+| Delay resistance | R·W = t50·W / (ln 2 · C_load) on the third stage of a fan-out-of-four chain, driven by the stage before it. Fall for the nmos, rise for the pmos. C_load = 4 (Cg_n Wn + Cg_p Wp) + Cd_n Wn + Cd_p Wp |
+| Gate capacitance | Gate charge over a full swing divided by VDD and W, with drain, source and bulk at the source rail |
+| Drain capacitance | Drain charge over a full swing divided by VDD and W, device off, the kit's default drain area for one finger |
+| Saturation current | \|Id\| / W at \|Vgs\| = \|Vds\| = VDD |
+| Linear-region resistance | \|Vds\|·W / \|Id\| at \|Vds\| = 50 mV, \|Vgs\| = VDD |
+| Threshold | \|Vgs\| where \|Id\| = 45 nA·W/L at \|Vds\| = 0.1 V |
+| Off current | \|Id\| / W at Vgs = 0, \|Vds\| = VDD, 85 C |
+
+The chain's unit inverter is Wn = 1 um and Wp = 2 um, and its stages grow by four (1, 4, 16, 64, 256 times the unit). To predict a chain delay you use the same load law as the definition: t50 = ln 2 · (R·W / W) · C_load. The gate-drain Miller charge of a switching stage is not in C_load, so the resistance carries it.
+
+A stage driven by an ideal step is much faster than the same stage inside the chain (design review, finding 10). At tt the step-driven stage gives 0.663 of the in-chain fall delay and 0.688 of the rise (test_a_step_driven_stage_is_faster_than_the_same_stage_in_the_chain).
+
+## Results
+
+sg13_hv_nmos:
+
+| Constant | tt | ss | ff |
+|---|---|---|---|
+| Delay resistance, fall (ohm um) | 7496 | 10950 | 5302 |
+| Gate capacitance (fF/um) | 2.320 | 2.191 | 2.455 |
+| Drain capacitance (fF/um) | 0.614 | 0.642 | 0.588 |
+| Saturation current (uA/um) | 532.7 | 359.8 | 752.8 |
+| Linear-region resistance (ohm um) | 1501 | 2077 | 1062 |
+| Threshold (V) | 0.570 | 0.592 | 0.546 |
+| Off current at 85 C (pA/um) | 5.26 | 0.912 | 32.1 |
+
+sg13_hv_pmos:
+
+| Constant | tt | ss | ff |
+|---|---|---|---|
+| Delay resistance, rise (ohm um) | 16971 | 24482 | 11858 |
+| Gate capacitance (fF/um) | 1.804 | 1.704 | 1.911 |
+| Drain capacitance (fF/um) | 0.448 | 0.475 | 0.424 |
+| Saturation current (uA/um) | 251.3 | 153.5 | 399.8 |
+| Linear-region resistance (ohm um) | 4322 | 6780 | 2768 |
+| Threshold (V) | 0.580 | 0.580 | 0.576 |
+| Off current at 85 C (pA/um) | 7.77 | 1.76 | 41.5 |
+
+The measured chain stage:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Fall t50 (ps) | 131.0 | 182.1 | 97.5 |
+| Rise t50 (ps) | 148.3 | 203.5 | 109.1 |
+| Load per unit stage (fF) | 25.22 | 23.99 | 26.54 |
+
+## Wire capacitance
+
+The extract section of $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech is read for the nominal variant "()". It declares `units microns`, so defaultareacap is in aF/um², defaultperimeter in aF/um of edge, and defaultsidewall gives a coupling coefficient in aF and an offset in um. Magic's extractor adds cap · run / (separation + offset) for two facing edges, halving the coefficient of a micron-unit file and counting the pair from both sides, so the pair's coupling per um of run is the coefficient over (spacing + offset).
+
+| Quantity | Formula, per um of wire |
+|---|---|
+| To ground | (defaultareacap · width + 2 · defaultperimeter) / 1000 fF, an isolated wire |
+| To one neighbour | defaultsidewall / (spacing + offset) / 1000 fF |
+
+Metal widths and all spacings come from RULES in argsizer/tech.py. The poly width, which tech.py does not hold, is Gat_a from the kit's sg13g2_tech.json.
+
+| Layer | Width (um) | Spacing (um) | To ground (fF/um) | To a neighbour (fF/um) |
+|---|---|---|---|---|
+| poly | 0.13 | 0.18 | 0.1004 | 0.0747 |
+| Metal1 | 0.16 | 0.18 | 0.0848 | 0.2336 |
+| Metal2 | 0.20 | 0.21 | 0.0732 | 0.2315 |
+
+Magic also lets a close neighbour shield part of a wire's fringe to ground. The ground figure leaves that out, so for a wire between two neighbours at drawn spacing it is an upper bound.
+
+## Tests
+
+`build/venv/bin/python -m pytest -q tests/test_characterise.py` regenerates tt for sg13_hv_nmos and compares it with the committed file. It also checks each failure above, reads the wire rules from tests/cases/ in both variant orders, and compares the constants with hand calculations. The linear-region resistance is held within 10 % of Vds/Id at 0.1 V, and an equal-width chain's t50 within 0.75 to 1.33 of ln 2 · R · C for each edge, a band that a factor of 2 or a swapped edge falls outside. At tt that chain's prediction is 0.826 of the measured fall and 1.189 of the measured rise, because its stages see other input edges than the 1 : 2 chain that defines the constants.
