@@ -141,9 +141,8 @@ def header(title, kit, corner, temp_c):
     return f"{title}\n.lib {kit.models} {corner.section}\n.temp {temp_c:g}\n"
 
 
-def device_line(name, device, drain, gate, source, bulk, width=WIDTH_UM, size=None):
-    multiplier = f" m={size}" if size is not None else ""
-    return f"{name} {drain} {gate} {source} {bulk} {device} w={width:g}u l={LENGTH_UM[device]:g}u ng=1{multiplier}\n"
+def device_line(name, device, drain, gate, source, bulk):
+    return f"{name} {drain} {gate} {source} {bulk} {device} w={WIDTH_UM:g}u l={LENGTH_UM[device]:g}u ng=1\n"
 
 
 def device_deck(kit, corner, device):
@@ -431,17 +430,20 @@ def read_extraction_rules(path, types):
             listed = "".join(words[1:]).split(",")
             active = listed == ["*"] or "()" in listed
         elif keyword in KEYWORDS and active and len(words) > 1 and words[1] in types:
-            count = 3 if keyword == "defaultsidewall" else 2
             values = words[3:]
             try:
                 numbers = [float(value) for value in values]
             except ValueError:
                 numbers = []
-            if len(words) < 4 or not numbers or len(numbers) > 2 or (keyword != "defaultsidewall" and len(values) != 1):
+            if not numbers or len(numbers) > (2 if keyword == "defaultsidewall" else 1):
                 raise RulesError(f"{path}:{number}: cannot read '{line.strip()}'")
             if keyword in found[words[1]]:
                 raise RulesError(f"{path}:{number}: second {keyword} for {words[1]} in the nominal variant")
-            found[words[1]][keyword] = numbers + [0.0] * (count - 1 - len(numbers))
+
+            # Take a missing sidewall offset as zero, as Magic does
+            if keyword == "defaultsidewall" and len(numbers) == 1:
+                numbers.append(0.0)
+            found[words[1]][keyword] = numbers
     if not seen_extract:
         raise RulesError(f"{path}: no extract section")
     if units != "microns":

@@ -233,3 +233,9 @@ def test_a_step_driven_stage_is_faster_than_the_same_stage_in_the_chain(tmp_path
         print(f"{edge}: step-driven {step[f'{edge}_delay_s'] * 1e12:.1f} ps, in the chain {chain[f'{edge}_t50_ps']} ps, "
               f"ratio {ratio:.3f}")
         assert 0.5 < ratio < 0.8
+
+
+def test_a_second_nominal_line_for_a_layer_fails():
+    with pytest.raises(ch.RulesError, match=r"extract_doubled\.tech:43: second defaultareacap for allm1"):
+        ch.read_extraction_rules(CASES / "extract_doubled.tech", ["allpoly", "allm1", "allm2"])
+    print("two nominal Metal1 area lines are refused rather than one picked")
