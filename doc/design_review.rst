@@ -242,24 +242,29 @@ These cases were found by the project's own runs, not by a review.
        locate the cause, which was not pinned down.
      - medium
      - The benches keep the supply ramp of 20 steps and sources with
-       breakpoints, with which no run has stopped.
+       breakpoints. With those, and the default tolerances, the tile with a
+       short second hold inverter (case 7) stopped its ff pattern run the
+       same way at 162 ns, with or without KLU. A dump there held non-numbers
+       throughout the solution, so some model evaluation gave a non-number;
+       the device was not found.
      - The write and pattern runs in ``signoff run``; the runs are listed
        in the budget notes.
    * - 7
      - D and Q of each bit rose to the top of the tile on neighbouring
        Metal3 tracks, and D coupled 49 fF into Q, whose own wire was 63 fF.
        In the pattern run at tt a rising D lifted Q to 4.66 V and a falling
-       one pulled Q to -1.51 V. DD, the D register's input, sat behind an
-       inverter of L = 2 um beside DR and the clock lane and was lifted a
-       volt above VDD. Forward-biased junctions of that kind were the
-       likely cause of the runs that stopped on a time step too small in
-       mismatch sample 1 under a loosened step control.
+       one pulled Q to -1.51 V. DD, the D register's input, sits behind an
+       inverter of L = 2 um beside DR (7 fF) and the clock lane (5 fF), and
+       is lifted about a volt above VDD at the rising edge.
      - high
-     - The Metal3 lines of a column group take every other track, and the
-       second inverter of the hold delay is a short one. In the extracted
-       tile D couples 13 fF into Q of the same bit, and the tt pattern run
-       keeps Q between -0.55 and 3.98 V and DD between -0.21 and 3.49 V.
-       Q still overshoots by 0.68 V, from D of its own and the next bit.
+     - The Metal3 lines of a column group take every other track, and D
+       now couples at most 14 fF into Q of the same bit in the extracted
+       tile. A short second inverter for the hold delay was tried with it.
+       In a tt pattern run of that tile Q stayed between -0.55 and 3.98 V,
+       still 0.68 V over VDD, and DD between -0.21 and 3.49 V. That tile's
+       ff pattern run stopped on a time step too small at 162 ns (case 6),
+       so the short inverter was held back, DD still overshoots, and the
+       Q levels of the tile as built were not measured.
      - Not covered by a test or a row. The levels come from one run of the
        pattern deck at tt on the extracted tile with the column nodes
        saved, outside ``signoff run``, and no bench prints them.

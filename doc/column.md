@@ -34,7 +34,7 @@ A write enabled at a rising edge captures D at that edge. In the low phase that 
 
 | Part | Devices | Function |
 |---|---|---|
-| Hold delay | IN1, IP1, IN2, IP2 | An inverter of L = 2 um and a short one delay D into the D register |
+| Hold delay | IN1, IP1, IN2, IP2 | Two inverters of L = 2 um delay D into the D register |
 | D register | D-prefixed pointer flip-flop without reset | Samples D at the rising edge of CK into DR |
 | Write data latch | TN, TP, BN, BP, FN, FP | Transfer gate from DR into LB while CW is high, inverter to LBX, and a weak transfer gate from WBL back into LB while CW is low |
 | Write driver | WN, WP | Drives WBL from LBX |
@@ -67,7 +67,7 @@ A column cell is a periphery strip of the pointer notes turned upright. It is 5.
 | Supply lanes | Metal1 lines through every rail of their net, out to the straps of the write side's second driver column |
 | CLK | Metal3 from the CLK bus under the pointer heads up to the column head |
 
-Each tier keeps two tracks of its own at both cell ends, one for WBL and D and one for RBL and Q, so no two Metal3 lines of a group meet. The tracks of a group are every other one, so one free track lies between any two Metal3 lines. On neighbouring tracks D coupled 49 fF into Q of the same bit, and a rising D lifted Q to 4.66 V in a mismatch run at tt. Vias on neighbouring tracks are staggered, because Magic merges two vias 220 nm apart into one contact and shorted D to Q in the first build. The bit-line jogs take levels so that no landing meets a bit line still rising beside it. For the smallest gain cell of the test cases (bit lines 510 nm apart) no such order exists, and compile stops with an error; that case is a listed miss of the compile tests.
+Each tier keeps two tracks of its own at both cell ends, one for WBL and D and one for RBL and Q, so no two Metal3 lines of a group meet. The tracks of a group are every other one, so one free track lies between any two Metal3 lines. On neighbouring tracks D coupled 49 fF into Q of the same bit, and a rising D lifted Q to 4.66 V in the tt pattern run. Now it couples at most 14 fF (design review, case 7 found while building). Vias on neighbouring tracks are staggered, because Magic merges two vias 220 nm apart into one contact and shorted D to Q in the first build. The bit-line jogs take levels so that no landing meets a bit line still rising beside it. For the smallest gain cell of the test cases (bit lines 510 nm apart) no such order exists, and compile stops with an error; that case is a listed miss of the compile tests.
 
 ## Runs
 
