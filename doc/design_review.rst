@@ -2,7 +2,8 @@ Design review table
 ===================
 
 This table follows the design review of the architecture, finding by
-finding, and the three cases of the second review of the plan. For each it
+finding, the three cases of the second review of the plan and the five
+findings of the review of the sizer plan. For each it
 gives the case that fails, its severity, the fix, and the test or run that
 covers it today. A part that is not built yet is named as such, with its row
 in signoff/pending.
@@ -107,8 +108,12 @@ Findings of the design review
      - medium
      - Chain delays use the 50 % resistance; precharge and bit-line settling
        use a saturation phase and a linear-region tail.
-     - Not built yet: the sizer, its unit test and the sizer bench. Pending
-       rows hub16x8:spec:sizer_*.
+     - tests/test_settling_spice.py holds the law against one hv stage on
+       50 fF: it predicts 0.78 to 0.93 of the simulated 95 % settling for
+       both edges and every neighbour move, and t95/t50 of 2.29 and 2.60
+       against 2.08 and 2.75 simulated, where one RC gives 4.32. The sizer
+       and the sizer bench are not built yet. Pending rows
+       hub16x8:spec:sizer_*.
    * - 9
      - Under a layout fault only nets labelled in the top cell can be probed,
        so a probe of an inner node voids the run.
@@ -119,6 +124,63 @@ Findings of the design review
      - tests/test_tile.py checks that every port of hub16x8 is labelled on
        metal inside the tile, and benches/pattern.sp reads only the Q ports.
        The fault entries are not built yet.
+
+Findings of the sizer review
+----------------------------
+
+The sizer plan had a review of its own, with five findings. The sizer is
+being built, so most of its covering runs do not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10
+     - Delay constants from a step-driven stage put every chain prediction
+       under the proof band, at 0.56 to 0.68 of the delay inside a chain.
+     - high
+     - Delay resistances are measured on a stage inside a fan-out-of-four
+       chain, per edge and corner.
+     - tests/test_characterise.py: at tt a step-driven stage gives 0.663
+       (fall) and 0.688 (rise) of the chain stage, and an equal-width chain
+       is 0.826 and 1.189 of ln 2 R C. The chain test from the CLK port is
+       not built yet.
+   * - 11
+     - The wl_driver_twentieth patch slows the word-line fall 5.8 times, not
+       20, and the stored 1 hardly moves.
+     - high
+     - The sizer predicts the patched fall and stored level; the fault stays
+       a listed miss unless a clean and a patched run at ss show a catch.
+     - Not built yet. Pending row unbuilt:fault:wl_driver_twentieth.
+   * - 12
+     - The word-line delay was to start at the low-phase net, which nothing
+       sizes and which carries about 62 fF.
+     - medium
+     - The chain starts at the CLK port, and both edges are named.
+     - Not built yet: the sizer bench. Pending rows hub16x8:spec:sizer_*.
+   * - 13
+     - Bit-line coupling to a neighbour moving the other way stretches
+       settling 1.30 to 1.44 times.
+     - medium
+     - Loads are split into ground and coupling, and the coupling counts
+       twice for an opposing neighbour.
+     - tests/test_settling_spice.py: without its coupling the law predicts
+       0.65 to 0.66 of the settling with an opposing neighbour, outside
+       the test's band of 0.75 to 1.33. The ratios on the tiles need the
+       sizer bench, not built yet.
+   * - 14
+     - Rounding the stage count can make the word line inverting.
+     - medium
+     - Only counts of the right parity are offered, and N is compared with
+       N + 2.
+     - tests/test_effort.py: the count just below and just above the
+       boundaries of 2 against 4 and 4 against 6 stages, and the review's
+       NAND3 case, where log4 rounds to an even count.
 
 Cases of the second review
 --------------------------
@@ -246,25 +308,28 @@ These cases were found by the project's own runs, not by a review.
        short second hold inverter (case 7) stopped its ff pattern run the
        same way at 162 ns, with or without KLU. A dump there held non-numbers
        throughout the solution, so some model evaluation gave a non-number;
-       the device was not found.
+       the device was not found. The tile with spaced Metal3 lines alone
+       stopped a mismatch run at node xcolumn4_qx1, which lies between two
+       pmos of a Q register's first stage and floats while both are off.
      - The write and pattern runs in ``signoff run``; the runs are listed
        in the budget notes.
    * - 7
-     - D and Q of each bit rose to the top of the tile on neighbouring
-       Metal3 tracks, and D coupled 49 fF into Q, whose own wire was 63 fF.
-       In the pattern run at tt a rising D lifted Q to 4.66 V and a falling
-       one pulled Q to -1.51 V. DD, the D register's input, sits behind an
+     - D and Q of each bit rise to the top of the tile on neighbouring
+       Metal3 tracks, and D couples 49 fF into Q, whose own wire is 63 fF.
+       In the pattern run at tt a rising D lifts Q to 4.66 V and a falling
+       one pulls Q to -1.51 V. DD, the D register's input, sits behind an
        inverter of L = 2 um beside DR (7 fF) and the clock lane (5 fF), and
        is lifted about a volt above VDD at the rising edge.
      - high
-     - The Metal3 lines of a column group take every other track, and D
-       now couples at most 14 fF into Q of the same bit in the extracted
-       tile. A short second inverter for the hold delay was tried with it.
-       In a tt pattern run of that tile Q stayed between -0.55 and 3.98 V,
-       still 0.68 V over VDD, and DD between -0.21 and 3.49 V. That tile's
-       ff pattern run stopped on a time step too small at 162 ns (case 6),
-       so the short inverter was held back, DD still overshoots, and the
-       Q levels of the tile as built were not measured.
-     - Not covered by a test or a row. The levels come from one run of the
-       pattern deck at tt on the extracted tile with the column nodes
+     - Not fixed. Two fixes were built and passed drc, lvs and pex, and
+       both were held back because their pattern runs stopped on a time
+       step too small (case 6). With the Metal3 lines a track apart and a
+       short second hold inverter, D coupled 13 fF into Q, a tt run kept Q
+       between -0.55 and 3.98 V and DD between -0.21 and 3.49 V, and the ff
+       run stopped at 162 ns. With the spaced lines alone, D coupled at
+       most 14 fF into Q, and mismatch sample 8 stopped at 163 ns at node
+       xcolumn4_qx1, between two pmos of a Q register, in the ``.ci/run``
+       of commit 1b84afe.
+     - Not covered by a test or a row. The levels come from runs of the
+       pattern deck at tt on the extracted tiles with the column nodes
        saved, outside ``signoff run``, and no bench prints them.

@@ -123,14 +123,13 @@ class ColumnCell:
         # cell ends, so that the Metal3 lines over the group never meet.  D
         # and Q share them with WBL and RBL, whose lines run below the cell.
         # The tracks follow the bit lines' order across the group, which a
-        # turned cell reverses.  Every other track stays free of Metal3:
-        # on neighbouring tracks D coupled 49 fF into Q of the same bit.
+        # turned cell reverses.
         if turned:
-            wbl = 4 * (tiers - 1 - tier)
-            rbl = wbl + 2
+            wbl = 2 * (tiers - 1 - tier)
+            rbl = wbl + 1
         else:
-            rbl = 4 * tier
-            wbl = rbl + 2
+            rbl = 2 * tier
+            wbl = rbl + 1
         data, output = wbl, rbl
         edges = {"WBL": ("left", wbl), "RBL": ("left", rbl), "D": ("right", data), "Q": ("right", output)}
         self.cell = RowCell(self.name, height, devices, items, edges, self.ports)

@@ -67,7 +67,7 @@ A column cell is a periphery strip of the pointer notes turned upright. It is 5.
 | Supply lanes | Metal1 lines through every rail of their net, out to the straps of the write side's second driver column |
 | CLK | Metal3 from the CLK bus under the pointer heads up to the column head |
 
-Each tier keeps two tracks of its own at both cell ends, one for WBL and D and one for RBL and Q, so no two Metal3 lines of a group meet. The tracks of a group are every other one, so one free track lies between any two Metal3 lines. On neighbouring tracks D coupled 49 fF into Q of the same bit, and a rising D lifted Q to 4.66 V in the tt pattern run. Now it couples at most 14 fF (design review, case 7 found while building). Vias on neighbouring tracks are staggered, because Magic merges two vias 220 nm apart into one contact and shorted D to Q in the first build. The bit-line jogs take levels so that no landing meets a bit line still rising beside it. For the smallest gain cell of the test cases (bit lines 510 nm apart) no such order exists, and compile stops with an error; that case is a listed miss of the compile tests.
+Each tier keeps two tracks of its own at both cell ends, one for WBL and D and one for RBL and Q, so no two Metal3 lines of a group meet. On these neighbouring tracks D couples 49 fF into Q of the same bit, and a rising D lifts Q to 4.66 V in the tt pattern run (design review, case 7 found while building). Tiles with the Metal3 lines a track apart were built and held back, because their pattern runs stopped on a time step too small. Vias on neighbouring tracks are staggered, because Magic merges two vias 220 nm apart into one contact and shorted D to Q in the first build. The bit-line jogs take levels so that no landing meets a bit line still rising beside it. For the smallest gain cell of the test cases (bit lines 510 nm apart) no such order exists, and compile stops with an error; that case is a listed miss of the compile tests.
 
 ## Runs
 
