@@ -89,8 +89,13 @@ Findings of the design review
        extraction and saving only ports.
      - Not met. The budget notes record the devices of the extracted tile
        (2,468), the time of one pattern run and of the whole ``signoff run``,
-       each with the run that made it. A pattern run takes about 10 min, not
-       60 s, and ``.ci/run`` took 65.7 min on eight cores, over its 60. The
+       each with the run that made it. A pattern run takes 615 s alone, not
+       60 s, and ``.ci/run`` took 65.7 min on eight cores, over its 60.
+       About 70 % of a run is spent in the PSP model, at 4.6 Newton
+       iterations a time point. Eight step-control settings and smooth
+       sources were tried. The largest saving, a quarter with a tenfold
+       charge floor, stopped runs on a time step too small, and the next,
+       14 %, is too little and moved the write bench's figures. The
        two-core CI of the plan is out of reach with this tile and has not
        been timed.
    * - 7

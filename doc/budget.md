@@ -45,7 +45,7 @@ These settings were each tried on the same tt run, four to ten runs at a time. T
 | trtol = 10 | 16,536 | 3,373 | 69.79 | no |
 | Gear integration | 22,510 | 5,300 | | no |
 | Smooth (tanh) sources in place of the breakpoints | 17,119 | 3,257 | 70.83 | no |
-| chgtol = 3e-14 | 15,335 | 3,002 | 69.94 | no |
+| chgtol = 3e-14 | 15,335 | 3,002 | 69.94 | no: too little, and the write bench's stored 0 at tt moved by 15 mV |
 | chgtol = 1e-13 | 13,151 | 2,221 | 70.18 | no: two runs stopped on a time step too small |
 
 With chgtol = 1e-13 the pattern deck read the same bits as a default run at every point compared, and its energy and Q edges barely moved. The default runs are those of the `signoff run` of commit 3760320, and the Q edges are the 50 % crossings of every Q transition in the tt run.
@@ -60,10 +60,12 @@ With chgtol = 1e-13 the pattern deck read the same bits as a default run at ever
 | Mismatch sample 23 | 0 and 0 | 69.74 and 70.23 |
 | Largest shift of a Q edge at tt | | 34 ps |
 
-It was dropped all the same. In the `.ci/run` of commit 1268106, which carried it, mismatch sample 1 stopped on a time step too small at 82 ns, and that CI was stopped. Once the coupling of D into Q and DD was cut (design review, case 7 found while building), the same sample ran past that point to 443 ns before the run was ended, but the ff run then stopped the same way at 322 ns. The write bench would have suffered too: under this floor its stored 0 at ff moved from -0.293 V to -0.067 V and its hold margin at tt from 1.70 to 1.39 ns, because the storage node holds only about 1 fF.
+It was dropped all the same. In the `.ci/run` of commit 1268106, which carried it, mismatch sample 1 stopped on a time step too small at 82 ns, and that CI was stopped. On a tile with less coupling of D into Q and DD, later held back (design review, case 7 found while building), the same sample ran past that point to 443 ns before the run was ended, but the ff run stopped the same way at 322 ns. The write bench would have suffered too: under this floor its stored 0 at ff moved from -0.293 V to -0.067 V and its hold margin at tt from 1.70 to 1.39 ns, because the storage node holds only about 1 fF.
 
 A supply ramp in one step, in place of the 20 steps of 0.5 ns, would save about 70 time points. With the default tolerances the tt run tried with it stopped on a time step too small at 2.35 ns, while three runs with trtol = 10 went through it at tt, ss and ff. The run with smooth sources stopped the same way at 38.5 ns (design review, case 6 found while building). The stepped ramp stays.
 
 ## Sign-off
 
-One `signoff run` holds 49 simulations: the write bench at three corners, the pattern bench at three corners and at three corners for the 100 MHz row, and in 40 mismatch samples at tt. signoff runs eight of them at once. In the run above the simulations took 64.1 min from the first start to the last end, and the whole `.ci/run` took 3,940 s, 65.7 min, against the 60 min it may take. The CI budget is missed, and the two-core CI of the plan is further out of reach; it has not been timed.
+One `signoff run` holds 49 simulations: the write bench at three corners, the pattern bench at three corners and at three corners for the 100 MHz row, and in 40 mismatch samples at tt. signoff runs eight of them at once, and eight at a time took no longer each than one alone. In the `signoff run` of `.ci/run` on a clean clone of commit 3760320 the 46 pattern runs took 497 to 634 s each, 593 s on average, and the 3 write runs 372 to 382 s. The simulations took 64.1 min from the first start to the last end, and the whole `.ci/run` took 3,940 s, 65.7 min, against the 60 min it may take.
+
+The work itself is 59 min on eight cores. The rest is the last round, in which one or two runs are left and the other cores wait. The CI budget is missed, and the two-core CI of the plan is further out of reach; it has not been timed.
