@@ -16,10 +16,10 @@ GROUND, COUPLING = 50e-15, 10e-15
 
 # Each edge's driver: device line, gate step and the rail the output settles to
 DRIVERS = {
-    "fall": {"device": "Xd out g 0 0 sg13_hv_nmos w=1u l=0.45u", "width": 1.0, "length": 0.45,
-             "gate": (0.0, VDD), "start": VDD, "rail": 0.0, "kind": "n"},
-    "rise": {"device": "Xd out g vdd vdd sg13_hv_pmos w=1u l=0.4u", "width": 1.0, "length": 0.4,
-             "gate": (VDD, 0.0), "start": 0.0, "rail": VDD, "kind": "p"},
+    "fall": {"device": "Xd out g 0 0 sg13_hv_nmos w=1u l=0.45u", "gate": (0.0, VDD), "start": VDD,
+             "rail": 0.0, "kind": "n"},
+    "rise": {"device": "Xd out g vdd vdd sg13_hv_pmos w=1u l=0.4u", "gate": (VDD, 0.0), "start": 0.0,
+             "rail": VDD, "kind": "p"},
 }
 
 
