@@ -90,7 +90,8 @@ Findings of the design review
      - Not met. The budget notes record the devices of the extracted tile
        (2,468), the time of one pattern run and of the whole ``signoff run``,
        each with the run that made it. A pattern run takes 615 s alone, not
-       60 s, and ``.ci/run`` took 65.7 min on eight cores, over its 60.
+       60 s, and ``.ci/run`` took 65.7 min and, on the same tile, 59.6 min
+       on eight cores, against its 60.
        About 70 % of a run is spent in the PSP model, at 4.6 Newton
        iterations a time point. Eight step-control settings and smooth
        sources were tried. The largest saving, a quarter with a tenfold

@@ -68,4 +68,6 @@ A supply ramp in one step, in place of the 20 steps of 0.5 ns, would save about 
 
 One `signoff run` holds 49 simulations: the write bench at three corners, the pattern bench at three corners and at three corners for the 100 MHz row, and in 40 mismatch samples at tt. signoff runs eight of them at once, and eight at a time took no longer each than one alone. In the `signoff run` of `.ci/run` on a clean clone of commit 3760320 the 46 pattern runs took 497 to 634 s each, 593 s on average, and the 3 write runs 372 to 382 s. The simulations took 64.1 min from the first start to the last end, and the whole `.ci/run` took 3,940 s, 65.7 min, against the 60 min it may take.
 
-The work itself is 59 min on eight cores. The rest is the last round, in which one or two runs are left and the other cores wait. The CI budget is missed, and the two-core CI of the plan is further out of reach; it has not been timed.
+The work itself is 59 min on eight cores. The rest is the last round, in which one or two runs are left and the other cores wait.
+
+The `.ci/run` of commit 91dd42f on a clean clone signed off the same tile with the same figures. There the 46 pattern runs took 475 to 572 s, 526 s on average, the 3 write runs 329 to 343 s, and the simulations 57.7 min. The whole `.ci/run` took 3,574 s, 59.6 min. So the CI lands at its 60 min limit or just over it, as the machine's pace varies by about a tenth. The two-core CI of the plan is out of reach; it has not been timed.
