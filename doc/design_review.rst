@@ -325,7 +325,8 @@ These cases were found by the project's own runs, not by a review.
        In the pattern run at tt a rising D lifts Q to 4.66 V and a falling
        one pulls Q to -1.51 V. DD, the D register's input, sits behind an
        inverter of L = 2 um beside DR (7 fF) and the clock lane (5 fF), and
-       is lifted about a volt above VDD at the rising edge.
+       is lifted about a volt above VDD after the rising edge, when DR
+       switches.
      - high
      - Not fixed. Two fixes were built and passed drc, lvs and pex, and
        both were held back because their pattern runs stopped on a time
