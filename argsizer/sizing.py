@@ -16,10 +16,7 @@ DEVICE_KINDS = {
         "reset_n": N, "reset_p": P, "keep_n": N, "keep_p": P, "keep_clock_n": N, "keep_clock_p": P,
         "clock_n": N, "clock_p": P,
     },
-    "wwl_driver": {
-        "nand_n": N, "nand_p": P, "inv1_n": N, "inv1_p": P, "inv2_n": N, "inv2_p": P,
-        "final_n": N, "final_p": P,
-    },
+    "wwl_driver": {"nand_n": N, "nand_p": P, "final_n": N, "final_p": P},
     "rwl_driver": {"nand_n": N, "nand_p": P, "final_n": N, "final_p": P},
     "pointer_head": {
         f"{stage}_{kind}": (N if kind == "n" else P)
@@ -37,14 +34,20 @@ DEVICE_KINDS = {
     },
     "column_head": {
         f"{stage}_{kind}": (N if kind == "n" else P)
-        for stage in ("clock_in", "clock", "delay", "precharge_nand", "write_nand", "write_clock")
+        for stage in ("clock_inv", "latch", "latch_inv", "latch_keep", "gate", "data_clock", "output_clock",
+                      "precharge_clock", "delay", "precharge_nand", "write_nand", "write_clock")
         for kind in ("n", "p")
     },
 }
 
-# The write driver's final stage is drawn in fingers that a twentieth of
-# it can keep (design review, finding 5)
-FINGER_MULTIPLES = {("wwl_driver", "final_n"): 20, ("wwl_driver", "final_p"): 20}
+# Devices that a cell may leave out, all of a group or none: the write
+# driver's taper between its NAND and its final stage
+OPTIONAL_GROUPS = {"wwl_driver": [("inv1_n", "inv1_p", "inv2_n", "inv2_p")]}
+
+# The final write stage is one or two devices per polarity, wide enough
+# that a twentieth of it is still a legal device (design review, findings
+# 5 and 18)
+FINAL_STAGE = {"cell": "wwl_driver", "devices": ("final_n", "final_p"), "most_fingers": 2, "least_total_um": 6.0}
 
 
 class SizesError(ValueError):
@@ -80,25 +83,45 @@ def check_sizes(data, where="sizes"):
         entry = cells.get(cell)
         if not isinstance(entry, dict) or not isinstance(entry.get("devices"), dict):
             raise SizesError(f"{where}: cell '{cell}' has no 'devices' table")
-        for device, kind in kinds.items():
-            sizes = entry["devices"].get(device)
+        present = entry["devices"]
+        wanted = dict(kinds)
+        for group in OPTIONAL_GROUPS.get(cell, []):
+            found = [device for device in group if device in present]
+            if found and len(found) < len(group):
+                missing = next(device for device in group if device not in present)
+                raise SizesError(f"{where}: {cell}.{missing} is missing; {', '.join(group)} come all or none")
+            wanted.update({device: (N if device.endswith("_n") else P) for device in found})
+        for device, kind in wanted.items():
+            sizes = present.get(device)
             if not isinstance(sizes, dict):
                 raise SizesError(f"{where}: {cell}.{device} is missing")
             for key in ("w_um", "l_um"):
                 check_dimension(sizes.get(key), kind, key[0], f"{where}: {cell}.{device}.{key}")
-            check_fingers(sizes.get("fingers", 1), FINGER_MULTIPLES.get((cell, device), 1),
-                          f"{where}: {cell}.{device}.fingers")
+            check_fingers(sizes.get("fingers", 1), f"{where}: {cell}.{device}.fingers")
+    for device in FINAL_STAGE["devices"]:
+        check_final_stage(cells[FINAL_STAGE["cell"]]["devices"][device],
+                          f"{where}: {FINAL_STAGE['cell']}.{device}")
     return cells
 
 
-def check_fingers(value, multiple, where):
-    """Raise SizesError unless value is a whole finger count of the needed multiple."""
+def check_fingers(value, where):
+    """Raise SizesError unless value is a whole, positive finger count."""
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise SizesError(f"{where}: expected a whole number of fingers, found {value!r}")
-    if value % multiple:
-        raise SizesError(f"{where}: {value} fingers is not a multiple of {multiple}, "
-                         "so a twentieth of the stage cannot be drawn")
     return value
+
+
+def check_final_stage(sizes, where):
+    """Raise SizesError unless the final write stage keeps a legal twentieth."""
+    count = sizes.get("fingers", 1)
+    if count > FINAL_STAGE["most_fingers"]:
+        raise SizesError(f"{where}: {count} fingers; the final write stage is drawn as one or two devices "
+                         "per polarity")
+    total = count * sizes["w_um"]
+    if total < FINAL_STAGE["least_total_um"] - 1e-9:
+        raise SizesError(f"{where}: total width {total:g} um is under {FINAL_STAGE['least_total_um']:g} um, "
+                         "so a twentieth of the stage would be narrower than a legal device")
+    return total
 
 
 def check_dimension(value, kind, dimension, where):

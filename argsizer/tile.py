@@ -8,7 +8,7 @@ from pathlib import Path
 from .cells.column import ColumnCell, ColumnHead
 from .cells.gaincell import GainCell
 from .cells.head import PointerHead
-from .cells.rowcell import RowCell
+from .cells.rowcell import CellError, RowCell
 from .cells.rowedge import RowEdge
 from .cells.tspc import Tspc
 from .cells.wldriver import WordLineDriver
@@ -25,6 +25,7 @@ LANDING = 145
 VIA = 95
 TRACK = 100
 COLUMN_HEIGHT = 5670  # least width of a column group, for the tracks of its cells
+COLUMN_HEAD_HEIGHT = 8400  # least width of the column head, for the tracks of its five clock lanes
 JOG_START = 700     # first bit-line jog above the array
 JOG_PITCH = 620
 PAD = 195           # half side of a Metal2 landing between Via1 and Via2
@@ -100,16 +101,26 @@ class Side:
         for x_lane, key, net in lanes("ff_b", self.flipflop_second, ff_lanes):
             layout += [("at", x_lane), ("column", f"b_{key}", net)]
         layout.append(("group", "window"))
-        for x_lane, key, net in lanes("drv_a", self.driver_first, drv_lanes):
-            layout += [("at", x_lane), ("column", f"c_{key}", net)]
-        if side == "write":
-            layout.append(("group", "gate"))
-        for x_lane, key, net in lanes("drv_b", self.driver_second, drv_lanes):
-            layout += [("at", x_lane), ("column", f"d_{key}", net)]
-        if side == "read":
-            layout.append(("group", "gate"))
         self.head_height = max(height, HEAD_HEIGHT)
-        self.head = PointerHead(cells["pointer_head"], cells["tspc"], side, self.head_height, layout)
+
+        # Clock gate: its latch and its NAND take the two driver columns in
+        # whichever order fits beside the narrower one
+        for first, second in (("latch", "gate"), ("gate", "latch")):
+            tail = []
+            for x_lane, key, net in lanes("drv_a", self.driver_first, drv_lanes):
+                tail += [("at", x_lane), ("column", f"c_{key}", net)]
+            tail.append(("group", first))
+            for x_lane, key, net in lanes("drv_b", self.driver_second, drv_lanes):
+                tail += [("at", x_lane), ("column", f"d_{key}", net)]
+            tail.append(("group", second))
+            try:
+                self.head = PointerHead(cells["pointer_head"], cells["tspc"], side, self.head_height,
+                                        layout + tail)
+                break
+            except CellError as error:
+                failure = error
+        else:
+            raise failure
         self.leaves = [self.flipflop_first_set, self.flipflop_first, self.flipflop_second,
                        self.driver_first, self.driver_second, self.head]
 
@@ -126,7 +137,7 @@ class Columns:
     """
 
     NETS = {"write_clock": "CW", "write_clock_bar": "CWB", "precharge": "PCHB",
-            "d_clock": "CK", "q_clock": "CK", "vss": None, "vdd": None}
+            "d_clock": "CKW", "q_clock": "CKQ", "vss": None, "vdd": None}
 
     def __init__(self, cells, cell_width, bits):
         self.bits = bits
@@ -145,16 +156,22 @@ class Columns:
                             if entry[0] == "column")
 
         # Head lanes line up with the lanes of every tier
-        after = {(0, "d_clock"): [("column", "port_clk", "CLK"), ("group", "clock")],
-                 (0, "q_clock"): [("group", "precharge")],
-                 (1, "d_clock"): [("group", "delay")],
-                 (1, "q_clock"): [("group", "write")]}
+        # Head groups go after the register lanes of the tiers in turn; what
+        # is left goes after the last, where the head may run past the tiers
+        places = [(tier, key) for tier in range(count) for key in ("d_clock", "q_clock")]
+        groups = [[("column", "port_clk", "CLK"), ("column", "port_we", "WE"), ("column", "port_re", "RE"),
+                   ("group", "data")], [("group", "read")], [("group", "precharge")], [("group", "register")],
+                  [("group", "output")], [("group", "write")]]
+        after = dict(zip(places, groups))
+        for group in groups[len(places):]:
+            after[places[-1]] += group
         layout = []
         for tier in range(len(self.tiers)):
             for x, key, _ in self.lanes:
                 layout += [("at", tier * self.length + x), ("column", f"{key}_{tier}", self.NETS[key])]
                 layout += after.get((tier, key), [])
-        self.head = ColumnHead(cells["column_head"], self.height, layout)
+        self.head_height = max(self.height, COLUMN_HEAD_HEIGHT)
+        self.head = ColumnHead(cells["column_head"], cells["column_register"], self.head_height, layout)
         placed = {entry[3]: entry[1] for entry in self.head.cell.placed if entry[0] == "column"}
         for tier in range(len(self.tiers)):
             for x, key, _ in self.lanes:
@@ -289,7 +306,7 @@ class Tile:
         columns = self.columns
         y = self.column_y + tier * columns.length
         if group is None:
-            return "M45", (self.array_x - HEAD_GAP - columns.height, y)
+            return "M45", (self.array_x - HEAD_GAP - columns.head_height, y)
         x = self.array_x + group * columns.height
         return ("R90", (x + columns.height, y)) if group % 2 == 0 else ("M45", (x, y))
 
@@ -346,7 +363,8 @@ class Tile:
             line["y"] = top + JOG_START + levels[index] * JOG_PITCH
         self.jogs = lines
         self.column_y = top + JOG_START + (max(levels.values()) + 1) * JOG_PITCH + 500
-        self.column_top = self.column_y + len(columns.tiers) * columns.length + HOP
+        height = max(len(columns.tiers) * columns.length, self.drawings[columns.head.name].width)
+        self.column_top = self.column_y + height + HOP
 
     def pin(self, side, key, slot, cell, name):
         """Tile point of a pin of a column cell or the head."""
@@ -500,7 +518,7 @@ class Tile:
         # Supply lanes: through every rail of their net, out to the write side's straps
         side, cell = self.write, self.write.driver_second
         strap = {net: self.lane_x(side, "drv_b", cell, net.lower()) for net in ("VDD", "VSS")}
-        head_x = self.array_x - HEAD_GAP - columns.height
+        head_x = self.array_x - HEAD_GAP - columns.head_height
         jump = head_x - 800
         highest = top
         for tier in tiers:
@@ -515,7 +533,7 @@ class Tile:
                          if (boundary % 2 == 0) == (key == "vdd")
                          and (boundary in groups or boundary - 1 in groups)]
                 if tier * columns.length + x_lane < columns.head.cell.width:
-                    rails.append(head_x if key == "vss" else head_x + columns.height)
+                    rails.append(head_x if key == "vss" else head_x + columns.head_height)
                 if key == "vss":
                     self.across(strap["VSS"] + LANDING - LINE, right, y)
                 else:
@@ -532,6 +550,16 @@ class Tile:
         bottom = -GAP - self.write.head_height
         point = self.column_pin(None, 0, "CLK@port_clk")
         self.upper(point[0], bottom - HOP, point[1])
+
+        # WE and RE: from their port lines under the bus, up to the column head on Metal3
+        for level, (side, net) in ((5, (self.write, "WE")), (6, (self.read, "RE"))):
+            start = self.pin(side, "head", None, side.head, "EN@port_en")
+            target = self.column_pin(None, 0, f"{net}@port_{net.lower()}")
+            y = bottom - level * HOP
+            self.line(start[0], bottom - 3 * HOP, y)
+            self.via(start[0], y)
+            self.track(start[0], target[0], y)
+            self.upper(target[0], y, target[1])
         return ports
 
     def wire(self):
@@ -618,10 +646,10 @@ class Tile:
                 body.append(f"Xwl{letter}{second_bit} {pointer(second_bit)} {nets['WIN']} {line}{second_bit} "
                             f"{line}{first_bit} VDD VSS {side.driver_second.name}")
         columns = self.columns
-        body.append(f"Xcolumn_head CLK CK CW CWB PCHB VDD VSS {columns.head.name}")
+        body.append(f"Xcolumn_head CLK WE RE CKW CKQ CW CWB PCHB VDD VSS {columns.head.name}")
         for bit in range(self.bits):
             cell = columns.cell(*divmod(bit, columns.per_group))
-            body.append(f"Xcolumn{bit} D[{bit}] Q[{bit}] WBL{bit} RBL{bit} CK CK CW CWB PCHB VDD VSS "
+            body.append(f"Xcolumn{bit} D[{bit}] Q[{bit}] WBL{bit} RBL{bit} CKW CKQ CW CWB PCHB VDD VSS "
                         f"{cell.name}")
         header = subckt(self.name, self.ports(), body).split("\n", 1)
         leaves = [self.gaincell.netlist()]

@@ -2,8 +2,9 @@ Design review table
 ===================
 
 This table follows the design review of the architecture, finding by
-finding, the three cases of the second review of the plan and the five
-findings of the review of the sizer plan. For each it
+finding, the three cases of the second review of the plan, the five
+findings of the review of the sizer plan and the five findings of the
+review of the lean tile and the floorplan. For each it
 gives the case that fails, its severity, the fix, and the test or run that
 covers it today. A part that is not built yet is named as such, with its row
 in signoff/pending.
@@ -72,14 +73,19 @@ Findings of the design review
      - A twentieth of a logical-effort final word-line stage is narrower than
        any legal device, so wl_driver_twentieth cannot be drawn.
      - high
-     - The final write word-line stage is a multiple of 20 equal fingers of at
-       least 0.30 um; the fault keeps one finger in twenty.
-     - tests/test_pointer.py (test_write_final_stage_is_twenty_fingers_of_legal_width)
-       checks 20 fingers of 0.30 um in each device of the write driver's
-       final stage, and tests/test_compile.py refuses a sizes file with 19
-       fingers. LVS in ``signoff run`` holds the layout to the netlist. The
-       write bench exists now; the fault's patch, its clean and patched runs
-       at ss and its entry are not written yet. Pending row
+     - The final write word-line stage is one or two devices per polarity
+       of at least 6.0 um in all; the fault replaces it by one device of a
+       twentieth of that width. This fix was changed by finding 18. The
+       first fix, 20 equal fingers of at least 0.30 um, held 640 of the
+       tile's 2,468 devices, and the sign-off simulates every finger.
+     - tests/test_pointer.py (test_write_final_stage_keeps_a_legal_twentieth)
+       checks that each polarity of the final stage is one or two devices
+       of at least 6.0 um in all, and tests/test_compile.py
+       (test_write_final_stage_devices_and_width and the cases
+       sizes_three_final_fingers.json and sizes_thin_final.json) refuses
+       three devices and 5.99 um. LVS in ``signoff run`` holds the layout to
+       the netlist. The fault's patch, its clean and patched runs at ss and
+       its entry are not written yet. Pending row
        unbuilt:fault:wl_driver_twentieth.
    * - 6
      - On two cores a pattern run of 110 to 140 s puts one sign-off of both
@@ -187,6 +193,76 @@ being built, so most of its covering runs do not exist yet.
      - tests/test_effort.py: the count just below and just above the
        boundaries of 2 against 4 and 4 against 6 stages, and the review's
        NAND3 case, where log4 rounds to an even count.
+
+Findings of the review of the lean tile and the floorplan
+---------------------------------------------------------
+
+The lean tile (one device per driver stage, gated column clocks) and the
+floorplan band had a review of their own, with five findings. The floorplan
+is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - With the precharge gated only after a read, RBL sits near 0 V after
+       power-up, and the first isolated read returns 0xFF.
+     - high
+     - The precharge window has its own latch clock gate enabled by RE, so
+       RBL is precharged in the read's own cycle, after the Q register has
+       sampled.
+     - tests/test_column_gating.py traces the precharge window's clock back
+       to a gate enabled by RE, and refuses a copy of the netlist whose
+       gate is enabled by WE. The pattern bench's isolated first read, at
+       tt, ss and ff and in 40 mismatch samples of ``signoff run`` (rows
+       pattern and pattern_mismatch).
+   * - 16
+     - Gating removes clock energy only, so a word still costs about 43 pJ
+       against the 40 pJ row.
+     - high
+     - Energy is budgeted per access, with a write cycle and a read cycle
+       measured apart and split by part.
+     - The idle study measures the idle, write and read cycles, before and
+       after, and the budget notes split them by part from the extracted
+       net capacitances. The energy row is not met; pending row
+       hub16x8:spec:energy gives the figure and the parts left to the
+       floorplan and the sizer.
+   * - 17
+     - The plan's 20 M evaluations per pattern run and a two-core CI under
+       120 min had no lever behind them.
+     - high
+     - The pattern run is budgeted at 25 M evaluations, and a two-core CI
+       is recorded as not fitting.
+     - The budget notes count transistors, Newton iterations, time points
+       and CPU seconds of each bench, before and after, with the projected
+       first release on eight and two cores, and the time of ``.ci/run``
+       on a clean clone.
+   * - 18
+     - A 6.0 um finger does not fit across a 5.88 um slot with its end
+       caps, and a test that refuses narrower fingers would refuse every
+       layout that fits.
+     - high
+     - The final write stage is one or two devices per polarity of at least
+       6.0 um in all.
+     - tests/test_pointer.py (test_write_final_stage_keeps_a_legal_twentieth)
+       and tests/test_compile.py (test_write_final_stage_devices_and_width).
+       The hand sizes draw two devices of 3.0 um per polarity. The patched
+       write run at ss comes with the fault entry, not written yet.
+   * - 19
+     - The floorplan rule kept D and Q of the same bit apart only, so Q0
+       beside D1 would still couple as in case 7.
+     - medium
+     - No D line runs beside any Q line over a long run unless a supply
+       track shields it, and the largest coupling over all D and Q pairs is
+       reported.
+     - Not fixed: the floorplan is not built. The column tower of this tile
+       keeps case 7.
 
 Cases of the second review
 --------------------------

@@ -21,7 +21,8 @@ from conftest import CASES, HAND_SIZES, build
     ("sizes_wide_storage.json", "gaincell.ms.w_um: width 10.005 um is over the sg13_hv_nmos maximum"),
     ("sizes_missing_device.json", "gaincell.mr is missing"),
     ("sizes_narrow_final.json", "wwl_driver.final_n.w_um: width 0.295 um is under the sg13_hv_nmos minimum of 0.30 um"),
-    ("sizes_nineteen_fingers.json", "wwl_driver.final_p.fingers: 19 fingers is not a multiple of 20"),
+    ("sizes_three_final_fingers.json", "wwl_driver.final_p: 3 fingers; the final write stage is drawn as one or two"),
+    ("sizes_thin_final.json", "wwl_driver.final_n: total width 5.9 um is under 6 um"),
     ("sizes_short_keeper.json", "tspc.keep_p.l_um: length 0.395 um is under the sg13_hv_pmos minimum of 0.40 um"),
 ])
 def test_bad_sizes_fail_and_leave_no_build_folder(tmp_path, capsys, case, message):
@@ -103,21 +104,36 @@ def test_cell_that_cannot_be_drawn_fails_and_leaves_no_build_folder(tmp_path, ca
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("fingers, message", [
-    (40, None),
-    (21, "21 fingers is not a multiple of 20"),
-    (0, "expected a whole number of fingers, found 0"),
-    (20.0, "expected a whole number of fingers, found 20.0"),
-    ("20", "expected a whole number of fingers, found '20'"),
+@pytest.mark.parametrize("fingers, width, message", [
+    (2, 3.0, None),
+    (1, 6.0, None),
+    (3, 2.0, "3 fingers; the final write stage is drawn as one or two devices per polarity"),
+    (2, 2.995, "total width 5.99 um is under 6 um"),
+    (1, 5.995, "total width 5.995 um is under 6 um"),
+    (0, 3.0, "expected a whole number of fingers, found 0"),
+    (2.0, 3.0, "expected a whole number of fingers, found 2.0"),
+    ("2", 3.0, "expected a whole number of fingers, found '2'"),
 ])
-def test_write_final_stage_finger_counts(fingers, message):
+def test_write_final_stage_devices_and_width(fingers, width, message):
     from argsizer.sizing import check_sizes
 
     data = json.loads(HAND_SIZES.read_text())
-    data["cells"]["wwl_driver"]["devices"]["final_n"]["fingers"] = fingers
-    print("fingers", repr(fingers))
+    data["cells"]["wwl_driver"]["devices"]["final_n"].update(fingers=fingers, w_um=width)
+    print("fingers", repr(fingers), "of", width, "um")
     if message is None:
-        assert check_sizes(data)["wwl_driver"]["devices"]["final_n"]["fingers"] == 40
+        final = check_sizes(data)["wwl_driver"]["devices"]["final_n"]
+        assert final["fingers"] * final["w_um"] >= 6.0
     else:
         with pytest.raises(SizesError, match=message):
             check_sizes(data)
+
+
+@pytest.mark.parametrize("present", [("inv1_n", "inv1_p", "inv2_n"), ("inv2_p",)])
+def test_write_taper_comes_all_or_none(present):
+    from argsizer.sizing import check_sizes
+
+    data = json.loads(HAND_SIZES.read_text())
+    for name in present:
+        data["cells"]["wwl_driver"]["devices"][name] = {"w_um": 1.0, "l_um": 0.45 if name.endswith("_n") else 0.4}
+    with pytest.raises(SizesError, match="come all or none"):
+        check_sizes(data)

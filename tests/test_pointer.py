@@ -91,18 +91,28 @@ def test_every_word_sits_on_one_row_of_each_side():
         assert sorted(int(word) for word in drivers) == list(range(16))
 
 
-def test_write_final_stage_is_twenty_fingers_of_legal_width():
+def test_write_final_stage_keeps_a_legal_twentieth():
     driver = WordLineDriver(hand_cells()["wwl_driver"], "write", "first", SLOT, (5, 6, 4, 7))
     devices = devices_of(driver.netlist())
-    for prefix in ("XFN_", "XFP_"):
-        fingers = [fields for name, fields in devices.items() if name.startswith(prefix)]
-        widths = {float(fields[6][2:-1]) for fields in fingers}
-        print(prefix, len(fingers), "fingers of", widths, "um")
-        assert len(fingers) % 20 == 0 and len(fingers) >= 20
-        assert len(widths) == 1 and min(widths) >= 0.30
-        assert {fields[2] for fields in fingers} == {"A2"}
+    for prefix in ("XFN", "XFP"):
+        fingers = [fields for name, fields in devices.items() if name == prefix or name.startswith(prefix + "_")]
+        widths = [float(fields[6][2:-1]) for fields in fingers]
+        print(prefix, len(fingers), "devices of", widths, "um")
+        assert 1 <= len(fingers) <= 2
+        assert sum(widths) >= 6.0 and sum(widths) / 20 >= 0.30
+        assert {fields[2] for fields in fingers} == {"NB"}
         assert {fields[1] for fields in fingers} | {fields[3] for fields in fingers} == \
-            {"WL", "VSS" if prefix == "XFN_" else "VDD"}
+            {"WL", "VSS" if prefix == "XFN" else "VDD"}
+
+
+def test_write_driver_with_a_taper_stays_non_inverting():
+    sizes = hand_cells()["wwl_driver"]
+    sizes["devices"].update({"inv1_n": {"w_um": 1.0, "l_um": 0.45}, "inv1_p": {"w_um": 2.0, "l_um": 0.4},
+                             "inv2_n": {"w_um": 2.0, "l_um": 0.45}, "inv2_p": {"w_um": 4.0, "l_um": 0.4}})
+    devices = devices_of(WordLineDriver(sizes, "write", "first", SLOT, (5, 6, 4, 7)).netlist())
+    chain = [devices[name][2] for name in ("XI1N", "XI2N", "XFN_0")]
+    print("stage inputs:", chain)
+    assert chain == ["NB", "A1", "A2"]
 
 
 def test_window_uses_the_registered_enable_and_never_the_latch():

@@ -20,6 +20,21 @@ def register_devices(flipflop_sizes, prefix, data, clock, output):
     return devices
 
 
+def register_strips(prefix):
+    """Strips of a register from register_devices, substrate tap to well tap."""
+    return [
+        ("tap", "substrate"),
+        ("strip", [prefix + "M3"]), ("strip", [prefix + "M5", prefix + "M6"]),
+        ("strip", [prefix + "M8"]), ("strip", [prefix + "M10"]), ("strip", [prefix + "KQN"]),
+        ("strip", [prefix + "KY2N", prefix + "KC2N"]), ("strip", [prefix + "CBN"]),
+        ("strip", [prefix + "CBP"]),
+        ("strip", [prefix + "KY1P", prefix + "KC1P"]), ("strip", [prefix + "M1", prefix + "M2"]),
+        ("strip", [prefix + "M4", prefix + "M7"]), ("strip", [prefix + "M9"]),
+        ("strip", [prefix + "KQP"]),
+        ("tap", "well"),
+    ]
+
+
 class ColumnCell:
     """The periphery of one bit, drawn along its column.
 
@@ -79,18 +94,7 @@ class ColumnCell:
                     if any(d.name == p or d.name.startswith(p + "_") for p in prefixes)]
 
         def register(prefix):
-            return [
-                ("column", f"{prefix.lower()}_clock", prefix + "CK"),
-                ("tap", "substrate"),
-                ("strip", [prefix + "M3"]), ("strip", [prefix + "M5", prefix + "M6"]),
-                ("strip", [prefix + "M8"]), ("strip", [prefix + "M10"]), ("strip", [prefix + "KQN"]),
-                ("strip", [prefix + "KY2N", prefix + "KC2N"]), ("strip", [prefix + "CBN"]),
-                ("strip", [prefix + "CBP"]),
-                ("strip", [prefix + "KY1P", prefix + "KC1P"]), ("strip", [prefix + "M1", prefix + "M2"]),
-                ("strip", [prefix + "M4", prefix + "M7"]), ("strip", [prefix + "M9"]),
-                ("strip", [prefix + "KQP"]),
-                ("tap", "well"),
-            ]
+            return [("column", f"{prefix.lower()}_clock", prefix + "CK")] + register_strips(prefix)
 
         # From the array outwards: write latch and driver, D register,
         # read sense, Q register, so that DR and SO stay short
@@ -142,51 +146,61 @@ class ColumnCell:
 
 
 class ColumnHead:
-    """Clocks of the column cells, from the CLK port.
+    """Gated clocks of the column cells, from the CLK port.
 
-    CK clocks the D and Q registers.  PCHB is low while CK and a
-    copy delayed by two inverters are both high, so the precharge starts
-    only after the Q register has sampled.  CW is high while CK and a copy
-    delayed by four inverters are both high, so the write data latch opens
-    only after the word line has fallen (design review, finding 1), and it
-    closes with CK, before the next write pulse.
+    Each clock is CLK gated by a latch that is transparent while CLK is low,
+    as the pointer clock is, so an edge with no access switches no column
+    register, latch or bit line.  CKW clocks the D registers on an edge that
+    samples WE high.  CW is high while CKW and a copy delayed by four
+    inverters are both high, so the write data latch opens only after the
+    word line has fallen (design review, finding 1), and closes with CKW.
+    PCHB is low while the RE-gated clock and a copy delayed by two
+    inverters are both high, so RBL is precharged in the read's own cycle
+    (design review, finding 15), after the Q register has sampled.  CKQ
+    clocks the Q registers on the edge after a read: its enable is RE
+    registered at the read's edge, which holds through that cycle.
     """
 
-    ports = ("CLK", "CK", "CW", "CWB", "PCHB", "VDD", "VSS")
+    ports = ("CLK", "WE", "RE", "CKW", "CKQ", "CW", "CWB", "PCHB", "VDD", "VSS")
     PRECHARGE_TAP = 2
     WRITE_TAP = 4
 
-    def __init__(self, sizes, height, layout):
+    def __init__(self, sizes, flipflop_sizes, height, layout):
         self.name = "column_head"
         devices = DeviceList(sizes["devices"])
         add = devices.add
 
-        # Clock buffer
-        add("CIP", "pmos", "CKI", "CLK", "VDD", "clock_in_p")
-        add("CIN", "nmos", "CKI", "CLK", "VSS", "clock_in_n")
-        add("CKP", "pmos", "CK", "CKI", "VDD", "clock_p")
-        add("CKN", "nmos", "CK", "CKI", "VSS", "clock_n")
+        # Clock inverter of the three latches
+        add("CBP", "pmos", "CLKB", "CLK", "VDD", "clock_inv_p")
+        add("CBN", "nmos", "CLKB", "CLK", "VSS", "clock_inv_n")
 
-        # Two delay chains from CK, each beside the gate it feeds, so that no
-        # slow delayed edge runs along the head
-        for chain, stages in (("P", self.PRECHARGE_TAP), ("W", self.WRITE_TAP)):
+        # Three gates: D registers and write window, precharge, Q registers
+        for letter, enable, output, buffer in (("W", "WE", "CKW", "data_clock"), ("R", "RE", "CKR", "precharge_clock"),
+                                               ("Q", "ENR", "CKQ", "output_clock")):
+            self.add_gate(add, letter, enable, output, buffer)
+
+        # RE registered at the rising edge, the Q gate's enable
+        devices.extend(register_devices(flipflop_sizes, "E", "RE", "CLK", "ENR"))
+
+        # Delay chains, each beside the window gate it feeds
+        for chain, start, stages in (("P", "CKR", self.PRECHARGE_TAP), ("D", "CKW", self.WRITE_TAP)):
             for stage in range(1, stages + 1):
-                before = "CK" if stage == 1 else f"{chain}{stage - 1}"
+                before = start if stage == 1 else f"{chain}{stage - 1}"
                 add(f"{chain}DP{stage}", "pmos", f"{chain}{stage}", before, "VDD", "delay_p")
                 add(f"{chain}DN{stage}", "nmos", f"{chain}{stage}", before, "VSS", "delay_n")
 
         # Precharge window
         tap = f"P{self.PRECHARGE_TAP}"
-        add("PP1", "pmos", "PCHB", "CK", "VDD", "precharge_nand_p")
+        add("PP1", "pmos", "PCHB", "CKR", "VDD", "precharge_nand_p")
         add("PP2", "pmos", "PCHB", tap, "VDD", "precharge_nand_p")
-        add("PN1", "nmos", "PCHB", "CK", "PX", "precharge_nand_n")
+        add("PN1", "nmos", "PCHB", "CKR", "PX", "precharge_nand_n")
         add("PN2", "nmos", "PX", tap, "VSS", "precharge_nand_n")
 
         # Write latch window
-        tap = f"W{self.WRITE_TAP}"
-        add("WP1", "pmos", "CWB", "CK", "VDD", "write_nand_p")
+        tap = f"D{self.WRITE_TAP}"
+        add("WP1", "pmos", "CWB", "CKW", "VDD", "write_nand_p")
         add("WP2", "pmos", "CWB", tap, "VDD", "write_nand_p")
-        add("WN1", "nmos", "CWB", "CK", "WX", "write_nand_n")
+        add("WN1", "nmos", "CWB", "CKW", "WX", "write_nand_n")
         add("WN2", "nmos", "WX", tap, "VSS", "write_nand_n")
         add("CWP", "pmos", "CW", "CWB", "VDD", "write_clock_p")
         add("CWN", "nmos", "CW", "CWB", "VSS", "write_clock_n")
@@ -196,23 +210,29 @@ class ColumnHead:
             return [d.name for d in devices
                     if any(d.name == p or d.name.startswith(p + "_") for p in prefixes)]
 
+        def gate(letter, inverter=False):
+            n = [f"{letter}LN1", f"{letter}LN2"], [f"{letter}IN"], [f"{letter}KN1", f"{letter}KN2"], \
+                [f"{letter}GN1", f"{letter}GN2"], named(f"{letter}BN")
+            p = named(f"{letter}BP"), [f"{letter}GP1", f"{letter}GP2"], [f"{letter}KP1", f"{letter}KP2"], \
+                [f"{letter}IP"], [f"{letter}LP1", f"{letter}LP2"]
+            return ([("tap", "substrate")] + ([("strip", named("CBN"))] if inverter else [])
+                    + [("strip", names) for names in n] + [("tap", "well")]
+                    + [("strip", names) for names in p] + ([("strip", named("CBP"))] if inverter else []))
+
         def chain(name, stages):
             return ([("tap", "substrate")] + [("strip", [f"{name}DN{s}"]) for s in range(1, stages + 1)]
                     + [("tap", "well")] + [("strip", [f"{name}DP{s}"]) for s in range(stages, 0, -1)])
 
         groups = {
-            "clock": [
-                ("tap", "substrate"),
-                ("strip", named("CIN")), ("strip", named("CKN")),
-                ("tap", "well"),
-                ("strip", named("CKP")), ("strip", named("CIP")),
-            ],
+            "data": gate("W", inverter=True),
+            "read": gate("R"),
             "precharge": chain("P", self.PRECHARGE_TAP) + [
                 ("tap", "substrate"), ("strip", ["PN2", "PN1"]),
                 ("tap", "well"), ("strip", ["PP1", "PP2"]),
             ],
-            "delay": chain("W", self.WRITE_TAP),
-            "write": [
+            "register": register_strips("E"),
+            "output": gate("Q"),
+            "write": chain("D", self.WRITE_TAP) + [
                 ("tap", "substrate"), ("strip", ["WN2", "WN1"]), ("strip", named("CWN")),
                 ("tap", "well"), ("strip", named("CWP")), ("strip", ["WP1", "WP2"]),
             ],
@@ -221,6 +241,26 @@ class ColumnHead:
         # The tiler gives the lanes that must line up with the column cells
         items = with_groups(layout, groups)
         self.cell = RowCell(self.name, height, devices, items, {}, self.ports)
+
+    @staticmethod
+    def add_gate(add, letter, enable, output, buffer):
+        """Latch clock gate: CLK and the enable latched while CLK is low."""
+        add(f"{letter}LP1", "pmos", f"{letter}X1", enable, "VDD", "latch_p")
+        add(f"{letter}LP2", "pmos", f"{letter}LB", "CLK", f"{letter}X1", "latch_p")
+        add(f"{letter}LN1", "nmos", f"{letter}LB", "CLKB", f"{letter}X2", "latch_n")
+        add(f"{letter}LN2", "nmos", f"{letter}X2", enable, "VSS", "latch_n")
+        add(f"{letter}IP", "pmos", f"{letter}L", f"{letter}LB", "VDD", "latch_inv_p")
+        add(f"{letter}IN", "nmos", f"{letter}L", f"{letter}LB", "VSS", "latch_inv_n")
+        add(f"{letter}KP1", "pmos", f"{letter}K1", f"{letter}L", "VDD", "latch_keep_p")
+        add(f"{letter}KP2", "pmos", f"{letter}LB", "CLKB", f"{letter}K1", "latch_keep_p")
+        add(f"{letter}KN1", "nmos", f"{letter}LB", "CLK", f"{letter}K2", "latch_keep_n")
+        add(f"{letter}KN2", "nmos", f"{letter}K2", f"{letter}L", "VSS", "latch_keep_n")
+        add(f"{letter}GP1", "pmos", f"{letter}GB", "CLK", "VDD", "gate_p")
+        add(f"{letter}GP2", "pmos", f"{letter}GB", f"{letter}L", "VDD", "gate_p")
+        add(f"{letter}GN1", "nmos", f"{letter}GB", "CLK", f"{letter}GX", "gate_n")
+        add(f"{letter}GN2", "nmos", f"{letter}GX", f"{letter}L", "VSS", "gate_n")
+        add(f"{letter}BP", "pmos", output, f"{letter}GB", "VDD", f"{buffer}_p")
+        add(f"{letter}BN", "nmos", output, f"{letter}GB", "VSS", f"{buffer}_n")
 
     def netlist(self):
         return self.cell.netlist()

@@ -7,8 +7,11 @@ from .rowcell import RowCell
 class WordLineDriver:
     """AND of the pointer output P and the access window WIN, driving one word line.
 
-    The write driver is a NAND2 and three inverters, so its final stage
-    sees a tapered input.  The read driver is a NAND2 and one inverter.
+    Each driver is a NAND2 and a final inverter.  The write driver may
+    take two taper inverters between them, where its sizes name inv1 and
+    inv2, so the path stays non-inverting.  Its final stage is one or two
+    devices per polarity of at least 6.0 um in all, so that a twentieth of
+    it is still a legal device (design review, findings 5 and 18).
     Where the driver stands in the driver column decides its flavour:
     "first" takes P on the first output track and carries the second
     pointer output through, "second" takes P on the second track and
@@ -29,7 +32,8 @@ class WordLineDriver:
         add("NN1", "nmos", "NB", "P", "NX", "nand_n")
         add("NN2", "nmos", "NX", "WIN", "VSS", "nand_n")
         stages = ["NB"]
-        if side == "write":
+        tapered = side == "write" and "inv1_n" in sizes["devices"]
+        if tapered:
             add("I1P", "pmos", "A1", "NB", "VDD", "inv1_p")
             add("I1N", "nmos", "A1", "NB", "VSS", "inv1_n")
             add("I2P", "pmos", "A2", "A1", "VDD", "inv2_p")
@@ -47,10 +51,10 @@ class WordLineDriver:
         # P and the inner stages stay short; only A2 and WL span the final stage
         items = [("column", "window", "WIN"), ("column", "vdd", None), ("column", "vss", None),
                  ("tap", "substrate"), ("strip", ["NN1", "NN2"])]
-        if side == "write":
+        if tapered:
             items += [("strip", named("I1N")), ("strip", named("I2N"))]
         items += [("tap", "well"), ("strip", ["NP1", "NP2"])]
-        if side == "write":
+        if tapered:
             items += [("strip", named("I1P")), ("strip", named("I2P"))]
         items += [("strip", named("FP")), ("tap", "well"), ("strip", named("FN")), ("tap", "substrate")]
 

@@ -1,6 +1,6 @@
 # Column periphery
 
-Each bit of hub16x8 has a column cell above the array: the D register, the write data latch and write driver on WBL, the RBL precharge, keeper and sense inverter, and the Q register. One column head, left of the column cells, makes their clocks from the CLK port. The circuit follows the Access timing and Periphery sections of the architecture.
+Each bit of hub16x8 has a column cell above the array: the D register, the write data latch and write driver on WBL, the RBL precharge, keeper and sense inverter, and the Q register. One column head, left of the column cells, makes their gated clocks from the CLK, WE and RE ports. The circuit follows the Access timing and Periphery sections of the architecture.
 
 ## Ports
 
@@ -13,19 +13,21 @@ These are the ports of hub16x8 as built so far. EN and READY come with the wake 
 | RE | input | Read enable, sampled at the rising CLK edge |
 | RST | input | Pointer reset, high with CLK low; stands in for the wake logic |
 | D[7:0] | input | Write data, sampled at the rising CLK edge |
-| Q[7:0] | output | Read data, from one edge after the read's edge until the next edge |
+| Q[7:0] | output | Read data, from the edge after the read's edge until the edge after the next read |
 | VDD | supply | 3.3 V |
 | VSS | ground | |
 
 ## Operation
 
-A write enabled at a rising edge captures D at that edge. In the low phase that follows, the word line of the newly selected word is high, and WBL holds the captured data. A read enabled at a rising edge raises the selected read word line in the low phase. A stored 1 turns on the storage transistor and discharges RBL, and the sense inverter gives SO high. The Q register samples SO at the next rising edge, so Q shows the word for the cycle after the read. The Q register samples at every edge, so after a cycle without a read Q is 0.
+A write enabled at a rising edge captures D at that edge. In the low phase that follows, the word line of the newly selected word is high, and WBL holds the captured data. A read enabled at a rising edge raises the selected read word line in the low phase. A stored 1 turns on the storage transistor and discharges RBL, and the sense inverter gives SO high. The Q register samples SO at the next rising edge, so Q shows the word from the edge after the read. The Q register is clocked only at the edge after a read, so through idle and write cycles Q keeps the last word read, until the edge after the next read.
+
+Every column clock is gated. An edge with no access moves no column register, write data latch or bit line, a write cycle moves nothing of the read side, and a read cycle nothing of the write side.
 
 | Phase | Column cell |
 |---|---|
-| Rising CLK | D and Q registers sample; WWL and RWL of the last access fall |
-| CLK high, after the precharge delay | Precharge pulls every RBL to VDD |
-| CLK high, after the write delay | The write data latch is transparent and WBL takes the captured data |
+| Rising CLK | The D registers sample in a write cycle, the Q registers at the edge after a read; WWL and RWL of the last access fall |
+| CLK high, after the precharge delay | In a read cycle, the precharge pulls every RBL to VDD |
+| CLK high, after the write delay | In a write cycle, the write data latch is transparent and WBL takes the captured data |
 | CLK low | The latch holds WBL; the selected word line is high; SO follows RBL |
 
 ## Circuit
@@ -35,25 +37,32 @@ A write enabled at a rising edge captures D at that edge. In the low phase that 
 | Part | Devices | Function |
 |---|---|---|
 | Hold delay | IN1, IP1, IN2, IP2 | Two inverters of L = 2 um delay D into the D register |
-| D register | D-prefixed pointer flip-flop without reset | Samples D at the rising edge of CK into DR |
+| D register | D-prefixed pointer flip-flop without reset | Samples D at the rising edge of CKW into DR |
 | Write data latch | TN, TP, BN, BP, FN, FP | Transfer gate from DR into LB while CW is high, inverter to LBX, and a weak transfer gate from WBL back into LB while CW is low |
 | Write driver | WN, WP | Drives WBL from LBX |
 | Precharge | PC | Pulls RBL to VDD while PCHB is low |
 | Keeper | KP | Weak pmos, 0.3/2.0 um, holds a high RBL while SO is low |
 | Sense inverter | SN, SP | SO from RBL, with a strong pmos so that it trips above half VDD |
-| Q register | Q-prefixed pointer flip-flop without reset | Samples SO at the rising edge of CK into Q |
+| Q register | Q-prefixed pointer flip-flop without reset | Samples SO at the rising edge of CKQ into Q |
 
-The two registers are the pointer flip-flop of the pointer notes without its reset devices, with smaller devices of their own in the sizes file. Each keeps its local clock inverter. With a CKB shared by all column cells, CKB fell more than 1 ns after CK rose at ss, and the Y2 keeper it gates held the first write's 1 at 0.9 V. The write data latch holds WBL while CLK is low, for as long as the clock stops, because its feedback is static. It is built of transfer gates, so none of its nodes hangs between two off transistors. The first latch was a clocked inverter, and the node between its two series nmos, with a few attofarads on it, stopped runs at tt and ff on a time step too small. The D register's clock comes through the column head's buffer, so the hold delay keeps D at the register stable until that edge has passed.
+The two registers are the pointer flip-flop of the pointer notes without its reset devices, with smaller devices of their own in the sizes file. Each keeps its local clock inverter. With a CKB shared by all column cells, CKB fell more than 1 ns after CK rose at ss, and the Y2 keeper it gates held the first write's 1 at 0.9 V. The write data latch holds WBL while CLK is low, for as long as the clock stops, because its feedback is static. It is built of transfer gates, so none of its nodes hangs between two off transistors. The first latch was a clocked inverter, and the node between its two series nmos, with a few attofarads on it, stopped runs at tt and ff on a time step too small. The D register's clock comes through the column head's clock gate, so the hold delay keeps D at the register stable until that edge has passed.
 
 ### Column head
 
-| Part | Function |
-|---|---|
-| Clock buffer | CK from CLK through two inverters, the second of 4 and 2 fingers |
-| Precharge window | PCHB = NAND(CK, CK after two inverters), so the precharge starts after the Q register has sampled |
-| Write window | CW = AND(CK, CK after four inverters), and CWB, so WBL changes only after the word line has fallen (design review, finding 1); the latch closes with CK, before the next write pulse |
+The column head gates CLK three times, each time with a latch that is transparent while CLK is low and a NAND of CLK and the latched enable, as the pointer heads gate the pointer clocks. A gate whose enable is low keeps its clock low through the whole cycle.
 
-Each window gate has its own delay chain from CK, beside the gate. A delayed edge that ran along the head picked up its wire and was three times slower in the extracted tile than in the schematic.
+| Part | Enable | Output | Function |
+|---|---|---|---|
+| Write gate | WE | CKW | Clocks the D registers and the write window on an edge that samples WE high |
+| Write window | | CW, CWB | CW = AND(CKW, CKW after four inverters), so WBL changes only after the word line has fallen (design review, finding 1); the latch closes with CKW, before the write pulse |
+| Read gate | RE | CKR | Clocks the precharge window in the read's own cycle (design review, finding 15) |
+| Precharge window | | PCHB | PCHB = NAND(CKR, CKR after two inverters), so the precharge starts after the Q register has sampled |
+| Read register | | ENR | RE registered at the rising edge, a pointer flip-flop without reset; high through the read's cycle |
+| Output gate | ENR | CKQ | Clocks the Q registers at the edge after a read |
+
+One CLKB inverter serves the three latches. The read register powers up at either level, so the first edge after reset may clock the Q registers once; Q means nothing before the first read. Each window gate has its own delay chain, beside the gate. A delayed edge that ran along the head picked up its wire and was three times slower in the extracted tile than in the schematic.
+
+The output gate's latch must close before ENR changes after the read's edge, or CKQ would pulse in the read's own cycle. Its pmos side closes with CLK itself, and its nmos side with CLKB, one small inverter later, while ENR moves only after the read register's clock-to-output delay.
 
 ## Layout
 
@@ -63,9 +72,10 @@ A column cell is a periphery strip of the pointer notes turned upright. It is 5.
 |---|---|
 | Bit lines | Up on Metal2 from the array, across on Metal1, then up on Metal3 to their cell's lower end |
 | D and Q | From their cell's upper end up on Metal3 to the pins at the top of the tile |
-| Clock lanes | Metal1 lines across the head and every cell of a tier: CK (twice), CW, CWB and PCHB |
+| Clock lanes | Metal1 lines across the head and every cell of a tier: CKW, CKQ, CW, CWB and PCHB |
 | Supply lanes | Metal1 lines through every rail of their net, out to the straps of the write side's second driver column |
 | CLK | Metal3 from the CLK bus under the pointer heads up to the column head |
+| WE and RE | Metal2 from the port lines of the pointer heads, under the CLK bus, then Metal3 up to the column head |
 
 Each tier keeps two tracks of its own at both cell ends, one for WBL and D and one for RBL and Q, so no two Metal3 lines of a group meet. On these neighbouring tracks D couples 49 fF into Q of the same bit, and a rising D lifts Q to 4.66 V in the tt pattern run (design review, case 7 found while building). Tiles with the Metal3 lines a track apart were built and held back, because their pattern runs stopped on a time step too small. Vias on neighbouring tracks are staggered, because Magic merges two vias 220 nm apart into one contact and shorted D to Q in the first build. The bit-line jogs take levels so that no landing meets a bit line still rising beside it. For the smallest gain cell of the test cases (bit lines 510 nm apart) no such order exists, and compile stops with an error; that case is a listed miss of the compile tests.
 
