@@ -1,0 +1,4 @@
+* deck with neither a control block nor an analysis
+V1 a 0 1
+R1 a 0 1k
+.end
