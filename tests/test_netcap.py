@@ -2,9 +2,12 @@
 
 import pytest
 
-from argsizer import netcap
+from argsizer import energy, netcap
+from argsizer.energy import EnergyError, estimate, load_activity, load_constants
 from argsizer.netcap import NetlistError, read_netlist
-from conftest import CASES
+from conftest import CASES, ROOT
+
+SIMPLE = CASES / "constants_simple.json"
 
 
 def run(module, arguments, capsys):
@@ -123,3 +126,80 @@ def test_pattern_totals_and_neighbours(capsys):
                           "  m                        5.500 fF",
                           "  p                        3.000 fF"]
 
+
+# Energy
+
+def test_one_10ff_net_toggling_once_at_3v3_takes_0_1089_pj(capsys):
+    code, output, _ = run(energy, [CASES / "energy_one_net.spice", CASES / "energy_one_net.toml",
+                                   "--constants", SIMPLE], capsys)
+    assert code == 0
+    total = next(line for line in output.splitlines() if line.startswith("total"))
+    assert total.split() == ["total", "0.109"]
+    rows = estimate(read_netlist(CASES / "energy_one_net.spice"), load_activity(CASES / "energy_one_net.toml"),
+                    load_constants(SIMPLE, "tt"))
+    assert rows[0][4] == pytest.approx(0.1089)
+
+
+def test_wiring_gate_drain_and_load_add_up_by_hand():
+    netlist = read_netlist(CASES / "energy_tiny.spice")
+    activity = load_activity(CASES / "energy_tiny.toml")
+    constants = load_constants(SIMPLE, "tt")
+    capacitance = energy.switched_capacitance(netlist, constants, activity.loads)
+    print(capacitance)
+    assert capacitance["a"] == pytest.approx({"wiring": 12.0, "gate": 0.0, "drain": 0.0, "load": 0.0})
+    assert capacitance["b"] == pytest.approx({"wiring": 3.0, "gate": 5.0, "drain": 0.0, "load": 0.0})
+    assert capacitance["c"] == pytest.approx({"wiring": 0.7, "gate": 0.0, "drain": 1.3, "load": 1.0})
+
+    # Check each entry, with the idle entries again in the write cycle
+    rows = {(cycle, entry.pattern): picojoules for cycle, entry, _, _, picojoules in
+            estimate(netlist, activity, constants)}
+    print(rows)
+    assert rows == pytest.approx({("idle", "a"): 0.13068, ("write", "a"): 0.13068,
+                                  ("write", "b"): 0.02178, ("write", "C"): 0.06534})
+
+
+def test_table_and_mix_by_hand(capsys):
+    code, output, _ = run(energy, [CASES / "energy_tiny.spice", CASES / "energy_tiny.toml",
+                                   "--constants", SIMPLE], capsys)
+    assert code == 0
+    table = {line.split()[0]: line.split()[1:] for line in output.splitlines()[3:10]}
+    assert table["clock"] == ["0.131", "0.131", "0.131"]
+    assert table["bit"] == ["lines", "-", "0.022", "0.016"]
+    assert table["registers"] == ["-", "0.065", "0.049"]
+    assert table["total"] == ["0.131", "0.218", "0.196"]
+    assert output.splitlines()[-1] == "burst: 1 idle, 3 write, 4 cycles, 0.78 pJ, 0.39 pJ a word over 2 words"
+
+
+@pytest.mark.parametrize("activity, constants, corner, message", [
+    ("energy_unmatched.toml", SIMPLE, "tt", "pattern 'wbl*' matches no net"),
+    ("energy_tiny.toml", SIMPLE, "ss", "corner 'ss' is not in the file, which has tt"),
+    ("energy_tiny.toml", CASES / "constants_absent.json", "tt", "constants file not found"),
+    ("energy_tiny.toml", CASES / "constants_no_pmos.json", "tt", "transistor X2 is a sg13_hv_pmos"),
+    ("energy_named_twice.toml", SIMPLE, "tt", "cycles.write: net a is named by both 'a' and '?'"),
+    ("energy_swing_in_volts.toml", SIMPLE, "tt", "swing: expected a fraction of VDD above 0 and at most 1"),
+    ("energy_unknown_part.toml", SIMPLE, "tt", "cycles.idle: unknown key clocks"),
+    ("energy_absent.toml", SIMPLE, "tt", "activity table not found"),
+])
+def test_bad_input_fails_and_prints_no_table(activity, constants, corner, message, capsys):
+    code, output, error = run(energy, [CASES / "energy_tiny.spice", CASES / activity, "--constants", constants,
+                                       "--corner", corner], capsys)
+    assert code == 2
+    assert message in error
+    assert "total" not in output
+
+
+def test_hub16x8_activity_table_reads():
+    activity = load_activity(ROOT / "benches" / "activity_hub16x8.toml")
+    patterns = {cycle: [entry.pattern for entry in entries] for cycle, entries in activity.cycles.items()}
+    print({cycle: len(listed) for cycle, listed in patterns.items()})
+    assert list(patterns) == ["idle", "write", "read"]
+    assert patterns["write"][:len(patterns["idle"])] == patterns["idle"]
+    assert "wbl*" in patterns["write"] and "rbl*" in patterns["read"] and "rbl*" not in patterns["write"]
+    assert activity.mixes["pattern"] == {"cycles": {"write": 16, "read": 16, "idle": 3}, "words": 16}
+
+
+def test_hub16x8_constants_hold_every_corner():
+    for corner in ("tt", "ss", "ff"):
+        constants = load_constants(energy.CONSTANTS, corner)
+        print(corner, constants)
+        assert set(constants.gate_ff_per_um) == {"sg13_hv_nmos", "sg13_hv_pmos"}

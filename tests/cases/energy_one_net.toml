@@ -1,0 +1,3 @@
+# One 10 fF net toggling once a cycle
+[cycles.idle.clock]
+"a" = 1
