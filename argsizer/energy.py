@@ -116,7 +116,7 @@ def load_activity(path):
         chain, current = [name], name
         while "extends" in raw[current]:
             current = raw[current]["extends"]
-            if current not in raw:
+            if not isinstance(current, str) or current not in raw:
                 raise EnergyError(f"{path}: cycles.{chain[-1]}.extends: no cycle named {current!r}")
             if current in chain:
                 raise EnergyError(f"{path}: cycles.{name}.extends: the cycles extend each other")

@@ -3,7 +3,7 @@
 import pytest
 
 from argsizer import energy, netcap
-from argsizer.energy import EnergyError, estimate, load_activity, load_constants
+from argsizer.energy import estimate, load_activity, load_constants
 from argsizer.netcap import NetlistError, read_netlist
 from conftest import CASES, ROOT
 
@@ -178,6 +178,7 @@ def test_table_and_mix_by_hand(capsys):
     ("energy_named_twice.toml", SIMPLE, "tt", "cycles.write: net a is named by both 'a' and '?'"),
     ("energy_swing_in_volts.toml", SIMPLE, "tt", "swing: expected a fraction of VDD above 0 and at most 1"),
     ("energy_unknown_part.toml", SIMPLE, "tt", "cycles.idle: unknown key clocks"),
+    ("energy_extends_unknown.toml", SIMPLE, "tt", "cycles.write.extends: no cycle named 'idel'"),
     ("energy_absent.toml", SIMPLE, "tt", "activity table not found"),
 ])
 def test_bad_input_fails_and_prints_no_table(activity, constants, corner, message, capsys):
