@@ -26,7 +26,7 @@ DEVICE_KINDS = {
     },
     "column": {
         "latch_n": N, "latch_p": P, "latch_keep_n": N, "latch_keep_p": P, "write_n": N, "write_p": P,
-        "precharge_p": P, "keep_p": P, "sense_n": N, "sense_p": P, "hold_n": N, "hold_p": P,
+        "precharge_p": P, "keep_p": P, "keep_n": N, "sense_n": N, "sense_p": P, "hold_n": N, "hold_p": P,
     },
     "column_register": {
         "m1": P, "m2": P, "m3": N, "m4": P, "m5": N, "m6": N, "m7": P, "m8": N, "m9": P, "m10": N,

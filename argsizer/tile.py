@@ -103,8 +103,10 @@ class Side:
         layout.append(("group", "window"))
         self.head_height = max(height, HEAD_HEIGHT)
 
-        # Clock gate: its latch and its NAND take the two driver columns in
-        # whichever order fits beside the narrower one
+        # Clock gate: its latch, with the clock inverter beside it, and its
+        # NAND take the two driver columns in whichever order fits beside
+        # the narrower one.  The last group may reach past the side, under
+        # the array.
         for first, second in (("latch", "gate"), ("gate", "latch")):
             tail = []
             for x_lane, key, net in lanes("drv_a", self.driver_first, drv_lanes):

@@ -71,9 +71,14 @@ class ColumnCell:
         add("WN", "nmos", "WBL", "LBX", "VSS", "write_n")
         add("WP", "pmos", "WBL", "LBX", "VDD", "write_p")
 
-        # Precharge, keeper and sense inverter
+        # Precharge, keepers and sense inverter.  The two keepers and the
+        # sense inverter latch RBL at a rail: reads are gated, so RBL goes
+        # unprecharged for many cycles, and a level between the rails,
+        # left by power-up or by WBL coupling, would draw current through
+        # the sense inverter.
         add("PC", "pmos", "RBL", "PCHB", "VDD", "precharge_p")
         add("KP", "pmos", "RBL", "SO", "VDD", "keep_p")
+        add("KN", "nmos", "RBL", "SO", "VSS", "keep_n")
         add("SN", "nmos", "SO", "RBL", "VSS", "sense_n")
         add("SP", "pmos", "SO", "RBL", "VDD", "sense_p")
 
@@ -116,7 +121,7 @@ class ColumnCell:
         items += [
             ("column", "precharge", "PCHB"),
             ("tap", "substrate"),
-            ("strip", named("SN")),
+            ("strip", named("SN")), ("strip", named("KN")),
             ("tap", "well"),
             ("strip", named("SP")),
             ("strip", named("KP")),
@@ -154,7 +159,7 @@ class ColumnHead:
     samples WE high.  CW is high while CKW and a copy delayed by four
     inverters are both high, so the write data latch opens only after the
     word line has fallen (design review, finding 1), and closes with CKW.
-    PCHB is low while the RE-gated clock and a copy delayed by two
+    PCHB is low while the RE-gated clock and a copy delayed by four
     inverters are both high, so RBL is precharged in the read's own cycle
     (design review, finding 15), after the Q register has sampled.  CKQ
     clocks the Q registers on the edge after a read: its enable is RE
@@ -162,7 +167,7 @@ class ColumnHead:
     """
 
     ports = ("CLK", "WE", "RE", "CKW", "CKQ", "CW", "CWB", "PCHB", "VDD", "VSS")
-    PRECHARGE_TAP = 2
+    PRECHARGE_TAP = 4
     WRITE_TAP = 4
 
     def __init__(self, sizes, flipflop_sizes, height, layout):

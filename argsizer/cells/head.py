@@ -89,9 +89,9 @@ class PointerHead:
             ],
             "latch": [
                 ("tap", "substrate"),
-                ("strip", ["LN1", "LN2"]), ("strip", ["LIN"]), ("strip", ["KN1", "KN2"]),
+                ("strip", ["CBN"]), ("strip", ["LN1", "LN2"]), ("strip", ["LIN"]), ("strip", ["KN1", "KN2"]),
                 ("tap", "well"),
-                ("strip", ["KP1", "KP2"]), ("strip", ["LIP"]), ("strip", ["LP1", "LP2"]),
+                ("strip", ["KP1", "KP2"]), ("strip", ["LIP"]), ("strip", ["LP1", "LP2"]), ("strip", ["CBP"]),
             ],
             "gate": [
                 ("tap", "substrate"),
@@ -101,9 +101,9 @@ class PointerHead:
             ],
             "window": [
                 ("tap", "substrate"),
-                ("strip", ["CBN"]), ("strip", ["RBN"]), ("strip", ["RIN"]), ("strip", ["WBN"]),
+                ("strip", ["RBN"]), ("strip", ["RIN"]), ("strip", ["WBN"]),
                 ("strip", ["WN1", "WN2"]), ("strip", named("WIN")), ("strip", named("WIP")), ("strip", ["WP1", "WP2"]),
-                ("strip", ["WBP"]), ("strip", ["RIP"]), ("strip", ["RBP"]), ("strip", ["CBP"]),
+                ("strip", ["WBP"]), ("strip", ["RIP"]), ("strip", ["RBP"]),
                 ("tap", "well"),
             ],
         }
