@@ -44,7 +44,23 @@ race: hub16x8
 signoff: all
 	signoff run signoff/hub16x8.toml
 
+# Drawn checks of the layout size cases and of hub8x8, each with a
+# configuration written into its build folder
+CASES := $(basename $(notdir $(wildcard tests/cases/layout_*.json)))
+drawn-cases: $(VENV)/installed
+	@mkdir -p build/cases
+	@for case in $(CASES) hub8x8; do \
+	  if [ $$case = hub8x8 ]; then tile=hub8x8; words=8; sizes=$(SIZES); \
+	  else tile=hub16x8; words=16; sizes=tests/cases/$$case.json; fi; \
+	  out=build/cases/$$case/$$tile; \
+	  $(ARGSIZER) compile --words $$words --bits 8 --sizes $$sizes --out $$out > /dev/null || exit 1; \
+	  $(MAKE) -s -C $$out PYTHON=$(PYTHON) > /dev/null || exit 1; \
+	  printf 'include = "signoff/%s.limits.toml"\nname = "%s"\n[[cell]]\nname = "%s"\nlayout = "%s/%s.gds"\nschematic = "%s/%s.spice"\n' \
+	    $$tile $$tile $$tile $$out $$tile $$out $$tile > build/cases/$$case.toml; \
+	  echo "$$case: $$(signoff run build/cases/$$case.toml --only drawn | tail -1)"; \
+	done
+
 clean:
 	rm -rf build
 
-.PHONY: all test signoff race clean $(DESIGNS)
+.PHONY: all test signoff race drawn-cases clean $(DESIGNS)

@@ -15,7 +15,7 @@ from .cells.wldriver import WordLineDriver
 from .layout import leaf_script, tiler_script
 from .netlist import bus, subckt, wrap
 from .sizing import load_sizes
-from .tech import check_kit
+from .tech import RULES, check_kit
 
 GAP = 1400          # between the lowest slot and the pointer head
 HEAD_HEIGHT = 5880  # least head height, for the tracks the head's routing needs
@@ -25,15 +25,18 @@ LANDING = 145
 VIA = 95
 TRACK = 100
 COLUMN_HEIGHT = 5670  # least width of a column group, for the tracks of its cells
-COLUMN_HEAD_HEIGHT = 8400  # least width of the column head, for the tracks of its five clock lanes
-JOG_START = 700     # first bit-line jog above the array
-JOG_PITCH = 620
-PAD = 195           # half side of a Metal2 landing between Via1 and Via2
+COLUMN_HEAD_HEIGHT = 6300  # least height of the column head, for the tracks of its five clock lanes
+COLUMN_PITCH = 420  # least distance between two lanes
+HEAD_TRACKS_MORE = 3  # track pairs that the column head may add to route
+TRACK_PITCH = 410
+COLUMN_TO_ACTIV = 270  # lane to the nearest diffusion of the head
+PIECE_GAP = 1240  # between two pieces of the head: a well tap to the next substrate tap
+EDGE_LANE = 250  # least distance from the band's end to a lane
 STUB = 130          # half width of a bit line, as the gain cell draws it
-CLEAR = 210         # Metal1 and Metal2 spacing, rounded up
-INSET = {"WBL": 300, "RBL": 900, "D": 300, "Q": 900}  # Via2 from a column cell's end
-HEAD_GAP = 1300     # between the column head and the first group: two NWell margins
-
+HEAD_GAP = 1300     # between the column head and the first tier: two NWell margins
+BIT_LINE_VIA = 350  # Via2 under the array's lower edge, where the bit lines turn to Metal3
+BUSES = 5           # port and supply buses under the pointer heads, a hop apart
+VDD_BUS = 4         # the VDD bus is the fourth
 
 class TileError(ValueError):
     """A tile that cannot be built"""
@@ -128,66 +131,104 @@ class Side:
 
 
 class Columns:
-    """Column periphery above the array: a column head and a column cell per bit.
+    """Column periphery in a band under the pointer heads: a column head and a column cell per bit.
 
-    Each column cell is a periphery strip turned upright and as many columns
-    wide as its tracks need (three gain cells of the hand-set sizes), so a
-    group of that many columns holds as many cells, one per tier.
-    Bit lines reach the upper tiers, and D and Q leave the lower ones, on
-    Metal3 over the cells.  The head stands left of the first group and
-    drives the clock lanes that run across every cell.
+    The column cells lie along the band, two to a tier, and face the channel
+    under the array with their bit-line ends: the left one is mirrored.  D
+    and Q leave at the band's ends.  Tiers alternate their orientation, so
+    that neighbours share a rail.  The head sits above the first tier and
+    drives the clock lanes that run down through every tier.
     """
 
     NETS = {"write_clock": "CW", "write_clock_bar": "CWB", "precharge": "PCHB",
             "d_clock": "CKW", "q_clock": "CKQ", "vss": None, "vdd": None}
+    ORDER = ("clock", "write_latch", "write_gate", "write", "read_latch", "read_gate", "precharge",
+             "register", "output_latch", "output_gate")
 
-    def __init__(self, cells, cell_width, bits):
+    def __init__(self, cells, bits, channel, extra_lanes):
+        if bits < 2:
+            raise TileError(f"the column band needs a cell on each side of the channel, so at least 2 bits, "
+                            f"not {bits}")
         self.bits = bits
-        self.per_group = -(-COLUMN_HEIGHT // cell_width)
-        self.height = self.per_group * cell_width
-        self.groups = -(-bits // self.per_group)
-        count = min(self.per_group, bits)
-        if count < 2:
-            raise TileError("the column head needs two tiers of column cells, so at least two bits")
-        self.tiers = [ColumnCell(cells["column"], cells["column_register"], self.height, tier, count, False)
-                      for tier in range(count)]
-        self.turned = [ColumnCell(cells["column"], cells["column_register"], self.height, tier, count, True)
-                       for tier in range(count)]
-        self.length = self.tiers[0].drawing().width
-        self.lanes = sorted((entry[1], entry[3], entry[4]) for entry in self.tiers[0].cell.placed
-                            if entry[0] == "column")
+        self.height = COLUMN_HEIGHT
+        self.cell = ColumnCell(cells["column"], cells["column_register"], self.height)
+        self.length = self.cell.drawing().width
+        self.channel = channel
+        self.left = channel[0] - self.length
+        self.half = -(-bits // 2)
+        self.tiers = self.half
+        cell_lanes = sorted((entry[1], entry[3]) for entry in self.cell.cell.placed if entry[0] == "column")
+        self.cell_nets = {entry[3]: entry[4] for entry in self.cell.cell.placed if entry[0] == "column"}
 
-        # Head lanes line up with the lanes of every tier
-        # Head groups go after the register lanes of the tiers in turn; what
-        # is left goes after the last, where the head may run past the tiers
-        places = [(tier, key) for tier in range(count) for key in ("d_clock", "q_clock")]
-        groups = [[("column", "port_clk", "CLK"), ("column", "port_we", "WE"), ("column", "port_re", "RE"),
-                   ("group", "data")], [("group", "read")], [("group", "precharge")], [("group", "register")],
-                  [("group", "output")], [("group", "write")]]
-        after = dict(zip(places, groups))
-        for group in groups[len(places):]:
-            after[places[-1]] += group
+        # Lanes in tile x: the cells' on both sides, then those the tiler needs
+        self.lanes = [(channel[0] - x, f"{key}_left", self.NETS[key]) for x, key in cell_lanes]
+        self.lanes += [(channel[1] + x, f"{key}_right", self.NETS[key]) for x, key in cell_lanes]
+        self.lanes += list(extra_lanes)
+        self.lanes.sort()
+        for (x0, key0, _), (x1, key1, _) in zip(self.lanes, self.lanes[1:]):
+            if x1 - x0 < COLUMN_PITCH:
+                raise TileError(f"column head lanes {key0} and {key1} are {x1 - x0} nm apart, under the "
+                                f"{COLUMN_PITCH} nm pitch")
+        if self.lanes[0][0] - self.left < EDGE_LANE:
+            raise TileError(f"column head lane {self.lanes[0][1]} lies outside the band")
+        # Take a taller head, a track above and below at a time, where the
+        # lanes leave too little room for the head's own nets
+        for extra_tracks in range(HEAD_TRACKS_MORE + 1):
+            self.head_height = max(self.height, COLUMN_HEAD_HEIGHT) + extra_tracks * 2 * TRACK_PITCH
+            try:
+                self.head = self.place_head(cells)
+                break
+            except CellError as error:
+                failure = error
+        else:
+            raise TileError(f"the column head cannot be routed between the lanes of the column cells, even "
+                            f"{self.head_height} nm high ({failure})")
+        self.right = self.left + max(self.head.drawing().width, 2 * self.length + channel[1] - channel[0])
+        self.leaves = [self.cell, self.head]
+
+    def place_head(self, cells):
+        """Head with its pieces between the lanes, in order, each where it fits."""
+        probe = ColumnHead(cells["column_head"], cells["column_register"], self.head_height,
+                           [("column", "probe", None)] + [("group", name) for name in self.ORDER])
+        widths = {name: RowCell.span(probe.devices, probe.pieces[name]) for name in self.ORDER}
+
+        # Fill the gaps between lanes, the widest piece first into the
+        # tightest gap that takes it; the head runs on past the last lane
+        # with whatever is left
+        rooms = [end - start - 2 * COLUMN_TO_ACTIV + PIECE_GAP
+                 for (start, _, _), (end, _, _) in zip(self.lanes, self.lanes[1:])]
+        chosen = {index: [] for index in range(len(self.lanes))}
+        for name in sorted(self.ORDER, key=lambda name: -widths[name]):
+            need = widths[name] + PIECE_GAP
+            fits = [index for index, room in enumerate(rooms) if room >= need]
+            index = min(fits, key=lambda index: rooms[index]) if fits else len(self.lanes) - 1
+            chosen[index].append(name)
+            if fits:
+                rooms[index] -= need
         layout = []
-        for tier in range(len(self.tiers)):
-            for x, key, _ in self.lanes:
-                layout += [("at", tier * self.length + x), ("column", f"{key}_{tier}", self.NETS[key])]
-                layout += after.get((tier, key), [])
-        self.head_height = max(self.height, COLUMN_HEAD_HEIGHT)
-        self.head = ColumnHead(cells["column_head"], cells["column_register"], self.head_height, layout)
-        placed = {entry[3]: entry[1] for entry in self.head.cell.placed if entry[0] == "column"}
-        for tier in range(len(self.tiers)):
-            for x, key, _ in self.lanes:
-                if placed[f"{key}_{tier}"] != tier * self.length + x:
-                    raise TileError(f"column head lane {key} of tier {tier} is off its column cells")
-        self.leaves = self.tiers + self.turned + [self.head]
+        for index, (x, key, net) in enumerate(self.lanes):
+            layout += [("at", x - self.left), ("column", key, net)]
+            layout += [("group", name) for name in self.ORDER if name in chosen[index]]
+        head = ColumnHead(cells["column_head"], cells["column_register"], self.head_height, layout)
+        placed = {entry[3]: entry[1] for entry in head.cell.placed if entry[0] == "column"}
+        for x, key, _ in self.lanes:
+            if placed[key] != x - self.left:
+                raise TileError(f"column head lane {key} is off its column cells")
+        return head
 
-    def cell(self, group, tier):
-        """Even groups are turned, so that their VDD rail meets the head's."""
-        return self.turned[tier] if group % 2 == 0 else self.tiers[tier]
+    def bits_of(self, tier):
+        """Left and right bit of a tier; None where the tier has no cell on that side."""
+        right = self.bits - 1 - tier
+        return tier, (right if right >= self.half else None)
 
-    def bit_of(self, group, tier):
-        bit = group * self.per_group + tier
-        return bit if tier < len(self.tiers) and bit < self.bits else None
+    def origin(self, tier, side, top):
+        """Orientation and origin of a column cell; tiers go down from top, the first with VDD on top."""
+        y_top = top - tier * self.height
+        mirrored = tier % 2 == 1
+        y = y_top if mirrored else y_top - self.height
+        if side == "left":
+            return ("R180" if mirrored else "M90"), (self.channel[0], y)
+        return ("M0" if mirrored else "R0"), (self.channel[1], y)
 
 
 class Tile:
@@ -223,19 +264,35 @@ class Tile:
         self.read_edge = RowEdge("read", bands, read_jog)
         self.write = Side("write", cells, self.slot_height, write_jog)
         self.read = Side("read", cells, self.slot_height, read_jog)
-        self.columns = Columns(cells, self.gaincell.drawing().width, bits)
-        self.leaves = ([self.gaincell, self.write_edge, self.read_edge] + self.write.leaves + self.read.leaves
-                       + self.columns.leaves)
-        self.drawings = {leaf.name: leaf.drawing() for leaf in self.leaves}
-        self.cell_width = self.drawings["gaincell"].width
+        self.cell_width = self.gaincell.drawing().width
 
         # Across the tile: write side, row edge, array, row edge, read side
         self.array_x = self.write.width + self.write_edge.width
         self.read_edge_x = self.array_x + bits * self.cell_width
         self.read_x = self.read_edge_x + self.read_edge.width
         self.width = self.read_x + self.read.width
+
+        # Down the tile: slots, pointer heads, port buses, column band
+        self.top = self.slots * self.slot_height
+        self.bottom = -GAP - max(self.write.head_height, self.read.head_height)
+        self.band_top = self.bottom - BUSES * HOP
+
+        # The column head's lanes also take the port lines and two supply straps
+        self.drawings = {leaf.name: leaf.drawing() for leaf in self.write.leaves + self.read.leaves}
+        extra = [(self.lane_x(self.write, "ff_a", self.write.flipflop_first, "vss"), "strap_write", None),
+                 (self.lane_x(self.read, "ff_a", self.read.flipflop_first, "vss"), "strap_read", None)]
+        for side, pin, key, net in ((self.write, "CLK@port_clk", "port_clk", "CLK"),
+                                    (self.write, "EN@port_en", "port_we", "WE"),
+                                    (self.read, "EN@port_en", "port_re", "RE")):
+            extra.append((self.pin(side, "head", None, side.head, pin)[0], key, net))
+        self.columns = Columns(cells, bits, (self.array_x, self.read_edge_x), extra)
+        self.tier_top = self.band_top - self.columns.head_height - HEAD_GAP
+        self.band_bottom = self.tier_top - self.columns.tiers * self.columns.height
+
+        self.leaves = ([self.gaincell, self.write_edge, self.read_edge] + self.write.leaves + self.read.leaves
+                       + self.columns.leaves)
+        self.drawings = {leaf.name: leaf.drawing() for leaf in self.leaves}
         self.wires = []
-        self.plan_jogs()
 
     # Logical word of each physical row
 
@@ -289,84 +346,48 @@ class Tile:
             orientation, (x, y) = self.side_origin(side, "head")
             yield (side.head.name, x, y, orientation)
         columns = self.columns
-        for group in range(columns.groups):
-            for tier in range(len(columns.tiers)):
-                if columns.bit_of(group, tier) is not None:
-                    orientation, (x, y) = self.column_origin(group, tier)
-                    yield (columns.cell(group, tier).name, x, y, orientation)
-        orientation, (x, y) = self.column_origin(None, 0)
+        for tier in range(columns.tiers):
+            for side, bit in zip(("left", "right"), columns.bits_of(tier)):
+                if bit is not None:
+                    orientation, (x, y) = columns.origin(tier, side, self.tier_top)
+                    yield (columns.cell.name, x, y, orientation)
+        orientation, (x, y) = self.head_origin()
         yield (columns.head.name, x, y, orientation)
 
-    # Column periphery geometry
+    # Column band geometry
 
-    def column_origin(self, group, tier):
-        """Orientation and origin of a column cell (group None: the column head).
+    def head_origin(self):
+        """The column head hangs below the buses with VSS on top, mirrored."""
+        return "M0", (self.columns.left, self.band_top)
 
-        Groups alternate their orientation, so that neighbours meet rail to
-        rail on the same supply, VDD on the left of the first group.
-        """
+    def column_pin(self, tier, side, name):
+        """Tile point of a pin of a column cell, or of the head where tier is None."""
         columns = self.columns
-        y = self.column_y + tier * columns.length
-        if group is None:
-            return "M45", (self.array_x - HEAD_GAP - columns.head_height, y)
-        x = self.array_x + group * columns.height
-        return ("R90", (x + columns.height, y)) if group % 2 == 0 else ("M45", (x, y))
-
-    def column_pin(self, group, tier, name):
-        columns = self.columns
-        cell = columns.head if group is None else columns.cell(group, tier)
+        cell = columns.head if tier is None else columns.cell
         x0, y0, x1, y1 = self.drawings[cell.name].pins[name].box
-        orientation, origin = self.column_origin(group, tier)
+        orientation, origin = self.head_origin() if tier is None else columns.origin(tier, side, self.tier_top)
         return orient(orientation, origin, ((x0 + x1) // 2, (y0 + y1) // 2))
 
-    def plan_jogs(self):
-        """Give every bit line a jog level between the array and the column cells.
+    def column_pin_box(self, tier, side, name):
+        x0, y0, x1, y1 = self.drawings[self.columns.cell.name].pins[name].box
+        orientation, origin = self.columns.origin(tier, side, self.tier_top)
+        (xa, ya), (xb, yb) = (orient(orientation, origin, point) for point in ((x0, y0), (x1, y1)))
+        return (min(xa, xb), min(ya, yb), max(xa, xb), max(ya, yb))
 
-        A line's Metal2 landing must not meet another line's bit line that is
-        still rising, so such a line jogs below it.
-        """
-        columns, top = self.columns, self.slots * self.slot_height
-        self.column_y = 0
+    def bit_lines(self):
+        """Source and target of every bit line: array x, and the cell pin it ends on."""
         gaincell = self.drawings["gaincell"]
         lines = []
-        for bit in range(self.bits):
-            group, tier = divmod(bit, columns.per_group)
-            for name in ("WBL", "RBL"):
-                x0, _, x1, _ = gaincell.pins[name].box
-                source = self.column_x(bit) + (x0 + x1) // 2
-                target = self.column_pin(group, tier, f"{name}<")[0]
-                lines.append({"bit": bit, "name": name, "tier": tier, "source": source, "target": target})
-        # A landing, or a short jog drawn on Metal2, must not meet a bit line
-        # still rising beside it
-        reach = STUB + PAD + CLEAR
-        for line in lines:
-            line["metal2"] = abs(line["target"] - line["source"]) < reach
-            ends = (line["source"], line["target"]) if line["metal2"] else (line["target"],)
-            line["footprint"] = (min(ends) - PAD, max(ends) + PAD)
-        below = {index: [other for other, line in enumerate(lines) if other != index
-                         and lines[index]["footprint"][0] - STUB - CLEAR < line["source"]
-                         < lines[index]["footprint"][1] + STUB + CLEAR]
-                 for index in range(len(lines))}
-        levels, spans = {}, {}
-        while len(levels) < len(lines):
-            ready = [index for index in range(len(lines))
-                     if index not in levels and all(other in levels for other in below[index])]
-            if not ready:
-                raise TileError("the bit-line jogs above the array cannot be ordered")
-            for index in ready:
-                line = lines[index]
-                span = (min(line["source"], line["target"]) - PAD, max(line["source"], line["target"]) + PAD)
-                level = max([levels[other] + 1 for other in below[index]], default=0)
-                while any(span[0] < b + 2 * CLEAR and a < span[1] + 2 * CLEAR for a, b in spans.get(level, [])):
-                    level += 1
-                levels[index] = level
-                spans.setdefault(level, []).append(span)
-        for index, line in enumerate(lines):
-            line["y"] = top + JOG_START + levels[index] * JOG_PITCH
-        self.jogs = lines
-        self.column_y = top + JOG_START + (max(levels.values()) + 1) * JOG_PITCH + 500
-        height = max(len(columns.tiers) * columns.length, self.drawings[columns.head.name].width)
-        self.column_top = self.column_y + height + HOP
+        for tier in range(self.columns.tiers):
+            for side, bit in zip(("left", "right"), self.columns.bits_of(tier)):
+                if bit is None:
+                    continue
+                for name in ("WBL", "RBL"):
+                    x0, _, x1, _ = gaincell.pins[name].box
+                    source = self.column_x(bit) + (x0 + x1) // 2
+                    target = self.column_pin(tier, side, f"{name}<")
+                    lines.append({"bit": bit, "name": name, "source": source, "target": target})
+        return lines
 
     def pin(self, side, key, slot, cell, name):
         """Tile point of a pin of a column cell or the head."""
@@ -471,98 +492,70 @@ class Tile:
 
 
     def wire_columns(self):
-        columns, top = self.columns, self.slots * self.slot_height
-        tiers = range(len(columns.tiers))
+        columns = self.columns
         ports = []
 
-        # Bit lines: up from the array, across, up on Metal3.  A short jog
-        # stays on Metal2, since two vias that close would touch.  Vias on
-        # neighbouring tracks are staggered along the cell: Magic merges
-        # two vias that are 220 nm apart into one contact.
-        for line in self.jogs:
-            source, target, y = line["source"], line["target"], line["y"]
-            self.wires.append(("Metal2", (source - STUB, top - STUB, source + STUB, y + LANDING)))
-            if line["metal2"]:
-                left, right = sorted((source, target))
-                self.wires.append(("Metal2", (left - PAD, y - PAD, right + PAD, y + PAD)))
-            else:
-                self.via(source, y)
-                self.across(source, target, y)
-                self.via(target, y)
-                self.wires.append(("Metal2", (target - PAD, y - PAD, target + PAD, y + PAD)))
-            self.upper(target, y, self.column_y + line["tier"] * columns.length + INSET[line["name"]])
+        # Bit lines: out of the array's lower edge on Metal2, down the channel
+        # on Metal3, then along their tier on Metal2 to the cell's end.  The
+        # bit line's own Metal2 and the tier's track enclose each Via2, so no
+        # wider landing comes near a bit line 510 nm away.
+        for line in self.bit_lines():
+            source, (target, y) = line["source"], line["target"]
+            self.wires.append(("Metal2", (source - STUB, -BIT_LINE_VIA - LANDING, source + STUB, STUB)))
+            self.upper(source, -BIT_LINE_VIA, y)
+            left, right = sorted((source, target))
+            self.wires.append(("Metal2", (left - LANDING, y - TRACK, right + LANDING, y + TRACK)))
 
-        # D and Q: up on Metal3 from each cell's far end to the top
-        for group in range(columns.groups):
-            for tier in tiers:
-                bit = columns.bit_of(group, tier)
-                if bit is None:
-                    continue
-                for name in ("D", "Q"):
-                    x = self.column_pin(group, tier, f"{name}>")[0]
-                    start = self.column_y + (tier + 1) * columns.length - INSET[name]
-                    self.upper(x, start, self.column_top - LANDING, vias=1)
-                    ports.append((f"{name}[{bit}]", "Metal3",
-                                  (x - TRACK, self.column_top - 600, x + TRACK, self.column_top)))
+        # D and Q: labelled where they leave the band
+        for tier in range(columns.tiers):
+            for side, bit in zip(("left", "right"), columns.bits_of(tier)):
+                if bit is not None:
+                    for name in ("D", "Q"):
+                        ports.append((f"{name}[{bit}]", "Metal2", self.column_pin_box(tier, side, f"{name}>")))
 
-        # Clock lanes across the head and every cell
-        for tier in tiers:
-            for _, key, net in columns.lanes:
+        # Clock lanes: one Metal1 line from the head down through every tier
+        for side in ("left", "right"):
+            tiers = [tier for tier in range(columns.tiers) if columns.bits_of(tier)[side == "right"] is not None]
+            for key, net in columns.NETS.items():
                 if net is None:
                     continue
-                points = [self.column_pin(None, 0, f"{columns.NETS[key]}@{key}_{tier}")]
-                points += [self.column_pin(group, tier, f"{net}@{key}") for group in range(columns.groups)
-                           if columns.bit_of(group, tier) is not None]
-                self.across(min(p[0] for p in points), max(p[0] for p in points), points[0][1])
+                points = [self.column_pin(None, side, f"{net}@{key}_{side}")]
+                points += [self.column_pin(tier, side, f"{columns.cell_nets[key]}@{key}") for tier in tiers]
+                self.line(points[0][0], min(p[1] for p in points), max(p[1] for p in points))
                 for point in points:
                     self.via(*point)
 
-        # Supply lanes: through every rail of their net, out to the write side's straps
-        side, cell = self.write, self.write.driver_second
-        strap = {net: self.lane_x(side, "drv_b", cell, net.lower()) for net in ("VDD", "VSS")}
-        head_x = self.array_x - HEAD_GAP - columns.head_height
-        jump = head_x - 800
-        highest = top
-        for tier in tiers:
-            groups = [group for group in range(columns.groups) if columns.bit_of(group, tier) is not None]
-            right = self.array_x + (max(groups) + 1) * columns.height
-            for x_lane, key, net in columns.lanes:
-                if key not in ("vss", "vdd"):
-                    continue
-                y = self.column_y + tier * columns.length + x_lane
-                highest = max(highest, y)
-                rails = [self.array_x + boundary * columns.height for boundary in range(columns.groups + 1)
-                         if (boundary % 2 == 0) == (key == "vdd")
-                         and (boundary in groups or boundary - 1 in groups)]
-                if tier * columns.length + x_lane < columns.head.cell.width:
-                    rails.append(head_x if key == "vss" else head_x + columns.head_height)
-                if key == "vss":
-                    self.across(strap["VSS"] + LANDING - LINE, right, y)
-                else:
-                    self.across(jump, right, y)
-                    self.via(jump, y)
-                    self.track(strap["VDD"], jump, y)
-                    self.via(strap["VDD"], y)
-                for x in rails:
+            # Supply lanes: through every rail of their net, up to the head's
+            # VSS rail or on to the VDD bus
+            lowest = self.tier_top - (max(tiers) + 1) * columns.height
+            for key, net in (("vss", "VSS"), ("vdd", "VDD")):
+                x = self.column_pin_x(side, key)
+                rails = [self.tier_top - k * columns.height for k in range(max(tiers) + 2)
+                         if (k % 2 == 1) == (net == "VSS")]
+                rails.append(self.band_top if net == "VSS" else self.band_top - columns.head_height)
+                end = self.band_top if net == "VSS" else self.bottom - VDD_BUS * HOP
+                self.line(x, lowest, end)
+                for y in sorted(set(rails + [end])):
                     self.via(x, y)
-        for net in ("VDD", "VSS"):
-            self.line(strap[net], top, highest)
 
-        # CLK: from the port bus up to the column head on Metal3
-        bottom = -GAP - self.write.head_height
-        point = self.column_pin(None, 0, "CLK@port_clk")
-        self.upper(point[0], bottom - HOP, point[1])
+        # Port lines: CLK from its bus, WE and RE from their pins, down to the head
+        for key, start in (("port_clk", self.bottom - HOP), ("port_we", self.bottom - 3 * HOP),
+                           ("port_re", self.bottom - 3 * HOP)):
+            net = {"port_clk": "CLK", "port_we": "WE", "port_re": "RE"}[key]
+            point = self.column_pin(None, None, f"{net}@{key}")
+            self.line(point[0], point[1], start)
+            self.via(*point)
 
-        # WE and RE: from their port lines under the bus, up to the column head on Metal3
-        for level, (side, net) in ((5, (self.write, "WE")), (6, (self.read, "RE"))):
-            start = self.pin(side, "head", None, side.head, "EN@port_en")
-            target = self.column_pin(None, 0, f"{net}@port_{net.lower()}")
-            y = bottom - level * HOP
-            self.line(start[0], bottom - 3 * HOP, y)
-            self.via(start[0], y)
-            self.track(start[0], target[0], y)
-            self.upper(target[0], y, target[1])
+        # Supply straps of both sides: on to the head's VSS rail
+        for side, key in ((self.write, "strap_write"), (self.read, "strap_read")):
+            x = self.lane_x(side, "ff_a", side.flipflop_first, "vss")
+            self.line(x, self.band_top, self.bottom)
+            self.via(x, self.band_top)
         return ports
+
+    def column_pin_x(self, side, key):
+        """Tile x of one of the column cells' lanes."""
+        return next(x for x, lane, _ in self.columns.lanes if lane == f"{key}_{side}")
 
     def wire(self):
         self.wires = []
@@ -570,7 +563,7 @@ class Tile:
             self.wire_side(side)
 
         # Clock and reset buses under both heads, port pins below them
-        bottom = -GAP - self.write.head_height
+        bottom = self.bottom
         ports = []
         for net, y in (("CLK", bottom - HOP), ("RST", bottom - 2 * HOP)):
             points = [self.pin(side, "head", None, side.head, f"{net}@port_{net.lower()}")
@@ -587,8 +580,8 @@ class Tile:
             self.line(point[0], point[1], y)
             self.via(*point)
             ports.append((net, "Metal1", (point[0] - LINE, y - LANDING, point[0] + LINE, y + LANDING)))
-        # Join the two sides' supplies under everything else
-        y = bottom - 4 * HOP
+        # Join the two sides' supplies under the port pins
+        y = bottom - VDD_BUS * HOP
         points = [self.lane_x(side, "ff_a", side.flipflop_first, "vdd") for side in (self.write, self.read)]
         for x in points:
             self.line(x, bottom, y)
@@ -611,12 +604,32 @@ class Tile:
         boxes.append(("VSS", "Metal2", place(self.write_edge.name, "VSS", 0, self.write.width)))
         return boxes
 
+    def blocks(self):
+        """Box of every placed leaf in nm."""
+        found = []
+        for cell, x, y, orientation in self.placements():
+            drawing = self.drawings[cell]
+            corners = [orient(orientation, (x, y), point) for point in ((0, 0), (drawing.width, drawing.height))]
+            xs, ys = sorted(p[0] for p in corners), sorted(p[1] for p in corners)
+            found.append((cell, (xs[0], ys[0], xs[1], ys[1])))
+        return found
+
+    def box(self):
+        """Bounding box of the leaves and the wires, grown by the thick-oxide margin."""
+        boxes = [box for _, box in self.blocks()] + [box for _, box in self.wires]
+        margin = RULES["thick_oxide_margin"]
+        return (min(b[0] for b in boxes) - margin, min(b[1] for b in boxes) - margin,
+                max(b[2] for b in boxes) + margin, max(b[3] for b in boxes) + margin)
+
     def thick_oxide(self):
         """One thick-oxide region over the whole tile, so that no gap is left between cells."""
-        margin = 600
-        low = -GAP - self.write.head_height - 4 * HOP - margin
-        high = self.column_top + margin
-        return [("ThickGateOx", (-margin, low, self.width + margin, high))]
+        return [("ThickGateOx", self.box())]
+
+    def floorplan(self):
+        """Blocks and bounding box of the tile, as the tiler places them."""
+        box = self.box()
+        return {"blocks": [{"cell": cell, "box_nm": list(block)} for cell, block in self.blocks()],
+                "box_nm": list(box), "area_um2": round((box[2] - box[0]) * (box[3] - box[1]) / 1e6, 3)}
 
     # Netlist
 
@@ -650,9 +663,8 @@ class Tile:
         columns = self.columns
         body.append(f"Xcolumn_head CLK WE RE CKW CKQ CW CWB PCHB VDD VSS {columns.head.name}")
         for bit in range(self.bits):
-            cell = columns.cell(*divmod(bit, columns.per_group))
             body.append(f"Xcolumn{bit} D[{bit}] Q[{bit}] WBL{bit} RBL{bit} CKW CKQ CW CWB PCHB VDD VSS "
-                        f"{cell.name}")
+                        f"{columns.cell.name}")
         header = subckt(self.name, self.ports(), body).split("\n", 1)
         leaves = [self.gaincell.netlist()]
         seen = set()
@@ -703,6 +715,9 @@ class Tile:
                                         ports, source, self.wires + self.thick_oxide())
         footprints = {name: vars(drawing.footprint()) for name, drawing in self.drawings.items()}
         files["footprints.json"] = json.dumps(footprints, indent=2, sort_keys=True) + "\n"
+        floorplan = self.floorplan()
+        floorplan["placements"] = [list(placement) for placement in self.placements()]
+        files["floorplan.json"] = json.dumps(floorplan, indent=1) + "\n"
         files["Makefile"] = self.makefile()
         return files
 

@@ -74,15 +74,7 @@ def test_same_inputs_give_identical_files(hub16x8, tmp_path):
     assert mismatch == [] and errors == []
 
 
-# Listed miss: with the smallest gain cell the bit lines stand 510 nm apart,
-# and no order of the jogs above the array keeps every Metal2 landing clear
-# of the bit line beside it
-MISSES = {"layout_all_min.json": "the column jogs cannot be ordered for bit lines 510 nm apart"}
-
-
-@pytest.mark.parametrize("case", [
-    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name])) if name in MISSES else name
-    for name in sorted(path.name for path in CASES.glob("layout_*.json"))])
+@pytest.mark.parametrize("case", sorted(path.name for path in CASES.glob("layout_*.json")))
 def test_layout_cases_compile_with_their_sizes(tmp_path, case):
     devices = json.loads((CASES / case).read_text())["cells"]["gaincell"]["devices"]
     tile = compile_tile(16, 8, CASES / case, tmp_path / "hub16x8")

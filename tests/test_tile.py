@@ -42,6 +42,8 @@ def test_every_port_is_labelled_on_metal_inside_the_tile(hub16x8):
     found = {}
     for metal in (8, 10, 30):
         label_layer = layout.find_layer(metal, 25)
+        if label_layer is None:
+            continue
         metal_region = db.Region(top.begin_shapes_rec(layout.find_layer(metal, 0)))
         for shape in top.shapes(label_layer).each():
             point = shape.text.trans.disp
@@ -50,7 +52,7 @@ def test_every_port_is_labelled_on_metal_inside_the_tile(hub16x8):
             found[shape.text.string] = metal
     print(f"{len(found)} port labels on metal")
     assert sorted(found) == sorted(ports)
-    assert all(found[f"D[{i}]"] == found[f"Q[{i}]"] == 30 for i in range(8))
+    assert all(found[f"D[{i}]"] == found[f"Q[{i}]"] == 10 for i in range(8))
     assert found["CLK"] == found["RST"] == 10
 
 

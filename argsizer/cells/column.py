@@ -50,9 +50,12 @@ class ColumnCell:
 
     ports = ("D", "Q", "WBL", "RBL", "DCK", "QCK", "CW", "CWB", "PCHB", "VDD", "VSS")
 
-    def __init__(self, sizes, flipflop_sizes, height, tier, tiers, turned):
-        self.tier, self.turned = tier, turned
-        self.name = f"column_{tier}{'_turned' if turned else ''}"
+    # Edge tracks: D and Q beside the rails, each at the far end, so that no
+    # other net of the cell runs on both sides of D
+    EDGES = {"WBL": ("left", 2), "RBL": ("left", 9), "D": ("right", 0), "Q": ("right", 11)}
+
+    def __init__(self, sizes, flipflop_sizes, height):
+        self.name = "column"
         devices = DeviceList(sizes["devices"])
         add = devices.add
 
@@ -115,8 +118,8 @@ class ColumnCell:
             ("strip", ["BP"]), ("strip", ["FP"]), ("strip", ["TP"]),
             ("column", "vdd", None),
         ]
-        items += [("tap", "substrate"), ("strip", ["IN1"]), ("strip", ["IN2"]),
-                  ("tap", "well"), ("strip", ["IP2"]), ("strip", ["IP1"])]
+        items += [("tap", "substrate"), ("strip", ["IN1", "IN2"]),
+                  ("tap", "well"), ("strip", ["IP2", "IP1"])]
         items += register("D")
         items += [
             ("column", "precharge", "PCHB"),
@@ -128,20 +131,7 @@ class ColumnCell:
             ("strip", named("PC")),
         ]
         items += register("Q")
-        # Each tier of a column group keeps two tracks of its own at the
-        # cell ends, so that the Metal3 lines over the group never meet.  D
-        # and Q share them with WBL and RBL, whose lines run below the cell.
-        # The tracks follow the bit lines' order across the group, which a
-        # turned cell reverses.
-        if turned:
-            wbl = 2 * (tiers - 1 - tier)
-            rbl = wbl + 1
-        else:
-            rbl = 2 * tier
-            wbl = rbl + 1
-        data, output = wbl, rbl
-        edges = {"WBL": ("left", wbl), "RBL": ("left", rbl), "D": ("right", data), "Q": ("right", output)}
-        self.cell = RowCell(self.name, height, devices, items, edges, self.ports)
+        self.cell = RowCell(self.name, height, devices, items, self.EDGES, self.ports)
 
     def netlist(self):
         return self.cell.netlist()
@@ -215,33 +205,41 @@ class ColumnHead:
             return [d.name for d in devices
                     if any(d.name == p or d.name.startswith(p + "_") for p in prefixes)]
 
-        def gate(letter, inverter=False):
-            n = [f"{letter}LN1", f"{letter}LN2"], [f"{letter}IN"], [f"{letter}KN1", f"{letter}KN2"], \
-                [f"{letter}GN1", f"{letter}GN2"], named(f"{letter}BN")
-            p = named(f"{letter}BP"), [f"{letter}GP1", f"{letter}GP2"], [f"{letter}KP1", f"{letter}KP2"], \
-                [f"{letter}IP"], [f"{letter}LP1", f"{letter}LP2"]
-            return ([("tap", "substrate")] + ([("strip", named("CBN"))] if inverter else [])
-                    + [("strip", names) for names in n] + [("tap", "well")]
-                    + [("strip", names) for names in p] + ([("strip", named("CBP"))] if inverter else []))
+        def latch(letter):
+            return [("tap", "substrate"), ("strip", [f"{letter}LN1", f"{letter}LN2"]), ("strip", [f"{letter}IN"]),
+                    ("strip", [f"{letter}KN1", f"{letter}KN2"]), ("tap", "well"),
+                    ("strip", [f"{letter}KP1", f"{letter}KP2"]), ("strip", [f"{letter}IP"]),
+                    ("strip", [f"{letter}LP1", f"{letter}LP2"])]
+
+        def gate(letter):
+            return [("tap", "substrate"), ("strip", [f"{letter}GN1", f"{letter}GN2"]), ("strip", named(f"{letter}BN")),
+                    ("tap", "well"), ("strip", named(f"{letter}BP")), ("strip", [f"{letter}GP1", f"{letter}GP2"])]
 
         def chain(name, stages):
             return ([("tap", "substrate")] + [("strip", [f"{name}DN{s}"]) for s in range(1, stages + 1)]
                     + [("tap", "well")] + [("strip", [f"{name}DP{s}"]) for s in range(stages, 0, -1)])
 
-        groups = {
-            "data": gate("W", inverter=True),
-            "read": gate("R"),
+        # Pieces in the order they should lie along the head, each with a
+        # substrate tap and a well tap of its own
+        self.pieces = {
+            "clock": [("tap", "substrate"), ("strip", named("CBN")), ("tap", "well"), ("strip", named("CBP"))],
+            "write_latch": latch("W"),
+            "write_gate": gate("W"),
+            "write": chain("D", self.WRITE_TAP) + [
+                ("tap", "substrate"), ("strip", ["WN2", "WN1"]), ("strip", named("CWN")),
+                ("tap", "well"), ("strip", named("CWP")), ("strip", ["WP1", "WP2"]),
+            ],
+            "read_latch": latch("R"),
+            "read_gate": gate("R"),
             "precharge": chain("P", self.PRECHARGE_TAP) + [
                 ("tap", "substrate"), ("strip", ["PN2", "PN1"]),
                 ("tap", "well"), ("strip", ["PP1", "PP2"]),
             ],
             "register": register_strips("E"),
-            "output": gate("Q"),
-            "write": chain("D", self.WRITE_TAP) + [
-                ("tap", "substrate"), ("strip", ["WN2", "WN1"]), ("strip", named("CWN")),
-                ("tap", "well"), ("strip", named("CWP")), ("strip", ["WP1", "WP2"]),
-            ],
+            "output_latch": latch("Q"),
+            "output_gate": gate("Q"),
         }
+        groups = self.pieces
 
         # The tiler gives the lanes that must line up with the column cells
         items = with_groups(layout, groups)

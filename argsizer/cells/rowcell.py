@@ -88,6 +88,16 @@ class RowCell:
         self.tracks = self.track_places(height)
         self.drawing = self.draw()
 
+    @classmethod
+    def span(cls, devices, items):
+        """Width from the first diffusion to the last of items placed alone, in nm."""
+        cell = cls.__new__(cls)
+        cell.name, cell.devices = "span", {device.name: device for device in devices}
+        cell.items, cell.edges, cell.ports = items, {}, ()
+        cell.place()
+        activ = [entry for entry in cell.placed if entry[0] in ("strip", "tap")]
+        return activ[-1][2] - activ[0][1]
+
     @staticmethod
     def track_places(height):
         """Track heights, symmetric about the middle so that mirrored cells agree."""
