@@ -66,18 +66,35 @@ The output gate's latch must close before ENR changes after the read's edge, or 
 
 ## Layout
 
-A column cell is a periphery strip of the pointer notes turned upright. It is 5.67 um wide, three columns of gain cells, because the registers need the 12 tracks of a strip that high. So each group of three columns holds three column cells stacked above the array, one per tier, and hub16x8 has three groups. The third group holds bits 6 and 7 and reaches one column past the array. Groups alternate their orientation, so that neighbouring groups meet on a shared VSS or VDD rail.
+The column cells lie in a band under the pointer heads, two to a tier, and face the channel under the array, where the bit lines come down (floorplan notes). A column cell is a periphery strip of the pointer notes, 99.18 um long and 5.67 um high, with 12 tracks. The left cell of each tier is mirrored, so both cells have their bit-line end at the channel and send D and Q out at the band's outer ends. Tiers alternate their orientation and share rails. The column head is a strip of its own, 6.30 um high for the tracks of its five clock lanes, with a gap of two NWell margins to the first tier.
 
 | Item | Place |
 |---|---|
-| Bit lines | Up on Metal2 from the array, across on Metal1, then up on Metal3 to their cell's lower end |
-| D and Q | From their cell's upper end up on Metal3 to the pins at the top of the tile |
-| Clock lanes | Metal1 lines across the head and every cell of a tier: CKW, CKQ, CW, CWB and PCHB |
-| Supply lanes | Metal1 lines through every rail of their net, out to the straps of the write side's second driver column |
-| CLK | Metal3 from the CLK bus under the pointer heads up to the column head |
-| WE and RE | Metal2 from the port lines of the pointer heads, under the CLK bus, then Metal3 up to the column head |
+| Bit lines | Out of the array's lower edge on Metal2, down the channel on Metal3, then along their tier on Metal2 to the cell's end |
+| D and Q | On the two tracks beside the rails at the cell's outer end, labelled there |
+| Clock lanes | Metal1 lines down from the head through every tier, CKW, CKQ, CW, CWB and PCHB on each side |
+| Supply lanes | Metal1 lines through every rail of their net, VSS up to the head's top rail, VDD on to the VDD bus |
+| CLK, WE and RE | Metal1 lines on from the pointer heads' port lines down into the column head |
 
-Each tier keeps two tracks of its own at both cell ends, one for WBL and D and one for RBL and Q, so no two Metal3 lines of a group meet. On these neighbouring tracks D couples 49 fF into Q of the same bit, and a rising D lifts Q to 4.66 V in the tt pattern run (design review, case 7 found while building). Tiles with the Metal3 lines a track apart were built and held back, because their pattern runs stopped on a time step too small. Vias on neighbouring tracks are staggered, because Magic merges two vias 220 nm apart into one contact and shorted D to Q in the first build. The bit-line jogs take levels so that no landing meets a bit line still rising beside it. For the smallest gain cell of the test cases (bit lines 510 nm apart) no such order exists, and compile stops with an error; that case is a listed miss of the compile tests.
+In the tower floorplan before, D and Q of each bit rose to the top of the tile on neighbouring Metal3 tracks, and D coupled 49 fF into Q (design review, case 7 found while building). In the band, the Q track runs only from the Q register's output to the cell's end, about a micron, and no Metal3 line carries D or Q.
+
+### Extracted capacitance
+
+Each figure is the total wiring capacitance of the net, to the supplies and to other nets, in the netlist that `signoff run` extracted, read by `python3 -m argsizer.netcap NETLIST --nets ...` and `--dq`. The tower of commit 78d97c1 is the tile before the lean-tile changes, its figures from a `signoff run --only drawn` on that commit; the lean tower is commit 69aff33, from its `signoff run`; the band is this floorplan, from `signoff run --only drawn`.
+
+| Net | Tower, 78d97c1, fF | Lean tower, 69aff33, fF | Band, fF |
+|---|---|---|---|
+| WBL0 to WBL7 | 17.9 to 72.7 | 17.9 to 74.3 | 14.1 to 20.0 |
+| RBL0 to RBL7 | 38.4 to 111.7 | 39.8 to 114.9 | 26.8 to 33.7 |
+| CLKPW, CLKPR | 285.8, 287.3 | 282.9, 282.9 | 282.9, 282.9 |
+| WINW, WINR | 122.3, 81.7 | 88.3, 80.8 | 88.3, 80.8 |
+| CK (tower) or CKW | 319.2 | 242.9 | 174.6 |
+| CKQ | | 179.4 | 172.6 |
+| CW, CWB | 137.1, 156.7 | 201.1, 194.6 | 120.0, 118.1 |
+| PCHB | 97.4 | 102.7 | 96.1 |
+| Largest D-to-Q coupling | 48.7 (D[3], Q[3]) | 49.9 (D[3], Q[3]) | 0.07 (D[0], Q[0]) |
+
+The pointer clocks and windows belong to the row band, which the floorplan keeps. WINW lost 34 fF of wiring in the lean tile, whose write-driver cells are about 14.6 um long where the twenty-finger ones were far longer. CKW and CKQ each still cross the whole band to reach both sides' cells, so the floorplan took less off them than off the bit lines.
 
 ## Runs
 
