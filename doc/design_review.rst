@@ -198,8 +198,7 @@ Findings of the review of the lean tile and the floorplan
 ---------------------------------------------------------
 
 The lean tile (one device per driver stage, gated column clocks) and the
-floorplan band had a review of their own, with five findings. The floorplan
-is not built yet.
+floorplan band had a review of their own, with five findings.
 
 .. list-table::
    :header-rows: 1
@@ -261,8 +260,11 @@ is not built yet.
      - No D line runs beside any Q line over a long run unless a supply
        track shields it, and the largest coupling over all D and Q pairs is
        reported.
-     - Not fixed: the floorplan is not built. The column tower of this tile
-       keeps case 7.
+     - ``.ci/run`` runs ``python3 -m argsizer.netcap --dq --limit-ff 5`` on
+       the extracted hub16x8 and fails above 5 fF; tests/test_netcap.py holds
+       the pick of the largest pair in both orders. In the band floorplan the
+       largest coupling over all 64 D and Q pairs is 0.07 fF (floorplan and
+       column notes).
 
 Cases of the second review
 --------------------------
@@ -404,15 +406,49 @@ These cases were found by the project's own runs, not by a review.
        is lifted about a volt above VDD after the rising edge, when DR
        switches.
      - high
-     - Not fixed. Two fixes were built and passed drc, lvs and pex, and
-       both were held back because their pattern runs stopped on a time
-       step too small (case 6). With the Metal3 lines a track apart and a
+     - Fixed by the floorplan band: D and Q leave each column cell at its
+       outer end, on the tracks beside the rails, and the Q track is about a
+       micron long, so no D line runs beside a Q line. Two earlier fixes in
+       the tower were built and passed drc, lvs and pex, and both were held
+       back because their pattern runs stopped on a time step too small
+       (case 6). With the Metal3 lines a track apart and a
        short second hold inverter, D coupled 13 fF into Q, a tt run kept Q
        between -0.55 and 3.98 V and DD between -0.21 and 3.49 V, and the ff
        run stopped at 162 ns. With the spaced lines alone, D coupled at
        most 14 fF into Q, and mismatch sample 8 stopped at 163 ns at node
        xcolumn4_qx1, between two pmos of a Q register, in the ``.ci/run``
        of commit 1b84afe.
-     - Not covered by a test or a row. The levels come from runs of the
-       pattern deck at tt on the extracted tiles with the column nodes
-       saved, outside ``signoff run``, and no bench prints them.
+     - The D-to-Q coupling check of ``.ci/run`` (finding 19). The levels in
+       this row come from runs of the pattern deck at tt on the extracted
+       tower tiles with the column nodes saved, outside ``signoff run``.
+   * - 8
+     - With the precharge gated to read cycles, RBL went unprecharged for
+       many cycles. Left between the rails by power-up and pushed about by
+       WBL coupling, it held the sense inverter half on, and an isolated
+       write cycle took 36.8 pJ at tt where it took 29.5 pJ once fixed.
+     - high
+     - An nmos keeper (0.3/2.0 um, gate SO) beside the pmos one, so that
+       the two keepers and the sense inverter latch RBL at a rail.
+     - The idle study at tt (budget notes) and the pattern runs of
+       ``signoff run``.
+   * - 9
+     - At ss, the Q register read bit 3 of word 9 as 0. Its clock CKQ
+       crossed half VDD 0.49 ns after CLK at tt, 0.32 ns after the read
+       gate's lightly loaded CKR, so the precharge started while the
+       register was still settling, and its Y nodes stopped half way.
+     - high
+     - The precharge window waits four inverters, not two, and CKQ and CKW
+       have stronger buffers.
+     - The pattern run at ss and the 40 mismatch samples of ``signoff
+       run``.
+   * - 10
+     - With the clocks gated, the pattern run at ff and mismatch samples 15,
+       18, 24 and 32 stopped on a time step too small at the CLK edges at
+       479.9 or 519.9 ns, in the read burst, after steps of 1.4 to 3.4 ns.
+       Gear integration and a damped trapezoidal rule (xmu = 0.4) stopped
+       the ff run at the same edge.
+     - high
+     - The pattern bench limits its steps to 1 ns, as the write bench did
+       already. The ff run that had stopped then went through.
+     - ``signoff run`` of commit 69aff33, 49 of 49 runs, and of the
+       floorplan band.

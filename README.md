@@ -2,7 +2,7 @@
 
 argsizer builds small burst buffers for the 3.3 V always-on domain of SG13G2 sensor hubs. A buffer is a ring-pointer FIFO of three-transistor gain cells: the hub powers it, fills it, drains it and powers it off. argsizer sizes the periphery from equations, writes one SPICE subcircuit and one klayout.db script per leaf cell, tiles them into one layout with make, and proves its numbers in ngspice.
 
-The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, and its column periphery, with ports CLK, WE, RE, RST, D[7:0], Q[7:0], VDD and VSS. The wake logic, the sizer and the views follow. signoff/pending lists every part that is not built or not met yet.
+The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, and its column periphery with gated clocks, with ports CLK, WE, RE, RST, D[7:0], Q[7:0], VDD and VSS. The row band (array and pointers) sits above a column band (column head and column cells), about 19,400 um2 in all (floorplan notes). The wake logic, the sizer and the views follow. signoff/pending lists every part that is not built or not met yet.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make signoff      # builds hub16x8 from source and runs signoff run on it
 make test         # passes the tests
 ```
 
-Both commands first install the package and its Python dependencies into build/venv. A whole sign-off of hub16x8 runs 49 simulations of the extracted tile and takes about an hour on eight cores (doc/budget.md).
+Both commands first install the package and its Python dependencies into build/venv. A whole sign-off of hub16x8 runs 49 simulations of the extracted tile; doc/budget.md gives its time on eight cores.
 
 ## Tools you need
 
@@ -67,9 +67,18 @@ Benches that no row judges are studies. You run them by hand, and the design not
 ```
 signoff sim signoff/hub16x8.toml pointer                              # word lines after every edge, at tt, ss and ff
 signoff sim signoff/hub16x8.toml pointer_hold --corner ff --at temp=85  # CLK stopped low for 100 us
-signoff sim signoff/hub16x8.toml idle --corner tt                     # energy of the clock alone, per cycle and per edge
+signoff sim signoff/hub16x8.toml idle --corner tt                     # energy of an idle, a write and a read cycle
 make race                                                             # race of two pointer rings with skewed clocks
+make drawn-cases                                                      # drc, lvs and pex of the layout size cases and hub8x8
 ```
+
+Three scripts read a run's files. Each stops with a message and a non-zero exit when an input is missing or garbled.
+
+| Command | Reads | Prints |
+|---|---|---|
+| `python3 -m argsizer.netcap NETLIST --nets 'WBL*' --dq` | An extracted netlist | Wiring capacitance of named nets, and the largest D-to-Q coupling |
+| `python3 -m argsizer.energy NETLIST benches/activity_hub16x8.toml` | An extracted netlist and an activity table | Energy of an idle, a write and a read cycle, estimated by part |
+| `python3 -m argsizer.runstats RUN_FOLDER` | A signoff run folder, run again with `rusage all` | Transistors, Newton iterations, time points and CPU seconds |
 
 ## Device constants
 

@@ -1,73 +1,120 @@
 # Budget
 
-This page records what one sign-off of hub16x8 costs: the devices of the extracted tile, the time of one pattern run and the time of the whole `signoff run`. The plan's Budgets section sets the targets, and design-review finding 6 explains them.
+This page records what one sign-off of hub16x8 costs: the devices of the extracted tile, the work of each bench's run, the time of the whole `.ci/run`, and what the first release will add. The plan's Budgets section sets the targets, and design-review findings 6 and 17 explain them. Three tiles are compared:
+
+| Tile | Commit | What it is |
+|---|---|---|
+| Tower | 78d97c1 | Twenty-finger final write stages, ungated column clocks, column cells in a tower above the array |
+| Lean tower | 69aff33 | One or two devices per driver stage and gated column clocks, in the same tower |
+| Band | this floorplan | The lean tile with the column cells in a band under the pointer heads (floorplan notes) |
 
 ## Devices
 
-The extracted tile of `signoff run signoff/hub16x8.toml` (pex, capacitance only) has 2,468 transistors, 1,404 nmos and 1,064 pmos, and 8,029 capacitors. The count per part comes from the tile netlist, and LVS holds the layout to it.
+Each count is of the extracted tile of `signoff run signoff/hub16x8.toml` (pex, capacitance only), and LVS holds the layout to the tile netlist.
 
-| Part | Cells | Devices each | Devices |
-|---|---|---|---|
-| Gain cells | 128 | 3 | 384 |
-| Pointer flip-flops | 32 | 20 | 640 |
-| Write word-line drivers | 16 | 49, of which 40 in the final stage | 784 |
-| Read word-line drivers | 16 | 6 | 96 |
-| Pointer heads | 2 | 59 | 118 |
-| Column cells | 8 | 52 | 416 |
-| Column head | 1 | 30 | 30 |
-| Tile | | | 2,468 |
+| Part | Cells | Tower | Lean tower | Band |
+|---|---|---|---|---|
+| Gain cells | 128 | 384 | 384 | 384 |
+| Pointer flip-flops | 32 | 640 | 640 | 640 |
+| Write word-line drivers | 16 | 784 (49 each, 40 in the final stage) | 128 (8 each) | 128 |
+| Read word-line drivers | 16 | 96 | 96 | 96 |
+| Pointer heads | 2 | 118 | 104 | 104 |
+| Column cells | 8 | 416 | 424 (53 each, with the nmos RBL keeper) | 424 |
+| Column head | 1 | 30 | 94 (three gates, read register, windows) | 96 |
+| Tile | | 2,468 | 1,870 | 1,872 |
 
-The plan expected 1,300 to 1,500. The 640 fingers of the write drivers' final stages (design review, finding 5) and the column periphery make the difference.
+The budget is 1,900. The write driver is now a NAND2 and a final stage of two 3.0 um devices per polarity, the taper that logical effort gives for its load, so the final stage keeps a legal twentieth (design review, findings 5 and 18).
 
-## Pattern run
+## Runs of one sign-off
 
-Each run is one ngspice process on one thread, with KLU from the configuration. One run of the pattern deck at tt, alone on the eight-core machine and with `rusage all` appended, took 615 s with the default step tolerances. It ran on the netlist that the `signoff run` of commit 30fb4ab extracted, which is the tile of today. The plan's budget is 60 s, so a run takes about ten times its budget.
+One `signoff run` of hub16x8 holds 49 simulations: the write bench at tt, ss and ff, and the pattern bench at tt, ss and ff, at the same three corners for the 100 MHz row, and in 40 mismatch samples at tt. The idle study is not part of it.
 
-| Part of that run | Figure |
-|---|---|
-| Accepted and rejected time points | 3,181 and 665 |
-| Newton iterations | 17,827, or 4.6 a time point |
-| Device evaluation (matrix load) | 498 s |
-| Factor and solve | 81 s |
-| Netlist parsing and subcircuit expansion | 15 s |
+Each row below is `python3 -m argsizer.runstats` on the tt run folder of the named `signoff run` or `signoff sim`, which runs the deck again with `rusage all`. Device evaluations are transistors times Newton iterations. A profile of the tower's pattern run (perf, 20 s of samples) put about 70 % of its time in the PSP model, so a run's cost follows them. The first three pattern runs were made together on the otherwise idle eight-core machine, so their CPU seconds compare. The band's runs with trtol = 10 and its write run were made alone, one after the other, and the tower's and lean tower's write and idle runs with other runs going; CPU seconds moved by up to 4 % between two such runs of one deck.
 
-A profile of that run (perf, 20 s of samples) puts about 70 % of the time in the evaluation of the PSP model, so the cost goes with the number of transistors times the number of Newton iterations. A chain of six hv inverters alone needs 3.8 iterations a time point, so the tile's 4.6 are not far off the model's own. The time points follow the activity: about 57 after each rising edge and 33 after each falling one, of which about 24 restart the step after a source's breakpoint.
+| Bench | Runs | Tile | Transistors | Newton iterations | Accepted and rejected time points | Device evaluations, M | CPU s |
+|---|---|---|---|---|---|---|---|
+| pattern | 46 | Tower | 2,468 | 17,827 | 3,181 and 665 | 44.0 | 467 |
+| | | Lean tower | 1,870 | 18,700 | 3,431 and 757 | 35.0 | 393 |
+| | | Band | 1,872 | 17,250 | 3,227 and 715 | 32.3 | 361 |
+| | | Band, trtol = 10 | 1,872 | 15,516 | 2,886 and 510 | 29.0 | 294 |
+| write | 3 | Tower | 2,468 | 10,631 | 1,922 and 398 | 26.2 | 201 |
+| | | Lean tower | 1,870 | 11,019 | 1,966 and 447 | 20.6 | 203 |
+| | | Band | 1,872 | 9,489 | 1,792 and 404 | 17.8 | 210 |
+| idle study | 0 | Tower | 2,468 | 6,302 | 1,191 and 247 | 15.6 | 148 |
+| | | Lean tower | 1,870 | 4,290 | 987 and 158 | 8.0 | 91 |
+
+The pattern run's target is 25 M device evaluations; the band needs 29.0 M with the pattern bench's tolerance of today, so the target is missed. Gating removed the idle edges' work, but the pattern has only three idle edges in its 35, and the 1 ns step limit (below) keeps at least one time point a nanosecond in the quiet part of each cycle. The band's shorter lines and smaller coupling took 8 % of the Newton iterations off the lean tower's.
 
 ### Step control
 
-These settings were each tried on the same tt run, four to ten runs at a time. Times under load are not comparable, so the table gives the counts.
+The pattern bench now limits its steps to 1 ns, as the write bench did already, and takes a truncation-error tolerance of 10 in place of 7. On the band at tt, ss and ff the tolerance took 10 % of the Newton iterations off, moved the energy by 0.10 to 0.25 % (at 100 MHz at tt by 0.18 %) and changed no bit read, within the 1 % that a solver setting may move a row. The write bench keeps the default: there it moved the stored 0 at ff from -0.256 V to -0.508 V and the hold margin at tt by 5 %. With the clocks gated, and steps of up to 5 ns, the ff run and four mismatch samples stopped on a time step too small at a CLK edge in the read burst, after steps of 1.4 to 3.4 ns (design review, case 10 found while building). Gear integration and a damped trapezoidal rule stopped the ff run at the same edge; the 1 ns limit carried it through. In the `signoff run` of commit 69aff33 and of the band, all 49 runs went through.
+
+These settings were tried before, each on the tower's tt run, four to ten runs at a time. Times under load are not comparable, so the table gives the counts.
 
 | Setting | Newton iterations | Time points | Energy, pJ | Kept |
 |---|---|---|---|---|
-| Default | 17,827 | 3,846 | 69.70 | |
+| Default | 17,827 | 3,846 | 69.70 | yes, in the write bench |
 | itl4 = 5 or 20 | 17,827 | 3,846 | | no: every rejection comes from the truncation error, none from Newton |
 | vntol = 1e-5, abstol = 1e-11 | 17,477 | 3,858 | 69.66 | no |
-| trtol = 10 | 16,536 | 3,373 | 69.79 | no |
+| trtol = 10 | 16,536 | 3,373 | 69.79 | not then; now in the pattern bench, on the band |
 | Gear integration | 22,510 | 5,300 | | no |
 | Smooth (tanh) sources in place of the breakpoints | 17,119 | 3,257 | 70.83 | no |
 | chgtol = 3e-14 | 15,335 | 3,002 | 69.94 | no: too little, and the write bench's stored 0 at tt moved by 15 mV |
 | chgtol = 1e-13 | 13,151 | 2,221 | 70.18 | no: two runs stopped on a time step too small |
 
-With chgtol = 1e-13 the pattern deck read the same bits as a default run at every point compared, and its energy and Q edges barely moved. The default runs are those of the `signoff run` of commit 3760320, and the Q edges are the 50 % crossings of every Q transition in the tt run.
+The charge floor of 1e-13 was dropped because, in the `.ci/run` of commit 1268106, mismatch sample 1 stopped on a time step too small at 82 ns, and under it the write bench's stored 0 at ff moved from -0.293 V to -0.067 V, because the storage node holds only about 1 fF. A supply ramp in one step, in place of the 20 steps of 0.5 ns, stopped the tt run on a time step too small at 2.35 ns; the stepped ramp stays.
 
-| Run | Bit errors, default and 1e-13 | Energy, pJ, default and 1e-13 |
-|---|---|---|
-| tt | 0 and 0 | 69.70 and 70.18 |
-| ss | 0 and 0 | 54.82 and 54.89 |
-| ff | 0 and 0 | 87.90 and 88.56 |
-| 100 MHz at tt, ss and ff | 0 and 0 at each | not kept in the default run |
-| Mismatch sample 5 | 0 and 0 | 69.81 and 70.32 |
-| Mismatch sample 23 | 0 and 0 | 69.74 and 70.23 |
-| Largest shift of a Q edge at tt | | 34 ps |
+## Sign-off time
 
-It was dropped all the same. In the `.ci/run` of commit 1268106, which carried it, mismatch sample 1 stopped on a time step too small at 82 ns, and that CI was stopped. On a tile with less coupling of D into Q and DD, later held back (design review, case 7 found while building), the same sample ran past that point to 443 ns before the run was ended, but the ff run stopped the same way at 322 ns. The write bench would have suffered too: under this floor its stored 0 at ff moved from -0.293 V to -0.067 V and its hold margin at tt from 1.70 to 1.39 ns, because the storage node holds only about 1 fF.
+The `signoff run` of the lean tower and of the band were made at the same time on the eight-core machine, each taking about 58 to 62 min, so neither time is the tile's own. The time of `.ci/run` on a clean clone is given below, with the run that made it.
 
-A supply ramp in one step, in place of the 20 steps of 0.5 ns, would save about 70 time points. With the default tolerances the tt run tried with it stopped on a time step too small at 2.35 ns, while three runs with trtol = 10 went through it at tt, ss and ff. The run with smooth sources stopped the same way at 38.5 ns (design review, case 6 found while building). The stepped ramp stays.
+## First release
 
-## Sign-off
+The first release adds the rows, faults and tile that signoff/pending lists as not built. Each bench not built yet is estimated from the band's pattern run (29.0 M evaluations, 294 s) by its length and device count.
 
-One `signoff run` holds 49 simulations: the write bench at three corners, the pattern bench at three corners and at three corners for the 100 MHz row, and in 40 mismatch samples at tt. signoff runs eight of them at once, and eight at a time took no longer each than one alone. In the `signoff run` of `.ci/run` on a clean clone of commit 3760320 the 46 pattern runs took 497 to 634 s each, 593 s on average, and the 3 write runs 372 to 382 s. The simulations took 64.1 min from the first start to the last end, and the whole `.ci/run` took 3,940 s, 65.7 min, against the 60 min it may take.
+| Item | Runs | Estimate of one run | Basis | CPU s |
+|---|---|---|---|---|
+| write, stored levels and hold | 3 | 210 s | measured, band | 630 |
+| pattern, three corners, 40 samples, 100 MHz | 46 | 294 s | measured, band | 13,524 |
+| read_transistor_open fault, pattern row | 3 | 294 s | the pattern deck | 882 |
+| wl_driver_twentieth fault, stored_one row | 3 | 210 s | the write deck | 630 |
+| pointer_reset_missing fault, wake row | 3 | 300 s | as the wake bench | 900 |
+| wake | 3 | 300 s | two wakes, 5 writes, 3 reads and two read-backs, about 30 cycles | 900 |
+| retention and the 1 ms stretch row | 6 | 200 s | writes and reads of both polarities, about 20 cycles, and a hold stepped at 1 us or more | 1,200 |
+| leakage | 1 | 50 s | EN low, static | 50 |
+| sizer | 3 | 200 s | a few cycles of both edges, precharge and settling | 600 |
+| hub8x8, pattern and sizer | 6 | 120 s | about 1,000 transistors and 19 cycles | 720 |
+| Total | 77 | | | 20,036 |
 
-The work itself is 59 min on eight cores. The rest is the last round, in which one or two runs are left and the other cores wait.
+On eight cores, with eight runs at a time, that is about 42 min of simulation, and about 46 min of `.ci/run` with the tests, the builds and the drawn checks, within the first release's 50 min if the estimates hold.
 
-The `.ci/run` of commit 91dd42f on a clean clone signed off the same tile with the same figures. There the 46 pattern runs took 475 to 572 s, 526 s on average, the 3 write runs 329 to 343 s, and the simulations 57.7 min. The whole `.ci/run` took 3,574 s, 59.6 min. So the CI lands at its 60 min limit or just over it, as the machine's pace varies by about a tenth. The two-core CI of the plan is out of reach; it has not been timed.
+A two-core CI does not fit. The same 20,036 CPU seconds on two cores are 167 min of simulation, nearly three times the 60 min that CI may take, and no lever is known that brings it there without easing a row (design review, findings 6 and 17).
+
+## Energy by kind of cycle
+
+The idle study, `signoff sim signoff/hub16x8.toml idle --corner tt`, powers the tile up, runs idle cycles, writes 0xA5 into word 1 once and reads it back once. Its write and read figures each run from the access's edge over two cycles less one idle cycle, so the Q registers' sample at the edge after the read counts with the read.
+
+| Cycle at tt, pJ | Tower | Lean tower | Band |
+|---|---|---|---|
+| Idle | 14.61 | 1.65 | 0.95 |
+| Isolated write | 32.31 | 29.53 | 24.84 |
+| Isolated read | 38.27 | 34.68 | 29.82 |
+| Pattern, per word written and read (energy row) | 69.70 | 54.45 | 47.96 |
+
+The tower's figures come from the study run on commit 78d97c1, the lean tower's from a run on commit 242062e, whose tile equals that of 69aff33, and the band's from a run on this floorplan. The pattern figures are those of the `signoff run` of each tile.
+
+The parts come from `python3 -m argsizer.energy NETLIST benches/activity_hub16x8.toml`, on the extracted netlist of each tile's `signoff run`, the tower's with the activity table as it stood at commit e1a201d, which adds each switching net's wiring, gate and drain capacitance from the extracted netlist and the device constants, times its swings in the cycle, times VDD squared. The activity table lists the nets that swing in each kind of cycle.
+
+| Part, pJ a cycle | Tower idle | Tower write | Tower read | Band idle | Band write | Band read |
+|---|---|---|---|---|---|---|
+| Clock | 11.54 | 11.54 | 11.54 | 1.42 | 9.00 | 9.10 |
+| Pointer | | 6.70 | 6.68 | | 7.40 | 7.38 |
+| Word line | | 4.07 | 2.55 | | 3.17 | 2.53 |
+| Bit lines | | 1.68 | 4.29 | | 1.09 | 2.89 |
+| Registers | 0.64 | 2.76 | 2.94 | | 2.00 | 1.39 |
+| Estimate | 12.18 | 26.75 | 28.00 | 1.42 | 22.66 | 23.28 |
+| Measured | 14.61 | 32.31 | 38.27 | 0.95 | 24.84 | 29.82 |
+
+The estimate leaves out current through devices that are both on while their input moves, and the charge that coupled nets moving the opposite way draw twice, which is why it lands at 0.73 to 0.91 of the measured cycles, apart from the band's idle cycle, of under 1 pJ, which it puts at 1.49 times the measured. Over the pattern it gives 46.2 pJ a word for the band against the measured 48.0.
+
+The band's write costs 23.9 pJ and its read 28.9 pJ above an idle cycle. Of the 40 pJ row, the clock part of an access (the gate's latch, CKW or CKQ and CKR, CW and CWB, PCHB and the chains) and the pointer clock, about 16 pJ together, are the largest. CLKPW and CLKPR have 283 fF of wiring each and 16 flip-flops of hand-set sizes on them; CKW and CKQ reach both halves of the band. These, and the Q outputs' drivers, are left to the sizer; the energy row stays open in signoff/pending with its figure.

@@ -98,19 +98,21 @@ The pointer clocks and windows belong to the row band, which the floorplan keeps
 
 ## Runs
 
+The figures on this page come from the `signoff run signoff/hub16x8.toml` of the band floorplan, on the tile of these notes, and, for comparison, from the `signoff run` of `.ci/run` on a clean clone of commit 3760320, the tower with ungated column clocks.
+
 ### Write bench
 
-The figures on this page come from the `signoff run signoff/hub16x8.toml` of `.ci/run` on a clean clone of commit 3760320. Its write bench, benches/write.sp, writes 0x55 and 0xAA alternately into words 1 to 15 and 0, so each bit goes 1 then 0 and 0 then 1 between neighbouring words, and the corner words 15 and 0 take both levels. Each storage node is sampled as its word line falls through 10 % of VDD.
+The write bench, benches/write.sp, writes 0x55 and 0xAA alternately into words 1 to 15 and 0, so each bit goes 1 then 0 and 0 then 1 between neighbouring words, and the corner words 15 and 0 take both levels. Each storage node is sampled as its word line falls through 10 % of VDD.
 
-| Corner | write.stored_one_v | write.stored_zero_v | write.hold_margin_ns |
+| Corner | write.stored_one_v, tower, band | write.stored_zero_v, tower, band | write.hold_margin_ns, tower, band |
 |---|---|---|---|
-| tt, 27 C, 3.30 V | 2.203 | -0.307 | 1.70 |
-| ss, 85 C, 2.97 V | 1.913 | -0.263 | 2.59 |
-| ff, -40 C, 3.63 V | 2.497 | -0.293 | 1.19 |
+| tt, 27 C, 3.30 V | 2.203, 2.199 | -0.307, -0.269 | 1.70, 1.38 |
+| ss, 85 C, 2.97 V | 1.913, 1.913 | -0.263, -0.328 | 2.59, 2.09 |
+| ff, -40 C, 3.63 V | 2.497, 2.494 | -0.293, -0.256 | 1.19, 0.87 |
 
-The limits are a stored 1 of at least 1.5 V and a stored 0 from -0.5 V to 0.3 V. The hold margin is the time from the word line's 10 % point to the first WBL change. Three nominal fall times of the write word line are 0.63 ns (pointer notes), and the least margin, at ff, is 1.19 ns.
+The limits are a stored 1 of at least 1.5 V and a stored 0 from -0.5 V to 0.3 V. The hold margin is the time from the word line's 10 % point to the first WBL change. Three nominal fall times of the write word line are 0.63 ns (pointer notes), and the least margin, at ff, is 0.87 ns. The margin is shorter than the tower's, because the stronger write window buffers open the write data latch sooner.
 
-A written 0 ends below 0 V: as the word line falls, the write transistor's channel charge and overlap pull the storage node down.
+A written 0 ends below 0 V: as the word line falls, the write transistor's channel charge and overlap pull the storage node down. How far depends on the fall. In `signoff sim` runs of the write bench at tt on the lean tower, with the write driver's NAND pulling the final stage's input up through a 2.0 um pmos, the word line fell (90 % to 10 %) in 126 to 189 ps and the stored 0 reached -0.460 V; a 1.0 um pmos slows the fall to 178 to 212 ps and leaves -0.236 V, so the hand sizes take 1.0 um.
 
 The stored 1 is checked against a hand calculation, the word-line level minus the write transistor's threshold at its own source bias. A DC sweep of the 0.3/1.0 um write transistor with gate and drain at 3.3 V passes the kit's threshold current (100 nA at W/L = 1/0.45, per square) at a source level of 2.28 V at tt. The write bench's 2.20 V at tt lies 0.08 V below it, the charge lost as the word line falls. tests/test_stored_level.py repeats the comparison on one gain cell with the tile's word-line edges, and checks that a sample on the rising edge would read about 0 V.
 
@@ -118,18 +120,16 @@ The stored 1 is checked against a hand calculation, the word-line level minus th
 
 The pattern bench, benches/pattern.sp, runs the 32 accesses of the specification: an isolated write of word 1, a burst of writes to words 2 to 15 and 0, an isolated read of word 1, and a burst of reads of words 2 to 15 and 0. WE, RE and D change 1 ns after each rising edge. The bench judges the Q ports alone, each loaded with 10 fF, and prints the supply energy of the 35 cycles of the pattern divided by the 16 words.
 
-| Run | pattern.bit_errors | pattern.energy_pj |
+| Run | pattern.bit_errors, tower, band | pattern.energy_pj, tower, band |
 |---|---|---|
-| tt, 27 C, 3.30 V | 0 | 69.70 |
-| ss, 85 C, 2.97 V | 0 | 54.82 |
-| ff, -40 C, 3.63 V | 0 | 87.90 |
-| tt, 40 mismatch samples | 0 in every sample | 69.62 to 69.81 |
-| 100 MHz (stretch), tt, ss, ff | 0, 0, 0 | 68.94, 52.97, 86.90 |
+| tt, 27 C, 3.30 V | 0, 0 | 69.70, 47.96 |
+| ss, 85 C, 2.97 V | 0, 0 | 54.82, 37.74 |
+| ff, -40 C, 3.63 V | 0, 0 | 87.90, 60.33 |
+| tt, 40 mismatch samples | 0 in every sample, both | 69.62 to 69.81, 47.87 to 48.05 |
+| 100 MHz (stretch), tt, ss, ff | 0, 0, 0 in both | 68.94, 52.97, 86.90; 47.68, 37.62, 60.15 |
 
 So the pattern and pattern_mismatch rows are met, and so is the 100 MHz stretch row. The energy row (at most 40 pJ at tt) and its 20 pJ stretch bound are missed.
 
 ### Energy
 
-The energy row asks for 40 pJ per word at tt, and the tile takes 69.7 pJ. That is 1.12 nJ over the 35 cycles, or 31.9 pJ a cycle. A study run with no access at all, `signoff sim signoff/hub16x8.toml idle --corner tt`, takes 15.1 pJ a cycle, 6.3 pJ on the rising edge and 8.4 pJ on the falling one. It was made on this tile before the solver options settled on KLU alone. So about half of the pattern's energy is the clock alone, and each access adds about 18 pJ.
-
-The column registers and the column head's clocks switch at every edge, whether a word moves or not, and the hand-set sizes of the pointer flip-flops and clock buffers are larger than their loads need. Gating the column registers' clocks with the registered WE and RE, and sizes from the sizer, are the next steps. The energy row and its 20 pJ stretch row stay open in signoff/pending.
+The energy row asks for 40 pJ per word at tt, and the band takes 48.0 pJ, against 69.7 pJ in the tower with ungated clocks. The idle study, `signoff sim signoff/hub16x8.toml idle --corner tt`, gives 0.95 pJ for an idle cycle, 24.8 pJ for an isolated write and 29.8 pJ for an isolated read, where the tower took 14.6, 32.3 and 38.3 pJ. The budget notes split each kind of cycle by part. The pointer clocks, the access's column clocks and the read bit lines are the largest parts left, and the sizes that set them are still hand-set, so the energy row and its 20 pJ stretch row stay open in signoff/pending.
