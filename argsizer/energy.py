@@ -44,15 +44,20 @@ class Constants:
     drain_ff_per_um: dict
 
 
+def read_document(path, parse, what):
+    """Parse a file, or raise EnergyError naming it."""
+    try:
+        return parse(path.read_text())
+    except FileNotFoundError:
+        raise EnergyError(f"{path}: {what} not found") from None
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise EnergyError(f"{path}: cannot read {what} ({error})") from None
+
+
 def load_constants(path, corner):
     """Supply, gate and drain capacitance per um of each device at one corner."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise EnergyError(f"{path}: constants file not found") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise EnergyError(f"{path}: cannot read constants file ({error})") from None
+    data = read_document(path, json.loads, "constants file")
     corners = data.get("corners") if isinstance(data, dict) else None
     if not isinstance(corners, dict):
         raise EnergyError(f"{path}: no corners table")
@@ -85,12 +90,7 @@ def positive(value, where):
 def load_activity(path):
     """Read an activity table: the nets that swing in each kind of cycle, by part."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise EnergyError(f"{path}: activity table not found") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise EnergyError(f"{path}: cannot read activity table ({error})") from None
+    data = read_document(path, tomllib.loads, "activity table")
     unknown = set(data) - {"cycles", "loads", "mixes"}
     if unknown:
         raise EnergyError(f"{path}: unknown key {sorted(unknown)[0]}")
