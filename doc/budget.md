@@ -29,7 +29,7 @@ The budget is 1,900. The write driver is now a NAND2 and a final stage of two 3.
 
 One `signoff run` of hub16x8 holds 49 simulations: the write bench at tt, ss and ff, and the pattern bench at tt, ss and ff, at the same three corners for the 100 MHz row, and in 40 mismatch samples at tt. The idle study is not part of it.
 
-Each row below is `python3 -m argsizer.runstats` on the tt run folder of the named `signoff run` or `signoff sim`, which runs the deck again with `rusage all`. Device evaluations are transistors times Newton iterations. A profile of the tower's pattern run (perf, 20 s of samples) put about 70 % of its time in the PSP model, so a run's cost follows them. The first three pattern runs were made together on the otherwise idle eight-core machine, so their CPU seconds compare. The band's runs with trtol = 10 and its write run were made alone, one after the other, and the tower's and lean tower's write and idle runs with other runs going; CPU seconds moved by up to 4 % between two such runs of one deck.
+Each row below is `python3 -m argsizer.runstats` on the tt run folder of the named `signoff run` or `signoff sim`, which runs the deck again with `rusage all`. Device evaluations are transistors times Newton iterations. A profile of the tower's pattern run (perf, 20 s of samples) put about 70 % of its time in the PSP model, so a run's cost follows them. The first three pattern runs were made together on the otherwise idle eight-core machine, so their CPU seconds compare. The band's runs with trtol = 10 and its write run were made alone, one after the other; the run with reltol = 2e-3 as well is ngspice's own `rusage all` on the folder of the `.ci/run` of commit 481179a, with three other runs going, and its line gives only the accepted points. The tower's and lean tower's write and idle runs were made with other runs going; CPU seconds moved by up to 4 % between two such runs of one deck.
 
 | Bench | Runs | Tile | Transistors | Newton iterations | Accepted and rejected time points | Device evaluations, M | CPU s |
 |---|---|---|---|---|---|---|---|
@@ -37,17 +37,28 @@ Each row below is `python3 -m argsizer.runstats` on the tt run folder of the nam
 | | | Lean tower | 1,870 | 18,700 | 3,431 and 757 | 35.0 | 393 |
 | | | Band | 1,872 | 17,250 | 3,227 and 715 | 32.3 | 361 |
 | | | Band, trtol = 10 | 1,872 | 15,516 | 2,886 and 510 | 29.0 | 294 |
+| | | Band, trtol = 10, reltol = 2e-3 | 1,872 | 13,095 | 2,392 | 24.5 | 222 |
 | write | 3 | Tower | 2,468 | 10,631 | 1,922 and 398 | 26.2 | 201 |
 | | | Lean tower | 1,870 | 11,019 | 1,966 and 447 | 20.6 | 203 |
 | | | Band | 1,872 | 9,489 | 1,792 and 404 | 17.8 | 210 |
 | idle study | 0 | Tower | 2,468 | 6,302 | 1,191 and 247 | 15.6 | 148 |
 | | | Lean tower | 1,870 | 4,290 | 987 and 158 | 8.0 | 91 |
 
-The pattern run's target is 25 M device evaluations; the band needs 29.0 M with the pattern bench's tolerance of today, so the target is missed. Gating removed the idle edges' work, but the pattern has only three idle edges in its 35, and the 1 ns step limit (below) keeps at least one time point a nanosecond in the quiet part of each cycle. The band's shorter lines and smaller coupling took 8 % of the Newton iterations off the lean tower's.
+The pattern run's target is 25 M device evaluations. The band needs 24.5 M with the pattern bench's tolerances of today, 32.3 M with the defaults. Gating removed the idle edges' work, but the pattern has only three idle edges in its 35, and the 1 ns step limit (below) keeps at least one time point a nanosecond in the quiet part of each cycle. The band's shorter lines and smaller coupling took 8 % of the Newton iterations off the lean tower's.
 
 ### Step control
 
-The pattern bench now limits its steps to 1 ns, as the write bench did already, and takes a truncation-error tolerance of 10 in place of 7. On the band at tt, ss and ff the tolerance took 10 % of the Newton iterations off, moved the energy by 0.10 to 0.25 % (at 100 MHz at tt by 0.18 %) and changed no bit read, within the 1 % that a solver setting may move a row. The write bench keeps the default: there it moved the stored 0 at ff from -0.256 V to -0.508 V and the hold margin at tt by 5 %. With the clocks gated, and steps of up to 5 ns, the ff run and four mismatch samples stopped on a time step too small at a CLK edge in the read burst, after steps of 1.4 to 3.4 ns (design review, case 10 found while building). Gear integration and a damped trapezoidal rule stopped the ff run at the same edge; the 1 ns limit carried it through. In the `signoff run` of commit 69aff33 and of the band, all 49 runs went through.
+The pattern bench now limits its steps to 1 ns, as the write bench did already, and takes a truncation-error tolerance of 10 in place of 7 and a relative tolerance of 2e-3 in place of 1e-3. A solver setting may move no row's figure by 1 % or more. The write bench keeps the defaults: there trtol = 10 alone moved the stored 0 at ff from -0.256 V to -0.508 V and the hold margin at tt by 5 %.
+
+| Band run, pattern bench | Energy, pJ, defaults | trtol = 10 | and reltol = 2e-3 | Bits read wrong, each setting |
+|---|---|---|---|---|
+| tt (energy row) | 47.958 | 48.032 | 48.278 | 0 |
+| ss | 37.740 | 37.838 | 37.891 | 0 |
+| ff | 60.326 | 60.387 | 60.969 | 0 |
+| 100 MHz at tt, ss, ff | 47.677, 37.616, 60.153 | 47.756, 37.707, 60.121 | 48.027, 37.756, 60.496 | 0 |
+| Mismatch samples 15, 18, 24, 32 | | 47.998 to 48.055 | 48.222 to 48.333 | 0 |
+
+The defaults column is the band's `signoff run`, the trtol column that of the `.ci/run` of commit 481179a, and the last column runs of the same folders with reltol added. Only the energy at tt is a row's figure; it moved by 0.67 % in all, 0.51 % with reltol alone. The mismatch samples are those that had stopped on a time step too small before the step limit. With the clocks gated, and steps of up to 5 ns, the ff run and four mismatch samples stopped on a time step too small at a CLK edge in the read burst, after steps of 1.4 to 3.4 ns (design review, case 10 found while building). Gear integration and a damped trapezoidal rule stopped the ff run at the same edge; the 1 ns limit carried it through. In the `signoff run` of commit 69aff33 and of the band, all 49 runs went through.
 
 These settings were tried before, each on the tower's tt run, four to ten runs at a time. Times under load are not comparable, so the table gives the counts.
 
@@ -56,7 +67,7 @@ These settings were tried before, each on the tower's tt run, four to ten runs a
 | Default | 17,827 | 3,846 | 69.70 | yes, in the write bench |
 | itl4 = 5 or 20 | 17,827 | 3,846 | | no: every rejection comes from the truncation error, none from Newton |
 | vntol = 1e-5, abstol = 1e-11 | 17,477 | 3,858 | 69.66 | no |
-| trtol = 10 | 16,536 | 3,373 | 69.79 | not then; now in the pattern bench, on the band |
+| trtol = 10 | 16,536 | 3,373 | 69.79 | not then; now in the pattern bench, on the band, with reltol = 2e-3 |
 | Gear integration | 22,510 | 5,300 | | no |
 | Smooth (tanh) sources in place of the breakpoints | 17,119 | 3,257 | 70.83 | no |
 | chgtol = 3e-14 | 15,335 | 3,002 | 69.94 | no: too little, and the write bench's stored 0 at tt moved by 15 mV |
@@ -66,17 +77,21 @@ The charge floor of 1e-13 was dropped because, in the `.ci/run` of commit 126810
 
 ## Sign-off time
 
-The `signoff run` of the lean tower and of the band were made at the same time on the eight-core machine, each taking about 58 to 62 min, so neither time is the tile's own. The time of `.ci/run` on a clean clone is given below, with the run that made it.
+The `signoff run` of the lean tower and of the band were made at the same time on the eight-core machine, each taking about 58 to 62 min, so neither time is the tile's own.
+
+`.ci/run` on a clean clone of commit 481179a, with an empty HOME and nothing else running, took 2,258 s, 37.6 min: 46 s to install, 45 s of tests, 4 s to build hub16x8 and 2,162 s of `signoff run`, whose 49 simulations used 265 min of CPU, 324 s a run on average. It ended SIGNOFF OPEN with every row met that the tower met, and the energy row at 48.03 pJ. The target of 35 min is missed by 2.6 min. The tower took 68.7 min.
+
+Eight runs at a time need seven rounds for 49 runs, and the last round holds one run, so about 3 min of the sign-off wait on a single run.
 
 ## First release
 
-The first release adds the rows, faults and tile that signoff/pending lists as not built. Each bench not built yet is estimated from the band's pattern run (29.0 M evaluations, 294 s) by its length and device count.
+The first release adds the rows, faults and tile that signoff/pending lists as not built. Each bench not built yet is estimated from the band's pattern run by its length and device count.
 
 | Item | Runs | Estimate of one run | Basis | CPU s |
 |---|---|---|---|---|
 | write, stored levels and hold | 3 | 210 s | measured, band | 630 |
-| pattern, three corners, 40 samples, 100 MHz | 46 | 294 s | measured, band | 13,524 |
-| read_transistor_open fault, pattern row | 3 | 294 s | the pattern deck | 882 |
+| pattern, three corners, 40 samples, 100 MHz | 46 | 222 s | measured, band | 10,212 |
+| read_transistor_open fault, pattern row | 3 | 222 s | the pattern deck | 666 |
 | wl_driver_twentieth fault, stored_one row | 3 | 210 s | the write deck | 630 |
 | pointer_reset_missing fault, wake row | 3 | 300 s | as the wake bench | 900 |
 | wake | 3 | 300 s | two wakes, 5 writes, 3 reads and two read-backs, about 30 cycles | 900 |
@@ -84,11 +99,11 @@ The first release adds the rows, faults and tile that signoff/pending lists as n
 | leakage | 1 | 50 s | EN low, static | 50 |
 | sizer | 3 | 200 s | a few cycles of both edges, precharge and settling | 600 |
 | hub8x8, pattern and sizer | 6 | 120 s | about 1,000 transistors and 19 cycles | 720 |
-| Total | 77 | | | 20,036 |
+| Total | 77 | | | 16,508 |
 
-On eight cores, with eight runs at a time, that is about 42 min of simulation, and about 46 min of `.ci/run` with the tests, the builds and the drawn checks, within the first release's 50 min if the estimates hold.
+On eight cores, with eight runs at a time, that is about 34 min of simulation, and about 38 min of `.ci/run` with the tests and the builds, within the first release's 50 min if the estimates hold. Runs of eight at a time take longer each than runs alone (324 s against 294 s in the `.ci/run` of commit 481179a), so the margin is smaller than it looks.
 
-A two-core CI does not fit. The same 20,036 CPU seconds on two cores are 167 min of simulation, nearly three times the 60 min that CI may take, and no lever is known that brings it there without easing a row (design review, findings 6 and 17).
+A two-core CI does not fit. The same 16,508 CPU seconds on two cores are 138 min of simulation, over twice the 60 min that CI may take, and no lever is known that brings it there without easing a row (design review, findings 6 and 17).
 
 ## Energy by kind of cycle
 
