@@ -39,14 +39,14 @@ One head under each side holds the logic that the whole column shares.
 |---|---|
 | Reset buffers | RSTB and a buffered RSTI from RST, to all 17 flip-flops of the side |
 | Enable register | A tspc_clear flip-flop on CLK itself; samples WE (or RE) at the rising edge into ENR |
-| Clock gate | A latch transparent while CLK is low holds the enable; CLKP = CLK and latch, through a buffer of four fingers, clocks the ring |
-| Access window | WIN = CLK low and ENR, through its own CLK inverter and a buffer of four fingers, to the 16 drivers |
+| Clock gate | A latch transparent while CLK is low holds the enable; CLKP = CLK and latch, through a buffer of one nmos and two pmos devices, clocks the ring |
+| Access window | WIN = CLK low and ENR, through its own CLK inverter and a buffer of one nmos and two pmos devices, to the 16 drivers |
 
 The latch of the clock gate already carries the next cycle's enable while CLK is low, so it clocks the ring only. Word lines are qualified by ENR, which holds for the whole cycle (design review, finding 2).
 
 ### Word-line drivers
 
-Word line k is P(k) and WIN, where P(k) is the output of flip-flop k. The write driver is a NAND2 and three inverters. Its final inverter is drawn as 20 fingers of 0.30 um in each device, so that a twentieth of it is a legal device (design review, finding 5). The read driver is a NAND2 and one inverter. Sizes come from specs/hand_sizes.json.
+Word line k is P(k) and WIN, where P(k) is the output of flip-flop k. Each driver is a NAND2 and one inverter. The write driver's final inverter is two devices of 3.0 um per polarity, 6.0 um in all, so that a twentieth of it is a legal device (design review, findings 5 and 18); where its sizes name a taper, two inverters stand between the NAND and the final stage. Sizes come from specs/hand_sizes.json. The pointers were first built with a write driver of a NAND2, three inverters and a final stage of 20 fingers of 0.30 um; the figures below of the layout and the budget are from that tile.
 
 | Driver | NAND2 n / p (um) | Inverter 1 | Inverter 2 | Final stage n / p |
 |---|---|---|---|---|
