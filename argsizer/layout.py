@@ -16,17 +16,31 @@ class Pin:
     box: tuple
 
 
+@dataclass(frozen=True)
+class Tagged:
+    """A drawn box of one net; along is the axis its length runs on, None for the longer side"""
+
+    net: str
+    layer: str
+    box: tuple
+    along: str = None
+
+
 @dataclass
 class Drawing:
-    """Boxes of one leaf cell in nm, with its abutment box and pins"""
+    """Boxes of one leaf cell in nm, with its abutment box and pins
+
+    tagged holds the wiring boxes, each with the net it belongs to.
+    """
 
     name: str
     width: int
     height: int
     boxes: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    tagged: list = field(default_factory=list)
 
-    def box(self, layer, x0, y0, x1, y1):
+    def box(self, layer, x0, y0, x1, y1, net=None, along=None):
         if layer not in LAYERS:
             raise DrawingError(f"{self.name}: unknown layer {layer}")
         x0, x1 = sorted((x0, x1))
@@ -37,6 +51,8 @@ class Drawing:
         if x0 == x1 or y0 == y1:
             raise DrawingError(f"{self.name}: empty {layer} box")
         self.boxes.append((layer, x0, y0, x1, y1))
+        if net is not None:
+            self.tagged.append(Tagged(net, layer, (x0, y0, x1, y1), along))
         return (x0, y0, x1, y1)
 
     def pin(self, name, layer, box):

@@ -3,6 +3,7 @@
 import json
 import shutil
 import tempfile
+from collections import namedtuple
 from pathlib import Path
 
 from .cells.column import ColumnCell, ColumnHead
@@ -16,6 +17,7 @@ from .layout import leaf_script, tiler_script
 from .netlist import bus, subckt, wrap
 from .sizing import load_sizes
 from .tech import RULES, check_kit
+from .wiring import Geometry
 
 GAP = 1400          # between the lowest slot and the pointer head
 HEAD_HEIGHT = 5880  # least head height, for the tracks the head's routing needs
@@ -42,6 +44,13 @@ class TileError(ValueError):
     """A tile that cannot be built"""
 
 
+# A wire the tiler draws, with the tile net it belongs to and the axis it runs on
+TileWire = namedtuple("TileWire", "layer box net along")
+
+# A placed leaf cell, with the tile net on each of its nets
+Instance = namedtuple("Instance", "name leaf x y orientation nets")
+
+
 def orient(orientation, origin, point):
     """Map a leaf point into the tile."""
     (ox, oy), (x, y) = origin, point
@@ -61,6 +70,7 @@ class Side:
 
     def __init__(self, side, cells, height, jog):
         self.side = side
+        self.letter = "W" if side == "write" else "R"
         slot_tracks = RowCell.track_places(height)
         middle = len(slot_tracks) // 2
         outputs = (middle - 1, middle)
@@ -329,30 +339,48 @@ class Tile:
         return ("R180" if mirrored else "M90"), (x, y)
 
     def placements(self):
+        for instance in self.instances():
+            yield (instance.leaf.name, instance.x, instance.y, instance.orientation)
+
+    def instances(self):
+        """Every placed leaf with its place and the tile net on each of its nets."""
+        connections = {name: dict(zip(leaf.ports, nets)) for name, nets, leaf in self.connections()}
+
+        def placed(name, leaf, x, y, orientation):
+            return Instance(name, leaf, x, y, orientation, connections[name])
+
         for row in range(self.words):
             orientation = "M0" if row % 2 else "R0"
             _, y = self.row_place(row, 0, 0)
-            yield (self.write_edge.name, 0 + self.write.width, y, orientation)
+            word = self.word_of_row(row)
+
+            # Row edges hold no device, so the netlist leaves them out
+            yield Instance(f"Xedge_{row}_write", self.write_edge, 0 + self.write.width, y, orientation,
+                           {"WWL": f"WWL{word}", "VSS": "VSS"})
             for bit in range(self.bits):
-                yield ("gaincell", self.column_x(bit), y, orientation)
-            yield (self.read_edge.name, self.read_edge_x, y, orientation)
+                yield placed(f"Xcell_{row}_{bit}", self.gaincell, self.column_x(bit), y, orientation)
+            yield Instance(f"Xedge_{row}_read", self.read_edge, self.read_edge_x, y, orientation,
+                           {"RWL": f"RWL{word}", "WWL": f"WWL{word}", "VSS": "VSS"})
         for side in (self.write, self.read):
+            letter = side.letter
             for slot in range(self.slots):
+                names = {"ff_a": f"Xff{letter}{slot}", "ff_b": f"Xff{letter}{self.words - 1 - slot}",
+                         "drv_a": f"Xwl{letter}{slot}", "drv_b": f"Xwl{letter}{self.words - 1 - slot}"}
                 for key, cell in side.columns:
                     if key == "ff_a" and slot == 0:
                         cell = side.flipflop_first_set
                     orientation, (x, y) = self.side_origin(side, key, slot)
-                    yield (cell.name, x, y, orientation)
+                    yield placed(names[key], cell, x, y, orientation)
             orientation, (x, y) = self.side_origin(side, "head")
-            yield (side.head.name, x, y, orientation)
+            yield placed(f"Xhead{letter}", side.head, x, y, orientation)
         columns = self.columns
         for tier in range(columns.tiers):
             for side, bit in zip(("left", "right"), columns.bits_of(tier)):
                 if bit is not None:
                     orientation, (x, y) = columns.origin(tier, side, self.tier_top)
-                    yield (columns.cell.name, x, y, orientation)
+                    yield placed(f"Xcolumn{bit}", columns.cell, x, y, orientation)
         orientation, (x, y) = self.head_origin()
-        yield (columns.head.name, x, y, orientation)
+        yield placed("Xcolumn_head", columns.head, x, y, orientation)
 
     # Column band geometry
 
@@ -397,28 +425,31 @@ class Tile:
 
     # Wires drawn in the tile
 
-    def line(self, x, y0, y1):
+    def draw(self, layer, box, net, along):
+        self.wires.append(TileWire(layer, box, net, along))
+
+    def line(self, x, y0, y1, net):
         y0, y1 = sorted((y0, y1))
-        self.wires.append(("Metal1", (x - LINE, y0 - LANDING, x + LINE, y1 + LANDING)))
+        self.draw("Metal1", (x - LINE, y0 - LANDING, x + LINE, y1 + LANDING), net, "y")
 
-    def via(self, x, y):
-        self.wires.append(("Via1", (x - VIA, y - VIA, x + VIA, y + VIA)))
+    def via(self, x, y, net):
+        self.draw("Via1", (x - VIA, y - VIA, x + VIA, y + VIA), net, None)
 
-    def track(self, x0, x1, y):
+    def track(self, x0, x1, y, net):
         x0, x1 = sorted((x0, x1))
-        self.wires.append(("Metal2", (x0 - LANDING, y - TRACK, x1 + LANDING, y + TRACK)))
+        self.draw("Metal2", (x0 - LANDING, y - TRACK, x1 + LANDING, y + TRACK), net, "x")
 
-    def across(self, x0, x1, y):
+    def across(self, x0, x1, y, net):
         """Metal1 along x, at least as long as the Metal1 area rule needs."""
         x0, x1 = sorted((x0, x1))
         grow = max(0, 430 - (x1 - x0 + 2 * LANDING) + 1) // 2
-        self.wires.append(("Metal1", (x0 - LANDING - grow, y - LINE, x1 + LANDING + grow, y + LINE)))
+        self.draw("Metal1", (x0 - LANDING - grow, y - LINE, x1 + LANDING + grow, y + LINE), net, "x")
 
-    def upper(self, x, y0, y1, vias=2):
+    def upper(self, x, y0, y1, net, vias=2):
         """Metal3 from y0 to y1, with a Via2 at y0 and, unless vias is 1, at y1."""
-        self.wires.append(("Metal3", (x - TRACK, min(y0, y1) - LANDING, x + TRACK, max(y0, y1) + LANDING)))
+        self.draw("Metal3", (x - TRACK, min(y0, y1) - LANDING, x + TRACK, max(y0, y1) + LANDING), net, "y")
         for y in (y0, y1)[:vias]:
-            self.wires.append(("Via2", (x - VIA, y - VIA, x + VIA, y + VIA)))
+            self.draw("Via2", (x - VIA, y - VIA, x + VIA, y + VIA), net, None)
 
     def lane_x(self, side, key, cell, lane):
         entry = next(e for e in cell.cell.placed if e[0] == "column" and e[3] == lane)
@@ -441,21 +472,22 @@ class Tile:
                 points = [self.pin(side, key, slot, cell, f"{net}@{lanes[net]}") for slot in range(slots)]
                 points.append(self.pin(side, "head", None, head, f"{global_net}@{prefix}_{lanes[net]}"))
                 x = points[0][0]
-                self.line(x, min(p[1] for p in points), max(p[1] for p in points))
+                tile_net = global_net + side.letter
+                self.line(x, min(p[1] for p in points), max(p[1] for p in points), tile_net)
                 for point in points:
-                    self.via(*point)
+                    self.via(*point, tile_net)
 
         # Supply straps through every rail
         for key, prefix in (("ff_a", "a"), ("ff_b", "b"), ("drv_a", "c"), ("drv_b", "d")):
             cell = dict(side.columns)[key]
             for lane, net in (("vdd", "VDD"), ("vss", "VSS")):
                 x = self.lane_x(side, key, cell, lane)
-                self.line(x, bottom, top)
+                self.line(x, bottom, top, net)
                 rails = [k * self.slot_height for k in range(slots + 1)
                          if (k % 2 == 0) == (net == "VSS")]
                 rails.append(-GAP if net == "VSS" else bottom)
                 for y in rails:
-                    self.via(x, y)
+                    self.via(x, y, net)
 
         # Ring: up the first column, down the second, hops outside the slots
         first, second = side.flipflop_first, side.flipflop_second
@@ -467,28 +499,31 @@ class Tile:
             cell = side.flipflop_first_set if slot == 0 else first
             q = self.pin(side, "ff_a", slot, cell, f"Q@{ring(slot)}")
             d = self.pin(side, "ff_a", slot + 1, first, f"D@{ring(slot)}")
-            self.line(q[0], q[1], d[1])
-            self.via(*q)
-            self.via(*d)
+            net = self.pointer(side, slot)
+            self.line(q[0], q[1], d[1], net)
+            self.via(*q, net)
+            self.via(*d, net)
         for slot in range(slots - 1, 0, -1):
             q = self.pin(side, "ff_b", slot, second, f"Q@{ring(slot)}")
             d = self.pin(side, "ff_b", slot - 1, second, f"D@{ring(slot)}")
-            self.line(q[0], q[1], d[1])
-            self.via(*q)
-            self.via(*d)
+            net = self.pointer(side, self.words - 1 - slot)
+            self.line(q[0], q[1], d[1], net)
+            self.via(*q, net)
+            self.via(*d, net)
         last = slots - 1
         hops = [
             (self.pin(side, "ff_a", last, first if last else side.flipflop_first_set, f"Q@{ring(last)}"),
-             self.pin(side, "ff_b", last, second, f"D@{ring(last + 1)}"), top + HOP),
+             self.pin(side, "ff_b", last, second, f"D@{ring(last + 1)}"), top + HOP, self.pointer(side, last)),
             (self.pin(side, "ff_b", 0, second, f"Q@{ring(0)}"),
-             self.pin(side, "ff_a", 0, side.flipflop_first_set, f"D@{ring(1)}"), -HOP),
+             self.pin(side, "ff_a", 0, side.flipflop_first_set, f"D@{ring(1)}"), -HOP,
+             self.pointer(side, self.words - 1)),
         ]
-        for start, end, y in hops:
-            self.line(start[0], start[1], y)
-            self.line(end[0], end[1], y)
-            self.track(start[0], end[0], y)
+        for start, end, y, net in hops:
+            self.line(start[0], start[1], y, net)
+            self.line(end[0], end[1], y, net)
+            self.track(start[0], end[0], y, net)
             for point in (start, end, (start[0], y), (end[0], y)):
-                self.via(*point)
+                self.via(*point, net)
 
 
     def wire_columns(self):
@@ -501,10 +536,11 @@ class Tile:
         # wider landing comes near a bit line 510 nm away.
         for line in self.bit_lines():
             source, (target, y) = line["source"], line["target"]
-            self.wires.append(("Metal2", (source - STUB, -BIT_LINE_VIA - LANDING, source + STUB, STUB)))
-            self.upper(source, -BIT_LINE_VIA, y)
+            net = f"{line['name']}{line['bit']}"
+            self.draw("Metal2", (source - STUB, -BIT_LINE_VIA - LANDING, source + STUB, STUB), net, "y")
+            self.upper(source, -BIT_LINE_VIA, y, net)
             left, right = sorted((source, target))
-            self.wires.append(("Metal2", (left - LANDING, y - TRACK, right + LANDING, y + TRACK)))
+            self.draw("Metal2", (left - LANDING, y - TRACK, right + LANDING, y + TRACK), net, "x")
 
         # D and Q: labelled where they leave the band
         for tier in range(columns.tiers):
@@ -521,9 +557,9 @@ class Tile:
                     continue
                 points = [self.column_pin(None, side, f"{net}@{key}_{side}")]
                 points += [self.column_pin(tier, side, f"{columns.cell_nets[key]}@{key}") for tier in tiers]
-                self.line(points[0][0], min(p[1] for p in points), max(p[1] for p in points))
+                self.line(points[0][0], min(p[1] for p in points), max(p[1] for p in points), net)
                 for point in points:
-                    self.via(*point)
+                    self.via(*point, net)
 
             # Supply lanes: through every rail of their net, up to the head's
             # VSS rail or on to the VDD bus
@@ -534,23 +570,23 @@ class Tile:
                          if (k % 2 == 1) == (net == "VSS")]
                 rails.append(self.band_top if net == "VSS" else self.band_top - columns.head_height)
                 end = self.band_top if net == "VSS" else self.bottom - VDD_BUS * HOP
-                self.line(x, lowest, end)
+                self.line(x, lowest, end, net)
                 for y in sorted(set(rails + [end])):
-                    self.via(x, y)
+                    self.via(x, y, net)
 
         # Port lines: CLK from its bus, WE and RE from their pins, down to the head
         for key, start in (("port_clk", self.bottom - HOP), ("port_we", self.bottom - 3 * HOP),
                            ("port_re", self.bottom - 3 * HOP)):
             net = {"port_clk": "CLK", "port_we": "WE", "port_re": "RE"}[key]
             point = self.column_pin(None, None, f"{net}@{key}")
-            self.line(point[0], point[1], start)
-            self.via(*point)
+            self.line(point[0], point[1], start, net)
+            self.via(*point, net)
 
         # Supply straps of both sides: on to the head's VSS rail
         for side, key in ((self.write, "strap_write"), (self.read, "strap_read")):
             x = self.lane_x(side, "ff_a", side.flipflop_first, "vss")
-            self.line(x, self.band_top, self.bottom)
-            self.via(x, self.band_top)
+            self.line(x, self.band_top, self.bottom, "VSS")
+            self.via(x, self.band_top, "VSS")
         return ports
 
     def column_pin_x(self, side, key):
@@ -569,24 +605,24 @@ class Tile:
             points = [self.pin(side, "head", None, side.head, f"{net}@port_{net.lower()}")
                       for side in (self.write, self.read)]
             for point in points:
-                self.line(point[0], point[1], y)
-                self.via(*point)
-                self.via(point[0], y)
-            self.track(points[0][0], points[1][0], y)
+                self.line(point[0], point[1], y, net)
+                self.via(*point, net)
+                self.via(point[0], y, net)
+            self.track(points[0][0], points[1][0], y, net)
             ports.append((net, "Metal2", (points[0][0] - LANDING, y - TRACK, points[0][0] + LANDING, y + TRACK)))
         for side, net in ((self.write, "WE"), (self.read, "RE")):
             point = self.pin(side, "head", None, side.head, "EN@port_en")
             y = bottom - 3 * HOP
-            self.line(point[0], point[1], y)
-            self.via(*point)
+            self.line(point[0], point[1], y, net)
+            self.via(*point, net)
             ports.append((net, "Metal1", (point[0] - LINE, y - LANDING, point[0] + LINE, y + LANDING)))
         # Join the two sides' supplies under the port pins
         y = bottom - VDD_BUS * HOP
         points = [self.lane_x(side, "ff_a", side.flipflop_first, "vdd") for side in (self.write, self.read)]
         for x in points:
-            self.line(x, bottom, y)
-            self.via(x, y)
-        self.track(points[0], points[1], y)
+            self.line(x, bottom, y, "VDD")
+            self.via(x, y, "VDD")
+        self.track(points[0], points[1], y, "VDD")
         vdd_x = self.lane_x(self.write, "ff_a", self.write.flipflop_first, "vdd")
         ports.append(("VDD", "Metal1", (vdd_x - LINE, -GAP + 300, vdd_x + LINE, -300)))
         return ports + self.wire_columns()
@@ -616,7 +652,7 @@ class Tile:
 
     def box(self):
         """Bounding box of the leaves and the wires, grown by the thick-oxide margin."""
-        boxes = [box for _, box in self.blocks()] + [box for _, box in self.wires]
+        boxes = [box for _, box in self.blocks()] + [wire.box for wire in self.wires]
         margin = RULES["thick_oxide_margin"]
         return (min(b[0] for b in boxes) - margin, min(b[1] for b in boxes) - margin,
                 max(b[2] for b in boxes) + margin, max(b[3] for b in boxes) + margin)
@@ -631,44 +667,73 @@ class Tile:
         return {"blocks": [{"cell": cell, "box_nm": list(block)} for cell, block in self.blocks()],
                 "box_nm": list(box), "area_um2": round((box[2] - box[0]) * (box[3] - box[1]) / 1e6, 3)}
 
-    # Netlist
+    # Connections
 
-    def netlist(self, source):
-        body = []
+    def pointer(self, side, k):
+        """Tile net of pointer output k of one side."""
+        return f"P{side.letter}{k % self.words}"
+
+    def connections(self):
+        """Instance name, tile nets in port order and leaf of every instance of the netlist."""
+        found = []
         for row in range(self.words):
             word = self.word_of_row(row)
             for bit in range(self.bits):
-                body.append(f"Xcell_{row}_{bit} WWL{word} WBL{bit} RWL{word} RBL{bit} VSS gaincell")
-        for side, letter, enable, line in ((self.write, "W", "WE", "WWL"), (self.read, "R", "RE", "RWL")):
+                found.append((f"Xcell_{row}_{bit}", [f"WWL{word}", f"WBL{bit}", f"RWL{word}", f"RBL{bit}", "VSS"],
+                              self.gaincell))
+        for side, enable, line in ((self.write, "WE", "WWL"), (self.read, "RE", "RWL")):
+            letter = side.letter
             nets = {name: f"{name}{letter}" for name in ("CLKP", "RSTI", "RSTB", "WIN")}
-            body.append(f"Xhead{letter} CLK {enable} RST {nets['CLKP']} {nets['RSTI']} {nets['RSTB']} "
-                        f"{nets['WIN']} VDD VSS {side.head.name}")
-            words = self.words
-
-            def pointer(k):
-                return f"P{letter}{k % words}"
-
+            found.append((f"Xhead{letter}", ["CLK", enable, "RST", nets["CLKP"], nets["RSTI"], nets["RSTB"],
+                                             nets["WIN"], "VDD", "VSS"], side.head))
+            control = [nets["CLKP"], nets["RSTI"], nets["RSTB"]]
             for slot in range(self.slots):
-                first_bit, second_bit = slot, words - 1 - slot
+                first_bit, second_bit = slot, self.words - 1 - slot
                 first = side.flipflop_first_set if slot == 0 else side.flipflop_first
-                control = f"{nets['CLKP']} {nets['RSTI']} {nets['RSTB']}"
-                body.append(f"Xff{letter}{first_bit} {pointer(first_bit - 1)} {control} "
-                            f"{pointer(first_bit)} VDD VSS {first.name}")
-                body.append(f"Xff{letter}{second_bit} {pointer(second_bit - 1)} {control} "
-                            f"{pointer(second_bit)} VDD VSS {pointer(first_bit)} {side.flipflop_second.name}")
-                body.append(f"Xwl{letter}{first_bit} {pointer(first_bit)} {nets['WIN']} {line}{first_bit} "
-                            f"{pointer(second_bit)} VDD VSS {side.driver_first.name}")
-                body.append(f"Xwl{letter}{second_bit} {pointer(second_bit)} {nets['WIN']} {line}{second_bit} "
-                            f"{line}{first_bit} VDD VSS {side.driver_second.name}")
+                pointer = {k: self.pointer(side, k) for k in (first_bit - 1, first_bit, second_bit - 1, second_bit)}
+                found.append((f"Xff{letter}{first_bit}",
+                              [pointer[first_bit - 1], *control, pointer[first_bit], "VDD", "VSS"], first))
+                found.append((f"Xff{letter}{second_bit}",
+                              [pointer[second_bit - 1], *control, pointer[second_bit], "VDD", "VSS",
+                               pointer[first_bit]], side.flipflop_second))
+                found.append((f"Xwl{letter}{first_bit}",
+                              [pointer[first_bit], nets["WIN"], f"{line}{first_bit}", pointer[second_bit], "VDD",
+                               "VSS"], side.driver_first))
+                found.append((f"Xwl{letter}{second_bit}",
+                              [pointer[second_bit], nets["WIN"], f"{line}{second_bit}", f"{line}{first_bit}", "VDD",
+                               "VSS"], side.driver_second))
         columns = self.columns
-        body.append(f"Xcolumn_head CLK WE RE CKW CKQ CW CWB PCHB VDD VSS {columns.head.name}")
+        found.append(("Xcolumn_head", ["CLK", "WE", "RE", "CKW", "CKQ", "CW", "CWB", "PCHB", "VDD", "VSS"],
+                      columns.head))
         for bit in range(self.bits):
-            body.append(f"Xcolumn{bit} D[{bit}] Q[{bit}] WBL{bit} RBL{bit} CKW CKQ CW CWB PCHB VDD VSS "
-                        f"{columns.cell.name}")
+            found.append((f"Xcolumn{bit}", [f"D[{bit}]", f"Q[{bit}]", f"WBL{bit}", f"RBL{bit}", "CKW", "CKQ", "CW",
+                                            "CWB", "PCHB", "VDD", "VSS"], columns.cell))
+        return found
+
+    # Wiring of the tile's nets
+
+    def geometry(self):
+        """Wiring boxes of every net of the tile, the leaves' and the tiler's."""
+        if not hasattr(self, "_geometry"):
+            self.wire()
+            parts = [(instance.name, instance.leaf.geometry(), instance.x, instance.y, instance.orientation,
+                      instance.nets) for instance in self.instances()]
+            wires = [(wire.net, wire.layer, wire.box, wire.along) for wire in self.wires]
+            self._geometry = Geometry.flatten(self.name, parts, wires)
+        return self._geometry
+
+    def wiring(self, net):
+        """Wiring of one tile net by layer in um: the tiler's wires and the leaves' on the net."""
+        return self.geometry().wiring(net)
+
+    # Netlist
+
+    def netlist(self, source):
+        body = [" ".join([name, *nets, leaf.name]) for name, nets, leaf in self.connections()]
         header = subckt(self.name, self.ports(), body).split("\n", 1)
         leaves = [self.gaincell.netlist()]
         seen = set()
-        for leaf in self.write.leaves + self.read.leaves + columns.leaves:
+        for leaf in self.write.leaves + self.read.leaves + self.columns.leaves:
             if leaf.name not in seen:
                 seen.add(leaf.name)
                 leaves.append(leaf.netlist())
@@ -712,7 +777,8 @@ class Tile:
         files[f"{self.name}.spice"] = self.netlist(source)
         ports = self.port_boxes()
         files["tile.py"] = tiler_script(self.name, sorted(self.drawings), list(self.placements()),
-                                        ports, source, self.wires + self.thick_oxide())
+                                        ports, source,
+                                        [(wire.layer, wire.box) for wire in self.wires] + self.thick_oxide())
         footprints = {name: vars(drawing.footprint()) for name, drawing in self.drawings.items()}
         files["footprints.json"] = json.dumps(footprints, indent=2, sort_keys=True) + "\n"
         floorplan = self.floorplan()

@@ -139,6 +139,12 @@ class ColumnCell:
     def drawing(self):
         return self.cell.drawing
 
+    def geometry(self):
+        return self.cell.geometry()
+
+    def wiring(self, net):
+        return self.cell.wiring(net)
+
 
 class ColumnHead:
     """Gated clocks of the column cells, from the CLK port.
@@ -270,3 +276,9 @@ class ColumnHead:
 
     def drawing(self):
         return self.cell.drawing
+
+    def geometry(self):
+        return self.cell.geometry()
+
+    def wiring(self, net):
+        return self.cell.wiring(net)

@@ -2,6 +2,7 @@
 
 from ..layout import Drawing
 from ..tech import RULES
+from ..wiring import Geometry
 
 
 def nm(um):
@@ -100,31 +101,31 @@ class GainCell:
         drawing.box("Cont", write_centre - half, height - half, write_centre + half, height + half)
 
         # Word lines in poly, Ms gate with its contact under the write strip
-        drawing.box("GatPoly", 0, bands["rwl"][0], width, bands["rwl"][1])
-        drawing.box("GatPoly", 0, bands["wwl"][0], width, bands["wwl"][1])
+        drawing.box("GatPoly", 0, bands["rwl"][0], width, bands["rwl"][1], net="RWL", along="x")
+        drawing.box("GatPoly", 0, bands["wwl"][0], width, bands["wwl"][1], net="WWL", along="x")
         ms_bottom, ms_top = bands["ms_gate"]
         drawing.box("GatPoly", storage_left - rules["gate_endcap"], ms_bottom,
-                    write_centre + pad_half, ms_top)
+                    write_centre + pad_half, ms_top, net="SN", along="x")
         vss_top = bands["vss"][1]
         gate_contact_y = vss_top + rules["metal1_space"] + rules["metal1_endcap"]
         drawing.box("GatPoly", write_centre - pad_half, min(ms_bottom, gate_contact_y - 70),
-                    write_centre + pad_half, max(ms_top, gate_contact_y + cont + 70))
+                    write_centre + pad_half, max(ms_top, gate_contact_y + cont + 70), net="SN", along="y")
         drawing.box("Cont", write_centre - half, gate_contact_y, write_centre + half,
                     gate_contact_y + cont)
 
         # Metal1: VSS rail, storage node, bit-line landing pads
-        drawing.box("Metal1", 0, bands["vss"][0], width, vss_top)
+        drawing.box("Metal1", 0, bands["vss"][0], width, vss_top, net="VSS", along="x")
         drawing.box("Metal1", write_centre - 130, gate_contact_y - rules["metal1_endcap"],
-                    write_centre + 130, sn_y + cont + rules["metal1_endcap"])
+                    write_centre + 130, sn_y + cont + rules["metal1_endcap"], net="SN", along="y")
         rbl_centre = (contact_x + half, rbl_y + half)
         wbl_centre = (write_centre, height)
-        for x, y in (rbl_centre, wbl_centre):
-            drawing.box("Metal1", x - 155, y - 155, x + 155, y + 155)
+        for net, (x, y) in (("RBL", rbl_centre), ("WBL", wbl_centre)):
+            drawing.box("Metal1", x - 155, y - 155, x + 155, y + 155, net=net)
             drawing.box("Via1", x - 95, y - 95, x + 95, y + 95)
 
         # Metal2 bit lines along the column
-        rbl = drawing.box("Metal2", rbl_centre[0] - 130, 0, rbl_centre[0] + 130, height)
-        wbl = drawing.box("Metal2", write_centre - 130, 0, write_centre + 130, height)
+        rbl = drawing.box("Metal2", rbl_centre[0] - 130, 0, rbl_centre[0] + 130, height, net="RBL", along="y")
+        wbl = drawing.box("Metal2", write_centre - 130, 0, write_centre + 130, height, net="WBL", along="y")
 
         # Thick oxide over the whole cell, so that abutted cells merge
         margin = rules["thick_oxide_margin"]
@@ -138,3 +139,12 @@ class GainCell:
 
     def footprint(self):
         return self.drawing().footprint()
+
+    def geometry(self):
+        if not hasattr(self, "_geometry"):
+            self._geometry = Geometry.of_drawing(self.drawing(), self.ports + ("SN", "X"))
+        return self._geometry
+
+    def wiring(self, net):
+        """Poly word lines across the cell, Metal2 bit lines along it, by layer in um."""
+        return self.geometry().wiring(net)

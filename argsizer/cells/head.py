@@ -117,3 +117,9 @@ class PointerHead:
 
     def drawing(self):
         return self.cell.drawing
+
+    def geometry(self):
+        return self.cell.geometry()
+
+    def wiring(self, net):
+        return self.cell.wiring(net)

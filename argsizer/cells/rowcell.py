@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from ..layout import Drawing
 from ..tech import RULES
+from ..wiring import Geometry
 
 
 def nm(um):
@@ -310,13 +311,14 @@ class RowCell:
     def draw_gate(self, drawing, device, x, length, ya, yb):
         centre = x + length // 2
         half_pad = max(length, 300) // 2
+        net = device.gate
         if device.kind == "nmos":
-            drawing.box("GatPoly", x, ya - ENDCAP, x + length, yb + ENDCAP)
+            drawing.box("GatPoly", x, ya - ENDCAP, x + length, yb + ENDCAP, net=net, along="y")
             pad = (yb + PAD_NEAR, yb + PAD_FAR)
         else:
-            drawing.box("GatPoly", x, ya - ENDCAP, x + length, yb + ENDCAP)
+            drawing.box("GatPoly", x, ya - ENDCAP, x + length, yb + ENDCAP, net=net, along="y")
             pad = (ya - PAD_FAR, ya - PAD_NEAR)
-        drawing.box("GatPoly", centre - half_pad, pad[0], centre + half_pad, pad[1])
+        drawing.box("GatPoly", centre - half_pad, pad[0], centre + half_pad, pad[1], net=net, along="y")
         contact = pad[0] + RULES["poly_encl_cont"]
         half = RULES["cont"] // 2
         drawing.box("Cont", centre - half, contact, centre + half, contact + RULES["cont"])
@@ -355,9 +357,9 @@ class RowCell:
             drawing.box("NWell", x0, bottom, x1, self.height + ACTIV_FROM_RAIL)
 
     def draw_rails(self, drawing, width):
-        drawing.box("Metal2", 0, -RAIL, width + self.vss_past_right, RAIL)
+        drawing.box("Metal2", 0, -RAIL, width + self.vss_past_right, RAIL, net="VSS", along="x")
         right = width - TRACK_GAP if self.trim_vdd_right else width
-        drawing.box("Metal2", 0, self.height - RAIL, right, self.height + RAIL)
+        drawing.box("Metal2", 0, self.height - RAIL, right, self.height + RAIL, net="VDD", along="x")
         drawing.pin("VSS", "Metal2", (0, -RAIL, width, RAIL))
         drawing.pin("VDD", "Metal2", (0, self.height - RAIL, right, self.height + RAIL))
 
@@ -373,7 +375,7 @@ class RowCell:
         for net, rail_y in (("VSS", 0), ("VDD", self.height)):
             for terminal in by_net.pop(net, []):
                 if terminal.y0 is not None:
-                    self.stub(drawing, terminal.x, terminal.y0, terminal.y1, rail_y)
+                    self.stub(drawing, terminal.x, terminal.y0, terminal.y1, rail_y, net)
 
         # Span of every routed net
         spans = {}
@@ -427,12 +429,12 @@ class RowCell:
         # Draw tracks, vias and stubs
         for net, (left, right) in spans.items():
             y = self.tracks[chosen[net]]
-            drawing.box("Metal2", left, y - TRACK, right, y + TRACK)
+            drawing.box("Metal2", left, y - TRACK, right, y + TRACK, net=net, along="x")
             for terminal in by_net.get(net, []):
                 if terminal.y0 is None:
                     drawing.pin(f"{net}@{terminal.key}", "Metal2", (terminal.x - VIA, y - VIA, terminal.x + VIA, y + VIA))
                     continue
-                self.stub(drawing, terminal.x, terminal.y0, terminal.y1, y)
+                self.stub(drawing, terminal.x, terminal.y0, terminal.y1, y, net)
             side = self.edges.get(net, (None,))[0]
             if side in ("left", "through"):
                 drawing.pin(f"{net}<", "Metal2", (0, y - TRACK, TRACK_END, y + TRACK))
@@ -440,17 +442,38 @@ class RowCell:
                 drawing.pin(f"{net}>", "Metal2", (width - TRACK_END, y - TRACK, width, y + TRACK))
             if side == "jog":
                 drawing.box("Via1", jog_x - VIA, y - VIA, jog_x + VIA, y + VIA)
-                drawing.box("Metal1", jog_x - LANDING, y - STUB, width, y + STUB)
+                drawing.box("Metal1", jog_x - LANDING, y - STUB, width, y + STUB, net=net, along="x")
                 drawing.pin(f"{net}>", "Metal1", (width - TRACK_END, y - STUB, width, y + STUB))
 
-    def stub(self, drawing, x, y0, y1, target):
-        """Metal1 from a terminal's span to a via at height target."""
+    def stub(self, drawing, x, y0, y1, target, net):
+        """Metal1 of one net from a terminal's span to a via at height target."""
         low, high = min(y0, target - LANDING), max(y1, target + LANDING)
         if high - low < MIN_METAL1_LENGTH:
             grow = (MIN_METAL1_LENGTH - (high - low) + 9) // 10 * 5
             low, high = low - grow, high + grow
-        drawing.box("Metal1", x - STUB, low, x + STUB, high)
+        drawing.box("Metal1", x - STUB, low, x + STUB, high, net=net, along="y")
         drawing.box("Via1", x - VIA, target - VIA, x + VIA, target + VIA)
+
+    # Wiring as drawn
+
+    def nets(self):
+        """Every net of the cell: its devices', its lanes' and its edges'."""
+        found = {"VDD", "VSS"} | set(self.edges) | set(self.ports)
+        for device in self.devices.values():
+            found.update((device.drain, device.gate, device.source))
+        for item in self.items:
+            if item[0] == "column":
+                found.update(self.column_nets(item[2]))
+        return found
+
+    def geometry(self):
+        if not hasattr(self, "_geometry"):
+            self._geometry = Geometry.of_drawing(self.drawing, self.nets())
+        return self._geometry
+
+    def wiring(self, net):
+        """Metal2 tracks, Metal1 stubs and gate poly of one net as drawn, by layer in um."""
+        return self.geometry().wiring(net)
 
     def netlist(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]

@@ -2,6 +2,7 @@
 
 from ..layout import Drawing
 from ..tech import RULES
+from ..wiring import Geometry
 
 
 class RowEdge:
@@ -37,38 +38,40 @@ class RowEdge:
         drawing = Drawing(self.name, width, height)
 
         # Draw the write side; the read side is its mirror image in x
-        def box(layer, x0, y0, x1, y1):
+        def box(layer, x0, y0, x1, y1, net=None, along=None):
             if self.side == "read":
                 x0, x1 = width - x1, width - x0
-            return drawing.box(layer, x0, y0, x1, y1)
+            return drawing.box(layer, x0, y0, x1, y1, net=net, along=along)
 
         # Substrate tie under the VSS rail, joined by a Metal2 spine
         vss_bottom, vss_top = bands["vss"]
-        box("Metal1", 0, vss_bottom, width, vss_top)
+        box("Metal1", 0, vss_bottom, width, vss_top, net="VSS", along="x")
         box("Activ", 200, -230, 500, 230)
         # Widen the implant past its enclosure rule to meet its area rule (pSD.k)
         box("pSD", 120, -300, 580, 300)
         box("Cont", 270, -80, 430, 80)
         box("Via1", 255, -95, 445, 95)
-        spine = box("Metal2", 200, -150, 500, height)
+        spine = box("Metal2", 200, -150, 500, height, net="VSS", along="y")
 
         # Strap the word line to a Metal1 pad
         bottom, top = bands["wwl"] if self.side == "write" else bands["rwl"]
         middle = (bottom + top) // 2
-        box("GatPoly", 650, bottom, width, top)
-        box("GatPoly", 650, middle - 150, 950, middle + 150)
+        line = self.word_line
+        box("GatPoly", 650, bottom, width, top, net=line, along="x")
+        box("GatPoly", 650, middle - 150, 950, middle + 150, net=line)
         box("Cont", 720, middle - 80, 880, middle + 80)
-        pad = box("Metal1", 650, middle - 150, 950, middle + 150)
+        pad = box("Metal1", 650, middle - 150, 950, middle + 150, net=line)
 
         # Meet the driver's Metal1 jog on its track
         if self.jog is not None:
-            box("Metal1", 650, min(middle - 150, self.jog - 105), 950, max(middle + 150, self.jog + 105))
-            box("Metal1", 0, self.jog - 105, 950, self.jog + 105)
+            box("Metal1", 650, min(middle - 150, self.jog - 105), 950, max(middle + 150, self.jog + 105),
+                net=line, along="y")
+            box("Metal1", 0, self.jog - 105, 950, self.jog + 105, net=line, along="x")
 
         # Give the other word line its end cap past the last cell
         if self.side == "read":
             bottom, top = bands["wwl"]
-            box("GatPoly", width - 200, bottom, width, top)
+            box("GatPoly", width - 200, bottom, width, top, net="WWL", along="x")
 
         # Thick oxide as in the gain cell
         margin = RULES["thick_oxide_margin"]
@@ -80,3 +83,17 @@ class RowEdge:
 
     def footprint(self):
         return self.drawing().footprint()
+
+    @property
+    def nets(self):
+        """Drawn nets: the read edge also ends the write word line."""
+        return self.ports + (("WWL",) if self.side == "read" else ())
+
+    def geometry(self):
+        if not hasattr(self, "_geometry"):
+            self._geometry = Geometry.of_drawing(self.drawing(), self.nets)
+        return self._geometry
+
+    def wiring(self, net):
+        """Word-line strap and VSS tie of the row edge, by layer in um."""
+        return self.geometry().wiring(net)

@@ -68,6 +68,12 @@ class Tspc:
     def drawing(self):
         return self.cell.drawing
 
+    def geometry(self):
+        return self.cell.geometry()
+
+    def wiring(self, net):
+        return self.cell.wiring(net)
+
 
 def flipflop_devices(sizes, reset):
     """Devices of one flip-flop, named as in the report; reset None leaves out the reset devices."""

@@ -74,3 +74,9 @@ class WordLineDriver:
 
     def drawing(self):
         return self.cell.drawing
+
+    def geometry(self):
+        return self.cell.geometry()
+
+    def wiring(self, net):
+        return self.cell.wiring(net)
