@@ -53,6 +53,7 @@ WIRES = {
     "poly": {"types": "allpoly", "width": ("kit", "Gat_a"), "spacing": ("project", "poly_space")},
     "metal1": {"types": "allm1", "width": ("project", "metal1_width"), "spacing": ("project", "metal1_space")},
     "metal2": {"types": "allm2", "width": ("project", "metal2_width"), "spacing": ("project", "metal2_space")},
+    "metal3": {"types": "allm3", "width": ("kit", "Mn_a"), "spacing": ("kit", "Mn_b")},
 }
 
 DEFINITIONS = {
@@ -387,14 +388,15 @@ def corner_constants(corner, results, devices):
 # Wire capacitance from the Magic extraction rules
 
 KEYWORDS = ("defaultareacap", "defaultperimeter", "defaultsidewall")
+CROSSING_KEYWORDS = ("defaultoverlap", "defaultsideoverlap")
 
 
 class RulesError(CharacteriseError):
     """Extraction rules that cannot be read"""
 
 
-def read_extraction_rules(path, types):
-    """Area, perimeter and sidewall coefficients of each Magic type list, nominal variant.
+def nominal_lines(path):
+    """Lines of the extract section that apply to the nominal variant, as (line number, words, text).
 
     The extract section's first style variant, "()", is the nominal one.
     Lines under a "variants" line apply to the variants it lists, or to
@@ -408,7 +410,7 @@ def read_extraction_rules(path, types):
     except (OSError, UnicodeDecodeError) as error:
         raise RulesError(f"{path}: cannot read extraction rules ({error})") from None
 
-    found = {name: {} for name in types}
+    found = []
     in_extract = False
     seen_extract = False
     units = None
@@ -429,7 +431,21 @@ def read_extraction_rules(path, types):
         elif keyword == "variants":
             listed = "".join(words[1:]).split(",")
             active = listed == ["*"] or "()" in listed
-        elif keyword in KEYWORDS and active and len(words) > 1 and words[1] in types:
+        elif active:
+            found.append((number, words, line))
+    if not seen_extract:
+        raise RulesError(f"{path}: no extract section")
+    if units != "microns":
+        raise RulesError(f"{path}: extract section gives units {units or 'none'}, expected microns")
+    return found
+
+
+def read_extraction_rules(path, types):
+    """Area, perimeter and sidewall coefficients of each Magic type list, nominal variant."""
+    found = {name: {} for name in types}
+    for number, words, line in nominal_lines(path):
+        keyword = words[0]
+        if keyword in KEYWORDS and len(words) > 1 and words[1] in types:
             values = words[3:]
             try:
                 numbers = [float(value) for value in values]
@@ -444,15 +460,57 @@ def read_extraction_rules(path, types):
             if keyword == "defaultsidewall" and len(numbers) == 1:
                 numbers.append(0.0)
             found[words[1]][keyword] = numbers
-    if not seen_extract:
-        raise RulesError(f"{path}: no extract section")
-    if units != "microns":
-        raise RulesError(f"{path}: extract section gives units {units or 'none'}, expected microns")
     for name in types:
         for keyword in KEYWORDS:
             if keyword not in found[name]:
                 raise RulesError(f"{path}: no {keyword} line for {name} in the nominal variant")
     return found
+
+
+def read_crossing_rules(path, types):
+    """Overlap and fringe coefficients between each two Magic type lists, and the side halo.
+
+    types runs bottom up.  For each upper list over a lower one the
+    result holds its defaultoverlap (aF/um2 of overlap), the
+    defaultsideoverlap of the upper list's edges onto the lower list and
+    that of the lower list's edges up to the upper one (aF/um of edge).
+    """
+    found, halo = {}, None
+    for number, words, line in nominal_lines(path):
+        keyword = words[0]
+        if keyword == "sidehalo":
+            try:
+                halo = float(words[1])
+            except (IndexError, ValueError):
+                raise RulesError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+            continue
+        if keyword not in CROSSING_KEYWORDS or len(words) < 5 or words[1] not in types or words[3] not in types:
+            continue
+        try:
+            value = float(words[5]) if len(words) == 6 else None
+        except ValueError:
+            value = None
+        if value is None:
+            raise RulesError(f"{path}:{number}: cannot read '{line.strip()}'")
+        key = (keyword, words[1], words[3])
+        if key in found:
+            raise RulesError(f"{path}:{number}: second {keyword} for {words[1]} and {words[3]} in the nominal "
+                             f"variant")
+        found[key] = value
+    if halo is None or halo <= 0:
+        raise RulesError(f"{path}: no sidehalo in the extract section")
+
+    crossings = {}
+    for index, lower in enumerate(types):
+        for upper in types[index + 1:]:
+            wanted = {"overlap_af_per_um2": ("defaultoverlap", upper, lower),
+                      "upper_edge_af_per_um": ("defaultsideoverlap", upper, lower),
+                      "lower_edge_af_per_um": ("defaultsideoverlap", lower, upper)}
+            for name, key in wanted.items():
+                if key not in found:
+                    raise RulesError(f"{path}: no {key[0]} line for {key[1]} to {key[2]} in the nominal variant")
+            crossings[(upper, lower)] = {name: found[key] for name, key in wanted.items()}
+    return crossings, halo
 
 
 def read_layout_rule(kit, name):
@@ -487,8 +545,12 @@ def wire_capacitance(coefficients, width, spacing):
 
 
 def wire_constants(kit):
-    """Wire capacitance per um of poly, Metal1 and Metal2 at drawn width and spacing."""
-    rules = read_extraction_rules(kit.extraction_rules, [wire["types"] for wire in WIRES.values()])
+    """Wire capacitance per um of poly, Metal1, Metal2 and Metal3 at drawn width and spacing, and of crossings."""
+    types = [wire["types"] for wire in WIRES.values()]
+    rules = read_extraction_rules(kit.extraction_rules, types)
+    crossing_rules, halo = read_crossing_rules(kit.extraction_rules, types)
+    names = {wire["types"]: layer for layer, wire in WIRES.items()}
+    crossings = {f"{names[upper]} over {names[lower]}": values for (upper, lower), values in crossing_rules.items()}
     layers = {}
     for layer, wire in WIRES.items():
         width, width_source = wire_rule(kit, wire["width"])
@@ -515,8 +577,14 @@ def wire_constants(kit):
             "neighbour_ff_per_um": "defaultsidewall / (spacing + offset) / 1000, to one neighbour",
             "units": ("units microns in the extract section: defaultareacap in aF/um2, defaultperimeter in aF/um "
                       "of edge, defaultsidewall in aF/um of facing run at 1 um of distance, its offset in um"),
+            "crossings": ("for an upper layer over a lower one: defaultoverlap in aF/um2 of overlap, and "
+                          "defaultsideoverlap in aF/um of the upper layer's edge over the lower layer and of the "
+                          "lower layer's edge under the upper one"),
+            "sidehalo_um": "the farthest facing run that Magic couples, in um",
         },
         "layers": layers,
+        "crossings": crossings,
+        "sidehalo_um": halo,
     }
 
 

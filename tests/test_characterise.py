@@ -239,3 +239,52 @@ def test_a_second_nominal_line_for_a_layer_fails():
     with pytest.raises(ch.RulesError, match=r"extract_doubled\.tech:43: second defaultareacap for allm1"):
         ch.read_extraction_rules(CASES / "extract_doubled.tech", ["allpoly", "allm1", "allm2"])
     print("two nominal Metal1 area lines are refused rather than one picked")
+
+
+CROSSING_TYPES = ["allpoly", "allm1", "allm2"]
+
+
+def test_the_crossing_reader_takes_the_nominal_variant():
+    crossings, halo = ch.read_crossing_rules(CASES / "extract_crossings.tech", CROSSING_TYPES)
+    print("metal2 over metal1", crossings[("allm2", "allm1")], "halo", halo)
+    assert halo == 8.0
+    assert sorted(crossings) == [("allm1", "allpoly"), ("allm2", "allm1"), ("allm2", "allpoly")]
+    assert crossings[("allm2", "allm1")] == {"overlap_af_per_um2": 67.225, "upper_edge_af_per_um": 49.543,
+                                             "lower_edge_af_per_um": 31.073}
+    assert crossings[("allm1", "allpoly")]["lower_edge_af_per_um"] == 23.229
+
+
+def test_rules_without_a_crossing_fail():
+    with pytest.raises(ch.RulesError, match=r"no defaultoverlap line for allm1 to allpoly in the nominal variant"):
+        ch.read_crossing_rules(CASES / "extract_rules.tech", ["allpoly", "allm1"])
+    print("rules without the Metal1 over poly overlap are refused")
+
+
+def test_a_garbled_crossing_line_fails(tmp_path):
+    rules = tmp_path / "garbled.tech"
+    rules.write_text((CASES / "extract_crossings.tech").read_text().replace(
+        "allm2 metal2 allm1 metal1 67.225", "allm2 metal2 allm1 metal1 67.2z5"))
+    with pytest.raises(ch.RulesError, match=r"garbled\.tech:35: cannot read 'defaultoverlap +allm2 metal2 allm1 "
+                                            r"metal1 67\.2z5'"):
+        ch.read_crossing_rules(rules, CROSSING_TYPES)
+    print("the garbled Metal2 over Metal1 line is refused with its line number")
+
+
+def test_rules_without_a_side_halo_fail(tmp_path):
+    rules = tmp_path / "no_halo.tech"
+    rules.write_text((CASES / "extract_crossings.tech").read_text().replace(" sidehalo 8\n", ""))
+    with pytest.raises(ch.RulesError, match=r"no sidehalo in the extract section"):
+        ch.read_crossing_rules(rules, CROSSING_TYPES)
+    print("rules without a side halo are refused")
+
+
+def test_committed_crossings_and_metal3_are_the_kits_rules(kit, committed):
+    wires = committed["wires"]
+    crossings, halo = ch.read_crossing_rules(kit.extraction_rules, ["allpoly", "allm1", "allm2", "allm3"])
+    print("kit metal3 over metal2", crossings[("allm3", "allm2")], "committed",
+          wires["crossings"]["metal3 over metal2"])
+    assert wires["sidehalo_um"] == halo
+    assert len(wires["crossings"]) == len(crossings) == 6
+    assert wires["crossings"]["metal3 over metal2"] == crossings[("allm3", "allm2")]
+    metal3 = ch.read_extraction_rules(kit.extraction_rules, ["allm3"])["allm3"]
+    assert wires["layers"]["metal3"]["area_af_per_um2"] == metal3["defaultareacap"][0]
