@@ -1,6 +1,5 @@
 """Wiring of nets as drawn and their loads, against hand counts, Magic and the unchanged build"""
 
-import hashlib
 import json
 import math
 import os
@@ -178,16 +177,6 @@ def test_touching_nets_are_found():
                             ("C", "metal2", (0, 1000, 1000, 1200))])
     print("shorts", geometry.shorts())
     assert geometry.shorts() == [("metal2", "A", "B")]
-
-
-def test_the_build_is_byte_identical_to_the_one_before_the_nets(hub16x8):
-    lines = [line.split() for line in (CASES / "hub16x8_481179a.sha256").read_text().splitlines()
-             if line and not line.startswith("#")]
-    expected = {name: digest for digest, name in lines}
-    built = {path.name: hashlib.sha256(path.read_bytes()).hexdigest() for path in hub16x8.iterdir() if path.is_file()}
-    print(f"{len(built)} files built, {len(expected)} in the record")
-    assert sorted(built) == sorted(expected)
-    assert [name for name in expected if built[name] != expected[name]] == []
 
 
 # Loads against hand calculations

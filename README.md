@@ -72,13 +72,14 @@ make race                                                             # race of 
 make drawn-cases                                                      # drc, lvs and pex of the layout size cases and hub8x8
 ```
 
-Three scripts read a run's files. Each stops with a message and a non-zero exit when an input is missing or garbled.
+Four scripts report on a tile or a run's files. Each stops with a message and a non-zero exit when an input is missing or garbled.
 
 | Command | Reads | Prints |
 |---|---|---|
 | `python3 -m argsizer.netcap NETLIST --nets 'WBL*' --dq` | An extracted netlist | Wiring capacitance of named nets, and the largest D-to-Q coupling |
 | `python3 -m argsizer.energy NETLIST benches/activity_hub16x8.toml` | An extracted netlist and an activity table | Energy of an idle, a write and a read cycle, estimated by part |
 | `python3 -m argsizer.runstats RUN_FOLDER` | A signoff run folder, run again with `rusage all` | Transistors, Newton iterations, time points and CPU seconds |
+| `python3 -m argsizer.loads --words 16 --bits 8 --sizes specs/hand_sizes.json --nets 'WWL*'` | The tile's drawn geometry, built in memory | Wiring by layer and wiring capacitance of named nets, from the kit's extraction rules |
 
 ## Device constants
 

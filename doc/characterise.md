@@ -99,8 +99,11 @@ Metal widths and all spacings come from RULES in argsizer/tech.py. The poly widt
 | poly | 0.13 | 0.18 | 0.1004 | 0.0747 |
 | Metal1 | 0.16 | 0.18 | 0.0848 | 0.2336 |
 | Metal2 | 0.20 | 0.21 | 0.0732 | 0.2315 |
+| Metal3 | 0.20 | 0.21 | 0.0651 | 0.2284 |
 
 Magic also lets a close neighbour shield part of a wire's fringe to ground. The ground figure leaves that out, so for a wire between two neighbours at drawn spacing it is an upper bound.
+
+The same section gives, for each pair of layers where one crosses the other, defaultoverlap (aF/um² of overlap) and defaultsideoverlap (aF/um of one layer's edge over the other), and the side halo of 8 um beyond which Magic couples no facing edges. These go into the crossings and sidehalo_um entries of the wires section. `python3 -m argsizer.loads` adds them up over the drawn shapes of a net, as Magic counts them, to give the net's wiring capacitance from the geometry before any extraction: the area, fringe, sidewall, overlap and edge terms of argsizer/loads.py. On hub16x8 at the hand sizes its figures came to 1.000 to 1.011 times Magic's extraction for every word line, bit line, pointer clock, window, column clock and two pointer outputs, 61 nets in all (`python3 -m argsizer.loads --words 16 --bits 8 --sizes specs/hand_sizes.json --nets ... --extracted build/signoff/hub16x8/netlists/hub16x8.spice`, on the netlist of `signoff run --only drawn`). The remaining excess is metal over diffusion, which the model counts over the substrate and Magic books to the diffusion's net.
 
 ## Tests
 
