@@ -93,18 +93,16 @@ Findings of the design review
      - high
      - The pattern bench is held to 60 s by breakpoint-driven steps, C-only
        extraction and saving only ports.
-     - Not met. The budget notes record the devices of the extracted tile
-       (2,468), the time of one pattern run and of the whole ``signoff run``,
-       each with the run that made it. A pattern run takes 615 s alone, not
-       60 s, and ``.ci/run`` took 65.7 min and, on the same tile, 59.6 min
-       on eight cores, against its 60.
-       About 70 % of a run is spent in the PSP model, at 4.6 Newton
-       iterations a time point. Eight step-control settings and smooth
-       sources were tried. The largest saving, a quarter with a tenfold
-       charge floor, stopped runs on a time step too small, and the next,
-       14 %, is too little and moved the write bench's figures. The
-       two-core CI of the plan is out of reach with this tile and has not
-       been timed.
+     - Not met. The budget notes record the devices of each extracted tile,
+       the work of each bench's run and the time of ``.ci/run``, each with
+       the run that made it. The lean tile with the band floorplan has 1,872
+       devices, and its tt pattern run takes 13,095 Newton iterations, 24.5 M
+       device evaluations and 222 s of CPU, not 60 s, with the pattern
+       bench's tolerances of trtol = 10 and reltol = 2e-3 and a step limit
+       of 1 ns. ``.ci/run`` took 31.9 min on eight cores (commit f7c2f8f),
+       where the tower's took 59.6 to 68.7 min. About 70 % of a run is
+       spent in the PSP model. A two-core CI does not fit and has not been
+       timed (finding 17).
    * - 7
      - A stored 0 under a high WBL at ff and 85 C rises, and the plan's 3 fF
        storage node and stored-1-only case were wrong.
