@@ -41,6 +41,10 @@ LINEAR_VDS = 0.05
 THRESHOLD_VDS = 0.1
 # Threshold current of the kit notes, 100 nA at W/L = 1/0.45, per square
 THRESHOLD_CURRENT_PER_SQUARE = 100e-9 * 0.45
+# Write-transistor lengths in um, keyed as the sizer looks them up
+OFF_CURRENT_LENGTHS_UM = ("0.45", "0.6", "0.8", "1.0", "1.3", "1.6", "2.0")
+# Source sweep step for the pass level
+PASS_LEVEL_STEP_V = 0.001
 
 # Fan-out-of-four chain: each stage four times the one before
 CHAIN_WN_UM, CHAIN_WP_UM = 1.0, 2.0
@@ -76,6 +80,13 @@ DEFINITIONS = {
         f"|Vgs| at which |Id| = 45 nA * W / L (100 nA at W/L = 1/0.45), |Vds| = {THRESHOLD_VDS} V, "
         "at the corner's temperature."),
     "off_current_pa_per_um_85c": "|Id| / W at Vgs = 0, |Vds| = VDD, 85 C, with the corner's process and supply.",
+    "off_current_pa_per_um_85c_by_length": (
+        "sg13_hv_nmos only. |Id| / W at Vgs = 0, |Vds| = VDD, 85 C, with the corner's process and supply, W = 1 um, "
+        "keyed by the drawn length in um. The 0.45 entry is off_current_pa_per_um_85c."),
+    "pass_level_v": (
+        "sg13_hv_nmos only. Source voltage at which Id = 45 nA * W / L (the threshold current above), with gate and "
+        "drain at VDD, bulk at 0 V, W = 1 um and the drawn length, at the corner's temperature. It is the level a "
+        "stored 1 approaches through the write transistor, body effect included."),
 }
 
 
@@ -142,8 +153,16 @@ def header(title, kit, corner, temp_c):
     return f"{title}\n.lib {kit.models} {corner.section}\n.temp {temp_c:g}\n"
 
 
-def device_line(name, device, drain, gate, source, bulk):
-    return f"{name} {drain} {gate} {source} {bulk} {device} w={WIDTH_UM:g}u l={LENGTH_UM[device]:g}u ng=1\n"
+def device_line(name, device, drain, gate, source, bulk, length=None):
+    length = LENGTH_UM[device] if length is None else length
+    return f"{name} {drain} {gate} {source} {bulk} {device} w={WIDTH_UM:g}u l={length:g}u ng=1\n"
+
+
+def off_current_figure(length):
+    """Name of the leakage run's figure for one nmos length key."""
+    if float(length) == LENGTH_UM["sg13_hv_nmos"]:
+        return "off_current_a"
+    return f"off_current_l{round(float(length) * 1000)}nm_a"
 
 
 def device_deck(kit, corner, device):
@@ -196,7 +215,7 @@ echo drain_charge_c = $&drain
 
 
 def leakage_deck(kit, corner, device):
-    """Off current at 85 C with the corner's process and supply."""
+    """Off current at 85 C with the corner's process and supply, for the nmos at each write length."""
     vdd = corner.vdd
     nmos = device == "sg13_hv_nmos"
     rail = "0" if nmos else "vdd"
@@ -205,10 +224,41 @@ def leakage_deck(kit, corner, device):
     deck += f"Vdd vdd 0 {vdd:g}\n"
     deck += device_line("X1", device, "d1", rail, rail, rail)
     deck += f"Vd1 d1 0 {vdd if nmos else 0.0:g}\n"
+    echoes = f"let current = {sign}*i(vd1)\necho off_current_a = $&current\n"
+
+    # Add the nmos at each further write length, each on its own drain source
+    further = [length for length in OFF_CURRENT_LENGTHS_UM if nmos and off_current_figure(length) != "off_current_a"]
+    for number, length in enumerate(further, 2):
+        deck += device_line(f"X{number}", device, f"d{number}", rail, rail, rail, length=float(length))
+        deck += f"Vd{number} d{number} 0 {vdd:g}\n"
+        echoes += f"let current = {sign}*i(vd{number})\necho {off_current_figure(length)} = $&current\n"
     deck += f""".control
 op
-let current = {sign}*i(vd1)
-echo off_current_a = $&current
+{echoes}.endc
+.end
+"""
+    return deck
+
+
+def leakage_figures(device):
+    if device == "sg13_hv_nmos":
+        return tuple(off_current_figure(length) for length in OFF_CURRENT_LENGTHS_UM)
+    return ("off_current_a",)
+
+
+def pass_level_deck(kit, corner):
+    """Source level at which an nmos with gate and drain at VDD carries the threshold current."""
+    vdd = corner.vdd
+    device = "sg13_hv_nmos"
+    threshold_current = THRESHOLD_CURRENT_PER_SQUARE * WIDTH_UM / LENGTH_UM[device]
+    deck = header(f"{device} pass level at {corner.name}", kit, corner, corner.temp_c)
+    deck += device_line("X1", device, "d1", "g1", "s1", "0")
+    deck += f"Vd1 d1 0 {vdd:g}\nVg1 g1 0 {vdd:g}\nVs1 s1 0 0\n"
+    deck += f""".control
+dc vs1 0 {vdd:g} {PASS_LEVEL_STEP_V:g}
+let current = -i(vd1)
+meas dc source_at when current={threshold_current:.6g} fall=1
+echo pass_level_v = $&source_at
 .endc
 .end
 """
@@ -300,7 +350,9 @@ def plan_runs(kit, corners):
             runs.append(Run(corner, f"{device} device", device_deck(kit, corner, device),
                             ("saturation_current_a", "linear_resistance_ohm", "threshold_v",
                              "gate_charge_c", "drain_charge_c")))
-            runs.append(Run(corner, f"{device} leakage", leakage_deck(kit, corner, device), ("off_current_a",)))
+            runs.append(Run(corner, f"{device} leakage", leakage_deck(kit, corner, device), leakage_figures(device)))
+            if device == "sg13_hv_nmos":
+                runs.append(Run(corner, f"{device} pass level", pass_level_deck(kit, corner), ("pass_level_v",)))
         runs.append(Run(corner, "chain", chain_deck(kit, corner), ("fall_delay_s", "rise_delay_s")))
     return runs
 
@@ -333,7 +385,9 @@ def run_all(runs, kit, work, jobs, report=print):
 # Constants
 
 def significant(value, digits=6):
-    """Value rounded to a number of significant digits, for a stable file."""
+    """Value, or each value of a table, rounded to a number of significant digits, for a stable file."""
+    if isinstance(value, dict):
+        return {key: significant(item, digits) for key, item in value.items()}
     return float(f"{value:.{digits}g}")
 
 
@@ -341,7 +395,7 @@ def device_constants(corner, device, results):
     """Per-um constants of one device at one corner from its runs."""
     figures = results[(corner.name, f"{device} device")]
     leakage = results[(corner.name, f"{device} leakage")]
-    return {
+    constants = {
         "gate_capacitance_ff_per_um": figures["gate_charge_c"] / corner.vdd / WIDTH_UM * 1e15,
         "drain_capacitance_ff_per_um": figures["drain_charge_c"] / corner.vdd / WIDTH_UM * 1e15,
         "saturation_current_ua_per_um": figures["saturation_current_a"] / WIDTH_UM * 1e6,
@@ -349,6 +403,11 @@ def device_constants(corner, device, results):
         "threshold_v": figures["threshold_v"],
         "off_current_pa_per_um_85c": leakage["off_current_a"] / WIDTH_UM * 1e12,
     }
+    if device == "sg13_hv_nmos":
+        constants["off_current_pa_per_um_85c_by_length"] = {
+            length: leakage[off_current_figure(length)] / WIDTH_UM * 1e12 for length in OFF_CURRENT_LENGTHS_UM}
+        constants["pass_level_v"] = results[(corner.name, f"{device} pass level")]["pass_level_v"]
+    return constants
 
 
 def chain_load_ff(nmos, pmos, wn=CHAIN_WN_UM, wp=CHAIN_WP_UM, fanout=FANOUT):

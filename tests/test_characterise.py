@@ -63,6 +63,8 @@ def test_one_corner_and_device_regenerated_agree_with_the_committed_file(tmp_pat
     document = ch.characterise(kit, [TT], ["sg13_hv_nmos"], tmp_path, 1, "test")
     fresh, stored = document["corners"]["tt"], committed["corners"]["tt"]
     assert list(fresh["devices"]) == ["sg13_hv_nmos"]
+    assert list(fresh["devices"]["sg13_hv_nmos"]) == list(stored["devices"]["sg13_hv_nmos"])
+    assert {"off_current_pa_per_um_85c_by_length", "pass_level_v"} <= set(fresh["devices"]["sg13_hv_nmos"])
     for name, value in fresh["devices"]["sg13_hv_nmos"].items():
         print(f"tt sg13_hv_nmos {name}: regenerated {value}, committed {stored['devices']['sg13_hv_nmos'][name]}")
         if isinstance(value, str):
@@ -130,6 +132,74 @@ def test_a_run_without_its_figure_stops_the_command(tmp_path, kit, printed, show
     with pytest.raises(ch.CharacteriseError, match=rf"^tt no figure: ngspice printed {shown} for supply_current_a"):
         ch.run_all([run], kit, tmp_path, 1)
     print(f"a clean run that prints {shown} for its figure is refused")
+
+
+@pytest.mark.parametrize("run_name, figure", [("leakage", "off_current_l1300nm_a"), ("pass level", "pass_level_v")])
+def test_a_run_without_a_new_figure_stops_the_command(tmp_path, kit, run_name, figure):
+    run = next(run for run in ch.plan_runs(kit, [TT]) if run.name == f"sg13_hv_nmos {run_name}")
+    assert figure in run.figures
+    deck = re.sub(rf"(?m)^echo {figure} = .*\n", "", run.deck)
+    assert deck != run.deck
+    with pytest.raises(ch.CharacteriseError, match=rf"^tt sg13_hv_nmos {run_name}: ngspice printed nothing for {figure}"):
+        ch.run_all([ch.Run(TT, run.name, deck, run.figures)], kit, tmp_path, 1)
+    print(f"the {run_name} run without its {figure} line is refused")
+
+
+def test_a_pass_level_sweep_that_never_reaches_the_threshold_current_stops_the_command(tmp_path, kit):
+    # With gate and drain at 0.2 V the device carries less than the
+    # threshold current even with the source at 0 V
+    low = ch.Corner("low", "mos_tt", 0.2, 27.0)
+    run = ch.Run(low, "sg13_hv_nmos pass level", ch.pass_level_deck(kit, low), ("pass_level_v",))
+    with pytest.raises(ch.CharacteriseError, match=r"^low sg13_hv_nmos pass level: ngspice reported 'Error: measure "
+                                                   r"source_at"):
+        ch.run_all([run], kit, tmp_path, 1)
+    print("a pass-level sweep without a crossing is refused")
+
+
+@pytest.mark.parametrize("corner", list(ch.CORNERS))
+def test_pass_level_against_an_operating_point(tmp_path, kit, committed, corner):
+    corner = ch.CORNERS[corner]
+    level = committed["corners"][corner.name]["devices"]["sg13_hv_nmos"]["pass_level_v"]
+    threshold_current = ch.THRESHOLD_CURRENT_PER_SQUARE * ch.WIDTH_UM / ch.LENGTH_UM["sg13_hv_nmos"]
+
+    # Hold one source at the committed level and one 0.1 V above it
+    deck = ch.header(f"pass level check at {corner.name}", kit, corner, corner.temp_c)
+    deck += f"Vdd vdd 0 {corner.vdd:g}\n"
+    deck += ch.device_line("X1", "sg13_hv_nmos", "vdd", "vdd", "s1", "0")
+    deck += ch.device_line("X2", "sg13_hv_nmos", "vdd", "vdd", "s2", "0")
+    deck += f"Vs1 s1 0 {level:g}\nVs2 s2 0 {level + 0.1:g}\n"
+    deck += (".control\nop\nlet at = i(vs1)\nlet above = i(vs2)\necho current_at_level_a = $&at\n"
+             "echo current_above_a = $&above\n.endc\n.end\n")
+    run = ch.Run(corner, "pass level check", deck, ("current_at_level_a", "current_above_a"))
+    measured = ch.run_all([run], kit, tmp_path, 1)[(corner.name, "pass level check")]
+    print(f"{corner.name}: source at {level} V carries {measured['current_at_level_a'] * 1e9:.2f} nA, "
+          f"at {level + 0.1:.4g} V {measured['current_above_a'] * 1e9:.2f} nA, threshold {threshold_current * 1e9:.0f} nA")
+    assert measured["current_at_level_a"] == pytest.approx(threshold_current, rel=0.05)
+    assert measured["current_above_a"] < measured["current_at_level_a"]
+
+
+@pytest.mark.parametrize("corner", list(ch.CORNERS))
+def test_the_shortest_length_entry_is_the_off_current(committed, corner):
+    nmos = committed["corners"][corner]["devices"]["sg13_hv_nmos"]
+    by_length = nmos["off_current_pa_per_um_85c_by_length"]
+    print(f"{corner}: 0.45 entry {by_length['0.45']}, off current {nmos['off_current_pa_per_um_85c']} pA/um")
+    assert list(by_length) == list(ch.OFF_CURRENT_LENGTHS_UM)
+    assert by_length["0.45"] == nmos["off_current_pa_per_um_85c"]
+
+
+@pytest.mark.parametrize("corner", [
+    "tt",
+    pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason=(
+        "the kit's ss model leaks more at 1.0 um than at 0.8 um (0.3325 against 0.3145 pA/um at 85 C), "
+        "in its drain-to-source current"))),
+    "ff",
+])
+def test_off_current_falls_as_length_grows(committed, corner):
+    by_length = committed["corners"][corner]["devices"]["sg13_hv_nmos"]["off_current_pa_per_um_85c_by_length"]
+    lengths = sorted(by_length, key=float)
+    print(f"{corner}:", ", ".join(f"{length} um {by_length[length]}" for length in lengths))
+    for shorter, longer in zip(lengths, lengths[1:]):
+        assert by_length[longer] < by_length[shorter], f"{corner}: {longer} um leaks no less than {shorter} um"
 
 
 def test_the_wire_reader_takes_the_nominal_variant_in_either_order():

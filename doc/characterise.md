@@ -8,7 +8,7 @@ The sizer predicts delays, settling and leakage from a small set of constants pe
 build/venv/bin/argsizer characterise --out argsizer/data/device_constants.json
 ```
 
-The command makes five ngspice runs per corner, each in its own folder under build/characterise with the kit's .spiceinit and `set num_threads=1`, through spicelib with PDK=ihp-sg13g2 and cornerMOShv.lib. It prints one line per run. The whole set of 15 runs takes about 11 s on one worker.
+The command makes six ngspice runs per corner, each in its own folder under build/characterise with the kit's .spiceinit and `set num_threads=1`, through spicelib with PDK=ihp-sg13g2 and cornerMOShv.lib. It prints one line per run. The whole set of 18 runs takes 7 to 8 s on one worker and about 2 s with one worker per core on an 8-core machine.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -33,7 +33,7 @@ The off current is measured at 85 C with each corner's process and supply.
 
 ## What is measured
 
-Every device is drawn 1 um wide with ng = 1, nmos at L = 0.45 um and pmos at L = 0.40 um, the shortest lengths the project draws.
+Every device is drawn 1 um wide with ng = 1, nmos at L = 0.45 um and pmos at L = 0.40 um, the shortest lengths the project draws. The one exception is the nmos off current by length, which the sizer uses to choose the write transistor's length from the retention hold.
 
 | Constant | Definition |
 |---|---|
@@ -44,6 +44,8 @@ Every device is drawn 1 um wide with ng = 1, nmos at L = 0.45 um and pmos at L =
 | Linear-region resistance | \|Vds\|·W / \|Id\| at \|Vds\| = 50 mV, \|Vgs\| = VDD |
 | Threshold | \|Vgs\| where \|Id\| = 45 nA·W/L at \|Vds\| = 0.1 V |
 | Off current | \|Id\| / W at Vgs = 0, \|Vds\| = VDD, 85 C |
+| Off current by length (nmos) | The off current at L = 0.45, 0.6, 0.8, 1.0, 1.3, 1.6 and 2.0 um, all in the one leakage run. The 0.45 entry is the off current above |
+| Pass level (nmos) | Source voltage where Id = 45 nA·W/L with gate and drain at VDD and bulk at 0 V, from a 1 mV sweep of the source. A stored 1 approaches this level through the write transistor, body effect included |
 
 The chain's unit inverter is Wn = 1 um and Wp = 2 um, and its stages grow by four (1, 4, 16, 64, 256 times the unit). To predict a chain delay you use the same load law as the definition: t50 = ln 2 · (R·W / W) · C_load. The gate-drain Miller charge of a switching stage is not in C_load, so the resistance carries it.
 
@@ -62,6 +64,21 @@ sg13_hv_nmos:
 | Linear-region resistance (ohm um) | 1501 | 2077 | 1062 |
 | Threshold (V) | 0.570 | 0.592 | 0.546 |
 | Off current at 85 C (pA/um) | 5.26 | 0.912 | 32.1 |
+| Pass level (V) | 2.371 | 2.039 | 2.711 |
+
+sg13_hv_nmos off current at 85 C by drawn length (pA/um):
+
+| L (um) | tt | ss | ff |
+|---|---|---|---|
+| 0.45 | 5.26 | 0.912 | 32.1 |
+| 0.6 | 1.221 | 0.350 | 4.71 |
+| 0.8 | 0.884 | 0.315 | 2.77 |
+| 1.0 | 0.864 | 0.333 | 2.50 |
+| 1.3 | 0.794 | 0.322 | 2.18 |
+| 1.6 | 0.700 | 0.292 | 1.88 |
+| 2.0 | 0.618 | 0.262 | 1.63 |
+
+The off current does not always fall with length. At ss the 1.0 um and 1.3 um devices leak 6 % and 2 % more than the 0.8 um one. The excess is in the kit model's drain-to-source current, not in the drain junction. When you choose a length from this table, look it up at every corner rather than assume that a longer device leaks less.
 
 sg13_hv_pmos:
 
@@ -108,3 +125,5 @@ The same section gives, for each pair of layers where one crosses the other, def
 ## Tests
 
 `build/venv/bin/python -m pytest -q tests/test_characterise.py` regenerates tt for sg13_hv_nmos and compares it with the committed file. It also checks each failure above, reads the wire rules from tests/cases/ in both variant orders, and compares the constants with hand calculations. The linear-region resistance is held within 10 % of Vds/Id at 0.1 V, and an equal-width chain's t50 within 0.75 to 1.33 of ln 2 · R · C for each edge, a band that a factor of 2 or a swapped edge falls outside. At tt that chain's prediction is 0.826 of the measured fall and 1.189 of the measured rise, because its stages see other input edges than the 1 : 2 chain that defines the constants.
+
+At each corner an operating point with the source at the committed pass level must carry the threshold current within 5 %, and 0.1 V higher a smaller current. The by-length off current must fall with length at every corner. It does not at ss, so that case is a listed xfail.
