@@ -4,7 +4,7 @@ PYTHON3 ?= python3
 VENV := build/venv
 PYTHON := $(abspath $(VENV))/bin/python
 ARGSIZER := $(abspath $(VENV))/bin/argsizer
-SIZES := specs/hand_sizes.json
+HAND_SIZES := tests/cases/hand_sizes.json
 DESIGNS := hub16x8
 
 all: $(DESIGNS)
@@ -15,9 +15,11 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-# Compile each tile, then run its leaf scripts and tiler
+# Size each tile from its specification, compile it, then run its leaf
+# scripts and tiler
 hub16x8: $(VENV)/installed
-	$(ARGSIZER) compile --words 16 --bits 8 --sizes $(SIZES) --out build/hub16x8
+	$(ARGSIZER) size --spec specs/hub16x8.toml --out build/sizes/hub16x8.json
+	$(ARGSIZER) compile --words 16 --bits 8 --sizes build/sizes/hub16x8.json --out build/hub16x8
 	$(MAKE) -C build/hub16x8 PYTHON=$(PYTHON)
 
 test: $(VENV)/installed
@@ -50,7 +52,7 @@ CASES := $(basename $(notdir $(wildcard tests/cases/layout_*.json)))
 drawn-cases: $(VENV)/installed
 	@mkdir -p build/cases
 	@for case in $(CASES) hub8x8; do \
-	  if [ $$case = hub8x8 ]; then tile=hub8x8; words=8; sizes=$(SIZES); \
+	  if [ $$case = hub8x8 ]; then tile=hub8x8; words=8; sizes=$(HAND_SIZES); \
 	  else tile=hub16x8; words=16; sizes=tests/cases/$$case.json; fi; \
 	  out=build/cases/$$case/$$tile; \
 	  $(ARGSIZER) compile --words $$words --bits 8 --sizes $$sizes --out $$out > /dev/null || exit 1; \

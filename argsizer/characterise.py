@@ -51,6 +51,7 @@ CHAIN_WN_UM, CHAIN_WP_UM = 1.0, 2.0
 CHAIN_SIZES = (1, 4, 16, 64, 256)
 MEASURED_STAGE = 3
 FANOUT = 4
+NAND_INPUTS = ("top", "bottom")
 
 # Wire layers: Magic types, and where their width and spacing come from
 WIRES = {
@@ -67,6 +68,17 @@ DEFINITIONS = {
         "W is that device's width in the stage and C_load = 4 * (Cg_n * Wn + Cg_p * Wp) + Cd_n * Wn + Cd_p * Wp "
         "with the stage's Wn and Wp and this file's gate and drain capacitance per um at the same corner. "
         "t50 runs from the input's 50 % crossing to the output's."),
+    "step_delay_resistance_ohm_um": (
+        "R*W as delay_resistance_ohm_um, on the same stage and load, with the stage driven by an ideal 1 ps step "
+        "in place of the stage before it. The sizer takes it for a stage's own RC, and the difference from "
+        "delay_resistance_ohm_um for the part of the delay that the input edge adds."),
+    "nand2": (
+        "Per corner, not per device. The chain's third stage replaced by a NAND2 of the same drive (each nmos "
+        "2 * Wn in series, each pmos Wp), one input from the stage before and the other at VDD; top is the input "
+        "whose nmos has its drain on the output, bottom the one whose nmos has its source on VSS. fall_factor "
+        "and rise_factor are its t50 per fF of its own stage load over the inverter stage's t50 per fF, for the "
+        "same edge: the NAND's delay is the factor times that of an inverter of the same drive into the same "
+        "load. The stage load counts the NAND's one nmos and two pmos drains."),
     "gate_capacitance_ff_per_um": (
         "Charge drawn by the gate over a full swing, off rail to on rail, divided by VDD and W, "
         "with drain, source and bulk held at the source rail."),
@@ -265,19 +277,33 @@ echo pass_level_v = $&source_at
     return deck
 
 
-def chain_deck(kit, corner, wn=CHAIN_WN_UM, wp=CHAIN_WP_UM, step=False):
+def chain_deck(kit, corner, wn=CHAIN_WN_UM, wp=CHAIN_WP_UM, step=False, nand=None):
     """Fan-out-of-four chain; the third stage's fall and rise delays.
 
     With step set, an ideal 1 ps step drives the third stage in place of
-    the stage before it, as a step-driven characterisation would.
+    the stage before it, as a step-driven characterisation would.  With
+    nand set, the third stage is a NAND2 of the same drive: each nmos twice
+    the inverter's, in series, and each pmos as wide as the inverter's.
+    One input comes from the stage before and the other is held at VDD;
+    nand names the input that moves, "top", whose nmos has its drain on
+    the output, or "bottom", whose nmos has its source on VSS.
     """
     vdd = corner.vdd
     half = vdd / 2
-    deck = header(f"fan-out-of-four chain at {corner.name}", kit, corner, corner.temp_c)
+    n_length, p_length = LENGTH_UM["sg13_hv_nmos"], LENGTH_UM["sg13_hv_pmos"]
+    title = "fan-out-of-four chain" + (f" with a NAND2, {nand} input," if nand else "")
+    deck = header(f"{title} at {corner.name}", kit, corner, corner.temp_c)
     deck += ".subckt inverter in out vdd size=1\n"
-    deck += f"Xp out in vdd vdd sg13_hv_pmos w={wp:g}u l={LENGTH_UM['sg13_hv_pmos']:g}u ng=1 m={{size}}\n"
-    deck += f"Xn out in 0 0 sg13_hv_nmos w={wn:g}u l={LENGTH_UM['sg13_hv_nmos']:g}u ng=1 m={{size}}\n"
+    deck += f"Xp out in vdd vdd sg13_hv_pmos w={wp:g}u l={p_length:g}u ng=1 m={{size}}\n"
+    deck += f"Xn out in 0 0 sg13_hv_nmos w={wn:g}u l={n_length:g}u ng=1 m={{size}}\n"
     deck += ".ends\n"
+    if nand:
+        deck += ".subckt nand top bottom out vdd size=1\n"
+        deck += f"Xpt out top vdd vdd sg13_hv_pmos w={wp:g}u l={p_length:g}u ng=1 m={{size}}\n"
+        deck += f"Xpb out bottom vdd vdd sg13_hv_pmos w={wp:g}u l={p_length:g}u ng=1 m={{size}}\n"
+        deck += f"Xnt out top x 0 sg13_hv_nmos w={2 * wn:g}u l={n_length:g}u ng=1 m={{size}}\n"
+        deck += f"Xnb x bottom 0 0 sg13_hv_nmos w={2 * wn:g}u l={n_length:g}u ng=1 m={{size}}\n"
+        deck += ".ends\n"
     deck += f"Vdd vdd 0 {vdd:g}\n"
     deck += f"Vin n0 0 pwl(0 0 1n 0 1.1n {vdd:g} 11n {vdd:g} 11.1n 0)\n"
     driver, measured = f"n{MEASURED_STAGE - 1}", f"n{MEASURED_STAGE}"
@@ -286,7 +312,11 @@ def chain_deck(kit, corner, wn=CHAIN_WN_UM, wp=CHAIN_WP_UM, step=False):
         deck += f"Vstep step 0 pwl(0 0 1n 0 1.001n {vdd:g} 11n {vdd:g} 11.001n 0)\n"
     for stage, size in enumerate(CHAIN_SIZES, 1):
         source = driver if stage == MEASURED_STAGE else f"n{stage - 1}"
-        deck += f"X{stage} {source} n{stage} vdd inverter size={size}\n"
+        if stage == MEASURED_STAGE and nand:
+            inputs = f"{source} vdd" if nand == "top" else f"vdd {source}"
+            deck += f"X{stage} {inputs} n{stage} vdd nand size={size}\n"
+        else:
+            deck += f"X{stage} {source} n{stage} vdd inverter size={size}\n"
     deck += f""".control
 tran 2p 21n
 meas tran fall trig v({driver}) val={half:g} rise=1 targ v({measured}) val={half:g} fall=1
@@ -354,6 +384,10 @@ def plan_runs(kit, corners):
             if device == "sg13_hv_nmos":
                 runs.append(Run(corner, f"{device} pass level", pass_level_deck(kit, corner), ("pass_level_v",)))
         runs.append(Run(corner, "chain", chain_deck(kit, corner), ("fall_delay_s", "rise_delay_s")))
+        runs.append(Run(corner, "step chain", chain_deck(kit, corner, step=True), ("fall_delay_s", "rise_delay_s")))
+        for switching in NAND_INPUTS:
+            runs.append(Run(corner, f"nand {switching}", chain_deck(kit, corner, nand=switching),
+                            ("fall_delay_s", "rise_delay_s")))
     return runs
 
 
@@ -421,6 +455,7 @@ def corner_constants(corner, results, devices):
     """Every device's constants at one corner, with its in-chain delay resistance."""
     measured = {device: device_constants(corner, device, results) for device in DEVICES}
     chain = results[(corner.name, "chain")]
+    step = results[(corner.name, "step chain")]
     load = chain_load_ff(measured["sg13_hv_nmos"], measured["sg13_hv_pmos"])
     edges = {"sg13_hv_nmos": ("fall", CHAIN_WN_UM), "sg13_hv_pmos": ("rise", CHAIN_WP_UM)}
     entry = {
@@ -430,15 +465,35 @@ def corner_constants(corner, results, devices):
         "chain": {
             "fall_t50_ps": significant(chain["fall_delay_s"] * 1e12),
             "rise_t50_ps": significant(chain["rise_delay_s"] * 1e12),
+            "step_fall_t50_ps": significant(step["fall_delay_s"] * 1e12),
+            "step_rise_t50_ps": significant(step["rise_delay_s"] * 1e12),
             "stage_load_ff": significant(load),
         },
         "devices": {},
     }
+    # NAND2 stage: the nmos stack's fall and the pmos rise, each against the inverter's law
+    nmos, pmos = measured["sg13_hv_nmos"], measured["sg13_hv_pmos"]
+    nand_load = (FANOUT * (nmos["gate_capacitance_ff_per_um"] * CHAIN_WN_UM
+                           + pmos["gate_capacitance_ff_per_um"] * CHAIN_WP_UM)
+                 + nmos["drain_capacitance_ff_per_um"] * 2 * CHAIN_WN_UM
+                 + 2 * pmos["drain_capacitance_ff_per_um"] * CHAIN_WP_UM)
+    inverter = {"fall": chain["fall_delay_s"] / load, "rise": chain["rise_delay_s"] / load}
+    entry["nand2"] = {"stage_load_ff": significant(nand_load)}
+    for switching in NAND_INPUTS:
+        found = results[(corner.name, f"nand {switching}")]
+        entry["nand2"][switching] = {
+            "fall_t50_ps": significant(found["fall_delay_s"] * 1e12),
+            "rise_t50_ps": significant(found["rise_delay_s"] * 1e12),
+            "fall_factor": significant(found["fall_delay_s"] / nand_load / inverter["fall"]),
+            "rise_factor": significant(found["rise_delay_s"] / nand_load / inverter["rise"]),
+        }
     for device in devices:
         edge, width = edges[device]
         t50 = chain[f"{edge}_delay_s"]
         constants = {"delay_edge": edge,
-                     "delay_resistance_ohm_um": significant(t50 * width / (math.log(2) * load * 1e-15))}
+                     "delay_resistance_ohm_um": significant(t50 * width / (math.log(2) * load * 1e-15)),
+                     "step_delay_resistance_ohm_um": significant(step[f"{edge}_delay_s"] * width
+                                                                 / (math.log(2) * load * 1e-15))}
         constants.update({name: significant(value) for name, value in measured[device].items()})
         entry["devices"][device] = constants
     return entry

@@ -6,7 +6,9 @@ import sys
 
 from . import characterise as characterisation
 from .cells.rowcell import CellError
+from .sizer import SizerError, Sizer, tables, write_sizes
 from .sizing import SizesError
+from .spec import SpecError, load_spec
 from .tech import KitError
 from .tile import TileError, compile_tile
 
@@ -14,6 +16,10 @@ from .tile import TileError, compile_tile
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="argsizer", description="Burst-buffer compiler for SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
+
+    size_parser = commands.add_parser("size", help="size the periphery from a specification file")
+    size_parser.add_argument("--spec", required=True, help="specification file (TOML), such as specs/hub16x8.toml")
+    size_parser.add_argument("--out", default="sizes.json", help="sizes file to write (JSON)")
 
     compile_parser = commands.add_parser("compile", help="write the netlists, layout scripts and Makefile of a tile")
     compile_parser.add_argument("--words", type=int, required=True)
@@ -36,6 +42,8 @@ def main(argv=None):
     characterise_parser.add_argument("--kit", default="ihp-sg13g2")
 
     arguments = parser.parse_args(argv)
+    if arguments.command == "size":
+        return run_size(arguments)
     if arguments.command == "characterise":
         return run_characterise(arguments)
     if arguments.command == "compile":
@@ -46,6 +54,20 @@ def main(argv=None):
             print(f"argsizer: error: {error}", file=sys.stderr)
             return 2
         print(f"argsizer: wrote {arguments.out} ({tile.words} words x {tile.bits} bits)")
+    return 0
+
+
+def run_size(arguments):
+    """Size, then write the sizes file whole; a one-line error and exit 2 on any failure."""
+    try:
+        spec = load_spec(arguments.spec)
+        document = Sizer(spec, report=lambda line: print(f"argsizer: {line}")).run()
+        write_sizes(document, arguments.out)
+    except (SpecError, SizerError, SizesError, OSError) as error:
+        print(f"argsizer: error: {error}", file=sys.stderr)
+        return 2
+    print(tables(document))
+    print(f"argsizer: wrote {arguments.out} in {document['passes']} passes")
     return 0
 
 

@@ -796,6 +796,7 @@ def compile_tile(words, bits, sizes, out, kit="ihp-sg13g2", name=None):
     cells = load_sizes(sizes)
     tile = Tile(name, words, bits, cells)
     files = tile.files(Path(sizes).name)
+    files["sizes.json"] = Path(sizes).read_text()
 
     # Write beside the target, then swap it in whole
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -122,7 +122,9 @@ Findings of the design review
        50 fF: it predicts 0.78 to 0.93 of the simulated 95 % settling for
        both edges and every neighbour move, and t95/t50 of 2.29 and 2.60
        against 2.08 and 2.75 simulated, where one RC gives 4.32. The sizer
-       and the sizer bench are not built yet. Pending rows
+       sizes the precharge and write-driver widths by this law
+       (tests/test_sizer.py, test_settle_width_is_the_least_that_meets_the_budget).
+       The sizer bench is not in ``signoff run`` yet. Pending rows
        hub16x8:spec:sizer_*.
    * - 9
      - Under a layout fault only nets labelled in the top cell can be probed,
@@ -139,7 +141,8 @@ Findings of the sizer review
 ----------------------------
 
 The sizer plan had a review of its own, with five findings. The sizer is
-being built, so most of its covering runs do not exist yet.
+built; its bench is not yet in ``signoff run``, so the covering runs on
+the extracted tiles do not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -158,21 +161,39 @@ being built, so most of its covering runs do not exist yet.
        chain, per edge and corner.
      - tests/test_characterise.py: at tt a step-driven stage gives 0.663
        (fall) and 0.688 (rise) of the chain stage, and an equal-width chain
-       is 0.826 and 1.189 of ln 2 R C. The chain test from the CLK port is
-       not built yet.
+       is 0.826 and 1.189 of ln 2 R C. The sizer takes both resistances:
+       a stage's own RC from the step-driven one, and a weight of its input
+       edge that makes a stage of the chain give the chain's delay
+       (tests/test_sizer.py,
+       test_a_stage_inside_the_characterisation_chain_gives_its_delay).
+       tests/test_sizer_spice.py holds both edges of both word-line chains
+       of the sized tile, from the CLK port, within 0.67 to 1.5 of ngspice
+       at tt. The sizer rows on the extracted tiles are pending.
    * - 11
      - The wl_driver_twentieth patch slows the word-line fall 5.8 times, not
        20, and the stored 1 hardly moves.
      - high
      - The sizer predicts the patched fall and stored level; the fault stays
        a listed miss unless a clean and a patched run at ss show a catch.
-     - Not built yet. Pending row unbuilt:fault:wl_driver_twentieth.
+     - The sizer predicts the fall and the stored 1 with a twentieth of
+       the final write stage at each corner (sizer notes); at ss the fall
+       is predicted 14 times slower and the word line still under 10 %
+       before WBL moves. tests/test_sizer.py checks that the final stage
+       keeps its 6.0 um and that the twentieth falls more than five times
+       slower. The fault entry and its runs are not built yet. Pending row
+       unbuilt:fault:wl_driver_twentieth.
    * - 12
      - The word-line delay was to start at the low-phase net, which nothing
        sizes and which carries about 62 fF.
      - medium
      - The chain starts at the CLK port, and both edges are named.
-     - Not built yet: the sizer bench. Pending rows hub16x8:spec:sizer_*.
+     - The sizer's chain starts at the CLK port and counts the window net
+       with its 16 NAND inputs and its wire (tests/test_sizer.py,
+       test_word_line_chain_by_hand_for_each_edge, and
+       tests/test_sizer_spice.py for both edges against ngspice). The
+       sizer bench deck measures both edges from the CLK port
+       (tests/test_sizer_bench.py); it is not in ``signoff run`` yet.
+       Pending rows hub16x8:spec:sizer_*.
    * - 13
      - Bit-line coupling to a neighbour moving the other way stretches
        settling 1.30 to 1.44 times.
@@ -181,8 +202,12 @@ being built, so most of its covering runs do not exist yet.
        twice for an opposing neighbour.
      - tests/test_settling_spice.py: without its coupling the law predicts
        0.65 to 0.66 of the settling with an opposing neighbour, outside
-       the test's band of 0.75 to 1.33. The ratios on the tiles need the
-       sizer bench, not built yet.
+       the test's band of 0.75 to 1.33. The sizer splits each bit line's
+       wire into ground and coupling to the other bit lines and counts the
+       coupling twice (tests/test_sizer.py,
+       test_opposite_neighbours_settle_slowest). The sizer bench deck sets
+       the neighbours moving the other way (tests/test_sizer_bench.py);
+       the ratios on the tiles need it in ``signoff run``.
    * - 14
      - Rounding the stage count can make the word line inverting.
      - medium
@@ -190,7 +215,11 @@ being built, so most of its covering runs do not exist yet.
        N + 2.
      - tests/test_effort.py: the count just below and just above the
        boundaries of 2 against 4 and 4 against 6 stages, and the review's
-       NAND3 case, where log4 rounds to an even count.
+       NAND3 case, where log4 rounds to an even count. The sizer counts the
+       word-line stages with it; tests/test_sizer.py,
+       test_the_write_chain_takes_two_more_stages_only_where_effort_asks,
+       gives the write driver its two taper inverters only for a final
+       stage ten times wider, and always an even count from the window.
 
 Findings of the review of the lean tile and the floorplan
 ---------------------------------------------------------

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-HAND_SIZES = ROOT / "specs" / "hand_sizes.json"
+HAND_SIZES = ROOT / "tests" / "cases" / "hand_sizes.json"
 
 
 def build(out, words=16, bits=8, sizes=HAND_SIZES):
@@ -27,6 +27,19 @@ def build(out, words=16, bits=8, sizes=HAND_SIZES):
 @pytest.fixture(scope="session")
 def hub16x8(tmp_path_factory):
     return build(tmp_path_factory.mktemp("first") / "hub16x8")
+
+
+@pytest.fixture(scope="session")
+def sized_hub16x8(tmp_path_factory):
+    """hub16x8 sized from its specification once per session: the sizes document and its path."""
+    import json
+
+    from argsizer.cli import main
+
+    out = tmp_path_factory.mktemp("sized") / "sizes.json"
+    print("sizing hub16x8 from specs/hub16x8.toml")
+    assert main(["size", "--spec", str(ROOT / "specs" / "hub16x8.toml"), "--out", str(out)]) == 0
+    return json.loads(out.read_text()), out
 
 
 def run_on_stand_in(deck, folder, stand_in, vdd, period_ns=None, extra=""):

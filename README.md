@@ -2,7 +2,7 @@
 
 argsizer builds small burst buffers for the 3.3 V always-on domain of SG13G2 sensor hubs. A buffer is a ring-pointer FIFO of three-transistor gain cells: the hub powers it, fills it, drains it and powers it off. argsizer sizes the periphery from equations, writes one SPICE subcircuit and one klayout.db script per leaf cell, tiles them into one layout with make, and proves its numbers in ngspice.
 
-The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, and its column periphery with gated clocks, with ports CLK, WE, RE, RST, D[7:0], Q[7:0], VDD and VSS. The row band (array and pointers) sits above a column band (column head and column cells), about 19,400 um2 in all (floorplan notes). The wake logic, the sizer and the views follow. signoff/pending lists every part that is not built or not met yet.
+The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, and its column periphery with gated clocks, with ports CLK, WE, RE, RST, D[7:0], Q[7:0], VDD and VSS. The row band (array and pointers) sits above a column band (column head and column cells), sized by `argsizer size` from specs/hub16x8.toml (sizer notes). The wake logic, the sizer's proof on the extracted tiles and the views follow. signoff/pending lists every part that is not built or not met yet.
 
 ## Set-up
 
@@ -28,15 +28,16 @@ Both commands first install the package and its Python dependencies into build/v
 ## Building one tile by hand
 
 ```
-build/venv/bin/argsizer compile --words 16 --bits 8 --sizes specs/hand_sizes.json --out build/hub16x8
+build/venv/bin/argsizer size --spec specs/hub16x8.toml --out build/sizes/hub16x8.json
+build/venv/bin/argsizer compile --words 16 --bits 8 --sizes build/sizes/hub16x8.json --out build/hub16x8
 make -C build/hub16x8 PYTHON=$PWD/build/venv/bin/python
 ```
 
-compile writes the leaf netlists and layout scripts, the tile netlist hub16x8.spice, the tiler tile.py, footprints.json and a Makefile. make draws each leaf cell and then the tile, build/hub16x8/hub16x8.gds. Nothing under build/ is committed.
+size draws the tile in memory, measures its loads and sizes its cells until no size moves, about a minute; it prints the sizes and the predicted delays, edges and energy at each corner, and writes them to the sizes file. compile writes the leaf netlists and layout scripts, the tile netlist hub16x8.spice, the tiler tile.py, footprints.json, floorplan.json, a copy of the sizes file as sizes.json and a Makefile. make draws each leaf cell and then the tile, build/hub16x8/hub16x8.gds. `make all` runs the three steps. Nothing under build/ is committed. compile also takes a hand-set sizes file, such as tests/cases/hand_sizes.json.
 
 ## Specification files
 
-A specification file, such as specs/hub16x8.toml, holds what the sizer sizes a tile for. argsizer.spec reads it and checks every key. The `argsizer size` command that will use it is not built yet.
+A specification file, such as specs/hub16x8.toml, holds what `argsizer size` sizes a tile for. argsizer.spec reads it and checks every key.
 
 | Key | Unit | Meaning |
 |---|---|---|
@@ -79,7 +80,7 @@ Four scripts report on a tile or a run's files. Each stops with a message and a 
 | `python3 -m argsizer.netcap NETLIST --nets 'WBL*' --dq` | An extracted netlist | Wiring capacitance of named nets, and the largest D-to-Q coupling |
 | `python3 -m argsizer.energy NETLIST benches/activity_hub16x8.toml` | An extracted netlist and an activity table | Energy of an idle, a write and a read cycle, estimated by part |
 | `python3 -m argsizer.runstats RUN_FOLDER` | A signoff run folder, run again with `rusage all` | Transistors, Newton iterations, time points and CPU seconds |
-| `python3 -m argsizer.loads --words 16 --bits 8 --sizes specs/hand_sizes.json --nets 'WWL*'` | The tile's drawn geometry, built in memory | Wiring by layer and wiring capacitance of named nets, from the kit's extraction rules |
+| `python3 -m argsizer.loads --words 16 --bits 8 --sizes tests/cases/hand_sizes.json --nets 'WWL*'` | The tile's drawn geometry, built in memory | Wiring by layer and wiring capacitance of named nets, from the kit's extraction rules |
 
 ## Device constants
 
@@ -90,9 +91,9 @@ The sizer's device and wire constants live in argsizer/data/device_constants.jso
 | Path | Contents |
 |---|---|
 | argsizer/ | The Python package; argsizer/cells/ holds one module per leaf cell, argsizer/data/ the generated device constants |
-| specs/ | Specification files for the sizer, and sizes files; hand_sizes.json stands in until the sizer exists |
+| specs/ | Specification files for the sizer |
 | benches/ | ngspice decks with a title line, run by `signoff sim` and `signoff run` |
 | signoff/ | hub16x8.toml, the locked limits files and the pending list |
-| tests/ | pytest; tests/cases/ holds the inputs the tests use |
+| tests/ | pytest; tests/cases/ holds the inputs the tests use, among them the hand-set sizes of the first tiles |
 | doc/ | Design notes, the design-review table and the datasheets |
 | .ci/run | Installs, tests, builds every design and signs each off |

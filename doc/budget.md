@@ -23,7 +23,7 @@ Each count is of the extracted tile of `signoff run signoff/hub16x8.toml` (pex, 
 | Column head | 1 | 30 | 94 (three gates, read register, windows) | 96 |
 | Tile | | 2,468 | 1,870 | 1,872 |
 
-The budget is 1,900. The write driver is now a NAND2 and a final stage of two 3.0 um devices per polarity, the taper that logical effort gives for its load, so the final stage keeps a legal twentieth (design review, findings 5 and 18).
+The sized tile that `make all` builds from specs/hub16x8.toml (sizer notes) has 1,876, counted in the extracted netlist of a `signoff run` of its build: the sizer draws the window inverter's and the pointer clock buffer's nmos of each head as two fingers. The budget is 1,900. The write driver is now a NAND2 and a final stage of two 3.0 um devices per polarity, the taper that logical effort gives for its load, so the final stage keeps a legal twentieth (design review, findings 5 and 18).
 
 ## Runs of one sign-off
 
@@ -103,13 +103,13 @@ The first release adds the rows, faults and tile that signoff/pending lists as n
 | wake | 3 | 300 s | two wakes, 5 writes, 3 reads and two read-backs, about 30 cycles | 900 |
 | retention and the 1 ms stretch row | 6 | 200 s | writes and reads of both polarities, about 20 cycles, and a hold stepped at 1 us or more | 1,200 |
 | leakage | 1 | 50 s | EN low, static | 50 |
-| sizer | 3 | 200 s | a few cycles of both edges, precharge and settling | 600 |
+| sizer | 3 | 70 s | the sizer bench deck on the sized tile's schematic at tt took 61 to 72 s of CPU (tests/sizer_harness.py); the extracted tile will take more | 210 |
 | hub8x8, pattern and sizer | 6 | 120 s | about 1,000 transistors and 19 cycles | 720 |
-| Total | 77 | | | 16,508 |
+| Total | 77 | | | 16,118 |
 
 On eight cores, with eight runs at a time, that is about 34 min of simulation, and about 38 min of `.ci/run` with the tests and the builds, within the first release's 50 min if the estimates hold. Runs of eight at a time take longer each than runs alone (324 s against 294 s in the `.ci/run` of commit 481179a), so the margin is smaller than it looks.
 
-A two-core CI does not fit. The same 16,508 CPU seconds on two cores are 138 min of simulation, over twice the 60 min that CI may take, and no lever is known that brings it there without easing a row (design review, findings 6 and 17).
+A two-core CI does not fit. The same 16,118 CPU seconds on two cores are 134 min of simulation, over twice the 60 min that CI may take, and no lever is known that brings it there without easing a row (design review, findings 6 and 17).
 
 ## Energy by kind of cycle
 

@@ -8,7 +8,7 @@ The sizer predicts delays, settling and leakage from a small set of constants pe
 build/venv/bin/argsizer characterise --out argsizer/data/device_constants.json
 ```
 
-The command makes six ngspice runs per corner, each in its own folder under build/characterise with the kit's .spiceinit and `set num_threads=1`, through spicelib with PDK=ihp-sg13g2 and cornerMOShv.lib. It prints one line per run. The whole set of 18 runs takes 7 to 8 s on one worker and about 2 s with one worker per core on an 8-core machine.
+The command makes nine ngspice runs per corner, each in its own folder under build/characterise with the kit's .spiceinit and `set num_threads=1`, through spicelib with PDK=ihp-sg13g2 and cornerMOShv.lib. It prints one line per run. The whole set of 27 runs took 22 s on one worker (`--jobs 1`, on a loaded machine) and about 4 s with one worker per core on an 8-core machine.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -38,6 +38,7 @@ Every device is drawn 1 um wide with ng = 1, nmos at L = 0.45 um and pmos at L =
 | Constant | Definition |
 |---|---|
 | Delay resistance | R·W = t50·W / (ln 2 · C_load) on the third stage of a fan-out-of-four chain, driven by the stage before it. Fall for the nmos, rise for the pmos. C_load = 4 (Cg_n Wn + Cg_p Wp) + Cd_n Wn + Cd_p Wp |
+| Step-driven delay resistance | The same, with an ideal 1 ps step in place of the stage before |
 | Gate capacitance | Gate charge over a full swing divided by VDD and W, with drain, source and bulk at the source rail |
 | Drain capacitance | Drain charge over a full swing divided by VDD and W, device off, the kit's default drain area for one finger |
 | Saturation current | \|Id\| / W at \|Vgs\| = \|Vds\| = VDD |
@@ -49,7 +50,9 @@ Every device is drawn 1 um wide with ng = 1, nmos at L = 0.45 um and pmos at L =
 
 The chain's unit inverter is Wn = 1 um and Wp = 2 um, and its stages grow by four (1, 4, 16, 64, 256 times the unit). To predict a chain delay you use the same load law as the definition: t50 = ln 2 · (R·W / W) · C_load. The gate-drain Miller charge of a switching stage is not in C_load, so the resistance carries it.
 
-A stage driven by an ideal step is much faster than the same stage inside the chain (design review, finding 10). At tt the step-driven stage gives 0.663 of the in-chain fall delay and 0.688 of the rise (test_a_step_driven_stage_is_faster_than_the_same_stage_in_the_chain).
+A stage driven by an ideal step is much faster than the same stage inside the chain (design review, finding 10). At tt the step-driven stage gives 0.663 of the in-chain fall delay and 0.688 of the rise (test_a_step_driven_stage_is_faster_than_the_same_stage_in_the_chain). The sizer takes the step-driven resistance for a stage's own RC and the difference for the part of the delay that its input edge adds (sizer notes).
+
+Two more runs per corner put a NAND2 of the same drive as the chain's stage in its place: each nmos twice the inverter's, in series, each pmos as wide as the inverter's, one input from the stage before and the other at VDD. Its t50 per fF of its own load, over the inverter stage's, is the NAND2 factor of that edge. The top input's nmos has its drain on the output, the bottom input's its source on VSS.
 
 ## Results
 
@@ -58,6 +61,7 @@ sg13_hv_nmos:
 | Constant | tt | ss | ff |
 |---|---|---|---|
 | Delay resistance, fall (ohm um) | 7496 | 10950 | 5302 |
+| Step-driven delay resistance, fall (ohm um) | 4969 | 6639 | 3854 |
 | Gate capacitance (fF/um) | 2.320 | 2.191 | 2.455 |
 | Drain capacitance (fF/um) | 0.614 | 0.642 | 0.588 |
 | Saturation current (uA/um) | 532.7 | 359.8 | 752.8 |
@@ -85,6 +89,7 @@ sg13_hv_pmos:
 | Constant | tt | ss | ff |
 |---|---|---|---|
 | Delay resistance, rise (ohm um) | 16971 | 24482 | 11858 |
+| Step-driven delay resistance, rise (ohm um) | 11675 | 17130 | 8011 |
 | Gate capacitance (fF/um) | 1.804 | 1.704 | 1.911 |
 | Drain capacitance (fF/um) | 0.448 | 0.475 | 0.424 |
 | Saturation current (uA/um) | 251.3 | 153.5 | 399.8 |
@@ -99,6 +104,15 @@ The measured chain stage:
 | Fall t50 (ps) | 131.0 | 182.1 | 97.5 |
 | Rise t50 (ps) | 148.3 | 203.5 | 109.1 |
 | Load per unit stage (fF) | 25.22 | 23.99 | 26.54 |
+
+NAND2 factors, t50 per fF over the inverter stage's:
+
+| Input, edge | tt | ss | ff |
+|---|---|---|---|
+| top, fall | 0.808 | 0.842 | 0.768 |
+| top, rise | 1.122 | 1.104 | 1.144 |
+| bottom, fall | 0.761 | 0.806 | 0.724 |
+| bottom, rise | 1.254 | 1.243 | 1.269 |
 
 ## Wire capacitance
 
@@ -120,7 +134,7 @@ Metal widths and all spacings come from RULES in argsizer/tech.py. The poly widt
 
 Magic also lets a close neighbour shield part of a wire's fringe to ground. The ground figure leaves that out, so for a wire between two neighbours at drawn spacing it is an upper bound.
 
-The same section gives, for each pair of layers where one crosses the other, defaultoverlap (aF/um² of overlap) and defaultsideoverlap (aF/um of one layer's edge over the other), and the side halo of 8 um beyond which Magic couples no facing edges. These go into the crossings and sidehalo_um entries of the wires section. `python3 -m argsizer.loads` adds them up over the drawn shapes of a net, as Magic counts them, to give the net's wiring capacitance from the geometry before any extraction: the area, fringe, sidewall, overlap and edge terms of argsizer/loads.py. On hub16x8 at the hand sizes its figures came to 1.000 to 1.011 times Magic's extraction for every word line, bit line, pointer clock, window, column clock and two pointer outputs, 61 nets in all (`python3 -m argsizer.loads --words 16 --bits 8 --sizes specs/hand_sizes.json --nets ... --extracted build/signoff/hub16x8/netlists/hub16x8.spice`, on the netlist of `signoff run --only drawn`). The remaining excess is metal over diffusion, which the model counts over the substrate and Magic books to the diffusion's net.
+The same section gives, for each pair of layers where one crosses the other, defaultoverlap (aF/um² of overlap) and defaultsideoverlap (aF/um of one layer's edge over the other), and the side halo of 8 um beyond which Magic couples no facing edges. These go into the crossings and sidehalo_um entries of the wires section. `python3 -m argsizer.loads` adds them up over the drawn shapes of a net, as Magic counts them, to give the net's wiring capacitance from the geometry before any extraction: the area, fringe, sidewall, overlap and edge terms of argsizer/loads.py. On hub16x8 at the hand sizes its figures came to 1.000 to 1.011 times Magic's extraction for every word line, bit line, pointer clock, window, column clock and two pointer outputs, 61 nets in all (`python3 -m argsizer.loads --words 16 --bits 8 --sizes tests/cases/hand_sizes.json --nets ... --extracted build/signoff/hub16x8/netlists/hub16x8.spice`, on the netlist of `signoff run --only drawn`). The remaining excess is metal over diffusion, which the model counts over the substrate and Magic books to the diffusion's net.
 
 ## Tests
 

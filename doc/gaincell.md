@@ -16,7 +16,7 @@ These are the cell's ports. In the tile, WWL and RWL are driven by the word-line
 
 ## Sizes
 
-The sizes come from specs/hand_sizes.json until the sizer exists.
+The sizes come from `argsizer size` (sizer notes); the hand-set sizes of the first tiles are kept as a test case in tests/cases/hand_sizes.json.
 
 | Device | W (um) | L (um) | Why |
 |---|---|---|---|

@@ -46,7 +46,7 @@ The latch of the clock gate already carries the next cycle's enable while CLK is
 
 ### Word-line drivers
 
-Word line k is P(k) and WIN, where P(k) is the output of flip-flop k. Each driver is a NAND2 and one inverter. The write driver's final inverter is two devices of 3.0 um per polarity, 6.0 um in all, so that a twentieth of it is a legal device (design review, findings 5 and 18); where its sizes name a taper, two inverters stand between the NAND and the final stage. Sizes come from specs/hand_sizes.json. The pointers were first built with a write driver of a NAND2, three inverters and a final stage of 20 fingers of 0.30 um; the figures below of the layout and the budget are from that tile.
+Word line k is P(k) and WIN, where P(k) is the output of flip-flop k. Each driver is a NAND2 and one inverter. The write driver's final inverter is two devices of 3.0 um per polarity, 6.0 um in all, so that a twentieth of it is a legal device (design review, findings 5 and 18); where its sizes name a taper, two inverters stand between the NAND and the final stage. Sizes come from `argsizer size` (sizer notes). The pointers were first built with a write driver of a NAND2, three inverters and a final stage of 20 fingers of 0.30 um; the figures below of the layout and the budget are from that tile.
 
 | Driver | NAND2 n / p (um) | Inverter 1 | Inverter 2 | Final stage n / p |
 |---|---|---|---|---|
