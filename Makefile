@@ -7,6 +7,11 @@ ARGSIZER := $(abspath $(VENV))/bin/argsizer
 HAND_SIZES := tests/cases/hand_sizes.json
 DESIGNS := hub16x8
 
+# Import the package from this tree, not from wherever the venv's editable
+# install points: signoff plants each fault in a copy of the project, and
+# the copy must run its own patched sources
+export PYTHONPATH := $(CURDIR)
+
 all: $(DESIGNS)
 
 # Install the package and its test tools into a project venv
@@ -15,10 +20,13 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-# Size each tile from its specification, compile it, then run its leaf
-# scripts and tiler
-hub16x8: $(VENV)/installed
-	$(ARGSIZER) size --spec specs/hub16x8.toml --out build/sizes/hub16x8.json
+# Size each tile from its specification
+SIZER_SOURCES := $(wildcard argsizer/*.py argsizer/cells/*.py argsizer/data/*.json)
+build/sizes/%.json: specs/%.toml $(VENV)/installed $(SIZER_SOURCES)
+	$(ARGSIZER) size --spec $< --out $@
+
+# Compile each tile from its sizes, then run its leaf scripts and tiler
+hub16x8: build/sizes/hub16x8.json
 	$(ARGSIZER) compile --words 16 --bits 8 --sizes build/sizes/hub16x8.json --out build/hub16x8
 	$(MAKE) -C build/hub16x8 PYTHON=$(PYTHON)
 

@@ -124,8 +124,9 @@ Findings of the design review
        against 2.08 and 2.75 simulated, where one RC gives 4.32. The sizer
        sizes the precharge and write-driver widths by this law
        (tests/test_sizer.py, test_settle_width_is_the_least_that_meets_the_budget).
-       The sizer bench is not in ``signoff run`` yet. Pending rows
-       hub16x8:spec:sizer_*.
+       The sizer bench's precharge and write-settle ratios on the extracted
+       hub16x8 are 0.76 to 0.78 and 1.07 to 1.14 at tt, ss and ff (sizer
+       notes), judged in ``signoff run``.
    * - 9
      - Under a layout fault only nets labelled in the top cell can be probed,
        so a probe of an inner node voids the run.
@@ -140,9 +141,9 @@ Findings of the design review
 Findings of the sizer review
 ----------------------------
 
-The sizer plan had a review of its own, with five findings. The sizer is
-built; its bench is not yet in ``signoff run``, so the covering runs on
-the extracted tiles do not exist yet.
+The sizer plan had a review of its own, with five findings. The sizer and
+its bench are built, and ``signoff run`` judges the sizer rows of
+hub16x8.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +169,9 @@ the extracted tiles do not exist yet.
        test_a_stage_inside_the_characterisation_chain_gives_its_delay).
        tests/test_sizer_spice.py holds both edges of both word-line chains
        of the sized tile, from the CLK port, within 0.67 to 1.5 of ngspice
-       at tt. The sizer rows on the extracted tiles are pending.
+       at tt. The sizer rows of ``signoff run`` on the extracted hub16x8:
+       1.19 to 1.37 for the word lines and 1.20 to 1.22 for the pointer
+       clock at tt, ss and ff (sizer notes).
    * - 11
      - The wl_driver_twentieth patch slows the word-line fall 5.8 times, not
        20, and the stored 1 hardly moves.
@@ -180,8 +183,10 @@ the extracted tiles do not exist yet.
        is predicted 14 times slower and the word line still under 10 %
        before WBL moves. tests/test_sizer.py checks that the final stage
        keeps its 6.0 um and that the twentieth falls more than five times
-       slower. The fault entry and its runs are not built yet. Pending row
-       unbuilt:fault:wl_driver_twentieth.
+       slower. The fault entry is in signoff/hub16x8.toml. A clean and a
+       patched ``signoff sim`` of the write bench at ss kept 1.948 and
+       1.952 V, with falls of 101 and 299 ps, so the fault escapes, a
+       listed miss in signoff/pending (sizer notes).
    * - 12
      - The word-line delay was to start at the low-phase net, which nothing
        sizes and which carries about 62 fF.
@@ -192,8 +197,8 @@ the extracted tiles do not exist yet.
        test_word_line_chain_by_hand_for_each_edge, and
        tests/test_sizer_spice.py for both edges against ngspice). The
        sizer bench deck measures both edges from the CLK port
-       (tests/test_sizer_bench.py); it is not in ``signoff run`` yet.
-       Pending rows hub16x8:spec:sizer_*.
+       (tests/test_sizer_bench.py), and ``signoff run`` judges its ratios
+       in the sizer rows.
    * - 13
      - Bit-line coupling to a neighbour moving the other way stretches
        settling 1.30 to 1.44 times.
@@ -206,8 +211,8 @@ the extracted tiles do not exist yet.
        wire into ground and coupling to the other bit lines and counts the
        coupling twice (tests/test_sizer.py,
        test_opposite_neighbours_settle_slowest). The sizer bench deck sets
-       the neighbours moving the other way (tests/test_sizer_bench.py);
-       the ratios on the tiles need it in ``signoff run``.
+       the neighbours moving the other way (tests/test_sizer_bench.py), and
+       its precharge and write-settle ratios are judged in ``signoff run``.
    * - 14
      - Rounding the stage count can make the word line inverting.
      - medium

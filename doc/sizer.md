@@ -115,9 +115,59 @@ The shorter write transistor gives the higher stored 1 and the smaller cell. The
 
 Two predictions can be held against the write bench, which signoff runs. The stored 1 is predicted at 2.371, 2.038 and 2.711 V, 1.05 to 1.06 times the bench's level, which sits below the pass level by the word line's fall through the write transistor's gate. The write hold margin is predicted at 2.26, 3.23 and 1.61 ns, 1.28 to 1.52 times the bench's: the prediction runs to WBL at 50 %, the bench to its first move.
 
-## What is not proved
+## Proof on the extracted tile
 
-The sizer bench, which divides each prediction by its value on the extracted tile at each corner, is the next work item, and the five sizer rows stay in signoff/pending until it runs in `signoff run`. Until then one check stands in: tests/test_sizer_spice.py runs the sizer bench deck (benches/sizer.sp) on the sized tile's schematic at tt. The sizer's wire loads of the two window nets and of word lines WWL1 and RWL1 are added as capacitors, and the leaf cells' own wires are left out of the prediction too, since the harness can only load tile nets. It holds both edges of both word-line chains within 0.67 to 1.5:
+The sizer bench (benches/sizer.sp) measures each proved quantity on the extracted tile at each corner: both word-line edges from the CLK port for word 1, the pointer clock at CLKPW, the precharge of RBL3 from PCHB falling to 95 % of VDD, and WBL3 from its driver's gate to within 5 % of 0 V, in the same high phase, with the neighbouring bit lines moving the other way (design review, finding 13). Its post script (benches/sizer_post.py) divides the sizes file's prediction at that corner by each measurement and prints the five row figures, the worse of the two edges for each word line, as a factor either way. The figures below come from `signoff sim signoff/hub16x8.toml sizer --corner C` at tt, ss and ff, on the extracted tile of a `signoff run --only drawn` of this page's commit; `signoff run` judges the same figures in the sizer rows.
+
+| hub16x8 | Corner | Predicted, ps | Simulated, ps | Ratio |
+|---|---|---|---|---|
+| WWL rise after CLK falls | tt | 725.2 | 611.2 | 1.187 |
+| WWL rise after CLK falls | ss | 1040 | 855.7 | 1.215 |
+| WWL rise after CLK falls | ff | 516.5 | 446.47 | 1.157 |
+| WWL fall after CLK rises | tt | 770.8 | 565.16 | 1.364 |
+| WWL fall after CLK rises | ss | 1075 | 783.53 | 1.372 |
+| WWL fall after CLK rises | ff | 563.8 | 419.98 | 1.342 |
+| RWL rise after CLK falls | tt | 687.1 | 595.14 | 1.155 |
+| RWL rise after CLK falls | ss | 980 | 836.16 | 1.172 |
+| RWL rise after CLK falls | ff | 491.8 | 432.7 | 1.137 |
+| RWL fall after CLK rises | tt | 791.1 | 655.44 | 1.207 |
+| RWL fall after CLK rises | ss | 1106.6 | 912.73 | 1.212 |
+| RWL fall after CLK rises | ff | 578.4 | 484.24 | 1.194 |
+| CLK to CLKPW | tt | 583.1 | 483.76 | 1.205 |
+| CLK to CLKPW | ss | 820.8 | 674.29 | 1.217 |
+| CLK to CLKPW | ff | 419.2 | 350.18 | 1.197 |
+| RBL precharge to 95 % | tt | 1529.4 | 2019 | 0.758 |
+| RBL precharge to 95 % | ss | 2356.31 | 3023.9 | 0.779 |
+| RBL precharge to 95 % | ff | 1007.59 | 1327.1 | 0.759 |
+| WBL to within 5 % of 0 V | tt | 688.38 | 619.38 | 1.111 |
+| WBL to within 5 % of 0 V | ss | 934.25 | 877.04 | 1.065 |
+| WBL to within 5 % of 0 V | ff | 517.3 | 455.3 | 1.136 |
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| sizer.wwl_delay_ratio | 1.3639 | 1.3720 | 1.3424 |
+| sizer.rwl_delay_ratio | 1.2070 | 1.2124 | 1.1945 |
+| sizer.clock_delay_ratio | 1.2054 | 1.2173 | 1.1971 |
+| sizer.precharge_ratio | 0.7575 | 0.7792 | 0.7592 |
+| sizer.write_settle_ratio | 1.1114 | 1.0652 | 1.1362 |
+
+Every ratio lies inside 0.67 to 1.5. The write word line's fall is the closest to its bound, at 1.34 to 1.37. Its leaf cells' own wires, 8 to 12 fF each on the window and clock-gate nodes and 7 fF inside the driver, add 100 to 140 ps to the prediction; the extracted tile has those capacitances (the extraction gives 11.8, 8.0 and 7.1 fF), but the simulated fall is no slower than on the schematic without them, since most of each is coupling. The precharge is the only one simulated slower than predicted: PCHB comes from the column head with its own edge, and falls about 80 ps before the read word line is off, so the precharge first fights the read cell.
+
+## Planted fault
+
+wl_driver_twentieth (tests/faults/wl_driver_twentieth.patch) leaves one device of a twentieth of the final write stage per polarity, 0.30 um, in netlist and layout. The patched copy is compiled from the clean tile's sizes, so that only that stage changes. The write and sizer benches were run at ss with `signoff sim` on a clean and a patched build:
+
+| At ss | Clean | Patched | Sizer, clean and patched |
+|---|---|---|---|
+| WWL1 fall, 10-90 % (ps) | 101 | 299 | 54, 769 |
+| Lowest stored 1 (V) | 1.948 | 1.952 | 2.038, 2.038 |
+| Write hold margin (ns) | 2.51 | 2.15 | 3.23, 2.86 |
+
+The patched word line falls three times slower, not twenty, as design review finding 11 found on a stand-in, and it is still under 10 % long before WBL moves, so the stored 1 keeps its level and the row does not fail. The sizer predicted the escape; it overpredicts both falls, the patched one 2.6 times, because it loads the word line with the full gate capacitance of the write transistors (below). The fault entry stays, and its miss is listed in signoff/pending. The load, the pulse and the hold margin were not changed to catch it.
+
+## Chains in the tests
+
+The tests hold the word-line chains against ngspice without an extraction: tests/test_sizer_spice.py runs the sizer bench deck (benches/sizer.sp) on the sized tile's schematic at tt. The sizer's wire loads of the two window nets and of word lines WWL1 and RWL1 are added as capacitors, and the leaf cells' own wires are left out of the prediction too, since the harness can only load tile nets. It holds both edges of both word-line chains within 0.67 to 1.5:
 
 | Word line 1 at tt | Predicted, ps | ngspice, ps | Ratio |
 |---|---|---|---|
@@ -126,6 +176,8 @@ The sizer bench, which divides each prediction by its value on the extracted til
 | RWL rise after CLK falls | 549.1 | 545.9 | 1.006 |
 | RWL fall after CLK rises | 592.1 | 622.3 | 0.952 |
 
-The leaf cells' own wires on the window and clock-gate nodes are 5 to 12 fF each, and add about 100 ps to each chain in the prediction.
+The leaf cells' own wires on the window and clock-gate nodes are 5 to 12 fF each, and add 100 to 140 ps to each chain in the prediction.
 
-The read delay, the sense trip, the flip-flop's clock-to-output and the write hold are estimates that no run compares yet. The predicted 10-90 % edges of the read word line are about twice what ngspice shows on the sized tile: the cell transistors' gates load the word line less than the full gate capacitance of the characterisation, which is measured with source and drain at the source rail.
+## What is not proved
+
+The read delay, the sense trip and the flip-flop's clock-to-output are estimates that no run compares yet. The predicted 10-90 % edges of the read word line are about twice what ngspice shows on the sized tile: the cell transistors' gates load the word line less than the full gate capacitance of the characterisation, which is measured with source and drain at the source rail.
