@@ -243,32 +243,38 @@ def test_edge_that_never_comes_voids_the_run(tmp_path, net):
 
 # The deck on the hand-set tile
 
+# Loads of the four runs on the hand-set tile: clean, a wire on WWL1, and RBL3's 20 fF to WBL3 or to VSS
+LOADS = {"clean": [], "wwl1": [("WWL1", "VSS", 50)], "coupled": [("WBL3", "RBL3", 20)],
+         "grounded": [("RBL3", "VSS", 20)]}
+
+
 @pytest.fixture(scope="module")
-def clean_tt(tmp_path_factory):
-    return run_sizer_bench(HAND_SIZES, tmp_path_factory.mktemp("sizer_clean"))
+def runs(tmp_path_factory):
+    """The four runs at once, each in its own folder on one thread."""
+    folder = tmp_path_factory.mktemp("sizer_runs")
+    with ThreadPoolExecutor(len(LOADS)) as pool:
+        found = pool.map(lambda name: run_sizer_bench(HAND_SIZES, folder / name, wires=LOADS[name]), LOADS)
+        return dict(zip(LOADS, found))
 
 
 @needs_ngspice
-def test_spice_every_figure_is_plausible(clean_tt):
+def test_spice_every_figure_is_plausible(runs):
     # Check that every edge comes within the phase that it starts in
     for name in FIGURES:
-        print(f"{name} = {clean_tt[name]:.1f}")
-        assert 0 < clean_tt[name] < HIGH_PHASE_PS
+        print(f"{name} = {runs['clean'][name]:.1f}")
+        assert 0 < runs["clean"][name] < HIGH_PHASE_PS
 
 
 @needs_ngspice
-def test_spice_wire_on_wwl1_slows_its_rise(clean_tt, tmp_path):
-    loaded = run_sizer_bench(HAND_SIZES, tmp_path, wires=[("WWL1", "VSS", 50)])
-    print(f"wwl_rise_ps {clean_tt['wwl_rise_ps']:.1f} clean, {loaded['wwl_rise_ps']:.1f} with 50 fF on WWL1")
-    assert loaded["wwl_rise_ps"] > clean_tt["wwl_rise_ps"]
+def test_spice_wire_on_wwl1_slows_its_rise(runs):
+    clean, loaded = runs["clean"], runs["wwl1"]
+    print(f"wwl_rise_ps {clean['wwl_rise_ps']:.1f} clean, {loaded['wwl_rise_ps']:.1f} with 50 fF on WWL1")
+    assert loaded["wwl_rise_ps"] > clean["wwl_rise_ps"]
 
 
 @needs_ngspice
-def test_spice_opposing_neighbour_slows_precharge(tmp_path):
-    # Run both loads at once, each in its own folder on one thread
-    with ThreadPoolExecutor(2) as pool:
-        coupled, grounded = pool.map(lambda name, wire: run_sizer_bench(HAND_SIZES, tmp_path / name, wires=[wire]),
-                                     ["coupled", "grounded"], [("WBL3", "RBL3", 20), ("RBL3", "VSS", 20)])
+def test_spice_opposing_neighbour_slows_precharge(runs):
+    coupled, grounded = runs["coupled"], runs["grounded"]
     print(f"precharge_ps {coupled['precharge_ps']:.1f} with 20 fF to WBL3, "
           f"{grounded['precharge_ps']:.1f} with 20 fF to VSS")
     assert coupled["precharge_ps"] > grounded["precharge_ps"]
