@@ -61,6 +61,36 @@ signoff sim signoff/hub16x8.toml pattern --corner tt --samples 0  # the 32-acces
 
 The write bench writes 16 words and prints write.stored_one_v, write.stored_zero_v and write.hold_margin_ns. The pattern bench writes 16 words and reads them back on the Q ports, and prints pattern.bit_errors and pattern.energy_pj. Both hand their data to a post script in benches/, which computes the figures. benches/pattern.sp is generated: edit the table in benches/make_pattern.py and run `python3 benches/make_pattern.py`.
 
+You run the benches yourself on a design's netlist with `argsizer bench`, and its whole sign-off with `argsizer signoff`:
+
+```
+build/venv/bin/argsizer bench build/hub16x8 --short --corners tt,ss,ff --mc 40 --seed 7
+build/venv/bin/argsizer signoff build/hub16x8
+```
+
+bench runs the benches of signoff/hub16x8.toml through spicelib and ngspice on the schematic netlist build/hub16x8/hub16x8.spice, or with `--extracted` on build/signoff/hub16x8/netlists/hub16x8.spice, which `signoff run` extracted. Each run has its own folder under build/bench/hub16x8, holding the kit's .spiceinit with `set num_threads=1`, and the runs share the cores. A line is printed as each run ends, such as `bench: run 3/12 write tt sample 0 ... 41 s`. A table per bench follows, and the figures are written to build/bench/hub16x8.csv, one row per run with its bench, corner, sample and seed. bench reads no limit and prints no pass or fail, since only `signoff run` judges the specification.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--benches` | every [[bench]] | Benches of the configuration, by name |
+| `--corners` | every [[corner]] | Corners of the included limits file, by name |
+| `--mc N` | 0 | Mismatch samples at each corner, run after the nominal run (sample 0) |
+| `--seed S` | 1 | Sample n runs with `.option seed=S+n` |
+| `--short` | off | Runs the short forms that sign-off runs |
+| `--extracted` | off | Runs the extracted netlist in place of the schematic one |
+| `--csv`, `--work` | build/bench/NAME.csv, build/bench/NAME | The CSV and the folder of the run folders |
+| `--jobs` | one per core | ngspice runs at a time |
+
+A run deck is laid out in signoff's order. The deck's title line comes first, then cornerMOShv.lib at the corner's process (section mos_tt, mos_ss or mos_ff), `.option seed` with the configuration's [spice] options, the temperature, vdd and the netlist. The deck's body follows without its comments, .end, models or own copies of the netlist's cells. The corner's parameters are appended once more, since the last .param wins in ngspice 45. Only the hv models are loaded, where signoff loads every corner library of the kit, so a deck for lv devices, resistors or capacitors does not run here. With `--extracted`, a probe of an inner net such as v(xdut.xcell_0_0.sn) is renamed v(xdut.xcell_0_0_sn), as signoff renames it. A post script runs after its deck from the project's root, with SIGNOFF_DIR naming the run folder.
+
+A figure is every `name = number` line that a deck and its post script print, and is named BENCH.NAME in the CSV. Where a deck prints a name more than once, such as the pointer bench's level, the table keeps the last value and a note says so. A missing folder or netlist, an unknown corner or bench, an ngspice error, a failed measure, a garbled figure or a failed post script stops bench with a message and exit status 2, and no CSV is written.
+
+Mismatch is switched on by the model section. The mos_tt_mismatch, mos_ss_mismatch and mos_ff_mismatch sections of cornerMOShv.lib include sg13g2_moshv_mod_mismatch.lib, whose devices draw threshold, mobility, width and length with agauss while their parameter mm_ok is 1, its default there. ngspice seeds agauss from `.option seed`, as signoff does, so the same seed gives the same figures. A sample of bench is not the sample of the same number in `signoff run`, which numbers its seeds in its own way.
+
+A deck gets a long form with a comment line such as `* long: hold_us=1000`. Without `--short` its parameters are appended after the deck's own, so they win, and the CSV's form column says long. No deck in benches/ has one today, so `--short` changes nothing yet.
+
+`argsizer signoff build/hub16x8` runs `signoff run signoff/hub16x8.toml` from the project's root, the folder that holds signoff/. Its output, last line and exit status are passed through unchanged.
+
 ## Studies
 
 Benches that no row judges are studies. You run them by hand, and the design notes in doc/ record their figures with the command that made them.
