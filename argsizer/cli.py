@@ -56,7 +56,8 @@ def main(argv=None):
     bench_parser.add_argument("--corners", help="corners of the limits file to run (default: all)")
     bench_parser.add_argument("--mc", type=int, default=0, help="mismatch samples at each corner (default: 0)")
     bench_parser.add_argument("--seed", type=int, default=1,
-                              help="sample N runs with ngspice seed SEED + N; the nominal run is sample 0")
+                              help="sample N runs with ngspice seed SEED + N, 1 or more; the nominal run is "
+                                   "sample 0 (default: 1)")
     bench_parser.add_argument("--short", action="store_true",
                               help="run the short forms that sign-off runs; without it a deck with a "
                                    "'* long: NAME=VALUE' line runs with those parameters. No deck has one today, "
@@ -155,6 +156,7 @@ def run_bench(arguments):
               f"{', '.join(bench.name for bench in chosen)} at {', '.join(corner.name for corner in corners)}, "
               f"{arguments.mc} mismatch sample{'s' * (arguments.mc != 1)} from seed {arguments.seed}, "
               f"{arguments.jobs} at a time")
+        csv.unlink(missing_ok=True)
         rows, notes = benches.run_all(design, runs, decks, work, arguments.jobs,
                                       report=lambda line: print(line, flush=True))
         benches.write_csv(rows, csv)

@@ -98,6 +98,27 @@ def test_same_seed_gives_same_figures(project):
     assert shifted.loc[0, "delay.rise_ps"] == rise[0]
 
 
+def test_samples_draw_as_signoff_draws(project):
+    """A run at ngspice seed N draws the mismatch of signoff's run at the same seed, which it labels sample N."""
+    with open(project / "signoff" / "pair.limits.toml", "a") as limits:
+        limits.write('\n[[spec]]\nname = "rise_mismatch"\nfigure = "delay.rise_ps"\nmax = 1000\nsamples = 2\n'
+                     'corners = ["tt"]\nreason = "samples at the typical corner"\nunit = "ps"\n')
+    print("signoff sim on the pair, nominal and 2 samples at tt")
+    done = subprocess.run(["signoff", "sim", "signoff/pair.toml", "delay", "--schematic", "--corner", "tt", "-j", "1"],
+                          cwd=project, capture_output=True, text=True)
+    print(done.stdout[-600:], done.stderr[-600:])
+    assert done.returncode == 0
+    signoff = pandas.read_csv(project / "build" / "signoff" / "pair.sim.delay" / "spec" / "values.csv")
+    sampled = dict(zip(signoff["where"], signoff["value"]))
+
+    status, table = run_bench(project, "--benches", "delay", "--corners", "tt", "--short", "--mc", "1", "--seed", "1",
+                              "--jobs", "1")
+    assert status == 0
+    assert table.loc[1, "seed"] == 2
+    assert table.loc[1, "delay.rise_ps"] == sampled["tt sample 2"]
+    assert table.loc[0, "delay.rise_ps"] == sampled["tt"]
+
+
 def test_no_samples_runs_nominal_only(project):
     status, table = run_bench(project, "--benches", "threshold", "--mc", "0", "--jobs", "1")
     assert status == 0
@@ -199,7 +220,36 @@ def test_garbled_configuration_fails(project, capsys):
     assert "not TOML" in capsys.readouterr().err
 
 
+def test_missing_deck_fails(project, capsys):
+    with open(project / "signoff" / "pair.toml", "a") as configuration:
+        configuration.write('\n[[bench]]\nname = "lost"\ndeck = "benches/lost.sp"\n')
+    assert main(["bench", str(project / "pair"), "--benches", "lost"]) != 0
+    assert "lost.sp: No such file or directory" in capsys.readouterr().err
+
+
+def test_missing_limits_file_fails(project, capsys):
+    (project / "signoff" / "pair.limits.toml").unlink()
+    assert main(["bench", str(project / "pair")]) != 0
+    assert "the included file signoff/pair.limits.toml does not exist" in capsys.readouterr().err
+
+
+def test_garbled_corner_fails(project, capsys):
+    limits = project / "signoff" / "pair.limits.toml"
+    limits.write_text(limits.read_text().replace("vdd = 2.97", 'vdd = "low"'))
+    assert main(["bench", str(project / "pair")]) != 0
+    assert "corner ss is garbled" in capsys.readouterr().err
+
+
+def test_corner_without_model_section_fails(project, capsys):
+    limits = project / "signoff" / "pair.limits.toml"
+    limits.write_text(limits.read_text().replace('process = "ff"', 'process = "xx"'))
+    assert main(["bench", str(project / "pair"), "--corners", "ff", "--jobs", "1"]) != 0
+    assert "no section mos_xx for corner ff" in capsys.readouterr().err
+
+
 def test_failed_ngspice_run_stops_the_bench(project, capsys):
+    status, table = run_bench(project, "--benches", "threshold", "--corners", "tt", "--jobs", "1")
+    assert status == 0 and len(table) == 1
     add_bench(project, "broken", BROKEN_DECK)
     status, table = run_bench(project, "--benches", "broken,threshold", "--corners", "tt", "--jobs", "1")
     err = capsys.readouterr().err

@@ -23,6 +23,6 @@ temp = -40
 [[spec]]
 name = "rise"
 figure = "delay.rise_ps"
-max = 100
+max = 1000
 unit = "ps"
 about = "IN rising to OUT rising, each at half the supply"

@@ -81,11 +81,11 @@ bench runs the benches of signoff/hub16x8.toml through spicelib and ngspice on t
 | `--csv`, `--work` | build/bench/NAME.csv, build/bench/NAME | The CSV and the folder of the run folders |
 | `--jobs` | one per core | ngspice runs at a time |
 
-A run deck is laid out in signoff's order. The deck's title line comes first, then cornerMOShv.lib at the corner's process (section mos_tt, mos_ss or mos_ff), `.option seed` with the configuration's [spice] options, the temperature, vdd and the netlist. The deck's body follows without its comments, .end, models or own copies of the netlist's cells. The corner's parameters are appended once more, since the last .param wins in ngspice 45. Only the hv models are loaded, where signoff loads every corner library of the kit, so a deck for lv devices, resistors or capacitors does not run here. With `--extracted`, a probe of an inner net such as v(xdut.xcell_0_0.sn) is renamed v(xdut.xcell_0_0_sn), as signoff renames it. A post script runs after its deck from the project's root, with SIGNOFF_DIR naming the run folder.
+A run deck is laid out in signoff's order. The deck's title line comes first, then cornerMOShv.lib at the corner's process (section mos_tt, mos_ss or mos_ff), `.option seed` with the configuration's [spice] options, the temperature, vdd and the netlist. The deck's body follows without its comments, .end, models or own copies of the netlist's cells. The supply vdd and the corner's parameters are appended once more, since the last .param wins in ngspice 45. Only the hv models are loaded, where signoff loads every corner library of the kit, so a deck for lv devices, resistors or capacitors does not run here. With `--extracted`, a probe of an inner net such as v(xdut.xcell_0_0.sn) is renamed v(xdut.xcell_0_0_sn), as signoff renames it. A post script runs after its deck from the project's root, with SIGNOFF_DIR naming the run folder.
 
-A figure is every `name = number` line that a deck and its post script print, and is named BENCH.NAME in the CSV. Where a deck prints a name more than once, such as the pointer bench's level, the table keeps the last value and a note says so. A missing folder or netlist, an unknown corner or bench, an ngspice error, a failed measure, a garbled figure or a failed post script stops bench with a message and exit status 2, and no CSV is written.
+A figure is every `name = number` line that a deck and its post script print, and is named BENCH.NAME in the CSV. Where a deck prints a name more than once, such as the pointer bench's level, the table keeps the last value and a note says so. A missing folder or netlist, an unknown corner or bench, an ngspice error, a failed measure, a garbled figure or a failed post script stops bench with a message and exit status 2. The CSV of an earlier run is removed before the first run, so a stopped bench leaves none.
 
-Mismatch is switched on by the model section. The mos_tt_mismatch, mos_ss_mismatch and mos_ff_mismatch sections of cornerMOShv.lib include sg13g2_moshv_mod_mismatch.lib, whose devices draw threshold, mobility, width and length with agauss while their parameter mm_ok is 1, its default there. ngspice seeds agauss from `.option seed`, as signoff does, so the same seed gives the same figures. A sample of bench is not the sample of the same number in `signoff run`, which numbers its seeds in its own way.
+Mismatch is switched on by the model section. The mos_tt_mismatch, mos_ss_mismatch and mos_ff_mismatch sections of cornerMOShv.lib include sg13g2_moshv_mod_mismatch.lib, whose devices draw threshold, mobility, width and length with agauss while their parameter mm_ok is 1, its default there. ngspice seeds agauss from `.option seed`, as signoff does, so the same seed gives the same figures. A run at seed N draws the mismatch that signoff draws at seed N, which `signoff run` labels sample N under its default `--seed 0`, so `--seed 1 --mc 40` gives signoff's samples 2 to 41. A test checks this on the two-inverter case design in tests/cases/bench_project. ngspice skips `.option seed=0` with a warning and then seeds itself, so `--seed` must be 1 or more.
 
 A deck gets a long form with a comment line such as `* long: hold_us=1000`. Without `--short` its parameters are appended after the deck's own, so they win, and the CSV's form column says long. No deck in benches/ has one today, so `--short` changes nothing yet.
 
