@@ -439,8 +439,11 @@ def run_all(design, runs, decks, work, jobs, report=print):
         raise BenchError("ngspice was not found, so nothing can be run")
     check_sections({run.corner for run in runs}, any(run.sample for run in runs), kit_root)
 
-    # Set the kit for every ngspice run, which inherits this environment
+    # Set the kit for every ngspice run, which inherits this environment.
+    # signoff points SPICE_USERINIT_DIR at its own .spiceinit, so drop it
+    # and let ngspice take the one in the run folder.
     os.environ["PDK"] = KIT
+    os.environ.pop("SPICE_USERINIT_DIR", None)
 
     def one(run):
         started = time.monotonic()
