@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(abspath $(VENV))/bin/python
 ARGSIZER := $(abspath $(VENV))/bin/argsizer
 HAND_SIZES := tests/cases/hand_sizes.json
-DESIGNS := hub16x8
+DESIGNS := hub16x8 hub8x8
 
 all: $(DESIGNS)
 
@@ -21,6 +21,15 @@ hub16x8: $(VENV)/installed
 	$(ARGSIZER) size --spec specs/hub16x8.toml --out build/sizes/hub16x8.json
 	$(ARGSIZER) compile --words 16 --bits 8 --sizes build/sizes/hub16x8.json --out build/hub16x8
 	$(MAKE) -C build/hub16x8 PYTHON=$(PYTHON)
+
+# hub8x8 takes its pattern deck and its copy of the sizer deck from its own
+# netlist, since the committed decks are those of hub16x8
+hub8x8: $(VENV)/installed
+	$(ARGSIZER) size --spec specs/hub8x8.toml --out build/sizes/hub8x8.json
+	$(ARGSIZER) compile --words 8 --bits 8 --sizes build/sizes/hub8x8.json --out build/hub8x8
+	$(MAKE) -C build/hub8x8 PYTHON=$(PYTHON)
+	$(PYTHON3) benches/make_pattern.py --tile build/hub8x8
+	$(PYTHON3) benches/deck_for_tile.py benches/sizer.sp --tile build/hub8x8
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -v
@@ -45,6 +54,7 @@ race: hub16x8
 
 signoff: all
 	signoff run signoff/hub16x8.toml
+	signoff run signoff/hub8x8.toml
 
 # Drawn checks of the layout size cases and of hub8x8, each with a
 # configuration written into its build folder

@@ -91,10 +91,10 @@ def write_wrdata(path, columns, stop, garble=None, damage=("e-", "e-x")):
     print(f"wrote a {path.name} of {len(times)} time points and {len(columns)} vectors")
 
 
-def run_post(post, folder):
+def run_post(post, folder, arguments=()):
     """Run a post script on a run folder as signoff does; return the result and its figures."""
-    result = subprocess.run([sys.executable, str(post.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True,
-                            env=os.environ | {"SIGNOFF_DIR": str(folder)})
+    result = subprocess.run([sys.executable, str(post.relative_to(ROOT)), *map(str, arguments)], cwd=ROOT,
+                            capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
     print(f"{post.stem} exit {result.returncode}", figures, result.stderr.strip())
     return result, figures

@@ -2,18 +2,18 @@
 
 argsizer builds small burst buffers for the 3.3 V always-on domain of SG13G2 sensor hubs. A buffer is a ring-pointer FIFO of three-transistor gain cells: the hub powers it, fills it, drains it and powers it off. argsizer sizes the periphery from equations, writes one SPICE subcircuit and one klayout.db script per leaf cell, tiles them into one layout with make, and proves its numbers in ngspice.
 
-The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, and its column periphery with gated clocks, with ports CLK, WE, RE, RST, D[7:0], Q[7:0], VDD and VSS. The row band (array and pointers) sits above a column band (column head and column cells), sized by `argsizer size` from specs/hub16x8.toml (sizer notes). The wake logic, the sizer's proof on the extracted tiles and the views follow. signoff/pending lists every part that is not built or not met yet.
+The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, and its column periphery with gated clocks, with ports CLK, WE, RE, RST, D[7:0], Q[7:0], VDD and VSS. The row band (array and pointers) sits above a column band (column head and column cells), sized by `argsizer size` from specs/hub16x8.toml (sizer notes). hub8x8, 8 words of 8 bits, is built from specs/hub8x8.toml by the same sizer and generators as the second tile of the sizer proof, and signed off beside hub16x8. The wake logic, the sizer's proof on the extracted tiles and the views follow. signoff/pending lists every part that is not built or not met yet.
 
 ## Set-up
 
 On a fresh machine, from the repository's root:
 
 ```
-make signoff      # builds hub16x8 from source and runs signoff run on it
+make signoff      # builds hub16x8 and hub8x8 from source and runs signoff run on each
 make test         # passes the tests
 ```
 
-Both commands first install the package and its Python dependencies into build/venv. A whole sign-off of hub16x8 runs 49 simulations of the extracted tile; doc/budget.md gives its time on eight cores.
+Both commands first install the package and its Python dependencies into build/venv. A whole sign-off of hub16x8 runs 49 simulations of the extracted tile and that of hub8x8 three more; doc/budget.md gives their time on eight cores.
 
 ## Tools you need
 
@@ -33,7 +33,7 @@ build/venv/bin/argsizer compile --words 16 --bits 8 --sizes build/sizes/hub16x8.
 make -C build/hub16x8 PYTHON=$PWD/build/venv/bin/python
 ```
 
-size draws the tile in memory, measures its loads and sizes its cells until no size moves, about a minute; it prints the sizes and the predicted delays, edges and energy at each corner, and writes them to the sizes file. compile writes the leaf netlists and layout scripts, the tile netlist hub16x8.spice, the tiler tile.py, footprints.json, floorplan.json, a copy of the sizes file as sizes.json and a Makefile. make draws each leaf cell and then the tile, build/hub16x8/hub16x8.gds. `make all` runs the three steps. Nothing under build/ is committed. compile also takes a hand-set sizes file, such as tests/cases/hand_sizes.json.
+size draws the tile in memory, measures its loads and sizes its cells until no size moves, about a minute; it prints the sizes and the predicted delays, edges and energy at each corner, and writes them to the sizes file. compile writes the leaf netlists and layout scripts, the tile netlist hub16x8.spice, the tiler tile.py, footprints.json, floorplan.json, a copy of the sizes file as sizes.json and a Makefile. make draws each leaf cell and then the tile, build/hub16x8/hub16x8.gds. `make all` runs the three steps for hub16x8 and for hub8x8, and then writes hub8x8's own bench decks (Benches). Nothing under build/ is committed. compile also takes a hand-set sizes file, such as tests/cases/hand_sizes.json.
 
 ## Specification files
 
@@ -60,6 +60,15 @@ signoff sim signoff/hub16x8.toml pattern --corner tt --samples 0  # the 32-acces
 ```
 
 The write bench writes 16 words and prints write.stored_one_v, write.stored_zero_v and write.hold_margin_ns. The pattern bench writes 16 words and reads them back on the Q ports, and prints pattern.bit_errors and pattern.energy_pj. Both hand their data to a post script in benches/, which computes the figures. benches/pattern.sp is generated: edit the table in benches/make_pattern.py and run `python3 benches/make_pattern.py`.
+
+The committed decks instantiate hub16x8. For another tile, `make all` writes its decks into its build folder from its netlist. signoff/hub8x8.toml runs the pattern deck from there, and the sizer deck once its post script is written (signoff/pending):
+
+```
+python3 benches/make_pattern.py --tile build/hub8x8                # build/hub8x8/pattern.sp, for the tile's 8 words
+python3 benches/deck_for_tile.py benches/sizer.sp --tile build/hub8x8  # build/hub8x8/sizer.sp, on hub8x8
+```
+
+make_pattern.py reads the tile's name and word count from build/hub8x8/hub8x8.spice. Its pattern for n words writes word 1, idles one edge, writes words 2 to n-1 and 0, and reads them back the same way, with 0x01 in word 0 and 0x80 in word n-1. The post script takes the same folder (`pattern_post.py --tile build/hub8x8`) and divides the energy by n. deck_for_tile.py changes only the Xdut line, and refuses a tile without every net and instance that the deck probes.
 
 ## Studies
 
@@ -93,7 +102,7 @@ The sizer's device and wire constants live in argsizer/data/device_constants.jso
 | argsizer/ | The Python package; argsizer/cells/ holds one module per leaf cell, argsizer/data/ the generated device constants |
 | specs/ | Specification files for the sizer |
 | benches/ | ngspice decks with a title line, run by `signoff sim` and `signoff run` |
-| signoff/ | hub16x8.toml, the locked limits files and the pending list |
+| signoff/ | hub16x8.toml, hub8x8.toml, the locked limits files and the pending list |
 | tests/ | pytest; tests/cases/ holds the inputs the tests use, among them the hand-set sizes of the first tiles |
 | doc/ | Design notes, the design-review table and the datasheets |
 | .ci/run | Installs, tests, builds every design and signs each off |

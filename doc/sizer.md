@@ -1,10 +1,12 @@
 # Sizer
 
-`argsizer size` gives the tool its name. It reads a specification file and writes a sizes file: the size of every device of every cell, and at each corner the loads, delays, edges and energy behind the sizes. `argsizer compile` builds the tile from that file, and copies it into the build folder as sizes.json. `make all` runs both for hub16x8:
+`argsizer size` gives the tool its name. It reads a specification file and writes a sizes file: the size of every device of every cell, and at each corner the loads, delays, edges and energy behind the sizes. `argsizer compile` builds the tile from that file, and copies it into the build folder as sizes.json. `make all` runs both for hub16x8 and for hub8x8, the second tile of the proof:
 
 ```
 build/venv/bin/argsizer size --spec specs/hub16x8.toml --out build/sizes/hub16x8.json
 build/venv/bin/argsizer compile --words 16 --bits 8 --sizes build/sizes/hub16x8.json --out build/hub16x8
+build/venv/bin/argsizer size --spec specs/hub8x8.toml --out build/sizes/hub8x8.json
+build/venv/bin/argsizer compile --words 8 --bits 8 --sizes build/sizes/hub8x8.json --out build/hub8x8
 ```
 
 The hand-set sizes of the first tiles stay as a test case, tests/cases/hand_sizes.json.
@@ -47,27 +49,29 @@ Widths are on a 50 nm step. A stage is one device per polarity, or two fingers w
 
 ## Sizes
 
-Printed by `argsizer size --spec specs/hub16x8.toml` on this page's sources; the hand-set size is beside it.
+Printed by `argsizer size --spec specs/hub16x8.toml` and `--spec specs/hub8x8.toml` on this page's sources; the hand-set size is beside them.
 
-| Cell | Device | Sized W x L (um) | Hand-set W x L (um) |
-|---|---|---|---|
-| gaincell | mw | 0.30 x 0.60 | 0.30 x 1.00 |
-| tspc | m9 | 2.50 x 0.40 | 1.50 x 0.40 |
-| tspc | m10 | 1.15 x 0.45 | 0.60 x 0.45 |
-| wwl_driver | nand_n, nand_p | 2.05, 2.30 | 2.00, 1.00 |
-| wwl_driver | final_n, final_p | 2 x 3.00, 2 x 3.00 | 2 x 3.00, 2 x 3.00 |
-| rwl_driver | nand_n, nand_p | 0.65, 0.70 | 1.00, 1.00 |
-| rwl_driver | final_n, final_p | 0.75, 1.70 | 1.50, 3.00 |
-| pointer_head | clock_inv_n, clock_inv_p | 1.00, 2.25 | 1.00, 2.00 |
-| pointer_head | window_nand_n, window_nand_p | 2.85, 3.20 | 2.00, 2.00 |
-| pointer_head | window_n, window_p | 2 x 3.55, 2 x 4.60 | 4.00, 2 x 4.00 |
-| pointer_head | gate_n, gate_p | 2.00, 2.25 | 2.00, 2.00 |
-| pointer_head | clock_n, clock_p | 2 x 4.05, 2 x 4.60 | 4.00, 2 x 4.00 |
-| column | precharge_p | 0.75 | 2.00 |
-| column | write_n, write_p | 0.35, 0.90 | 1.00, 2.00 |
-| column | sense_p | 1.70 | 1.50 |
+| Cell | Device | hub16x8 W x L (um) | hub8x8 W x L (um) | Hand-set W x L (um) |
+|---|---|---|---|---|
+| gaincell | mw | 0.30 x 0.60 | 0.30 x 0.60 | 0.30 x 1.00 |
+| tspc | m9 | 2.50 x 0.40 | 2.45 x 0.40 | 1.50 x 0.40 |
+| tspc | m10 | 1.15 x 0.45 | 1.10 x 0.45 | 0.60 x 0.45 |
+| wwl_driver | nand_n, nand_p | 2.05, 2.30 | 1.70, 1.90 | 2.00, 1.00 |
+| wwl_driver | final_n, final_p | 2 x 3.00, 2 x 3.00 | 2 x 3.00, 2 x 3.00 | 2 x 3.00, 2 x 3.00 |
+| rwl_driver | nand_n, nand_p | 0.65, 0.70 | 0.50, 0.55 | 1.00, 1.00 |
+| rwl_driver | final_n, final_p | 0.75, 1.70 | 0.65, 1.40 | 1.50, 3.00 |
+| pointer_head | clock_inv_n, clock_inv_p | 1.00, 2.25 | 1.00, 2.25 | 1.00, 2.00 |
+| pointer_head | window_nand_n, window_nand_p | 2.85, 3.20 | 1.40, 1.60 | 2.00, 2.00 |
+| pointer_head | window_n, window_p | 2 x 3.55, 2 x 4.60 | 2.80, 2 x 3.15 | 4.00, 2 x 4.00 |
+| pointer_head | gate_n, gate_p | 2.00, 2.25 | 2.00, 2.25 | 2.00, 2.00 |
+| pointer_head | clock_n, clock_p | 2 x 4.05, 2 x 4.60 | 2 x 3.00, 2 x 4.60 | 4.00, 2 x 4.00 |
+| column | precharge_p | 0.75 | 0.60 | 2.00 |
+| column | write_n, write_p | 0.35, 0.90 | 0.30, 0.70 | 1.00, 2.00 |
+| column | sense_p | 1.70 | 1.70 | 1.50 |
 
 The stage efforts came out at 5.0 for both word-line chains (logical effort alone gives 3.6 and 2.9), 8 for the flip-flop's output and 7.7 for the pointer clock buffer, where logical effort would draw four stages and the head draws two.
+
+hub8x8 takes four passes, the last with no device moved. Its window and pointer clock nets carry half the gates and wire, so the heads come out narrower. Its bit lines are shorter, so the precharge and write drivers do too.
 
 ## Predictions
 
@@ -115,9 +119,21 @@ The shorter write transistor gives the higher stored 1 and the smaller cell. The
 
 Two predictions can be held against the write bench, which signoff runs. The stored 1 is predicted at 2.371, 2.038 and 2.711 V, 1.05 to 1.06 times the bench's level, which sits below the pass level by the word line's fall through the write transistor's gate. The write hold margin is predicted at 2.26, 3.23 and 1.61 ns, 1.28 to 1.52 times the bench's: the prediction runs to WBL at 50 %, the bench to its first move.
 
+hub8x8 was built by `make all` from specs/hub8x8.toml and run through `signoff run signoff/hub8x8.toml -j 3` on the tree of the commit that added it (budget notes). drc, lvs and pex passed, and the pattern row was met. Its limits hold the pattern row and the five sizer rows only, so its energy is printed and judges nothing.
+
+| Figure | hub8x8, sized |
+|---|---|
+| Bits read wrong, tt, ss, ff | 0 |
+| Energy per word written and read, tt, ss, ff (pJ) | 41.24, 32.33, 51.65 |
+| Area (um2) | 13,647 |
+| Devices | 1,250 |
+| Largest D-to-Q coupling (fF) | 0.068, D[0] to Q[0] |
+
+The area is 13,647 um2 against 14,334 hand-set (floorplan notes). The coupling is `python3 -m argsizer.netcap` on the run's extracted netlist.
+
 ## What is not proved
 
-The sizer bench, which divides each prediction by its value on the extracted tile at each corner, is the next work item, and the five sizer rows stay in signoff/pending until it runs in `signoff run`. Until then one check stands in: tests/test_sizer_spice.py runs the sizer bench deck (benches/sizer.sp) on the sized tile's schematic at tt. The sizer's wire loads of the two window nets and of word lines WWL1 and RWL1 are added as capacitors, and the leaf cells' own wires are left out of the prediction too, since the harness can only load tile nets. It holds both edges of both word-line chains within 0.67 to 1.5:
+The sizer bench, which divides each prediction by its value on the extracted tile at each corner, is the next work item, and the five sizer rows of each tile stay in signoff/pending until it runs in `signoff run`. hub8x8's rows will run build/hub8x8/sizer.sp, a copy of benches/sizer.sp that `make all` writes with its Xdut line on hub8x8. `signoff sim` of that copy on hub8x8's schematic at tt printed all eleven figures. Until then one check stands in: tests/test_sizer_spice.py runs the sizer bench deck (benches/sizer.sp) on the sized tile's schematic at tt. The sizer's wire loads of the two window nets and of word lines WWL1 and RWL1 are added as capacitors, and the leaf cells' own wires are left out of the prediction too, since the harness can only load tile nets. It holds both edges of both word-line chains within 0.67 to 1.5:
 
 | Word line 1 at tt | Predicted, ps | ngspice, ps | Ratio |
 |---|---|---|---|
