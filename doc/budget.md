@@ -1,6 +1,6 @@
 # Budget
 
-This page records what one sign-off of hub16x8 costs: the devices of the extracted tile, the work of each bench's run, the time of the whole `.ci/run`, and what the first release will add. The plan's Budgets section sets the targets, and design-review findings 6 and 17 explain them. Three tiles are compared:
+This page records what one sign-off of hub16x8 and hub8x8 costs: the devices of the extracted tile, the work of each bench's run, the time of the whole `.ci/run`, and what the first release will add. The plan's Budgets section sets the targets, and design-review findings 6 and 17 explain them. Three tiles are compared:
 
 | Tile | Commit | What it is |
 |---|---|---|
@@ -29,6 +29,8 @@ The sized tile that `make all` builds from specs/hub16x8.toml (sizer notes) has 
 
 One `signoff run` of hub16x8 holds 49 simulations: the write bench at tt, ss and ff, and the pattern bench at tt, ss and ff, at the same three corners for the 100 MHz row, and in 40 mismatch samples at tt. The idle study is not part of it.
 
+One CI sign-off now also runs `signoff run signoff/hub8x8.toml`, which holds three: the pattern bench at tt, ss and ff, on the deck written for hub8x8's 8 words. A CI sign-off therefore holds 52 simulations. The sizer bench will add three runs for each tile once its post script is written.
+
 Each row below is `python3 -m argsizer.runstats` on the tt run folder of the named `signoff run` or `signoff sim`, which runs the deck again with `rusage all`. Device evaluations are transistors times Newton iterations. A profile of the tower's pattern run (perf, 20 s of samples) put about 70 % of its time in the PSP model, so a run's cost follows them. The first three pattern runs were made together on the otherwise idle eight-core machine, so their CPU seconds compare. The band's runs with trtol = 10 and its write run were made alone, one after the other; the run with reltol = 2e-3 as well is ngspice's own `rusage all` on the folder of the `.ci/run` of commit 481179a, with three other runs going, and its line gives only the accepted points. The tower's and lean tower's write and idle runs were made with other runs going; CPU seconds moved by up to 4 % between two such runs of one deck.
 
 | Bench | Runs | Tile | Transistors | Newton iterations | Accepted and rejected time points | Device evaluations, M | CPU s |
@@ -43,6 +45,9 @@ Each row below is `python3 -m argsizer.runstats` on the tt run folder of the nam
 | | | Band | 1,872 | 9,489 | 1,792 and 404 | 17.8 | 210 |
 | idle study | 0 | Tower | 2,468 | 6,302 | 1,191 and 247 | 15.6 | 148 |
 | | | Lean tower | 1,870 | 4,290 | 987 and 158 | 8.0 | 91 |
+| pattern, hub8x8 | 3 | hub8x8, sized | 1,250 | 7,556 | 1,399 and 179 | 9.4 | 76 |
+
+The hub8x8 row is runstats on the tt folder of the `signoff run signoff/hub8x8.toml -j 3` on the tree of commit 4fb23c6. Its 8-word pattern has 20 edges where hub16x8's has 36. The ss and ff folders of the same run took 7,376 and 7,742 Newton iterations and 77 and 98 s of CPU. The three were run one after the other with the test suite and other helpers' runs going.
 
 The pattern run's target is 25 M device evaluations. The band needs 24.5 M with the pattern bench's tolerances of today, 32.3 M with the defaults. Gating removed the idle edges' work, but the pattern has only three idle edges in its 35, and the 1 ns step limit (below) keeps at least one time point a nanosecond in the quiet part of each cycle. The band's shorter lines and smaller coupling took 8 % of the Newton iterations off the lean tower's.
 
@@ -89,6 +94,8 @@ The `signoff run` of the lean tower and of the band were made at the same time o
 
 Nothing else ran on the machine during the first; a helper's short builds and tests ran during part of the second. Both ended with every row met that the tower met. The target of 35 min is met by the second. The tower took 68.7 min. Eight runs at a time need seven rounds for 49 runs, and the last round holds one run, so a few minutes of the sign-off wait on a single run.
 
+The `signoff run signoff/hub8x8.toml -j 3` on the tree of commit 4fb23c6 took 117 s: drc, lvs and pex took 10 to 11 s side by side, and the spec check with its three pattern runs 115 s. `.ci/run` signs the configurations off one after the other, so hub8x8 adds about two minutes to it, and its build in `make all` about a minute more (sizing hub8x8 took 40 s).
+
 ## First release
 
 The first release adds the rows, faults and tile that signoff/pending lists as not built. Each bench not built yet is estimated from the band's pattern run by its length and device count.
@@ -104,12 +111,13 @@ The first release adds the rows, faults and tile that signoff/pending lists as n
 | retention and the 1 ms stretch row | 6 | 200 s | writes and reads of both polarities, about 20 cycles, and a hold stepped at 1 us or more | 1,200 |
 | leakage | 1 | 50 s | EN low, static | 50 |
 | sizer | 3 | 70 s | the sizer bench deck on the sized tile's schematic at tt took 61 to 72 s of CPU (tests/sizer_harness.py); the extracted tile will take more | 210 |
-| hub8x8, pattern and sizer | 6 | 120 s | about 1,000 transistors and 19 cycles | 720 |
-| Total | 77 | | | 16,118 |
+| hub8x8, pattern | 3 | 84 s | measured, 76, 77 and 98 s at tt, ss and ff | 251 |
+| hub8x8, sizer | 3 | 40 s | the sizer bench deck on hub8x8's schematic at tt took 38 s of CPU (`signoff sim`); the extracted tile will take more | 120 |
+| Total | 77 | | | 15,769 |
 
-On eight cores, with eight runs at a time, that is about 34 min of simulation, and about 38 min of `.ci/run` with the tests and the builds, within the first release's 50 min if the estimates hold. Runs of eight at a time take longer each than runs alone (324 s against 294 s in the `.ci/run` of commit 481179a), so the margin is smaller than it looks.
+On eight cores, with eight runs at a time, that is about 33 min of simulation, and about 38 min of `.ci/run` with the tests and the builds, within the first release's 50 min if the estimates hold. Runs of eight at a time take longer each than runs alone (324 s against 294 s in the `.ci/run` of commit 481179a), so the margin is smaller than it looks.
 
-A two-core CI does not fit. The same 16,118 CPU seconds on two cores are 134 min of simulation, over twice the 60 min that CI may take, and no lever is known that brings it there without easing a row (design review, findings 6 and 17).
+A two-core CI does not fit. The same 15,769 CPU seconds on two cores are 131 min of simulation, over twice the 60 min that CI may take, and no lever is known that brings it there without easing a row (design review, findings 6 and 17).
 
 ## Energy by kind of cycle
 
