@@ -2,7 +2,7 @@
 
 argsizer builds small burst buffers for the 3.3 V always-on domain of SG13G2 sensor hubs. A buffer is a ring-pointer FIFO of three-transistor gain cells: the hub powers it, fills it, drains it and powers it off. argsizer sizes the periphery from equations, writes one SPICE subcircuit and one klayout.db script per leaf cell, tiles them into one layout with make, and proves its numbers in ngspice.
 
-The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, and its column periphery with gated clocks, with ports CLK, WE, RE, RST, D[7:0], Q[7:0], VDD and VSS. The row band (array and pointers) sits above a column band (column head and column cells), sized by `argsizer size` from specs/hub16x8.toml (sizer notes). hub8x8, 8 words of 8 bits, is built from specs/hub8x8.toml by the same sizer and generators as the second tile of the sizer proof, and signed off beside hub16x8. The wake logic, the sizer's proof on the extracted tiles and the views follow. signoff/pending lists every part that is not built or not met yet.
+The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, and its column periphery with gated clocks, with ports CLK, WE, RE, RST, D[7:0], Q[7:0], VDD and VSS. The row band (array and pointers) sits above a column band (column head and column cells), sized by `argsizer size` from specs/hub16x8.toml and proved against its extraction in the sizer rows (sizer notes). hub8x8, 8 words of 8 bits, is built from specs/hub8x8.toml by the same sizer and generators as the second tile of the sizer proof, and signed off beside hub16x8. The wake logic and the views follow. signoff/pending lists every part that is not built or not met yet.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make signoff      # builds hub16x8 and hub8x8 from source and runs signoff run o
 make test         # passes the tests
 ```
 
-Both commands first install the package and its Python dependencies into build/venv. A whole sign-off of hub16x8 runs 49 simulations of the extracted tile and that of hub8x8 three more; doc/budget.md gives their time on eight cores.
+Both commands first install the package and its Python dependencies into build/venv. A whole sign-off of hub16x8 runs 55 simulations of the extracted tile and of a copy with a planted fault, and that of hub8x8 six more; doc/budget.md gives their time on eight cores.
 
 ## Tools you need
 

@@ -27,9 +27,9 @@ The sized tile that `make all` builds from specs/hub16x8.toml (sizer notes) has 
 
 ## Runs of one sign-off
 
-One `signoff run` of hub16x8 holds 49 simulations: the write bench at tt, ss and ff, and the pattern bench at tt, ss and ff, at the same three corners for the 100 MHz row, and in 40 mismatch samples at tt. The idle study is not part of it.
+One `signoff run` of hub16x8 holds 55 simulations: the write bench at tt, ss and ff, the sizer bench at tt, ss and ff, and the pattern bench at tt, ss and ff, at the same three corners for the 100 MHz row, and in 40 mismatch samples at tt, and the write bench at tt, ss and ff on the copy with the wl_driver_twentieth fault planted, which also rebuilds and extracts that copy. The idle study is not part of it.
 
-One CI sign-off now also runs `signoff run signoff/hub8x8.toml`, which holds three: the pattern bench at tt, ss and ff, on the deck written for hub8x8's 8 words. A CI sign-off therefore holds 52 simulations. The sizer bench will add three runs for each tile once its post script is written.
+One CI sign-off also runs `signoff run signoff/hub8x8.toml`, which holds six: the pattern and sizer benches at tt, ss and ff, on the decks written for hub8x8's 8 words. A CI sign-off therefore holds 61 simulations.
 
 Each row below is `python3 -m argsizer.runstats` on the tt run folder of the named `signoff run` or `signoff sim`, which runs the deck again with `rusage all`. Device evaluations are transistors times Newton iterations. A profile of the tower's pattern run (perf, 20 s of samples) put about 70 % of its time in the PSP model, so a run's cost follows them. The first three pattern runs were made together on the otherwise idle eight-core machine, so their CPU seconds compare. The band's runs with trtol = 10 and its write run were made alone, one after the other; the run with reltol = 2e-3 as well is ngspice's own `rusage all` on the folder of the `.ci/run` of commit 481179a, with three other runs going, and its line gives only the accepted points. The tower's and lean tower's write and idle runs were made with other runs going; CPU seconds moved by up to 4 % between two such runs of one deck.
 

@@ -103,7 +103,7 @@ The energy is that of the sized parts only, for one word written and one read: b
 
 ## On the tile
 
-The sized tile was built from these sizes and run through `signoff run signoff/hub16x8.toml` in a work tree of its own; the hand-set tile's figures are those of the `.ci/run` of commit f7c2f8f (budget notes). drc, lvs and pex passed, and every row that the hand-set tile met was met.
+The sized tile's figures are those of the `signoff run signoff/hub16x8.toml` in the `.ci/run` of commit 9332597, and the hand-set tile's those of the `.ci/run` of commit f7c2f8f (budget notes). drc, lvs and pex passed, and every row that the hand-set tile met was met.
 
 | Figure | Sized | Hand-set |
 |---|---|---|
@@ -167,7 +167,17 @@ The sizer bench (benches/sizer.sp) measures each proved quantity on the extracte
 | sizer.precharge_ratio | 0.7575 | 0.7792 | 0.7592 |
 | sizer.write_settle_ratio | 1.1114 | 1.0652 | 1.1362 |
 
-Every ratio lies inside 0.67 to 1.5. The write word line's fall is the closest to its bound, at 1.34 to 1.37. Its leaf cells' own wires, 8 to 12 fF each on the window and clock-gate nodes and 7 fF inside the driver, add 100 to 140 ps to the prediction; the extracted tile has those capacitances (the extraction gives 11.8, 8.0 and 7.1 fF), but the simulated fall is no slower than on the schematic without them, since most of each is coupling. The precharge is the only one simulated slower than predicted: PCHB comes from the column head with its own edge, and falls about 80 ps before the read word line is off, so the precharge first fights the read cell.
+hub8x8's rows, from its `signoff run signoff/hub8x8.toml` on this page's tree:
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| sizer.wwl_delay_ratio | 1.3737 | 1.3809 | 1.3589 |
+| sizer.rwl_delay_ratio | 1.1938 | 1.1969 | 1.1847 |
+| sizer.clock_delay_ratio | 1.1969 | 1.2139 | 1.1872 |
+| sizer.precharge_ratio | 0.7761 | 0.7979 | 0.7688 |
+| sizer.write_settle_ratio | 1.0761 | 1.0407 | 1.1201 |
+
+Every ratio of both tiles lies inside 0.67 to 1.5, so no sizer row stands in signoff/pending. The write word line's fall is the closest to its bound, at 1.34 to 1.38. Its leaf cells' own wires, 8 to 12 fF each on the window and clock-gate nodes and 7 fF inside the driver, add 100 to 140 ps to the prediction; the extracted tile has those capacitances (the extraction gives 11.8, 8.0 and 7.1 fF), but the simulated fall is no slower than on the schematic without them, since most of each is coupling. The precharge is the only one simulated slower than predicted: PCHB comes from the column head with its own edge, and falls about 80 ps before the read word line is off, so the precharge first fights the read cell.
 
 ## Planted fault
 
@@ -196,4 +206,4 @@ The leaf cells' own wires on the window and clock-gate nodes are 5 to 12 fF each
 
 ## What is not proved
 
-The read delay, the sense trip and the flip-flop's clock-to-output are estimates that no run compares yet. The predicted 10-90 % edges of the read word line are about twice what ngspice shows on the sized tile: the cell transistors' gates load the word line less than the full gate capacitance of the characterisation, which is measured with source and drain at the source rail.
+The read delay, the sense trip and the flip-flop's clock-to-output are estimates that no run compares yet. The 10-90 % edges are not proved either, and they are the weakest prediction: an edge is taken as ln 9 times the stage's step-driven RC, which overpredicts a hard-driven edge, whose swing passes mostly in saturation. The predicted 10-90 % edges of the read word line are about twice what ngspice shows on the sized tile: the cell transistors' gates load the word line less than the full gate capacitance of the characterisation, which is measured with source and drain at the source rail.
