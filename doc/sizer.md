@@ -167,7 +167,33 @@ The sizer bench (benches/sizer.sp) measures each proved quantity on the extracte
 | sizer.precharge_ratio | 0.7575 | 0.7792 | 0.7592 |
 | sizer.write_settle_ratio | 1.1114 | 1.0652 | 1.1362 |
 
-hub8x8's rows, from its `signoff run signoff/hub8x8.toml` on this page's tree:
+hub8x8's, from its `signoff run signoff/hub8x8.toml` on this page's tree, with its predictions from build/hub8x8/sizes.json:
+
+| hub8x8 | Corner | Predicted, ps | Simulated, ps | Ratio |
+|---|---|---|---|---|
+| WWL rise after CLK falls | tt | 659.5 | 578.26 | 1.140 |
+| WWL rise after CLK falls | ss | 937 | 804.802 | 1.164 |
+| WWL rise after CLK falls | ff | 475.1 | 423.459 | 1.122 |
+| WWL fall after CLK rises | tt | 845.7 | 615.635 | 1.374 |
+| WWL fall after CLK rises | ss | 1187.9 | 860.224 | 1.381 |
+| WWL fall after CLK rises | ff | 613.5 | 451.471 | 1.359 |
+| RWL rise after CLK falls | tt | 691.2 | 604.703 | 1.143 |
+| RWL rise after CLK falls | ss | 979.5 | 849.498 | 1.153 |
+| RWL rise after CLK falls | ff | 498.4 | 439.126 | 1.135 |
+| RWL fall after CLK rises | tt | 868.5 | 727.487 | 1.194 |
+| RWL fall after CLK rises | ss | 1222.7 | 1021.54 | 1.197 |
+| RWL fall after CLK rises | ff | 630.3 | 532.011 | 1.185 |
+| CLK to CLKPW | tt | 398.2 | 332.698 | 1.197 |
+| CLK to CLKPW | ss | 556.6 | 458.508 | 1.214 |
+| CLK to CLKPW | ff | 288.5 | 243 | 1.187 |
+| RBL precharge to 95 % | tt | 1580.09 | 2035.85 | 0.776 |
+| RBL precharge to 95 % | ss | 2436.3 | 3053.49 | 0.798 |
+| RBL precharge to 95 % | ff | 1040.19 | 1353.06 | 0.769 |
+| WBL to within 5 % of 0 V | tt | 602.21 | 559.646 | 1.076 |
+| WBL to within 5 % of 0 V | ss | 816.42 | 784.459 | 1.041 |
+| WBL to within 5 % of 0 V | ff | 453.01 | 404.441 | 1.120 |
+
+and its rows:
 
 | Row | tt | ss | ff |
 |---|---|---|---|
