@@ -14,6 +14,7 @@ from pathlib import Path
 import pandas
 from spicelib.sim.simulator import run_function
 
+from . import spec
 from .characterise import KitNgspice
 
 KIT = "ihp-sg13g2"
@@ -39,11 +40,9 @@ class BenchError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
+class Corner(spec.Corner):
+    """A corner of the limits file, with the parameters it sets"""
+
     params: tuple = ()
 
 

@@ -544,8 +544,13 @@ class Sizer:
             notes = self.size_word_lines_at(trial, loads, effort)
             if self.word_lines_within_budget(trial, loads):
                 cells.update(trial)
-                return notes
-        return self.size_word_lines_at(cells, loads)
+                return notes | {"within_budget": True}
+        notes = self.size_word_lines_at(cells, loads)
+        within = self.word_lines_within_budget(cells, loads)
+        if not within:
+            self.report(f"the word lines miss their budget of {WORD_LINE_BUDGET:g} of the phase even at the "
+                        "fastest stage effort")
+        return notes | {"within_budget": within}
 
     def word_line_edges(self, cells, loads):
         """CLK edge to each word line past 90 % (rise) and under 10 % (fall), at every corner."""
@@ -673,9 +678,13 @@ class Sizer:
             trial = copy.deepcopy(cells)
             note = self.size_flipflop_at(trial, loads, effort)
             worst, _ = greatest(self.pointer_edges(trial, loads))
-            if worst <= POINTER_BUDGET * self.phase_ps or effort == min(EFFORTS):
+            within = worst <= POINTER_BUDGET * self.phase_ps
+            if within or effort == min(EFFORTS):
                 cells.update(trial)
-                note.update({"effort": effort, "worst_ps": round(worst, 1)})
+                if not within:
+                    self.report(f"the pointer outputs miss their budget of {POINTER_BUDGET:g} of the phase "
+                                f"by {worst - POINTER_BUDGET * self.phase_ps:.0f} ps even at effort {effort:g}")
+                note.update({"effort": effort, "worst_ps": round(worst, 1), "within_budget": within})
                 return note
 
     def pointer_edges(self, cells, loads):

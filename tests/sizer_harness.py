@@ -1,22 +1,16 @@
 """Sizer bench on the schematic tile"""
 
 import math
-import os
 import re
-import subprocess
 import time
-import tomllib
 from pathlib import Path
 
-from argsizer.characterise import CORNERS
+from argsizer import bench
 from argsizer.tile import compile_tile
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "sizer.sp"
-SIGNOFF = ROOT / "signoff" / "hub16x8.toml"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-MODELS = "cornerMOShv.lib"
-DECK_TILE = "hub16x8"
+TILE = "hub16x8"
 
 FIGURES = (
     "wwl_rise_ps", "wwl_fall_ps", "wwl_rise_slew_ps", "wwl_fall_slew_ps",
@@ -31,40 +25,36 @@ class SizerBenchError(RuntimeError):
     pass
 
 
-def run_sizer_bench(sizes_path, work_folder, corner="tt", wires=(), words=16, bits=8):
-    """Compile the tile, load its wires, run benches/sizer.sp at one corner and return the figures in ps.
+def run_sizer_bench(sizes_path, work_folder, corner="tt", wires=()):
+    """Compile hub16x8, load its wires, run benches/sizer.sp at one corner and return the figures in ps.
 
     Each wire is (net_a, net_b, femtofarads), a capacitor inside the tile
-    subcircuit; net_b "VSS" puts it to ground.
+    subcircuit; net_b "VSS" puts it to ground.  The run is laid out and
+    made by argsizer bench, as `argsizer bench` makes it, without the
+    configuration's post script, which reads the project's own build.
     """
-    if corner not in CORNERS:
-        raise SizerBenchError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
     work_folder = Path(work_folder)
-    name = f"hub{words}x{bits}"
-    compile_tile(words, bits, sizes_path, work_folder / name)
-    netlist = (work_folder / name / f"{name}.spice").read_text()
+    folder = work_folder / TILE
+    compile_tile(16, 8, sizes_path, folder)
+    netlist = folder / f"{TILE}.spice"
+    netlist.write_text(add_wires(netlist.read_text(), TILE, wires))
+    try:
+        design = bench.open_design(folder)
+        if corner not in design.corners:
+            raise SizerBenchError(f"unknown corner {corner!r}, expected one of {', '.join(design.corners)}")
+        sizer = bench.Bench("sizer", DECK)
+        run = bench.Run(sizer, design.corners[corner], 0, 1)
 
-    # Write the run folder: kit init, the loaded netlist and the deck behind its header
-    folder = work_folder / f"sizer_{corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((KIT / ".spiceinit").read_text() + "\nset num_threads=1\n")
-    (folder / f"{name}.spice").write_text(add_wires(netlist, name, wires))
-    (folder / "run.sp").write_text(assemble(DECK.read_text(), name, netlist, corner))
-
-    # Run ngspice into a log beside the deck, waiting on it alone for its CPU time
-    print(f"sizer bench: {name} at {corner} with {len(wires)} wire(s), in {folder}")
-    started = time.monotonic()
-    with open(folder / "run.log", "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log_file,
-                                   stderr=subprocess.STDOUT, env=os.environ | {"PDK": "ihp-sg13g2"})
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    log = (folder / "run.log").read_text()
-    if process.returncode:
-        raise SizerBenchError(f"ngspice exited with {process.returncode}:\n{log[-TAIL:]}")
+        print(f"sizer bench: {TILE} at {corner} with {len(wires)} wire(s), in {work_folder}")
+        started = time.monotonic()
+        bench.run_all(design, [run], {"sizer": bench.read_deck(sizer, design)}, work_folder / "runs", 1,
+                      report=print)
+    except bench.BenchError as error:
+        raise SizerBenchError(f"the run has an error ({error})") from None
+    log = (work_folder / "runs" / run.folder_name / "run.log").read_text(errors="replace")
     figures = read_figures(log)
-    print(f"sizer bench: {name} at {corner} took {time.monotonic() - started:.1f} s, "
-          f"{usage.ru_utime:.1f} s of CPU: " + ", ".join(f"{key} {value:.1f}" for key, value in figures.items()))
+    print(f"sizer bench: {TILE} at {corner} took {time.monotonic() - started:.1f} s: "
+          + ", ".join(f"{key} {value:.1f}" for key, value in figures.items()))
     return figures
 
 
@@ -144,36 +134,3 @@ def tile_nets(lines):
         elif card[0] in "cCrRvViI":
             nets.update(word.lower() for word in words[1:3])
     return nets
-
-
-def port_count(netlist, tile):
-    """Number of ports of one subcircuit."""
-    for card in join_cards(netlist.splitlines()):
-        words = card.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == tile:
-            return len([word for word in words[2:] if "=" not in word])
-    raise SizerBenchError(f"the netlist has no subcircuit {tile}")
-
-
-def assemble(deck, tile, netlist, corner):
-    """The run deck: the title line, the corner's header, the netlist include and the deck's body."""
-    settings = CORNERS[corner]
-    title, body = deck.split("\n", 1)
-    instance = re.search(rf"(?im)^(xdut\s.*\s){DECK_TILE}\s*$", body)
-    if instance is None:
-        raise SizerBenchError(f"{DECK.name} has no Xdut line for {DECK_TILE}")
-
-    # Name the compiled tile on the Xdut line, whose port count must match
-    ports = port_count(netlist, tile)
-    nodes = len(instance.group(1).split()) - 1
-    if ports != nodes:
-        raise SizerBenchError(f"{tile} has {ports} ports, the Xdut line of {DECK.name} {nodes}")
-    body = body[:instance.start()] + instance.group(1) + tile + body[instance.end():]
-
-    # Take signoff's simulator options too, so that a figure here is that of `signoff sim`
-    header = (f".lib {MODELS} {settings.section}\n.temp {settings.temp_c:g}\n.param vdd={settings.vdd:g}\n"
-              f".include {tile}.spice\n")
-    options = tomllib.loads(SIGNOFF.read_text()).get("spice", {}).get("options")
-    if options:
-        header += f".option {options}\n"
-    return f"{title}\n{header}{body}"

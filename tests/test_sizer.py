@@ -388,3 +388,15 @@ def test_compile_reads_the_sized_file_and_keeps_it(sized, tmp_path):
     assert main(["compile", "--words", "16", "--bits", "8", "--sizes", str(path), "--out",
                  str(tmp_path / "hub16x8")]) == 0
     assert json.loads((tmp_path / "hub16x8" / "sizes.json").read_text()) == document
+
+
+@pytest.mark.parametrize("budget, within", [(0.001, False), (1.0, True)])
+def test_a_word_line_budget_no_effort_meets_is_reported(sizer, monkeypatch, budget, within):
+    monkeypatch.setattr(sizer_module, "WORD_LINE_BUDGET", budget)
+    said = []
+    monkeypatch.setattr(sizer, "report", said.append)
+    sizer.most = {"row": 4.6, "head": 4.6, "column": 4.4}
+    notes = sizer.size_word_lines(sizer.start(), fake_loads(9.0))
+    print(f"budget {budget} of the phase: {notes['within_budget']}, {said}")
+    assert notes["within_budget"] is within
+    assert bool(said) is not within

@@ -8,7 +8,7 @@ import pytest
 
 from argsizer.tile import compile_tile
 from conftest import HAND_SIZES, pwl
-from sizer_harness import DECK, FIGURES, SizerBenchError, add_wires, assemble, read_figures, run_sizer_bench
+from sizer_harness import DECK, FIGURES, SizerBenchError, add_wires, read_figures, run_sizer_bench
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
@@ -115,29 +115,10 @@ def test_bad_wire_fails(tile, wire, message):
     print(f"wire {wire} is refused")
 
 
-@pytest.mark.parametrize("corner, section, temp, vdd", [
-    ("tt", "mos_tt", "27", "3.3"), ("ss", "mos_ss", "85", "2.97"), ("ff", "mos_ff", "-40", "3.63")])
-def test_run_deck_takes_the_corner(tile, corner, section, temp, vdd):
-    deck = DECK.read_text()
-    lines = assemble(deck, "hub16x8", tile, corner).splitlines()
-    print(corner, lines[1:6])
-    assert lines[0] == deck.splitlines()[0]
-    assert lines[1:6] == [f".lib cornerMOShv.lib {section}", f".temp {temp}", f".param vdd={vdd}",
-                          ".include hub16x8.spice", ".option klu"]
-
-
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(SizerBenchError, match="unknown corner 'sf'"):
         run_sizer_bench(HAND_SIZES, tmp_path, corner="sf")
     print("corner sf is refused")
-
-
-def test_tile_of_other_ports_fails(tmp_path):
-    compile_tile(16, 4, HAND_SIZES, tmp_path / "hub16x4")
-    netlist = (tmp_path / "hub16x4" / "hub16x4.spice").read_text()
-    with pytest.raises(SizerBenchError, match="hub16x4 has 14 ports, the Xdut line of sizer.sp 22"):
-        assemble(DECK.read_text(), "hub16x4", netlist, "tt")
-    print("a tile of 4 bits is refused by the 8-bit deck")
 
 
 # The deck's measures on a stand-in tile of ideal sources
