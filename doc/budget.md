@@ -84,15 +84,15 @@ The charge floor of 1e-13 was dropped because, in the `.ci/run` of commit 126810
 
 The `signoff run` of the lean tower and of the band were made at the same time on the eight-core machine, each taking about 58 to 62 min, so neither time is the tile's own.
 
-| `.ci/run` on a clean clone, empty HOME | Commit 481179a, pattern bench with trtol = 10 | Commit f7c2f8f, and reltol = 2e-3 | Commit 9332597, the sized tile |
-|---|---|---|---|
-| Whole run | 2,258 s, 37.6 min | 1,914 s, 31.9 min | 2,361 s, 39.4 min |
-| Install, tests, build | 46 s, 45 s, 4 s | 41 s, 40 s, 5 s | 37 s, 351 s, 70 s |
-| `signoff run` | 2,162 s | 1,827 s | 1,903 s |
-| CPU of its 49 simulations | 265 min, 324 s a run | 214 min, 262 s a run | not recorded |
-| Verdict | SIGNOFF OPEN, energy 48.03 pJ | SIGNOFF OPEN, energy 48.28 pJ | SIGNOFF OPEN, energy 49.36 pJ |
+| `.ci/run` on a clean clone, empty HOME | Commit 481179a, pattern bench with trtol = 10 | Commit f7c2f8f, and reltol = 2e-3 | Commit 9332597, the sized tile | Commit 11ef594, both sized tiles, sizer bench and fault |
+|---|---|---|---|---|
+| Whole run | 2,258 s, 37.6 min | 1,914 s, 31.9 min | 2,361 s, 39.4 min | 1,967 s, 32.8 min |
+| Install, tests, build | 46 s, 45 s, 4 s | 41 s, 40 s, 5 s | 37 s, 351 s, 70 s | 38 s, 259 s, 115 s |
+| `signoff run` | 2,162 s | 1,827 s | 1,903 s | 1,553 s, both tiles, hub16x8's fault check 122 s of it |
+| CPU of its simulations | 265 min, 324 s a run | 214 min, 262 s a run | not recorded | not recorded (61 simulations) |
+| Verdict | SIGNOFF OPEN, energy 48.03 pJ | SIGNOFF OPEN, energy 48.28 pJ | SIGNOFF OPEN, energy 49.36 pJ | hub16x8 SIGNOFF OPEN, energy 49.36 pJ; hub8x8 SIGNOFF PASS |
 
-The tests of commit 9332597 take 351 s, of which about 300 s are four runs of the sizer bench deck on the schematic tile (tests/test_sizer_bench.py and tests/test_sizer_spice.py) and one sizing of hub16x8; the build includes the sizer's 60 s. Helpers' builds and short runs shared the machine during its sign-off.
+The tests of commit 9332597 take 351 s, of which about 300 s are four runs of the sizer bench deck on the schematic tile (tests/test_sizer_bench.py and tests/test_sizer_spice.py) and one sizing of hub16x8; the build includes the sizer's 60 s. Helpers' builds and short runs shared the machine during its sign-off. Nothing else ran during the `.ci/run` of commit 11ef594, whose tests run the sizer bench's four tile runs at once.
 
 Nothing else ran on the machine during the first; a helper's short builds and tests ran during part of the second. Both ended with every row met that the tower met. The target of 35 min is met by the second. The tower took 68.7 min. Eight runs at a time need seven rounds for 49 runs, and the last round holds one run, so a few minutes of the sign-off wait on a single run.
 
