@@ -56,7 +56,8 @@ from .tile import Tile, TileError
 from .wiring import ORDER, WiringError
 
 CONSTANTS = Path(__file__).resolve().parent / "data" / "device_constants.json"
-SUPPLIES = ("VDD", "VSS")
+# VDDP, behind the header, is a supply like VDD for every load
+SUPPLIES = ("VDD", "VDDP", "VSS")
 TERMS = ("area", "fringe", "sidewall", "overlap", "edge")
 
 # Magic's fringe spread, per um and per aF/um2 of area coefficient (FRINGE_MULT of its ExtTech.c)

@@ -7,7 +7,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-SUPPLIES = ("VDD", "VSS", "0")
+SUPPLIES = ("VDD", "VDDP", "VSS", "0")
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
@@ -256,7 +256,7 @@ def main(argv=None):
                         help="nets or patterns (* and ?, case-blind) whose wiring capacitance is printed")
     parser.add_argument("--neighbours", metavar="NET", help="every coupling of one net")
     parser.add_argument("--shown", type=int, default=10, help="lines of the longest lists (default 10)")
-    parser.add_argument("--supplies", default=",".join(SUPPLIES), help="supply nets (default VDD,VSS,0)")
+    parser.add_argument("--supplies", default=",".join(SUPPLIES), help="supply nets (default VDD,VDDP,VSS,0)")
     arguments = parser.parse_args(argv)
     if not (arguments.dq or arguments.nets or arguments.neighbours):
         parser.error("ask for --dq, --nets or --neighbours")

@@ -9,7 +9,7 @@ from pathlib import Path
 from .cells.rowcell import CellError
 from .characterise import OFF_CURRENT_LENGTHS_UM as LENGTHS_UM
 from .effort import best_stage_count
-from .loads import WireConstants, isolated, net_load
+from .loads import SUPPLIES, WireConstants, isolated, net_load
 from .settling import effective_load, settling_time
 from .sizing import FINAL_STAGE, FORMAT, check_sizes
 from .tile import COLUMN_HEIGHT, Tile, TileError
@@ -300,7 +300,7 @@ class Netlist:
                 name, kind, drain, gate, source, width, length = found
                 for terminal, bucket in ((gate, self.gates), (drain, self.drains), (source, self.drains)):
                     net = ports.get(terminal, f"{instance}/{terminal}")
-                    if net in ("VDD", "VSS"):
+                    if net in SUPPLIES:
                         continue
                     bucket.setdefault(net, []).append((kind, width, length, name))
 
@@ -343,7 +343,7 @@ class WireLoad:
 
 def wire_load(geometry, net, wires):
     load = net_load(geometry, net, wires)
-    coupling = {other: load.to(other) for other in load.coupling_ff if other not in ("VDD", "VSS")}
+    coupling = {other: load.to(other) for other in load.coupling_ff if other not in SUPPLIES}
     return WireLoad(net, load.supplies, coupling)
 
 
@@ -428,6 +428,10 @@ class Sizer:
                              for kind, width in zip("np", widths)},
             "column": {"precharge_p": device(2.0, P), "write_n": device(1.0, N), "write_p": device(2.0, P),
                        "sense_p": device(1.5, P)},
+            "always_on": {"header_p": {"w_um": 5.85, "l_um": 0.4, "fingers": 43},
+                          "gate_drive_n": {"w_um": 0.3, "l_um": 1.0},
+                          "clock_nand_n": device(2.0, N), "clock_nand_p": device(2.0, P),
+                          "clock_buf_n": device(4.0, N), "clock_buf_p": device(8.0, P)},
         }
         for cell, devices in guess.items():
             cells[cell]["devices"].update(devices)

@@ -31,12 +31,22 @@ DEVICE_KINDS = {
     "column_register": {
         "m1": P, "m2": P, "m3": N, "m4": P, "m5": N, "m6": N, "m7": P, "m8": N, "m9": P, "m10": N,
         "keep_n": N, "keep_p": P, "keep_clock_n": N, "keep_clock_p": P, "clock_n": N, "clock_p": P,
+        "reset_n": N, "reset_p": P,
     },
     "column_head": {
         f"{stage}_{kind}": (N if kind == "n" else P)
         for stage in ("clock_inv", "latch", "latch_inv", "latch_keep", "gate", "data_clock", "output_clock",
-                      "precharge_clock", "delay", "precharge_nand", "write_nand", "write_clock")
+                      "precharge_clock", "delay", "precharge_nand", "write_nand", "write_clock", "reset_inv",
+                      "reset_buf")
         for kind in ("n", "p")
+    },
+    "always_on": {
+        **{f"{stage}_{kind}": (N if kind == "n" else P)
+           for stage in ("en_inv", "en_buf", "gate_drive", "sense_nand", "release_inv", "release_delay",
+                         "reset_nand", "reset_inv", "set_nand", "latch_nand", "ready_buf", "clock_nand",
+                         "clock_buf", "enable_nand", "enable_buf", "output_nand", "output_buf")
+           for kind in ("n", "p")},
+        "header_p": P, "decap_n": N,
     },
 }
 

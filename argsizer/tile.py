@@ -1,4 +1,4 @@
-"""Tile: array, pointers, word-line drivers and column periphery, with its netlist, tiler script and build folder"""
+"""Tile: array, pointers, word-line drivers, column periphery and always-on part, with its netlist, tiler script and build folder"""
 
 import json
 import shutil
@@ -9,7 +9,8 @@ from pathlib import Path
 from .cells.column import ColumnCell, ColumnHead
 from .cells.gaincell import GainCell
 from .cells.head import PointerHead
-from .cells.rowcell import CellError, RowCell
+from .cells.power import AlwaysOn
+from .cells.rowcell import EDGE_MARGIN, CellError, RowCell
 from .cells.rowedge import RowEdge
 from .cells.tspc import Tspc
 from .cells.wldriver import WordLineDriver
@@ -37,8 +38,12 @@ EDGE_LANE = 250  # least distance from the band's end to a lane
 STUB = 130          # half width of a bit line, as the gain cell draws it
 HEAD_GAP = 1300     # between the column head and the first tier: two NWell margins
 BIT_LINE_VIA = 350  # Via2 under the array's lower edge, where the bit lines turn to Metal3
-BUSES = 5           # port and supply buses under the pointer heads, a hop apart
-VDD_BUS = 4         # the VDD bus is the fourth
+POWER_HEIGHT = 7100  # always-on band: 16 tracks, and header fingers of up to 5.85 um
+# Between the always-on band and the VDDP cells above and below it: their
+# n-wells reach 310 nm past their VDD rails, and the band's nmos sits 310 nm
+# inside its VSS rail, 620 nm from that well (NW.d1).  The band's own n-well
+# faces the column head's VSS rail in the same way.
+WELL_GAP = 620
 
 class TileError(ValueError):
     """A tile that cannot be built"""
@@ -107,10 +112,14 @@ class Side:
         ff_lanes = {"vss": None, "vdd": None, "clock": "CLKP", "reset": "RSTI", "reset_bar": "RSTB"}
         drv_lanes = {"window": "WIN", "vdd": None, "vss": None}
         layout = []
-        for x_lane, key, net in lanes("ff_a", self.flipflop_first, ff_lanes):
+
+        # Flip-flop 0's output passes the head on its way to the READY latch.
+        # The lines from the always-on band come in past the enable
+        # register, which leaves the band's outer end to its output clamps.
+        for x_lane, key, net in lanes("ff_a", self.flipflop_first, ff_lanes | {"ring_even": None}):
             layout += [("at", x_lane), ("column", f"a_{key}", net)]
-        layout += [("column", "port_clk", "CLK"), ("column", "port_en", "EN"), ("column", "port_rst", "RST"),
-                   ("group", "register")]
+        layout += [("group", "register"), ("column", "port_clk", "CLK"), ("column", "port_en", "EN"),
+                   ("column", "port_rst", "RST")]
         for x_lane, key, net in lanes("ff_b", self.flipflop_second, ff_lanes):
             layout += [("at", x_lane), ("column", f"b_{key}", net)]
         layout.append(("group", "window"))
@@ -150,10 +159,10 @@ class Columns:
     drives the clock lanes that run down through every tier.
     """
 
-    NETS = {"write_clock": "CW", "write_clock_bar": "CWB", "precharge": "PCHB",
+    NETS = {"write_clock": "CW", "write_clock_bar": "CWB", "precharge": "PCHB", "reset": "RSTQ", "reset_bar": "RSTQB",
             "d_clock": "CKW", "q_clock": "CKQ", "vss": None, "vdd": None}
     ORDER = ("clock", "write_latch", "write_gate", "write", "read_latch", "read_gate", "precharge",
-             "register", "output_latch", "output_gate")
+             "register", "reset", "output_latch", "output_gate")
 
     def __init__(self, cells, bits, channel, extra_lanes):
         if bits < 2:
@@ -202,20 +211,23 @@ class Columns:
                            [("column", "probe", None)] + [("group", name) for name in self.ORDER])
         widths = {name: RowCell.span(probe.devices, probe.pieces[name]) for name in self.ORDER}
 
-        # Fill the gaps between lanes, the widest piece first into the
-        # tightest gap that takes it; the head runs on past the last lane
-        # with whatever is left
-        rooms = [end - start - 2 * COLUMN_TO_ACTIV + PIECE_GAP
-                 for (start, _, _), (end, _, _) in zip(self.lanes, self.lanes[1:])]
-        chosen = {index: [] for index in range(len(self.lanes))}
+        # Fill the gaps between lanes, and the room before the first, the
+        # widest piece first into the tightest gap that takes it; the head
+        # runs on past the last lane with whatever is left.  Gap -1 is the
+        # room before the first lane, where a piece starts at its substrate
+        # tap's edge margin.
+        rooms = {index: end - start - 2 * COLUMN_TO_ACTIV + PIECE_GAP
+                 for index, ((start, _, _), (end, _, _)) in enumerate(zip(self.lanes, self.lanes[1:]))}
+        rooms[-1] = self.lanes[0][0] - self.left - EDGE_MARGIN["substrate"] - COLUMN_TO_ACTIV + PIECE_GAP
+        chosen = {index: [] for index in range(-1, len(self.lanes))}
         for name in sorted(self.ORDER, key=lambda name: -widths[name]):
             need = widths[name] + PIECE_GAP
-            fits = [index for index, room in enumerate(rooms) if room >= need]
+            fits = [index for index, room in rooms.items() if room >= need]
             index = min(fits, key=lambda index: rooms[index]) if fits else len(self.lanes) - 1
             chosen[index].append(name)
             if fits:
                 rooms[index] -= need
-        layout = []
+        layout = [("group", name) for name in self.ORDER if name in chosen[-1]]
         for index, (x, key, net) in enumerate(self.lanes):
             layout += [("at", x - self.left), ("column", key, net)]
             layout += [("group", name) for name in self.ORDER if name in chosen[index]]
@@ -282,27 +294,151 @@ class Tile:
         self.read_x = self.read_edge_x + self.read_edge.width
         self.width = self.read_x + self.read.width
 
-        # Down the tile: slots, pointer heads, port buses, column band
+        # Down the tile: slots, pointer heads, always-on band, column band
         self.top = self.slots * self.slot_height
         self.bottom = -GAP - max(self.write.head_height, self.read.head_height)
-        self.band_top = self.bottom - BUSES * HOP
+        self.power_top = self.bottom - WELL_GAP
+        self.band_top = self.power_top - POWER_HEIGHT - WELL_GAP
 
-        # The column head's lanes also take the port lines and two supply straps
+        # The column head's lanes also take the lines from the always-on band and two supply straps
         self.drawings = {leaf.name: leaf.drawing() for leaf in self.write.leaves + self.read.leaves}
-        extra = [(self.lane_x(self.write, "ff_a", self.write.flipflop_first, "vss"), "strap_write", None),
-                 (self.lane_x(self.read, "ff_a", self.read.flipflop_first, "vss"), "strap_read", None)]
+        extra = [(self.lane_x(self.write, "ff_b", self.write.flipflop_second, "vss"), "strap_write", None),
+                 (self.lane_x(self.read, "ff_b", self.read.flipflop_second, "vss"), "strap_read", None)]
         for side, pin, key, net in ((self.write, "CLK@port_clk", "port_clk", "CLK"),
                                     (self.write, "EN@port_en", "port_we", "WE"),
+                                    (self.write, "RST@port_rst", "port_rst", "RST"),
                                     (self.read, "EN@port_en", "port_re", "RE")):
             extra.append((self.pin(side, "head", None, side.head, pin)[0], key, net))
         self.columns = Columns(cells, bits, (self.array_x, self.read_edge_x), extra)
         self.tier_top = self.band_top - self.columns.head_height - HEAD_GAP
         self.band_bottom = self.tier_top - self.columns.tiers * self.columns.height
+        self.power = self.place_power(cells)
 
         self.leaves = ([self.gaincell, self.write_edge, self.read_edge] + self.write.leaves + self.read.leaves
-                       + self.columns.leaves)
+                       + self.columns.leaves + [self.power])
         self.drawings = {leaf.name: leaf.drawing() for leaf in self.leaves}
         self.wires = []
+
+    # Always-on band
+
+    def power_lanes(self):
+        """Lanes of the always-on band in tile x: key, and the band's net on each, or None."""
+        columns = self.columns
+        left, right = columns.left, columns.channel[1] + columns.length
+        lanes = []
+
+        # QI of each column cell, up the band's outer ends on Metal3, nearest tier outermost
+        for tier in range(columns.tiers):
+            for side, bit in zip(("left", "right"), columns.bits_of(tier)):
+                if bit is not None:
+                    x = left + EDGE_LANE + tier * COLUMN_PITCH if side == "left" \
+                        else right - EDGE_LANE - tier * COLUMN_PITCH
+                    lanes.append((x, f"qi{bit}", f"QI{bit}"))
+
+        # Lines from the heads above, and the column band's supply lanes
+        for side, pointer, enable in ((self.write, "PW0", "WEI"), (self.read, "PR0", "REI")):
+            second = side.flipflop_second
+            lanes += [(self.lane_x(side, "ff_a", side.flipflop_first, "ring_even"), f"pointer_{side.side}", pointer),
+                      (self.lane_x(side, "ff_b", second, "vss"), f"strap_{side.side}", None),
+                      (self.lane_x(side, "ff_b", second, "vdd"), f"supply_{side.side}", "VDDP")]
+            for pin, key, net in (("CLK@port_clk", "clock", "CLKI"), ("EN@port_en", "enable", enable),
+                                  ("RST@port_rst", "reset", "RST")):
+                lanes.append((self.pin(side, "head", None, side.head, pin)[0], f"{key}_{side.side}", net))
+        for side in ("left", "right"):
+            lanes.append((self.column_pin_x(side, "vdd"), f"supply_{side}", "VDDP"))
+        lanes.sort()
+        for (x0, key0, _), (x1, key1, _) in zip(lanes, lanes[1:]):
+            if x1 - x0 < COLUMN_PITCH:
+                raise TileError(f"always-on lanes {key0} and {key1} are {x1 - x0} nm apart, under the "
+                                f"{COLUMN_PITCH} nm pitch")
+        return lanes
+
+    def place_power(self, cells):
+        """The always-on band with its pieces between its lanes, in order, and decoupling in the room left.
+
+        The header's fingers may split over two gaps.  Decoupling fingers
+        fill what the other pieces leave, so the netlist takes their count
+        from the floorplan.
+        """
+        columns = self.columns
+        left = columns.left
+        lanes = self.power_lanes()
+        half = columns.half
+        edges = {"EN": ("left", 15), "CLK": ("left", 14), "WE": ("left", 13),
+                 "RE": ("right", 14), "READY": ("right", 15)}
+        for index, bit in enumerate(range(half)):
+            edges[f"Q{bit}"] = ("left", index)
+        for index, bit in enumerate(range(half, self.bits)):
+            edges[f"Q{bit}"] = ("right", index)
+        sizes = {"devices": dict(cells["always_on"]["devices"])}
+        header = sizes["devices"]["header_p"]
+        decap = dict(sizes["devices"]["decap_n"], fingers=64)
+        probe = AlwaysOn({"devices": sizes["devices"] | {"decap_n": decap}}, self.bits, POWER_HEIGHT,
+                         [("column", "probe", None)], {})
+
+        def fingers(prefix, start, count, tap, total=2):
+            names = [f"{prefix}_{index}" for index in range(start, start + count)] if total > 1 else [prefix]
+            return [("tap", tap), ("strip", names)]
+
+        def room(items):
+            return RowCell.span(probe.devices, items) + 2 * COLUMN_TO_ACTIV if items else 0
+
+        # Each group of output clamps takes the gap nearest its end of the
+        # band, the other pieces the first gap with room, in order
+        gaps = [(start, end) for (start, _, _), (end, _, _) in zip(lanes, lanes[1:])]
+        chosen = [[] for _ in gaps]
+
+        def take(name, candidates):
+            for gap in candidates:
+                if room(chosen[gap] + probe.pieces[name]) <= gaps[gap][1] - gaps[gap][0]:
+                    chosen[gap] += probe.pieces[name]
+                    return
+            raise TileError(f"the always-on band has no room for its {name} piece")
+
+        take("outputs_left", range(len(gaps)))
+        take("outputs_right", range(len(gaps) - 1, -1, -1))
+        for name in ("enable", "clock", "write", "ready", "release"):
+            take(name, range(len(gaps)))
+        header_count = header.get("fingers", 1)
+        header_done = 0
+        for gap, (start, end) in enumerate(gaps):
+            count = header_count - header_done
+            while count and room(chosen[gap] + fingers("XH", header_done, count, "well", header_count)) > end - start:
+                count -= 1
+            if count:
+                chosen[gap] += fingers("XH", header_done, count, "well", header_count)
+                header_done += count
+        if header_done < header_count:
+            raise TileError(f"the always-on band has room for {header_done} of the header's {header_count} fingers")
+        take("read", range(len(gaps) - 1, -1, -1))
+
+        # Decoupling in whatever room the gaps have left
+        used = 0
+        for gap, (start, end) in enumerate(gaps):
+            count = 0
+            while room(chosen[gap] + fingers("XC", used, count + 1, "substrate")) <= end - start:
+                count += 1
+            if count:
+                chosen[gap] += fingers("XC", used, count, "substrate")
+                used += count
+        self.decap_fingers = used
+        decap["fingers"] = max(used, 1)
+        sizes["devices"]["decap_n"] = decap
+        if used == 1:
+            chosen = [[("strip", ["XC"]) if entry == ("strip", ["XC_0"]) else entry for entry in items]
+                      for items in chosen]
+
+        layout = []
+        for index, (x, key, net) in enumerate(lanes):
+            layout += [("at", x - left), ("column", key, net)]
+            if index < len(chosen):
+                layout += chosen[index]
+        power = AlwaysOn(sizes, self.bits, POWER_HEIGHT, layout, edges, with_decap=used > 0)
+        placed = {entry[3]: entry[1] for entry in power.cell.placed if entry[0] == "column"}
+        for x, key, _ in lanes:
+            if placed[key] != x - left:
+                raise TileError(f"always-on lane {key} is off the lines it meets")
+        return power
 
     # Logical word of each physical row
 
@@ -313,7 +449,7 @@ class Tile:
         return slot if first else self.words - 1 - slot
 
     def ports(self):
-        return ["CLK", "WE", "RE", "RST"] + bus("D", self.bits) + bus("Q", self.bits) + ["VDD", "VSS"]
+        return ["CLK", "WE", "RE", "EN"] + bus("D", self.bits) + bus("Q", self.bits) + ["READY", "VDD", "VSS"]
 
     def column_x(self, bit):
         return self.array_x + bit * self.cell_width
@@ -381,6 +517,8 @@ class Tile:
                     yield placed(f"Xcolumn{bit}", columns.cell, x, y, orientation)
         orientation, (x, y) = self.head_origin()
         yield placed("Xcolumn_head", columns.head, x, y, orientation)
+        orientation, (x, y) = self.power_origin()
+        yield placed("Xalways_on", self.power, x, y, orientation)
 
     # Column band geometry
 
@@ -480,7 +618,7 @@ class Tile:
         # Supply straps through every rail
         for key, prefix in (("ff_a", "a"), ("ff_b", "b"), ("drv_a", "c"), ("drv_b", "d")):
             cell = dict(side.columns)[key]
-            for lane, net in (("vdd", "VDD"), ("vss", "VSS")):
+            for lane, net in (("vdd", "VDDP"), ("vss", "VSS")):
                 x = self.lane_x(side, key, cell, lane)
                 self.line(x, bottom, top, net)
                 rails = [k * self.slot_height for k in range(slots + 1)
@@ -542,12 +680,15 @@ class Tile:
             left, right = sorted((source, target))
             self.draw("Metal2", (left - LANDING, y - TRACK, right + LANDING, y + TRACK), net, "x")
 
-        # D and Q: labelled where they leave the band
+        # D: labelled where it leaves the band.  Q of each cell goes up the
+        # band's outer end on Metal3 to its clamp in the always-on band.
         for tier in range(columns.tiers):
             for side, bit in zip(("left", "right"), columns.bits_of(tier)):
                 if bit is not None:
-                    for name in ("D", "Q"):
-                        ports.append((f"{name}[{bit}]", "Metal2", self.column_pin_box(tier, side, f"{name}>")))
+                    ports.append((f"D[{bit}]", "Metal2", self.column_pin_box(tier, side, "D>")))
+                    x, y = self.power_pin(f"QI{bit}@qi{bit}")
+                    _, q0, _, q1 = self.column_pin_box(tier, side, "Q>")
+                    self.upper(x, (q0 + q1) // 2, y, f"QI{bit}")
 
         # Clock lanes: one Metal1 line from the head down through every tier
         for side in ("left", "right"):
@@ -562,30 +703,33 @@ class Tile:
                     self.via(*point, net)
 
             # Supply lanes: through every rail of their net, up to the head's
-            # VSS rail or on to the VDD bus
+            # VSS rail or on to the always-on band's VDDP track
             lowest = self.tier_top - (max(tiers) + 1) * columns.height
-            for key, net in (("vss", "VSS"), ("vdd", "VDD")):
+            for key, net in (("vss", "VSS"), ("vdd", "VDDP")):
                 x = self.column_pin_x(side, key)
                 rails = [self.tier_top - k * columns.height for k in range(max(tiers) + 2)
                          if (k % 2 == 1) == (net == "VSS")]
                 rails.append(self.band_top if net == "VSS" else self.band_top - columns.head_height)
-                end = self.band_top if net == "VSS" else self.bottom - VDD_BUS * HOP
+                end = self.band_top if net == "VSS" else self.power_pin(f"VDDP@supply_{side}")[1]
                 self.line(x, lowest, end, net)
                 for y in sorted(set(rails + [end])):
                     self.via(x, y, net)
 
-        # Port lines: CLK from its bus, WE and RE from their pins, down to the head
-        for key, start in (("port_clk", self.bottom - HOP), ("port_we", self.bottom - 3 * HOP),
-                           ("port_re", self.bottom - 3 * HOP)):
-            net = {"port_clk": "CLK", "port_we": "WE", "port_re": "RE"}[key]
+        # Clamped CLK, WE and RE and the reset: up to the always-on band
+        for key, net, lane in (("port_clk", "CLK", "CLKI@clock_write"), ("port_we", "WE", "WEI@enable_write"),
+                               ("port_rst", "RST", "RST@reset_write"), ("port_re", "RE", "REI@enable_read")):
             point = self.column_pin(None, None, f"{net}@{key}")
-            self.line(point[0], point[1], start, net)
-            self.via(*point, net)
+            end = self.power_pin(lane)
+            tile_net = lane.split("@")[0]
+            self.line(point[0], point[1], end[1], tile_net)
+            self.via(*point, tile_net)
+            self.via(*end, tile_net)
 
-        # Supply straps of both sides: on to the head's VSS rail
+        # Supply straps of both sides: through the always-on band's VSS rail on to the head's
         for side, key in ((self.write, "strap_write"), (self.read, "strap_read")):
-            x = self.lane_x(side, "ff_a", side.flipflop_first, "vss")
+            x = self.lane_x(side, "ff_b", side.flipflop_second, "vss")
             self.line(x, self.band_top, self.bottom, "VSS")
+            self.via(x, self.power_top, "VSS")
             self.via(x, self.band_top, "VSS")
         return ports
 
@@ -593,39 +737,60 @@ class Tile:
         """Tile x of one of the column cells' lanes."""
         return next(x for x, lane, _ in self.columns.lanes if lane == f"{key}_{side}")
 
+    def power_origin(self):
+        """The always-on band hangs below the pointer heads with VSS on top, mirrored."""
+        return "M0", (self.columns.left, self.power_top)
+
+    def power_pin(self, name):
+        """Tile point of a pin of the always-on band."""
+        x0, y0, x1, y1 = self.drawings[self.power.name].pins[name].box
+        orientation, origin = self.power_origin()
+        return orient(orientation, origin, ((x0 + x1) // 2, (y0 + y1) // 2))
+
+    def power_pin_box(self, name):
+        x0, y0, x1, y1 = self.drawings[self.power.name].pins[name].box
+        orientation, origin = self.power_origin()
+        (xa, ya), (xb, yb) = (orient(orientation, origin, point) for point in ((x0, y0), (x1, y1)))
+        return (min(xa, xb), min(ya, yb), max(xa, xb), max(ya, yb))
+
+    def wire_power(self):
+        """Lines from the heads down to the always-on band, and the ports on its ends."""
+        ports = []
+        for side, pointer, enable in ((self.write, "PW0", "WEI"), (self.read, "PR0", "REI")):
+            for pin, lane in (("CLK@port_clk", f"CLKI@clock_{side.side}"), ("EN@port_en", f"{enable}@enable_{side.side}"),
+                              ("RST@port_rst", f"RST@reset_{side.side}")):
+                start, end = self.pin(side, "head", None, side.head, pin), self.power_pin(lane)
+                net = lane.split("@")[0]
+                self.line(start[0], start[1], end[1], net)
+                self.via(*start, net)
+                self.via(*end, net)
+
+            # Flip-flop 0's output, through the head's lane
+            start = self.pin(side, "ff_a", 0, side.flipflop_first_set, "Q@ring_even")
+            end = self.power_pin(f"{pointer}@pointer_{side.side}")
+            self.line(start[0], start[1], end[1], pointer)
+            self.via(*end, pointer)
+
+            # The side's VDDP strap on to the band's VDDP track
+            x = self.lane_x(side, "ff_b", side.flipflop_second, "vdd")
+            end = self.power_pin(f"VDDP@supply_{side.side}")
+            self.line(x, self.bottom, end[1], "VDDP")
+            self.via(*end, "VDDP")
+
+        # Ports on the band's ends, VDD on its rail
+        half = self.columns.half
+        for net, pin in ([("EN", "EN<"), ("CLK", "CLK<"), ("WE", "WE<"), ("RE", "RE>"), ("READY", "READY>")]
+                         + [(f"Q[{bit}]", f"Q{bit}{'<' if bit < half else '>'}") for bit in range(self.bits)]):
+            ports.append((net, "Metal2", self.power_pin_box(pin)))
+        x0, y0, _, y1 = self.power_pin_box("VDD")
+        ports.append(("VDD", "Metal2", (x0, y0, x0 + 2000, y1)))
+        return ports
+
     def wire(self):
         self.wires = []
         for side in (self.write, self.read):
             self.wire_side(side)
-
-        # Clock and reset buses under both heads, port pins below them
-        bottom = self.bottom
-        ports = []
-        for net, y in (("CLK", bottom - HOP), ("RST", bottom - 2 * HOP)):
-            points = [self.pin(side, "head", None, side.head, f"{net}@port_{net.lower()}")
-                      for side in (self.write, self.read)]
-            for point in points:
-                self.line(point[0], point[1], y, net)
-                self.via(*point, net)
-                self.via(point[0], y, net)
-            self.track(points[0][0], points[1][0], y, net)
-            ports.append((net, "Metal2", (points[0][0] - LANDING, y - TRACK, points[0][0] + LANDING, y + TRACK)))
-        for side, net in ((self.write, "WE"), (self.read, "RE")):
-            point = self.pin(side, "head", None, side.head, "EN@port_en")
-            y = bottom - 3 * HOP
-            self.line(point[0], point[1], y, net)
-            self.via(*point, net)
-            ports.append((net, "Metal1", (point[0] - LINE, y - LANDING, point[0] + LINE, y + LANDING)))
-        # Join the two sides' supplies under the port pins
-        y = bottom - VDD_BUS * HOP
-        points = [self.lane_x(side, "ff_a", side.flipflop_first, "vdd") for side in (self.write, self.read)]
-        for x in points:
-            self.line(x, bottom, y, "VDD")
-            self.via(x, y, "VDD")
-        self.track(points[0], points[1], y, "VDD")
-        vdd_x = self.lane_x(self.write, "ff_a", self.write.flipflop_first, "vdd")
-        ports.append(("VDD", "Metal1", (vdd_x - LINE, -GAP + 300, vdd_x + LINE, -300)))
-        return ports + self.wire_columns()
+        return self.wire_power() + self.wire_columns()
 
     def port_boxes(self):
         ports = self.wire()
@@ -681,33 +846,39 @@ class Tile:
             for bit in range(self.bits):
                 found.append((f"Xcell_{row}_{bit}", [f"WWL{word}", f"WBL{bit}", f"RWL{word}", f"RBL{bit}", "VSS"],
                               self.gaincell))
-        for side, enable, line in ((self.write, "WE", "WWL"), (self.read, "RE", "RWL")):
+        for side, enable, line in ((self.write, "WEI", "WWL"), (self.read, "REI", "RWL")):
             letter = side.letter
             nets = {name: f"{name}{letter}" for name in ("CLKP", "RSTI", "RSTB", "WIN")}
-            found.append((f"Xhead{letter}", ["CLK", enable, "RST", nets["CLKP"], nets["RSTI"], nets["RSTB"],
-                                             nets["WIN"], "VDD", "VSS"], side.head))
+            found.append((f"Xhead{letter}", ["CLKI", enable, "RST", nets["CLKP"], nets["RSTI"], nets["RSTB"],
+                                             nets["WIN"], "VDDP", "VSS"], side.head))
             control = [nets["CLKP"], nets["RSTI"], nets["RSTB"]]
             for slot in range(self.slots):
                 first_bit, second_bit = slot, self.words - 1 - slot
                 first = side.flipflop_first_set if slot == 0 else side.flipflop_first
                 pointer = {k: self.pointer(side, k) for k in (first_bit - 1, first_bit, second_bit - 1, second_bit)}
                 found.append((f"Xff{letter}{first_bit}",
-                              [pointer[first_bit - 1], *control, pointer[first_bit], "VDD", "VSS"], first))
+                              [pointer[first_bit - 1], *control, pointer[first_bit], "VDDP", "VSS"], first))
                 found.append((f"Xff{letter}{second_bit}",
-                              [pointer[second_bit - 1], *control, pointer[second_bit], "VDD", "VSS",
+                              [pointer[second_bit - 1], *control, pointer[second_bit], "VDDP", "VSS",
                                pointer[first_bit]], side.flipflop_second))
                 found.append((f"Xwl{letter}{first_bit}",
-                              [pointer[first_bit], nets["WIN"], f"{line}{first_bit}", pointer[second_bit], "VDD",
+                              [pointer[first_bit], nets["WIN"], f"{line}{first_bit}", pointer[second_bit], "VDDP",
                                "VSS"], side.driver_first))
                 found.append((f"Xwl{letter}{second_bit}",
-                              [pointer[second_bit], nets["WIN"], f"{line}{second_bit}", f"{line}{first_bit}", "VDD",
+                              [pointer[second_bit], nets["WIN"], f"{line}{second_bit}", f"{line}{first_bit}", "VDDP",
                                "VSS"], side.driver_second))
         columns = self.columns
-        found.append(("Xcolumn_head", ["CLK", "WE", "RE", "CKW", "CKQ", "CW", "CWB", "PCHB", "VDD", "VSS"],
-                      columns.head))
+        found.append(("Xcolumn_head", ["CLKI", "WEI", "REI", "RST", "CKW", "CKQ", "CW", "CWB", "PCHB", "RSTQ",
+                                       "RSTQB", "VDDP", "VSS"], columns.head))
         for bit in range(self.bits):
-            found.append((f"Xcolumn{bit}", [f"D[{bit}]", f"Q[{bit}]", f"WBL{bit}", f"RBL{bit}", "CKW", "CKQ", "CW",
-                                            "CWB", "PCHB", "VDD", "VSS"], columns.cell))
+            found.append((f"Xcolumn{bit}", [f"D[{bit}]", f"QI{bit}", f"WBL{bit}", f"RBL{bit}", "CKW", "CKQ", "CW",
+                                            "CWB", "PCHB", "RSTQ", "RSTQB", "VDDP", "VSS"], columns.cell))
+
+        # The always-on part, the only one on VDD
+        found.append(("Xalways_on", ["EN", "CLK", "WE", "RE", "CLKI", "WEI", "REI", "RST", "READY",
+                                     self.pointer(self.write, 0), self.pointer(self.read, 0)]
+                      + [f"QI{bit}" for bit in range(self.bits)] + bus("Q", self.bits) + ["VDDP", "VDD", "VSS"],
+                      self.power))
         return found
 
     # Wiring of the tile's nets
@@ -733,7 +904,7 @@ class Tile:
         header = subckt(self.name, self.ports(), body).split("\n", 1)
         leaves = [self.gaincell.netlist()]
         seen = set()
-        for leaf in self.write.leaves + self.read.leaves + self.columns.leaves:
+        for leaf in self.write.leaves + self.read.leaves + self.columns.leaves + [self.power]:
             if leaf.name not in seen:
                 seen.add(leaf.name)
                 leaves.append(leaf.netlist())

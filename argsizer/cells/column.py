@@ -5,31 +5,36 @@ from .rowcell import RowCell, with_groups
 from .tspc import flipflop_devices
 
 
-def register_devices(flipflop_sizes, prefix, data, clock, output):
-    """A pointer flip-flop without reset, with its own clock inverter.
+def register_devices(flipflop_sizes, prefix, data, clock, output, reset=None):
+    """A pointer flip-flop, cleared by reset = (RST, RSTB) or without reset, with its own clock inverter.
 
     The inverter stays local: a shared CLKB lagged CLK by over a nanosecond
     at ss, and the Y2 keeper it gates then fought the evaluation.
     """
     rename = {"D": data, "CLK": clock, "Q": output, "VDD": "VDD", "VSS": "VSS"}
+    if reset:
+        rename.update({"RST": reset[0], "RSTB": reset[1]})
     devices = []
-    for device in flipflop_devices(flipflop_sizes, None):
+    for device in flipflop_devices(flipflop_sizes, "clear" if reset else None):
         nets = [rename.get(net, prefix + net) for net in (device.drain, device.gate, device.source)]
         devices += fingers(prefix + device.name, device.kind, nets[0], nets[1], nets[2],
                            {"w_um": device.w_um, "l_um": device.l_um})
     return devices
 
 
-def register_strips(prefix):
+def register_strips(prefix, reset=False):
     """Strips of a register from register_devices, substrate tap to well tap."""
+    # The clear devices share a diffusion with M6 and M7, on Y2 and QB
+    clear_n = [prefix + "MR1"] if reset else []
+    clear_p = [prefix + "MR2"] if reset else []
     return [
         ("tap", "substrate"),
-        ("strip", [prefix + "M3"]), ("strip", [prefix + "M5", prefix + "M6"]),
+        ("strip", [prefix + "M3"]), ("strip", [prefix + "M5", prefix + "M6", *clear_n]),
         ("strip", [prefix + "M8"]), ("strip", [prefix + "M10"]), ("strip", [prefix + "KQN"]),
         ("strip", [prefix + "KY2N", prefix + "KC2N"]), ("strip", [prefix + "CBN"]),
         ("strip", [prefix + "CBP"]),
         ("strip", [prefix + "KY1P", prefix + "KC1P"]), ("strip", [prefix + "M1", prefix + "M2"]),
-        ("strip", [prefix + "M4", prefix + "M7"]), ("strip", [prefix + "M9"]),
+        ("strip", [prefix + "M4", prefix + "M7", *clear_p]), ("strip", [prefix + "M9"]),
         ("strip", [prefix + "KQP"]),
         ("tap", "well"),
     ]
@@ -45,10 +50,12 @@ class ColumnCell:
     fallen (design review, finding 1).  WBL is the latch's own output
     stage, and the latch closes through WBL.  RBL is precharged while PCHB
     is low and held by a weak keeper; the sense inverter drives SO, which
-    the Q register samples at the rising edge.
+    the Q register samples at the rising edge.  The wake reset clears the
+    Q register, so Q is 0 until the first read (design review, finding 24);
+    Q goes on to the always-on part's clamp.
     """
 
-    ports = ("D", "Q", "WBL", "RBL", "DCK", "QCK", "CW", "CWB", "PCHB", "VDD", "VSS")
+    ports = ("D", "Q", "WBL", "RBL", "DCK", "QCK", "CW", "CWB", "PCHB", "RST", "RSTB", "VDD", "VSS")
 
     # Edge tracks: D and Q beside the rails, each at the far end, so that no
     # other net of the cell runs on both sides of D
@@ -94,15 +101,18 @@ class ColumnCell:
 
         # D and Q registers
         devices.extend(register_devices(flipflop_sizes, "D", "DD", "DCK", "DR"))
-        devices.extend(register_devices(flipflop_sizes, "Q", "SO", "QCK", "Q"))
+        devices.extend(register_devices(flipflop_sizes, "Q", "SO", "QCK", "Q", reset=("RST", "RSTB")))
         self.devices = devices
 
         def named(*prefixes):
             return [d.name for d in devices
                     if any(d.name == p or d.name.startswith(p + "_") for p in prefixes)]
 
-        def register(prefix):
-            return [("column", f"{prefix.lower()}_clock", prefix + "CK")] + register_strips(prefix)
+        def register(prefix, reset=False):
+            lanes = [("column", f"{prefix.lower()}_clock", prefix + "CK")]
+            if reset:
+                lanes += [("column", "reset", "RST"), ("column", "reset_bar", "RSTB")]
+            return lanes + register_strips(prefix, reset)
 
         # From the array outwards: write latch and driver, D register,
         # read sense, Q register, so that DR and SO stay short
@@ -130,7 +140,7 @@ class ColumnCell:
             ("strip", named("KP")),
             ("strip", named("PC")),
         ]
-        items += register("Q")
+        items += register("Q", reset=True)
         self.cell = RowCell(self.name, height, devices, items, self.EDGES, self.ports)
 
     def netlist(self):
@@ -159,10 +169,12 @@ class ColumnHead:
     inverters are both high, so RBL is precharged in the read's own cycle
     (design review, finding 15), after the Q register has sampled.  CKQ
     clocks the Q registers on the edge after a read: its enable is RE
-    registered at the read's edge, which holds through that cycle.
+    registered at the read's edge, which holds through that cycle.  The
+    wake reset RST clears that register here and, through RSTQ and RSTQB,
+    the Q registers of the column cells.
     """
 
-    ports = ("CLK", "WE", "RE", "CKW", "CKQ", "CW", "CWB", "PCHB", "VDD", "VSS")
+    ports = ("CLK", "WE", "RE", "RST", "CKW", "CKQ", "CW", "CWB", "PCHB", "RSTQ", "RSTQB", "VDD", "VSS")
     PRECHARGE_TAP = 4
     WRITE_TAP = 4
 
@@ -180,8 +192,14 @@ class ColumnHead:
                                                ("Q", "ENR", "CKQ", "output_clock")):
             self.add_gate(add, letter, enable, output, buffer)
 
+        # Reset buffers of the read registers
+        add("SIP", "pmos", "RSTQB", "RST", "VDD", "reset_inv_p")
+        add("SIN", "nmos", "RSTQB", "RST", "VSS", "reset_inv_n")
+        add("SBP", "pmos", "RSTQ", "RSTQB", "VDD", "reset_buf_p")
+        add("SBN", "nmos", "RSTQ", "RSTQB", "VSS", "reset_buf_n")
+
         # RE registered at the rising edge, the Q gate's enable
-        devices.extend(register_devices(flipflop_sizes, "E", "RE", "CLK", "ENR"))
+        devices.extend(register_devices(flipflop_sizes, "E", "RE", "CLK", "ENR", reset=("RSTQ", "RSTQB")))
 
         # Delay chains, each beside the window gate it feeds
         for chain, start, stages in (("P", "CKR", self.PRECHARGE_TAP), ("D", "CKW", self.WRITE_TAP)):
@@ -241,7 +259,9 @@ class ColumnHead:
                 ("tap", "substrate"), ("strip", ["PN2", "PN1"]),
                 ("tap", "well"), ("strip", ["PP1", "PP2"]),
             ],
-            "register": register_strips("E"),
+            "register": register_strips("E", reset=True),
+            "reset": [("tap", "substrate"), ("strip", named("SIN")), ("strip", named("SBN")),
+                      ("tap", "well"), ("strip", named("SBP")), ("strip", named("SIP"))],
             "output_latch": latch("Q"),
             "output_gate": gate("Q"),
         }

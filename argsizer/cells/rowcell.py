@@ -81,6 +81,10 @@ class RowCell:
         self.name = name
         self.height = height
         self.devices = {device.name: device for device in devices}
+        if len(self.devices) < len(devices):
+            names = [device.name for device in devices]
+            twice = sorted({name for name in names if names.count(name) > 1})
+            raise CellError(f"{name}: more than one device is named {', '.join(twice)}")
         self.items = items
         self.edges = edges or {}
         self.ports = tuple(ports)
