@@ -1,6 +1,7 @@
 """Tile: array, pointers, word-line drivers, column periphery and always-on part, with its netlist, tiler script and build folder"""
 
 import json
+import math
 import shutil
 import tempfile
 from collections import namedtuple
@@ -10,7 +11,7 @@ from .cells.column import ColumnCell, ColumnHead
 from .cells.gaincell import GainCell
 from .cells.head import PointerHead
 from .cells.power import AlwaysOn
-from .cells.rowcell import EDGE_MARGIN, CellError, RowCell
+from .cells.rowcell import ACROSS_WELL, EDGE_MARGIN, CellError, RowCell
 from .cells.rowedge import RowEdge
 from .cells.tspc import Tspc
 from .cells.wldriver import WordLineDriver
@@ -39,6 +40,7 @@ STUB = 130          # half width of a bit line, as the gain cell draws it
 HEAD_GAP = 1300     # between the column head and the first tier: two NWell margins
 BIT_LINE_VIA = 350  # Via2 under the array's lower edge, where the bit lines turn to Metal3
 POWER_HEIGHT = 7100  # always-on band: 16 tracks, and header fingers of up to 5.85 um
+POWER_TRACKS_MORE = 8  # track pairs that the always-on band may add to route
 # Between the always-on band and the VDDP cells above and below it: their
 # n-wells reach 310 nm past their VDD rails, and the band's nmos sits 310 nm
 # inside its VSS rail, 620 nm from that well (NW.d1).  The band's own n-well
@@ -47,6 +49,7 @@ WELL_GAP = 620
 
 class TileError(ValueError):
     """A tile that cannot be built"""
+
 
 
 # A wire the tiler draws, with the tile net it belongs to and the axis it runs on
@@ -298,7 +301,6 @@ class Tile:
         self.top = self.slots * self.slot_height
         self.bottom = -GAP - max(self.write.head_height, self.read.head_height)
         self.power_top = self.bottom - WELL_GAP
-        self.band_top = self.power_top - POWER_HEIGHT - WELL_GAP
 
         # The column head's lanes also take the lines from the always-on band and two supply straps
         self.drawings = {leaf.name: leaf.drawing() for leaf in self.write.leaves + self.read.leaves}
@@ -310,9 +312,21 @@ class Tile:
                                     (self.read, "EN@port_en", "port_re", "RE")):
             extra.append((self.pin(side, "head", None, side.head, pin)[0], key, net))
         self.columns = Columns(cells, bits, (self.array_x, self.read_edge_x), extra)
+
+        # Take a taller always-on band, a track above and below at a time,
+        # where its ends carry more Q and QI lines than it has tracks
+        for extra_tracks in range(POWER_TRACKS_MORE + 1):
+            self.power_height = POWER_HEIGHT + extra_tracks * 2 * TRACK_PITCH
+            try:
+                self.power = self.place_power(cells)
+                break
+            except CellError as error:
+                failure = error
+        else:
+            raise TileError(f"the always-on band cannot be routed even {self.power_height} nm high ({failure})")
+        self.band_top = self.power_top - self.power_height - WELL_GAP
         self.tier_top = self.band_top - self.columns.head_height - HEAD_GAP
         self.band_bottom = self.tier_top - self.columns.tiers * self.columns.height
-        self.power = self.place_power(cells)
 
         self.leaves = ([self.gaincell, self.write_edge, self.read_edge] + self.write.leaves + self.read.leaves
                        + self.columns.leaves + [self.power])
@@ -373,19 +387,25 @@ class Tile:
         sizes = {"devices": dict(cells["always_on"]["devices"])}
         header = sizes["devices"]["header_p"]
         decap = dict(sizes["devices"]["decap_n"], fingers=64)
-        probe = AlwaysOn({"devices": sizes["devices"] | {"decap_n": decap}}, self.bits, POWER_HEIGHT,
+        probe = AlwaysOn({"devices": sizes["devices"] | {"decap_n": decap}}, self.bits, self.power_height,
                          [("column", "probe", None)], {})
 
         def fingers(prefix, start, count, tap, total=2):
             names = [f"{prefix}_{index}" for index in range(start, start + count)] if total > 1 else [prefix]
             return [("tap", tap), ("strip", names)]
 
+        # Keep half the well-to-well spacing from each lane, since the pieces
+        # on either side of a lane may face each other across it with an
+        # n-well and a substrate tap
         def room(items):
-            return RowCell.span(probe.devices, items) + 2 * COLUMN_TO_ACTIV if items else 0
+            return RowCell.span(probe.devices, items) + ACROSS_WELL if items else 0
 
         # Each group of output clamps takes the gap nearest its end of the
         # band, the other pieces the first gap with room, in order
+        # The last gap runs on past the band's last lane, for tiles whose
+        # pieces outgrow the column band
         gaps = [(start, end) for (start, _, _), (end, _, _) in zip(lanes, lanes[1:])]
+        gaps.append((lanes[-1][0], math.inf))
         chosen = [[] for _ in gaps]
 
         def take(name, candidates):
@@ -395,8 +415,9 @@ class Tile:
                     return
             raise TileError(f"the always-on band has no room for its {name} piece")
 
+        from_right = [*range(len(gaps) - 2, -1, -1), len(gaps) - 1]
         take("outputs_left", range(len(gaps)))
-        take("outputs_right", range(len(gaps) - 1, -1, -1))
+        take("outputs_right", from_right)
         for name in ("enable", "clock", "write", "ready", "release"):
             take(name, range(len(gaps)))
         header_count = header.get("fingers", 1)
@@ -410,11 +431,11 @@ class Tile:
                 header_done += count
         if header_done < header_count:
             raise TileError(f"the always-on band has room for {header_done} of the header's {header_count} fingers")
-        take("read", range(len(gaps) - 1, -1, -1))
+        take("read", from_right)
 
-        # Decoupling in whatever room the gaps have left
+        # Decoupling in whatever room the gaps between lanes have left
         used = 0
-        for gap, (start, end) in enumerate(gaps):
+        for gap, (start, end) in enumerate(gaps[:-1]):
             count = 0
             while room(chosen[gap] + fingers("XC", used, count + 1, "substrate")) <= end - start:
                 count += 1
@@ -430,10 +451,8 @@ class Tile:
 
         layout = []
         for index, (x, key, net) in enumerate(lanes):
-            layout += [("at", x - left), ("column", key, net)]
-            if index < len(chosen):
-                layout += chosen[index]
-        power = AlwaysOn(sizes, self.bits, POWER_HEIGHT, layout, edges, with_decap=used > 0)
+            layout += [("at", x - left), ("column", key, net)] + chosen[index]
+        power = AlwaysOn(sizes, self.bits, self.power_height, layout, edges, with_decap=used > 0)
         placed = {entry[3]: entry[1] for entry in power.cell.placed if entry[0] == "column"}
         for x, key, _ in lanes:
             if placed[key] != x - left:

@@ -9,7 +9,7 @@ from argsizer.cells.column import ColumnCell
 from argsizer.tile import Tile
 from conftest import HAND_SIZES
 
-SUPPLIES = {"VDD", "VSS"}
+SUPPLIES = {"VDD", "VDDP", "VSS"}
 
 
 class GatingError(AssertionError):
@@ -64,7 +64,7 @@ def single(found, what):
     return next(iter(found))
 
 
-def gate_enable(devices, clock, clock_in="CLK"):
+def gate_enable(devices, clock, clock_in="CLKI"):
     """Enable of the latch clock gate that drives clock, or GatingError."""
     nand = single(inputs(devices, clock), f"buffer of {clock}")
     nand_inputs = inputs(devices, nand)
@@ -141,18 +141,18 @@ def registered_input(devices, net):
 def test_each_column_clock_is_gated_by_its_own_enable(tile_text):
     enables = check_gating(tile_text)
     print("enables:", enables)
-    assert enables["D register"] == "WE"
-    assert enables["precharge"] == "RE"
+    assert enables["D register"] == "WEI"
+    assert enables["precharge"] == "REI"
     q_enable = enables["Q register"]
     devices = flatten(tile_text, "hub16x8")
     print(f"Q register enable {q_enable} is the register of", registered_input(devices, q_enable))
-    assert registered_input(devices, q_enable) == "RE"
+    assert registered_input(devices, q_enable) == "REI"
 
 
 # Each bypass edits a copy of the tile netlist: a pattern, its replacement
 # and the number of lines it must change
 BYPASSES = {
-    "D register on CLK": (r"(Xcolumn3 \S+ \S+ \S+ \S+ )CKW", r"\1CLK", 1),
+    "D register on CLK": (r"(Xcolumn3 \S+ \S+ \S+ \S+ )CKW", r"\1CLKI", 1),
     "Q register on the write clock": (r"(Xcolumn5 \S+ \S+ \S+ \S+ \S+ )CKQ", r"\1CKW", 1),
     "Q gate enabled by RE": (r"(XQL(?:P1 \S+|N2 \S+) )ENR", r"\1RE", 2),
     "precharge gate enabled by WE": (r"(XRL(?:P1 \S+|N2 \S+) )RE", r"\1WE", 2),
@@ -174,4 +174,4 @@ def test_a_bypassed_gate_fails(tile_text, bypass):
         print("refused:", error)
         return
     print("enables:", enables, "Q enable registers", registered)
-    assert (enables["D register"], enables["precharge"], registered) != ("WE", "RE", "RE")
+    assert (enables["D register"], enables["precharge"], registered) != ("WEI", "REI", "REI")
