@@ -10,7 +10,8 @@ from pathlib import Path
 from .netcap import NetlistError, read_netlist
 
 CONSTANTS = Path(__file__).resolve().parent / "data" / "device_constants.json"
-PARTS = ("clock", "pointer", "word_line", "bit_lines", "registers", "other")
+# clk_net is CLK behind the always-on clamp, which VDD now charges
+PARTS = ("clk_net", "clock", "pointer", "word_line", "bit_lines", "registers", "other")
 CYCLE_KEYS = ("extends",) + PARTS
 ENTRY_KEYS = ("swings", "swing")
 

@@ -162,10 +162,11 @@ def test_table_and_mix_by_hand(capsys):
     code, output, _ = run(energy, [CASES / "energy_tiny.spice", CASES / "energy_tiny.toml",
                                    "--constants", SIMPLE], capsys)
     assert code == 0
-    table = {line.split()[0]: line.split()[1:] for line in output.splitlines()[3:10]}
+    table = {line.split()[0]: line.split()[1:] for line in output.splitlines()[3:11]}
     assert table["clock"] == ["0.131", "0.131", "0.131"]
     assert table["bit"] == ["lines", "-", "0.022", "0.016"]
     assert table["registers"] == ["-", "0.065", "0.049"]
+    assert table["clk"] == ["net", "-", "-", "-"]
     assert table["total"] == ["0.131", "0.218", "0.196"]
     assert output.splitlines()[-1] == "burst: 1 idle, 3 write, 4 cycles, 0.78 pJ, 0.39 pJ a word over 2 words"
 

@@ -4,17 +4,18 @@ Each bit of hub16x8 has a column cell above the array: the D register, the write
 
 ## Ports
 
-These are the ports of hub16x8 as built so far. EN and READY come with the wake logic.
+These are the ports of hub16x8. The power notes describe EN, READY and the always-on part that clamps CLK, WE, RE and Q.
 
 | Port | Direction | Function |
 |---|---|---|
 | CLK | input | Clock; may stop low for any time |
 | WE | input | Write enable, sampled at the rising CLK edge |
 | RE | input | Read enable, sampled at the rising CLK edge |
-| RST | input | Pointer reset, high with CLK low; stands in for the wake logic |
+| EN | input | High powers the periphery and starts the wake sequence |
 | D[7:0] | input | Write data, sampled at the rising CLK edge |
-| Q[7:0] | output | Read data, from the edge after the read's edge until the edge after the next read |
-| VDD | supply | 3.3 V |
+| Q[7:0] | output | Read data, from the edge after the read's edge until the edge after the next read; low while EN is low |
+| READY | output | High once the periphery is powered and both pointers hold word 0 |
+| VDD | supply | 3.3 V, always on |
 | VSS | ground | |
 
 ## Operation

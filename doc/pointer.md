@@ -4,7 +4,7 @@ Each side of hub16x8 has a ring pointer of 16 flip-flops, a word-line driver for
 
 ## Ports
 
-The ports of hub16x8 are listed in the column notes. The pointers use CLK, WE, RE and RST.
+The ports of hub16x8 are listed in the column notes. The pointers use CLK, WE and RE through the always-on part's clamps, and its reset RST.
 
 ## Circuit
 
@@ -55,8 +55,8 @@ Word line k is P(k) and WIN, where P(k) is the output of flip-flop k. Each drive
 
 ## Normal operation
 
-1. Hold RST high with CLK low. Flip-flop 0 of each ring goes to 1, the others and the enable registers to 0.
-2. Lower RST while CLK is low.
+1. Hold EN low. The always-on part holds the reset high, so flip-flop 0 of each ring goes to 1 and the others and the enable registers to 0, and keeps WE and RE low inside the tile.
+2. Raise EN and wait for READY. The reset falls once VDDP is up, and READY rises once flip-flop 0 of both rings is high (power notes).
 3. Raise WE (or RE) before a rising edge. At that edge the enable register takes it, the clock gate passes the edge and the ring advances one word. The first enabled edge selects word 1.
 4. While CLK is low after the edge, the selected word line is high. It falls after the next rising edge.
 
