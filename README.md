@@ -13,7 +13,7 @@ make signoff      # builds hub16x8 and hub8x8 from source and runs signoff run o
 make test         # passes the tests
 ```
 
-Both commands first install the package and its Python dependencies into build/venv. A whole sign-off of hub16x8 runs 55 simulations of the extracted tile and of a copy with a planted fault, and that of hub8x8 six more; doc/budget.md gives their time on eight cores.
+Both commands first install the package and its Python dependencies into build/venv. A whole sign-off of hub16x8 runs 56 simulations of the extracted tile and of a copy with a planted fault, and that of hub8x8 six more; doc/budget.md gives their time on eight cores.
 
 ## Tools you need
 
@@ -57,9 +57,10 @@ The corners are those of the matching locked limits file, and a test keeps them 
 ```
 signoff sim signoff/hub16x8.toml write                          # stored 1 and 0 and the write hold, at tt, ss and ff
 signoff sim signoff/hub16x8.toml pattern --corner tt --samples 0  # the 32-access pattern and its energy
+signoff sim signoff/hub16x8.toml leakage --corner ff --at temp=85  # supply current with EN low
 ```
 
-The write bench writes 16 words and prints write.stored_one_v, write.stored_zero_v and write.hold_margin_ns. The pattern bench writes 16 words and reads them back on the Q ports, and prints pattern.bit_errors and pattern.energy_pj. Both hand their data to a post script in benches/, which computes the figures. benches/pattern.sp is generated: edit the table in benches/make_pattern.py and run `python3 benches/make_pattern.py`.
+The write bench writes 16 words and prints write.stored_one_v, write.stored_zero_v and write.hold_margin_ns. The pattern bench writes 16 words and reads them back on the Q ports, and prints pattern.bit_errors and pattern.energy_pj. The leakage bench powers the tile up with EN low and never raises it, holds CLK, WE, RE and D low and then high, and prints leakage.low_ua and leakage.high_ua, the mean VDD current of each state, leakage.off_ua, the larger, and VDDP's mean level in each window. The three benches hand their data to a post script in benches/, which computes the figures. `python3 benches/leakage_op.py RUN_FOLDER` compares each state's window of a leakage run with an operating point of the same netlist, with VDDP held at the window's level, and exits non-zero when they differ by more than 5 % (leakage notes). benches/pattern.sp is generated: edit the table in benches/make_pattern.py and run `python3 benches/make_pattern.py`.
 
 The committed decks instantiate hub16x8. For another tile, `make all` writes its decks into its build folder from its netlist. signoff/hub8x8.toml runs the pattern and sizer decks from there:
 

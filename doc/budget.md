@@ -27,9 +27,9 @@ The sized tile that `make all` builds from specs/hub16x8.toml (sizer notes) has 
 
 ## Runs of one sign-off
 
-One `signoff run` of hub16x8 holds 55 simulations: the write bench at tt, ss and ff, the sizer bench at tt, ss and ff, and the pattern bench at tt, ss and ff, at the same three corners for the 100 MHz row, and in 40 mismatch samples at tt, and the write bench at tt, ss and ff on the copy with the wl_driver_twentieth fault planted, which also rebuilds and extracts that copy. The idle study is not part of it.
+One `signoff run` of hub16x8 holds 56 simulations: the write bench at tt, ss and ff, the leakage bench once at ff and 85 C, the sizer bench at tt, ss and ff, and the pattern bench at tt, ss and ff, at the same three corners for the 100 MHz row, and in 40 mismatch samples at tt, and the write bench at tt, ss and ff on the copy with the wl_driver_twentieth fault planted, which also rebuilds and extracts that copy. The idle study is not part of it.
 
-One CI sign-off also runs `signoff run signoff/hub8x8.toml`, which holds six: the pattern and sizer benches at tt, ss and ff, on the decks written for hub8x8's 8 words. A CI sign-off therefore holds 61 simulations.
+One CI sign-off also runs `signoff run signoff/hub8x8.toml`, which holds six: the pattern and sizer benches at tt, ss and ff, on the decks written for hub8x8's 8 words. A CI sign-off therefore holds 62 simulations.
 
 Each row below is `python3 -m argsizer.runstats` on the tt run folder of the named `signoff run` or `signoff sim`, which runs the deck again with `rusage all`. Device evaluations are transistors times Newton iterations. A profile of the tower's pattern run (perf, 20 s of samples) put about 70 % of its time in the PSP model, so a run's cost follows them. The first three pattern runs were made together on the otherwise idle eight-core machine, so their CPU seconds compare. The band's runs with trtol = 10 and its write run were made alone, one after the other; the run with reltol = 2e-3 as well is ngspice's own `rusage all` on the folder of the `.ci/run` of commit 481179a, with three other runs going, and its line gives only the accepted points. The tower's and lean tower's write and idle runs were made with other runs going; CPU seconds moved by up to 4 % between two such runs of one deck.
 
@@ -46,6 +46,9 @@ Each row below is `python3 -m argsizer.runstats` on the tt run folder of the nam
 | idle study | 0 | Tower | 2,468 | 6,302 | 1,191 and 247 | 15.6 | 148 |
 | | | Lean tower | 1,870 | 4,290 | 987 and 158 | 8.0 | 91 |
 | pattern, hub8x8 | 3 | hub8x8, sized | 1,250 | 7,556 | 1,399 and 179 | 9.4 | 76 |
+| leakage | 1 | Sized, with the always-on band | 2,046 | 662 | 200 and 1 | 1.4 | 11 |
+
+The leakage row is runstats on the ff folder of `signoff sim signoff/hub16x8.toml leakage --corner ff --at temp=85`, the bench's only run. It covers 200 us of a static tile in steps of up to 4 us.
 
 The hub8x8 row is runstats on the tt folder of the `signoff run signoff/hub8x8.toml -j 3` on the tree of commit 4fb23c6. Its 8-word pattern has 20 edges where hub16x8's has 36. The ss and ff folders of the same run took 7,376 and 7,742 Newton iterations and 77 and 98 s of CPU. The three were run one after the other with the test suite and other helpers' runs going.
 
@@ -111,15 +114,15 @@ The first release adds the rows, faults and tile that signoff/pending lists as n
 | pointer_reset_missing fault, wake row | 3 | 300 s | as the wake bench | 900 |
 | wake | 3 | 300 s | two wakes, 5 writes, 3 reads and two read-backs, about 30 cycles | 900 |
 | retention and the 1 ms stretch row | 6 | 200 s | writes and reads of both polarities, about 20 cycles, and a hold stepped at 1 us or more | 1,200 |
-| leakage | 1 | 50 s | EN low, static | 50 |
+| leakage | 1 | 11 s | measured, sized tile with the always-on band | 11 |
 | sizer | 3 | 70 s | the sizer bench deck on the sized tile's schematic at tt took 61 to 72 s of CPU (tests/sizer_harness.py); the extracted tile will take more | 210 |
 | hub8x8, pattern | 3 | 84 s | measured, 76, 77 and 98 s at tt, ss and ff | 251 |
 | hub8x8, sizer | 3 | 40 s | the sizer bench deck on hub8x8's schematic at tt took 38 s of CPU (`signoff sim`); the extracted tile will take more | 120 |
-| Total | 77 | | | 15,769 |
+| Total | 77 | | | 15,730 |
 
 On eight cores, with eight runs at a time, that is about 33 min of simulation, and about 38 min of `.ci/run` with the tests and the builds, within the first release's 50 min if the estimates hold. Runs of eight at a time take longer each than runs alone (324 s against 294 s in the `.ci/run` of commit 481179a), so the margin is smaller than it looks.
 
-A two-core CI does not fit. The same 15,769 CPU seconds on two cores are 131 min of simulation, over twice the 60 min that CI may take, and no lever is known that brings it there without easing a row (design review, findings 6 and 17).
+A two-core CI does not fit. The same 15,730 CPU seconds on two cores are 131 min of simulation, over twice the 60 min that CI may take, and no lever is known that brings it there without easing a row (design review, findings 6 and 17).
 
 ## Energy by kind of cycle
 
