@@ -46,9 +46,9 @@ Each row below is `python3 -m argsizer.runstats` on the tt run folder of the nam
 | idle study | 0 | Tower | 2,468 | 6,302 | 1,191 and 247 | 15.6 | 148 |
 | | | Lean tower | 1,870 | 4,290 | 987 and 158 | 8.0 | 91 |
 | pattern, hub8x8 | 3 | hub8x8, sized | 1,250 | 7,556 | 1,399 and 179 | 9.4 | 76 |
-| leakage | 1 | Sized, with the always-on band | 2,046 | 662 | 200 and 1 | 1.4 | 11 |
+| leakage | 1 | Sized, with the always-on band | 2,046 | 662 | 200 and 1 | 1.4 | 11 to 15 |
 
-The leakage row is runstats on the ff folder of `signoff sim signoff/hub16x8.toml leakage --corner ff --at temp=85`, the bench's only run. It covers 200 us of a static tile in steps of up to 4 us.
+The leakage row is runstats on the ff folder of `signoff sim signoff/hub16x8.toml leakage --corner ff --at temp=85`, the bench's only run, made twice with other work on the machine. It covers 200 us of a static tile in steps of up to 4 us.
 
 The hub8x8 row is runstats on the tt folder of the `signoff run signoff/hub8x8.toml -j 3` on the tree of commit 4fb23c6. Its 8-word pattern has 20 edges where hub16x8's has 36. The ss and ff folders of the same run took 7,376 and 7,742 Newton iterations and 77 and 98 s of CPU. The three were run one after the other with the test suite and other helpers' runs going.
 
@@ -114,15 +114,15 @@ The first release adds the rows, faults and tile that signoff/pending lists as n
 | pointer_reset_missing fault, wake row | 3 | 300 s | as the wake bench | 900 |
 | wake | 3 | 300 s | two wakes, 5 writes, 3 reads and two read-backs, about 30 cycles | 900 |
 | retention and the 1 ms stretch row | 6 | 200 s | writes and reads of both polarities, about 20 cycles, and a hold stepped at 1 us or more | 1,200 |
-| leakage | 1 | 11 s | measured, sized tile with the always-on band | 11 |
+| leakage | 1 | 15 s | measured, 11 and 15 s, sized tile with the always-on band | 15 |
 | sizer | 3 | 70 s | the sizer bench deck on the sized tile's schematic at tt took 61 to 72 s of CPU (tests/sizer_harness.py); the extracted tile will take more | 210 |
 | hub8x8, pattern | 3 | 84 s | measured, 76, 77 and 98 s at tt, ss and ff | 251 |
 | hub8x8, sizer | 3 | 40 s | the sizer bench deck on hub8x8's schematic at tt took 38 s of CPU (`signoff sim`); the extracted tile will take more | 120 |
-| Total | 77 | | | 15,730 |
+| Total | 77 | | | 15,734 |
 
 On eight cores, with eight runs at a time, that is about 33 min of simulation, and about 38 min of `.ci/run` with the tests and the builds, within the first release's 50 min if the estimates hold. Runs of eight at a time take longer each than runs alone (324 s against 294 s in the `.ci/run` of commit 481179a), so the margin is smaller than it looks.
 
-A two-core CI does not fit. The same 15,730 CPU seconds on two cores are 131 min of simulation, over twice the 60 min that CI may take, and no lever is known that brings it there without easing a row (design review, findings 6 and 17).
+A two-core CI does not fit. The same 15,734 CPU seconds on two cores are 131 min of simulation, over twice the 60 min that CI may take, and no lever is known that brings it there without easing a row (design review, findings 6 and 17).
 
 ## Energy by kind of cycle
 

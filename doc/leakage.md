@@ -71,4 +71,4 @@ The extracted line is `python3 benches/leakage_op.py build/signoff/hub16x8.sim.l
 
 ## Cost
 
-The extracted run took 662 Newton iterations, 200 accepted and 1 rejected time points and 10.8 s of CPU (`python3 -m argsizer.runstats` on its folder, budget notes).
+The extracted run took 662 Newton iterations and 200 accepted and 1 rejected time points (`python3 -m argsizer.runstats` on its folder, budget notes). Its CPU time was 10.8 s in one run of runstats and 14.6 s in another beside a run of the tests, with other work on the machine both times.
