@@ -57,9 +57,10 @@ The corners are those of the matching locked limits file, and a test keeps them 
 ```
 signoff sim signoff/hub16x8.toml write                          # stored 1 and 0 and the write hold, at tt, ss and ff
 signoff sim signoff/hub16x8.toml pattern --corner tt --samples 0  # the 32-access pattern and its energy
+signoff sim signoff/hub16x8.toml wake                           # a cold wake and a re-wake, at tt, ss and ff
 ```
 
-The write bench writes 16 words and prints write.stored_one_v, write.stored_zero_v and write.hold_margin_ns. The pattern bench writes 16 words and reads them back on the Q ports, and prints pattern.bit_errors and pattern.energy_pj. Both hand their data to a post script in benches/, which computes the figures. benches/pattern.sp is generated: edit the table in benches/make_pattern.py and run `python3 benches/make_pattern.py`.
+The write bench writes 16 words and prints write.stored_one_v, write.stored_zero_v and write.hold_margin_ns. The pattern bench writes 16 words and reads them back on the Q ports, and prints pattern.bit_errors and pattern.energy_pj. The wake bench wakes the tile from VDD at 0 V, writes five words and reads three, holds EN low for 200 ns and wakes it again, and prints wake.ready_ns, the later wake from EN to READY, and wake.inrush_ma (wake notes). Each hands its data to a post script in benches/, which computes the figures. benches/pattern.sp is generated: edit the table in benches/make_pattern.py and run `python3 benches/make_pattern.py`.
 
 The committed decks instantiate hub16x8. For another tile, `make all` writes its decks into its build folder from its netlist. signoff/hub8x8.toml runs the pattern and sizer decks from there:
 
