@@ -45,6 +45,11 @@ THRESHOLD_CURRENT_PER_SQUARE = 100e-9 * 0.45
 OFF_CURRENT_LENGTHS_UM = ("0.45", "0.6", "0.8", "1.0", "1.3", "1.6", "2.0")
 # Source sweep step for the pass level
 PASS_LEVEL_STEP_V = 0.001
+# Lengths in um of the saturation current by length, keyed as the sizer looks them up
+SATURATION_LENGTHS_UM = {
+    "sg13_hv_nmos": ("0.45", "0.6", "0.8", "1.0", "1.3", "1.6", "2.0", "2.5", "3.0", "4.0"),
+    "sg13_hv_pmos": ("0.4", "0.6", "0.8", "1.0", "1.3", "1.6", "2.0"),
+}
 
 # Fan-out-of-four chain: each stage four times the one before
 CHAIN_WN_UM, CHAIN_WP_UM = 1.0, 2.0
@@ -82,6 +87,12 @@ DEFINITIONS = {
     "gate_capacitance_ff_per_um": (
         "Charge drawn by the gate over a full swing, off rail to on rail, divided by VDD and W, "
         "with drain, source and bulk held at the source rail."),
+    "gate_capacitance_off_ff_per_um": (
+        "Charge drawn by the gate from the off rail to |Vgs| = threshold_v, divided by threshold_v and W, "
+        "with drain, source and bulk held at the source rail: the gate of a device that is not yet on."),
+    "saturation_current_ua_per_um_by_length": (
+        "|Id| / W at |Vgs| = |Vds| = VDD at the corner's temperature, W = 1 um, keyed by the drawn length in um. "
+        "The shortest entry is saturation_current_ua_per_um."),
     "drain_capacitance_ff_per_um": (
         "Charge drawn by the drain over a full swing, source rail to the other rail, divided by VDD and W, "
         "with the device off (gate, source and bulk at the source rail) and the kit's default drain area "
@@ -213,6 +224,8 @@ let current = {sign}*i(vd1)
 meas dc gate_at when current={threshold_current:.6g}
 let threshold = abs(gate_at - {off:g})
 echo threshold_v = $&threshold
+let threshold_level = {off:g} {"+" if nmos else "-"} threshold
+set threshold_level = "$&threshold_level"
 tran 2p 3n
 meas tran gate_charge integ i(vg2) from=0.5n to=3n
 meas tran drain_charge integ i(vd3) from=0.5n to=3n
@@ -220,6 +233,10 @@ let gate = abs(gate_charge)
 let drain = abs(drain_charge)
 echo gate_charge_c = $&gate
 echo drain_charge_c = $&drain
+meas tran threshold_at when v(g2)=$threshold_level
+meas tran off_charge integ i(vg2) from=0.5n to=$&threshold_at
+let off_gate = abs(off_charge)
+echo gate_charge_off_c = $&off_gate
 .endc
 .end
 """
@@ -244,6 +261,32 @@ def leakage_deck(kit, corner, device):
         deck += device_line(f"X{number}", device, f"d{number}", rail, rail, rail, length=float(length))
         deck += f"Vd{number} d{number} 0 {vdd:g}\n"
         echoes += f"let current = {sign}*i(vd{number})\necho {off_current_figure(length)} = $&current\n"
+    deck += f""".control
+op
+{echoes}.endc
+.end
+"""
+    return deck
+
+
+def saturation_figure(length):
+    """Name of the length run's figure for one length key."""
+    return f"saturation_l{round(float(length) * 1000)}nm_a"
+
+
+def length_deck(kit, corner, device):
+    """Saturation current at each length of SATURATION_LENGTHS_UM, at the corner's temperature."""
+    vdd = corner.vdd
+    nmos = device == "sg13_hv_nmos"
+    rail = "0" if nmos else "vdd"
+    sign = -1 if nmos else 1
+    deck = header(f"{device} saturation current by length at {corner.name}", kit, corner, corner.temp_c)
+    deck += f"Vdd vdd 0 {vdd:g}\nVg g 0 {vdd if nmos else 0.0:g}\n"
+    echoes = ""
+    for number, length in enumerate(SATURATION_LENGTHS_UM[device], 1):
+        deck += device_line(f"X{number}", device, f"d{number}", "g", rail, rail, length=float(length))
+        deck += f"Vd{number} d{number} 0 {vdd if nmos else 0.0:g}\n"
+        echoes += f"let current = {sign}*i(vd{number})\necho {saturation_figure(length)} = $&current\n"
     deck += f""".control
 op
 {echoes}.endc
@@ -379,7 +422,9 @@ def plan_runs(kit, corners):
         for device in DEVICES:
             runs.append(Run(corner, f"{device} device", device_deck(kit, corner, device),
                             ("saturation_current_a", "linear_resistance_ohm", "threshold_v",
-                             "gate_charge_c", "drain_charge_c")))
+                             "gate_charge_c", "drain_charge_c", "gate_charge_off_c")))
+            runs.append(Run(corner, f"{device} lengths", length_deck(kit, corner, device),
+                            tuple(saturation_figure(length) for length in SATURATION_LENGTHS_UM[device])))
             runs.append(Run(corner, f"{device} leakage", leakage_deck(kit, corner, device), leakage_figures(device)))
             if device == "sg13_hv_nmos":
                 runs.append(Run(corner, f"{device} pass level", pass_level_deck(kit, corner), ("pass_level_v",)))
@@ -429,13 +474,17 @@ def device_constants(corner, device, results):
     """Per-um constants of one device at one corner from its runs."""
     figures = results[(corner.name, f"{device} device")]
     leakage = results[(corner.name, f"{device} leakage")]
+    lengths = results[(corner.name, f"{device} lengths")]
     constants = {
         "gate_capacitance_ff_per_um": figures["gate_charge_c"] / corner.vdd / WIDTH_UM * 1e15,
+        "gate_capacitance_off_ff_per_um": figures["gate_charge_off_c"] / figures["threshold_v"] / WIDTH_UM * 1e15,
         "drain_capacitance_ff_per_um": figures["drain_charge_c"] / corner.vdd / WIDTH_UM * 1e15,
         "saturation_current_ua_per_um": figures["saturation_current_a"] / WIDTH_UM * 1e6,
         "linear_resistance_ohm_um": figures["linear_resistance_ohm"] * WIDTH_UM,
         "threshold_v": figures["threshold_v"],
         "off_current_pa_per_um_85c": leakage["off_current_a"] / WIDTH_UM * 1e12,
+        "saturation_current_ua_per_um_by_length": {
+            length: lengths[saturation_figure(length)] / WIDTH_UM * 1e6 for length in SATURATION_LENGTHS_UM[device]},
     }
     if device == "sg13_hv_nmos":
         constants["off_current_pa_per_um_85c_by_length"] = {

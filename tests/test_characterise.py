@@ -134,7 +134,8 @@ def test_a_run_without_its_figure_stops_the_command(tmp_path, kit, printed, show
     print(f"a clean run that prints {shown} for its figure is refused")
 
 
-@pytest.mark.parametrize("run_name, figure", [("leakage", "off_current_l1300nm_a"), ("pass level", "pass_level_v")])
+@pytest.mark.parametrize("run_name, figure", [("leakage", "off_current_l1300nm_a"), ("pass level", "pass_level_v"),
+                                               ("lengths", "saturation_l2000nm_a"), ("device", "gate_charge_off_c")])
 def test_a_run_without_a_new_figure_stops_the_command(tmp_path, kit, run_name, figure):
     run = next(run for run in ch.plan_runs(kit, [TT]) if run.name == f"sg13_hv_nmos {run_name}")
     assert figure in run.figures
@@ -200,6 +201,28 @@ def test_off_current_falls_as_length_grows(committed, corner):
     print(f"{corner}:", ", ".join(f"{length} um {by_length[length]}" for length in lengths))
     for shorter, longer in zip(lengths, lengths[1:]):
         assert by_length[longer] < by_length[shorter], f"{corner}: {longer} um leaks no less than {shorter} um"
+
+
+@pytest.mark.parametrize("corner", list(ch.CORNERS))
+@pytest.mark.parametrize("device", ch.DEVICES)
+def test_the_shortest_length_entry_is_the_saturation_current(committed, corner, device):
+    constants = committed["corners"][corner]["devices"][device]
+    by_length = constants["saturation_current_ua_per_um_by_length"]
+    lengths = list(by_length)
+    print(f"{corner} {device}:", ", ".join(f"{length} um {by_length[length]}" for length in lengths))
+    assert lengths == list(ch.SATURATION_LENGTHS_UM[device])
+    assert by_length[lengths[0]] == constants["saturation_current_ua_per_um"]
+    for shorter, longer in zip(lengths, lengths[1:]):
+        assert by_length[longer] < by_length[shorter]
+
+
+@pytest.mark.parametrize("corner", list(ch.CORNERS))
+@pytest.mark.parametrize("device", ch.DEVICES)
+def test_a_gate_that_is_not_yet_on_draws_less_than_its_whole_swing(committed, corner, device):
+    constants = committed["corners"][corner]["devices"][device]
+    off, whole = constants["gate_capacitance_off_ff_per_um"], constants["gate_capacitance_ff_per_um"]
+    print(f"{corner} {device}: {off} fF/um up to the threshold, {whole} fF/um over the swing")
+    assert 0.2 * whole < off < whole
 
 
 def test_the_wire_reader_takes_the_nominal_variant_in_either_order():

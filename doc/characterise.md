@@ -33,18 +33,20 @@ The off current is measured at 85 C with each corner's process and supply.
 
 ## What is measured
 
-Every device is drawn 1 um wide with ng = 1, nmos at L = 0.45 um and pmos at L = 0.40 um, the shortest lengths the project draws. The one exception is the nmos off current by length, which the sizer uses to choose the write transistor's length from the retention hold.
+Every device is drawn 1 um wide with ng = 1, nmos at L = 0.45 um and pmos at L = 0.40 um, the shortest lengths the project draws. Two tables are the exceptions. The nmos off current by length chooses the write transistor's length from the retention hold. The saturation current by length gives the long devices of the always-on band their drive: the header's gate driver and the release delay.
 
 | Constant | Definition |
 |---|---|
 | Delay resistance | R·W = t50·W / (ln 2 · C_load) on the third stage of a fan-out-of-four chain, driven by the stage before it. Fall for the nmos, rise for the pmos. C_load = 4 (Cg_n Wn + Cg_p Wp) + Cd_n Wn + Cd_p Wp |
 | Step-driven delay resistance | The same, with an ideal 1 ps step in place of the stage before |
 | Gate capacitance | Gate charge over a full swing divided by VDD and W, with drain, source and bulk at the source rail |
+| Gate capacitance while off | Gate charge from the off rail to \|Vgs\| = threshold, divided by the threshold and W, drain, source and bulk at the source rail |
 | Drain capacitance | Drain charge over a full swing divided by VDD and W, device off, the kit's default drain area for one finger |
 | Saturation current | \|Id\| / W at \|Vgs\| = \|Vds\| = VDD |
 | Linear-region resistance | \|Vds\|·W / \|Id\| at \|Vds\| = 50 mV, \|Vgs\| = VDD |
 | Threshold | \|Vgs\| where \|Id\| = 45 nA·W/L at \|Vds\| = 0.1 V |
 | Off current | \|Id\| / W at Vgs = 0, \|Vds\| = VDD, 85 C |
+| Saturation current by length | The saturation current at nmos L = 0.45 to 4.0 um and pmos L = 0.40 to 2.0 um, in one run per device. The shortest entry is the saturation current above |
 | Off current by length (nmos) | The off current at L = 0.45, 0.6, 0.8, 1.0, 1.3, 1.6 and 2.0 um, all in the one leakage run. The 0.45 entry is the off current above |
 | Pass level (nmos) | Source voltage where Id = 45 nA·W/L with gate and drain at VDD and bulk at 0 V, from a 1 mV sweep of the source. A stored 1 approaches this level through the write transistor, body effect included |
 
@@ -63,6 +65,7 @@ sg13_hv_nmos:
 | Delay resistance, fall (ohm um) | 7496 | 10950 | 5302 |
 | Step-driven delay resistance, fall (ohm um) | 4969 | 6639 | 3854 |
 | Gate capacitance (fF/um) | 2.320 | 2.191 | 2.455 |
+| Gate capacitance while off (fF/um) | 1.314 | 1.311 | 1.322 |
 | Drain capacitance (fF/um) | 0.614 | 0.642 | 0.588 |
 | Saturation current (uA/um) | 532.7 | 359.8 | 752.8 |
 | Linear-region resistance (ohm um) | 1501 | 2077 | 1062 |
@@ -84,6 +87,24 @@ sg13_hv_nmos off current at 85 C by drawn length (pA/um):
 
 The off current does not always fall with length. At ss the 1.0 um and 1.3 um devices leak 6 % and 2 % more than the 0.8 um one. The excess is in the kit model's drain-to-source current, not in the drain junction. When you choose a length from this table, look it up at every corner rather than assume that a longer device leaks less.
 
+Saturation current by drawn length (uA/um):
+
+| L (um) | nmos tt | nmos ss | nmos ff | pmos tt | pmos ss | pmos ff |
+|---|---|---|---|---|---|---|
+| 0.40 | | | | 251.3 | 153.5 | 399.8 |
+| 0.45 | 532.7 | 359.8 | 752.8 | | | |
+| 0.6 | 433.9 | 277.5 | 672.2 | 161.2 | 98.6 | 263.3 |
+| 0.8 | 352.7 | 217.3 | 583.1 | 118.5 | 72.9 | 192.8 |
+| 1.0 | 300.1 | 180.9 | 515.3 | 93.3 | 57.5 | 151.1 |
+| 1.3 | 242.6 | 143.4 | 430.7 | 70.5 | 43.7 | 113.6 |
+| 1.6 | 201.1 | 117.7 | 363.4 | 56.6 | 35.1 | 90.9 |
+| 2.0 | 163.0 | 94.7 | 298.5 | 44.8 | 27.9 | 71.7 |
+| 2.5 | 131.3 | 75.8 | 242.6 | | | |
+| 3.0 | 109.7 | 63.2 | 203.7 | | | |
+| 4.0 | 82.4 | 47.3 | 153.8 | | | |
+
+The nmos current does not scale as 1/L. At 1.0 um it is 1.25 times the 1/L figure at tt and 1.52 times at ff, so a gate driver sized by 1/L from the 0.45 um entry would be far too weak at ff.
+
 sg13_hv_pmos:
 
 | Constant | tt | ss | ff |
@@ -91,6 +112,7 @@ sg13_hv_pmos:
 | Delay resistance, rise (ohm um) | 16971 | 24482 | 11858 |
 | Step-driven delay resistance, rise (ohm um) | 11675 | 17130 | 8011 |
 | Gate capacitance (fF/um) | 1.804 | 1.704 | 1.911 |
+| Gate capacitance while off (fF/um) | 0.964 | 0.954 | 0.977 |
 | Drain capacitance (fF/um) | 0.448 | 0.475 | 0.424 |
 | Saturation current (uA/um) | 251.3 | 153.5 | 399.8 |
 | Linear-region resistance (ohm um) | 4322 | 6780 | 2768 |
