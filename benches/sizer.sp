@@ -16,14 +16,16 @@ sizer bench: the delays, slews and settling times that the sizer predicts
 * The last .param wins in ngspice 45, also for derived ones, so the row's
 * period_ns appended after this deck reaches every time below
 .param period_ns=20
-.param period={period_ns*1n} first=40n
+.param en_at=10n
+.param period={period_ns*1n} first={en_at+3*period}
 .csparam period={period}
 .csparam first={first}
 .csparam supply={vdd}
 
 * Tile under test, every D on one source.  Each Q drives 10 fF, as in the
 * write bench.
-Xdut CLK WE RE RST D D D D D D D D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD 0 hub16x8
+Xdut CLK WE RE EN D D D D D D D D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD 0 hub16x8
+Cready READY 0 10f
 Cq0 Q0 0 10f
 Cq1 Q1 0 10f
 Cq2 Q2 0 10f
@@ -43,7 +45,7 @@ Vdd VDD 0 pwl(0 0 0.5n {vdd*1/20} 1n {vdd*2/20} 1.5n {vdd*3/20} 2n {vdd*4/20} 2.
 
 * Rising edge n is at first + (n-1) period, and reset ends with CLK low
 Vclk CLK 0 pulse(0 {vdd} {first-0.1n} 0.2n 0.2n {period/2-0.2n} {period})
-Vrst RST 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
+Ven EN 0 pwl(0 0 {en_at} 0 {en_at+0.2n} {vdd})
 
 * WE is high for edges 1-3 and RE for edges 2-3, each changing 1 ns after an edge
 Vwe WE 0 pwl(0 0 {first-period+1n} 0 {first-period+1.2n} {vdd}
@@ -56,7 +58,7 @@ Vd D 0 pwl(0 0 {first-period+1n} 0 {first-period+1.2n} {vdd}
 + {first+period+1n} {vdd} {first+period+1.2n} 0)
 
 .save v(CLK) v(xdut.wwl1) v(xdut.rwl1) v(xdut.clkpw) v(xdut.pchb)
-+ v(xdut.rbl3) v(xdut.wbl3) v(xdut.xcolumn3.lbx)
++ v(xdut.rbl3) v(xdut.wbl3) v(xdut.xcolumn3.lbx) v(xdut.vddp) i(Vdd)
 
 * Coarse step: the circuit's own edges set the steps where it switches.
 * trtol is tightened from its default of 7, which gave a 70 ps word-line
@@ -68,6 +70,14 @@ Vd D 0 pwl(0 0 {first-period+1n} 0 {first-period+1.2n} {vdd}
 
 .control
 run
+
+* Supply current and VDDP, with CLK and the precharge that set their
+* windows, for python3 -m argsizer.supply
+let supply_a = -i(Vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata supply.txt supply_a v(xdut.vddp) v(CLK) v(xdut.pchb) v(xdut.rbl3)
+
 let half = supply / 2
 let low_limit = 0.1 * supply
 let high_limit = 0.9 * supply
