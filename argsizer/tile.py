@@ -39,6 +39,9 @@ STUB = 130          # half width of a bit line, as the gain cell draws it
 HEAD_GAP = 1300     # between the column head and the first tier: two NWell margins
 BIT_LINE_VIA = 350  # Via2 under the array's lower edge, where the bit lines turn to Metal3
 POWER_HEIGHT = 7100  # always-on band: 16 tracks, and header fingers of up to 5.85 um
+# A header strip reaches at most this far from its well tap, inside the
+# 20 um that the latch-up rule LU.a allows from P+ diffusion to an n-well tie
+HEADER_REACH = 18000
 # Between the always-on band and the VDDP cells above and below it: their
 # n-wells reach 310 nm past their VDD rails, and the band's nmos sits 310 nm
 # inside its VSS rail, 620 nm from that well (NW.d1).  The band's own n-well
@@ -383,6 +386,19 @@ class Tile:
         def room(items):
             return RowCell.span(probe.devices, items) + 2 * COLUMN_TO_ACTIV if items else 0
 
+        # Header fingers in strips of at most chunk, each behind its own well tap
+        header_count = header.get("fingers", 1)
+        chunk = 1
+        while (chunk < header_count and RowCell.span(probe.devices, fingers("XH", 0, chunk + 1, "well", header_count))
+               <= HEADER_REACH):
+            chunk += 1
+
+        def header_items(start, count):
+            items = []
+            for first in range(start, start + count, chunk):
+                items += fingers("XH", first, min(chunk, start + count - first), "well", header_count)
+            return items
+
         # Each group of output clamps takes the gap nearest its end of the
         # band, the other pieces the first gap with room, in order
         gaps = [(start, end) for (start, _, _), (end, _, _) in zip(lanes, lanes[1:])]
@@ -399,14 +415,13 @@ class Tile:
         take("outputs_right", range(len(gaps) - 1, -1, -1))
         for name in ("enable", "clock", "write", "ready", "release"):
             take(name, range(len(gaps)))
-        header_count = header.get("fingers", 1)
         header_done = 0
         for gap, (start, end) in enumerate(gaps):
             count = header_count - header_done
-            while count and room(chosen[gap] + fingers("XH", header_done, count, "well", header_count)) > end - start:
+            while count and room(chosen[gap] + header_items(header_done, count)) > end - start:
                 count -= 1
             if count:
-                chosen[gap] += fingers("XH", header_done, count, "well", header_count)
+                chosen[gap] += header_items(header_done, count)
                 header_done += count
         if header_done < header_count:
             raise TileError(f"the always-on band has room for {header_done} of the header's {header_count} fingers")
