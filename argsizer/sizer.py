@@ -8,11 +8,14 @@ from pathlib import Path
 
 from .cells.rowcell import CellError
 from .characterise import OFF_CURRENT_LENGTHS_UM as LENGTHS_UM
+from .characterise import SATURATION_LENGTHS_UM
 from .effort import best_stage_count
+from .header import HeaderError, TurnOn, greatest_droop, least_width, ramp_delay
 from .loads import SUPPLIES, WireConstants, isolated, net_load
-from .settling import effective_load, settling_time
+from .settling import SettlingError, effective_load, settling_time
 from .sizing import FINAL_STAGE, FORMAT, check_sizes
-from .tile import COLUMN_HEIGHT, Tile, TileError
+from .supply import SUPPLY, SupplyError, load_supply
+from .tile import COLUMN_HEIGHT, POWER_HEIGHT, Tile, TileError
 
 DATA = Path(__file__).resolve().parent / "data"
 CONSTANTS = DATA / "device_constants.json"
@@ -44,6 +47,9 @@ SLEW_PER_RC = math.log(9)
 # 10-90 % edge of the CLK port, as the benches drive it (a 0.2 ns ramp)
 CLOCK_EDGE_PS = 160.0
 
+# The precharge counts as settled at this part of VDD, as the sizer bench measures it
+SETTLED_PRECHARGE = 0.95
+
 # Budgets, as fractions of the sizing clock's phases
 WORD_LINE_BUDGET = 0.3    # word line past 90 % within this part of its phase
 SETTLE_BUDGET = 0.2       # WBL within 5 % of its rail within a fifth of the write pulse
@@ -60,6 +66,19 @@ ALPHA = 1.5
 
 # Sizes and geometry are iterated until no size moves, at most this often
 PASSES_MOST = 6
+
+# Header: VDDP within this part of VDD through the tail of the precharge of the worst edge
+DROOP_MOST = 0.015
+# Inrush of a wake, at every corner
+INRUSH_MOST_MA = 8.0
+# The header's fingers are at most as wide as the always-on band holds
+HEADER_LENGTH = 0.40
+# At rest about half of the periphery's nodes are high, and VDDP holds them
+HELD_PART = 0.5
+# The benches load READY with this
+READY_LOAD_FF = 10.0
+# The EN port's 10-90 % edge, as the benches drive it
+ENABLE_EDGE_PS = 160.0
 
 
 class SizerError(ValueError):
@@ -119,8 +138,33 @@ class Corner:
         before = math.log(9) * self.value(other, "step_delay_resistance_ohm_um")
         return added / widths[own] / (before / widths[other])
 
+    def saturation_ua_per_um(self, kind, length=None):
+        """Saturation current per um at a drawn length, from the table by length.
+
+        Between two entries the current is taken on a straight line in log
+        current against log length; a length outside the table is refused.
+        """
+        if length is None or abs(length - LENGTH[kind]) < 1e-9:
+            return self.value(kind, "saturation_current_ua_per_um")
+        table = self.value(kind, "saturation_current_ua_per_um_by_length")
+        points = sorted((float(key), value) for key, value in table.items())
+        for (short, high), (long, low) in zip(points, points[1:]):
+            if short - 1e-9 <= length <= long + 1e-9:
+                part = math.log(length / short) / math.log(long / short)
+                return math.exp(math.log(high) + part * (math.log(low) - math.log(high)))
+        raise SizerError(f"device constants: {self.name}.{kind} has no saturation current at {length:g} um; "
+                         f"the table runs from {points[0][0]:g} to {points[-1][0]:g} um")
+
     def saturation_a(self, kind, width, length=None):
-        return self.value(kind, "saturation_current_ua_per_um") * 1e-6 * width * LENGTH[kind] / (length or LENGTH[kind])
+        return self.saturation_ua_per_um(kind, length) * 1e-6 * width
+
+    def drive_factor(self, kind, length=None):
+        """Resistance of a device at this length over one at the drawn length, by their saturation currents."""
+        return self.saturation_ua_per_um(kind) / self.saturation_ua_per_um(kind, length)
+
+    def gate_off_ff(self, kind, width, length=None):
+        """Gate capacitance up to the threshold, while the device is not yet on."""
+        return self.value(kind, "gate_capacitance_off_ff_per_um") * width * (length or LENGTH[kind]) / LENGTH[kind]
 
     def linear_ohm(self, kind, width):
         return self.value(kind, "linear_resistance_ohm_um") / width
@@ -206,20 +250,31 @@ class Stage:
     def wp(self):
         return total_width(self.p)
 
+    @property
+    def inputs(self):
+        return {"inverter": 1, "nand2": 2, "nand3": 3}[self.gate]
+
     def input_ff(self, corner):
-        return corner.gate_ff(N, self.wn) + corner.gate_ff(P, self.wp)
+        return corner.gate_ff(N, self.wn, self.n["l_um"]) + corner.gate_ff(P, self.wp, self.p["l_um"])
 
     def own_ff(self, corner):
-        pmos_drains = 2 if self.gate == "nand2" else 1
-        return corner.drain_ff(N, self.wn) + pmos_drains * corner.drain_ff(P, self.wp)
+        return corner.drain_ff(N, self.wn) + self.inputs * corner.drain_ff(P, self.wp)
 
     def step_rc_ps(self, corner, edge, load_ff):
-        """The stage's own RC for one output edge: step resistance into load_ff and its own drains."""
-        stack = 2 if (self.gate == "nand2" and edge == "fall") else 1
-        kind, width = (N, self.wn) if edge == "fall" else (P, self.wp)
-        return corner.step_ohm(kind, width, stack) * (load_ff + self.own_ff(corner)) * 1e-3
+        """The stage's own RC for one output edge: step resistance into load_ff and its own drains.
+
+        A device longer than drawn has the resistance of its saturation
+        current at that length.
+        """
+        stack = self.inputs if edge == "fall" else 1
+        kind, width, length = (N, self.wn, self.n["l_um"]) if edge == "fall" else (P, self.wp, self.p["l_um"])
+        ohm = corner.step_ohm(kind, width, stack) * corner.drive_factor(kind, length)
+        return ohm * (load_ff + self.own_ff(corner)) * 1e-3
 
     def factor(self, corner, edge):
+        """A NAND3 is taken as a NAND2 switched on its bottom input, with its third nmos in the stack."""
+        if self.gate == "nand3":
+            return corner.nand_factor("bottom", edge)
         return corner.nand_factor(self.switching, edge) if self.gate == "nand2" else 1.0
 
     def delay_ps(self, corner, edge, load_ff, input_edge_ps):
@@ -364,10 +419,19 @@ def greatest(values):
 ONE_FINGER = {"pointer_head": ("gate", "window_nand", "clock_inv"), "wwl_driver": ("nand",),
               "rwl_driver": ("nand",), "tspc": ("m9", "m10")}
 
-# Each pointer head loads CLK with a clock inverter of this nmos width,
+# Each pointer head loads CLKI with a clock inverter of this nmos width,
 # and each clock gate with a NAND of this drive
 CLOCK_INPUT_UM = 1.0
 GATE_DRIVE_UM = 1.0
+
+# The CLK port sees one input of the clamp's NAND, of this drive; the
+# clamp's NAND and buffer drive CLKI
+CLAMP_DRIVE_UM = 1.0
+CLAMP = ("clock_nand", "clock_buf")
+
+# The always-on part's instance, and the tile nets that it drives
+ALWAYS_ON = "Xalways_on"
+ALWAYS_ON_DRIVES = ("CLKI", "WEI", "REI", "RST", "READY", "EN", "CLK", "WE", "RE")
 
 # Stage efforts tried above logical effort's, for less switched capacitance
 EFFORTS = (4.0, 5.0, 6.0, 8.0)
@@ -386,7 +450,7 @@ def one_finger(entry, most=FINGER_MOST):
 class Sizer:
     """Sizes of every sized device, from a specification and the device constants."""
 
-    def __init__(self, spec, constants=CONSTANTS, fixed=FIXED, report=print):
+    def __init__(self, spec, constants=CONSTANTS, fixed=FIXED, report=print, supply=SUPPLY):
         self.spec = spec
         self.report = report
         self.constants_path = Path(constants)
@@ -407,7 +471,18 @@ class Sizer:
         self.period_ns = spec.clock_period_ns
         self.phase_ps = spec.clock_period_ns * 1e3 / 2
         self.picks = {}
-        self.most = {"row": FINGER_MOST, "head": FINGER_MOST, "column": FINGER_MOST}
+        self.most = {"row": FINGER_MOST, "head": FINGER_MOST, "column": FINGER_MOST,
+                     "band": finger_most(POWER_HEIGHT)}
+        try:
+            self.supply = load_supply(supply)
+        except SupplyError as error:
+            raise SizerError(str(error)) from None
+        self.supply_path = Path(supply)
+        self.supply_corner = self.corners.get(self.supply["source"]["corner"])
+        if self.supply_corner is None:
+            raise SizerError(f"{supply}: its run is at corner {self.supply['source']['corner']}, which the "
+                             f"specification does not size for")
+        self.header_room = None
 
     # Sizes document
 
@@ -492,8 +567,29 @@ class Sizer:
         for line in ("WBL", "RBL"):
             bit = pick(line, [f"{line}{bit}" for bit in range(bits)])
             loads[line] = {"bit": bit, "wire": wire(f"{line}{bit}"), "net": f"{line}{bit}"}
+        loads["CLKI"] = wire("CLKI")
+        loads["GCB"] = wire(f"{ALWAYS_ON}/GCB")
         loads["wire"] = wire
+        loads["periphery"] = self.periphery_nets(tile)
+        loads["decap_fingers"] = tile.decap_fingers
         return loads
+
+    def periphery_nets(self, tile):
+        """Each net that a cell on VDDP drives or loads, with its wiring alone: the nodes VDDP holds up.
+
+        The always-on part's own nets and those it drives, and the gain
+        cells' storage nodes, are left out.
+        """
+        nets = set()
+        for instance, tile_nets, leaf in tile.connections():
+            if instance == ALWAYS_ON or instance.startswith("Xcell_"):
+                continue
+            ports = dict(zip(leaf.ports, tile_nets))
+            for found in leaf_devices(leaf):
+                for terminal in (found[2], found[3], found[4]):
+                    nets.add(ports.get(terminal, f"{instance}/{terminal}"))
+        nets -= set(SUPPLIES) | set(ALWAYS_ON_DRIVES)
+        return {net: sum(isolated(tile.wiring(net), self.wires).values()) for net in sorted(nets)}
 
     # Word-line chains
 
@@ -505,14 +601,30 @@ class Sizer:
         delay = (typical.nand_factor(switching, "fall") + typical.nand_factor(switching, "rise")) / 2
         return capacitance * delay
 
-    def word_line_chain(self, cells, loads, side):
+    def clamp_stages(self, cells, loads, after, corner=None):
+        """The CLK clamp's NAND and the buffer that drives CLKI, ahead of the stage named after.
+
+        CLKI carries every clock input of both heads and the column head;
+        the chain adds the input of the stage after it, so the rest of
+        CLKI's gates go in as a fixed load.
+        """
+        corner = corner or self.typical
+        band = cells["always_on"]["devices"]
+        gates = loads["netlist"].device_ff(corner, "CLKI", drains=False)
+        return [Stage("clock_nand", "nand2", band["clock_nand_n"], band["clock_nand_p"],
+                      wire_ff=loads["GCB"].total_ff, most=self.most["band"]),
+                Stage("clock_buf", "inverter", band["clock_buf_n"], band["clock_buf_p"],
+                      wire_ff=loads["CLKI"].total_ff, fixed_ff=gates - after.input_ff(corner), most=self.most["band"])]
+
+    def word_line_chain(self, cells, loads, side, corner=None):
         """Stages from the CLK port to the word line of one side."""
         head = cells["pointer_head"]["devices"]
         driver = cells["wwl_driver" if side == "W" else "rwl_driver"]["devices"]
         line = "WWL" if side == "W" else "RWL"
-        stages = [
-            Stage("clock_inv", "inverter", head["clock_inv_n"], head["clock_inv_p"],
-                  wire_ff=loads[f"WCLKB{side}"].total_ff, most=self.most["head"]),
+        clock_inv = Stage("clock_inv", "inverter", head["clock_inv_n"], head["clock_inv_p"],
+                          wire_ff=loads[f"WCLKB{side}"].total_ff, most=self.most["head"])
+        stages = self.clamp_stages(cells, loads, clock_inv, corner) + [
+            clock_inv,
             Stage("window_nand", "nand2", head["window_nand_n"], head["window_nand_p"],
                   wire_ff=loads[f"WB{side}"].total_ff, most=self.most["head"]),
             Stage("window", "inverter", head["window_n"], head["window_p"], wire_ff=loads[f"WIN{side}"].total_ff,
@@ -529,7 +641,7 @@ class Sizer:
 
     def word_line(self, cells, loads, side, corner):
         line = "WWL" if side == "W" else "RWL"
-        return Chain(line, self.word_line_chain(cells, loads, side), loads[line]["gates"](corner))
+        return Chain(line, self.word_line_chain(cells, loads, side, corner), loads[line]["gates"](corner))
 
     def word_line_load(self, corner, loads, line):
         return loads[line]["wire"].total_ff + loads[line]["gates"](corner)
@@ -617,7 +729,7 @@ class Sizer:
             # Size back from the load with the stage effort of the count
             stages = self.word_line_chain(cells, loads, side)
             stage_effort = max(effort ** (1 / count), at_least)
-            fixed = {"clock_inv"} | ({"final"} if side == "W" else set())
+            fixed = set(CLAMP) | {"clock_inv"} | ({"final"} if side == "W" else set())
             body = stages if side == "R" else stages[:-1]
             size_back(body, end_ff if side == "W" else gates, stage_effort, self.ratio, typical, fixed)
             notes[line]["stage_effort"] = round(stage_effort, 2)
@@ -644,11 +756,12 @@ class Sizer:
 
     # Pointer clock
 
-    def clock_chain(self, cells, loads, side):
+    def clock_chain(self, cells, loads, side, corner=None):
         head = cells["pointer_head"]["devices"]
-        return Chain(f"CLKP{side}", [
-            Stage("gate", "nand2", head["gate_n"], head["gate_p"], wire_ff=loads[f"GB{side}"].total_ff,
-                  most=self.most["head"]),
+        gate = Stage("gate", "nand2", head["gate_n"], head["gate_p"], wire_ff=loads[f"GB{side}"].total_ff,
+                     most=self.most["head"])
+        return Chain(f"CLKP{side}", self.clamp_stages(cells, loads, gate, corner) + [
+            gate,
             Stage("clock", "inverter", head["clock_n"], head["clock_p"], wire_ff=loads[f"CLKP{side}"].total_ff,
                   most=self.most["head"]),
         ])
@@ -668,8 +781,9 @@ class Sizer:
         count, _ = best_stage_count(effort, False, 1, NAND_PARASITIC)
         stage_effort = effort ** 0.5
         chain = self.clock_chain(cells, loads, side)
-        size_back(chain.stages, load - loads[f"CLKP{side}"].total_ff, stage_effort, self.ratio, typical, {"gate"})
-        head["clock_n"], head["clock_p"] = chain.stages[1].n, chain.stages[1].p
+        size_back(chain.stages, load - loads[f"CLKP{side}"].total_ff, stage_effort, self.ratio, typical,
+                  {"gate", *CLAMP})
+        head["clock_n"], head["clock_p"] = chain.stages[-1].n, chain.stages[-1].p
         return {"path_effort": round(effort, 1), "stages_by_effort": count, "stages_drawn": 2,
                 "stage_effort": round(stage_effort, 2), "side": side}
 
@@ -695,7 +809,7 @@ class Sizer:
         found = []
         for corner in self.corners.values():
             for side in "WR":
-                chain = self.clock_chain(cells, loads, side)
+                chain = self.clock_chain(cells, loads, side, corner)
                 chain.load_ff = self.clock_load(corner, loads, side)
                 clock = chain.timing(corner, "rise")["delay_ps"]
                 flipflop = self.flipflop_timing(corner, cells, loads, side)
@@ -802,15 +916,106 @@ class Sizer:
 
         # Precharge from a read 1, against the nmos keeper until the sense inverter flips
         budget = PRECHARGE_BUDGET * self.phase_ps
-        column["precharge_p"] = device(self.settle_width(
-            P, swing, load("RBL", P, "precharge_p"), budget, within=0.05,
-            extra_current=lambda corner, width: self.keeper_a(corner, cells, "keep_n", N)), P, most=most)
+        droops = {name: self.droop(corner, cells, loads)["end_v"] for name, corner in self.corners.items()}
+        width = LEAST_WIDTH
+        while True:
+            times = [self.precharge(corner, cells, loads, width, droops[name])["settle_ps"]
+                     for name, corner in self.corners.items()]
+            if max(times) <= budget:
+                break
+            width = round(width + STEP, 2)
+            if width > most * FINGERS_MOST + 1e-9:
+                raise SizerError(f"no precharge pmos up to {most * FINGERS_MOST:g} um settles within {budget:g} ps")
+        column["precharge_p"] = device(width, P, most=most)
+
+    def precharge_start(self, corner, cells, loads, width):
+        """CLK rising to PCHB at 50 %, and PCHB's 10-90 % fall: the clamp, the read gate and its clock
+        buffer, the four delay inverters and the precharge NAND, switched on its delayed input."""
+        head = cells["column_head"]["devices"]
+        netlist, wire = loads["netlist"], loads["wire"]
+        column = cells["column"]["devices"]
+
+        def gates(net):
+            return netlist.device_ff(corner, net, drains=False)
+
+        gate = Stage("read_gate", "nand2", head["gate_n"], head["gate_p"], wire_ff=wire("Xcolumn_head/RGB").total_ff)
+        delays = [Stage(f"delay{stage}", "inverter", head["delay_n"], head["delay_p"],
+                        wire_ff=wire(f"Xcolumn_head/P{stage}").total_ff) for stage in range(1, 5)]
+        nand = Stage("precharge_nand", "nand2", head["precharge_nand_n"], head["precharge_nand_p"],
+                     wire_ff=wire("PCHB").total_ff, switching="bottom")
+        clock = Stage("precharge_clock", "inverter", head["precharge_clock_n"], head["precharge_clock_p"],
+                      wire_ff=wire("Xcolumn_head/CKR").total_ff,
+                      fixed_ff=gates("Xcolumn_head/CKR") - delays[0].input_ff(corner))
+        delays[-1].fixed_ff = gates("Xcolumn_head/P4") - nand.input_ff(corner)
+
+        # PCHB carries the precharge pmos of every bit at the width asked for
+        drawn = corner.gate_ff(P, total_width(column["precharge_p"]), column["precharge_p"]["l_um"])
+        pchb = gates("PCHB") + self.spec.bits * (corner.gate_ff(P, width) - drawn)
+        chain = Chain("PCHB", self.clamp_stages(cells, loads, gate, corner) + [gate, clock] + delays + [nand], pchb)
+        timing = chain.timing(corner, "rise")
+        return {"delay_ps": timing["delay_ps"], "edge_ps": timing["slew_ps"]}
+
+    def precharge(self, corner, cells, loads, width, droop_v, neighbour="opposite"):
+        """RBL from low to 95 % of VDD after PCHB's 50 % point, by the settling law and three terms.
+
+        The header's drop leaves the precharge pmos a rail of VDDP = VDD less
+        the drop at the end of the precharge and a gate overdrive to match,
+        and the target stays 95 % of VDD.  PCHB falls as a ramp, so the pmos
+        reaches its full current only after its 50 % point: that adds the
+        ramp's delay.  Where the read word line is still on at PCHB's 50 %
+        point, the read cell draws its current from RBL until the word line
+        falls past the cell's threshold.
+        """
+        column = cells["column"]["devices"]
+        vdd, vtp, vtn = corner.vdd, corner.threshold(P), corner.threshold(N)
+        split = self.bit_line(corner, loads, cells, "RBL")
+        own = corner.drain_ff(P, total_width(column["precharge_p"]))
+        load = effective_load(split["ground_ff"] - own + corner.drain_ff(P, width), split["coupling_ff"], neighbour)
+        keeper = self.keeper_a(corner, cells, "keep_n", N)
+        rail = vdd - droop_v
+        if rail <= SETTLED_PRECHARGE * vdd:
+            raise SizerError(f"{corner.name}: VDDP {droop_v * 1e3:.0f} mV low never lets RBL reach "
+                             f"{SETTLED_PRECHARGE:.0%} of VDD")
+        drive = ((rail - vtp) / (vdd - vtp)) ** ALPHA
+        full = corner.saturation_a(P, width) * drive
+        current = full - keeper
+        if current <= 0:
+            raise SizerError(f"{corner.name}: the keeper carries more than the precharge pmos")
+        ohm = corner.linear_ohm(P, width) / drive ** (1 / ALPHA)
+        try:
+            settle = settling_time(rail, current, ohm, load * 1e-15, (rail - SETTLED_PRECHARGE * vdd) / rail) * 1e12
+        except SettlingError as error:
+            raise SizerError(f"{corner.name}: precharge: {error}") from None
+
+        # The ramp of PCHB
+        start = self.precharge_start(corner, cells, loads, width)
+        ramp = ramp_delay(start["edge_ps"], vdd, vtp, ALPHA) * full / current
+
+        # The read cell, while its word line is on after PCHB's 50 % point
+        word_line = self.word_line(cells, loads, "R", corner).timing(corner, "rise")
+        off = word_line["delay_ps"] + word_line["slew_ps"] * (0.5 - vtn / vdd) / 0.8
+        overlap = max(0.0, off - start["delay_ps"])
+        cell = self.read_timing(corner, cells, loads)["cell_current_ua"] * 1e-6
+        read = cell * overlap / current
+        return {"settle_ps": settle + ramp + read, "law_ps": settle, "ramp_ps": ramp, "read_ps": read,
+                "pchb_ps": start["delay_ps"], "pchb_edge_ps": start["edge_ps"], "overlap_ps": overlap,
+                "header_drop_mv": droop_v * 1e3}
 
     def bit_line_timing(self, corner, cells, loads):
         column = cells["column"]["devices"]
         found = {}
-        for line, name, kind, opposing in (("WBL", "write_n", N, 0.0), ("WBL", "write_p", P, 0.0),
-                                           ("RBL", "precharge_p", P, self.keeper_a(corner, cells, "keep_n", N))):
+        droop_v = self.droop(corner, cells, loads)["end_v"]
+        split = self.bit_line(corner, loads, cells, "RBL")
+        width = total_width(column["precharge_p"])
+        times = {neighbour: self.precharge(corner, cells, loads, width, droop_v, neighbour)
+                 for neighbour in ("opposite", "still", "same")}
+        found["precharge_p"] = {"ground_ff": split["ground_ff"], "coupling_ff": split["coupling_ff"],
+                                "settle_ps": times["opposite"]["settle_ps"],
+                                "settle_still_ps": times["still"]["settle_ps"],
+                                "settle_same_ps": times["same"]["settle_ps"],
+                                **{key: value for key, value in times["opposite"].items() if key != "settle_ps"},
+                                "energy_pj": (split["ground_ff"] + split["coupling_ff"]) * 1e-3 * corner.vdd ** 2}
+        for line, name, kind, opposing in (("WBL", "write_n", N, 0.0), ("WBL", "write_p", P, 0.0)):
             split = self.bit_line(corner, loads, cells, line)
             width = total_width(column[name])
             times = {}
@@ -919,7 +1124,10 @@ class Sizer:
                               wire_ff=wire(f"Xcolumn_head/D{stage}").total_ff) for stage in range(1, 5)]
         window_clock = Stage("write_clock", "inverter", head["write_clock_n"], head["write_clock_p"],
                              wire_ff=wire("CW").total_ff)
-        stages = [Stage("write_gate", "nand2", head["gate_n"], head["gate_p"], wire_ff=wire("Xcolumn_head/WGB").total_ff),
+        write_gate = Stage("write_gate", "nand2", head["gate_n"], head["gate_p"],
+                           wire_ff=wire("Xcolumn_head/WGB").total_ff)
+        stages = self.clamp_stages(cells, loads, write_gate, corner) + [
+                  write_gate,
                   Stage("data_clock", "inverter", head["data_clock_n"], head["data_clock_p"],
                         wire_ff=wire("CKW").total_ff,
                         fixed_ff=gates("CKW") - delay_stages[0].input_ff(corner))]
@@ -941,14 +1149,220 @@ class Sizer:
                    for first, second in (("fall", "rise"), ("rise", "fall")))
         return window["delay_ps"] + data
 
+    # CLK clamp
+
+    def size_clamp(self, cells, loads):
+        """The clamp's NAND at the drive the CLK port sees, and its buffer by logical effort into CLKI."""
+        typical = self.typical
+        band = cells["always_on"]["devices"]
+        most = self.most["band"]
+        band["clock_nand_n"] = one_finger(device(2 * CLAMP_DRIVE_UM, N, most=most), most)
+        band["clock_nand_p"] = one_finger(device(self.ratio * CLAMP_DRIVE_UM, P, most=most), most)
+        load = loads["CLKI"].total_ff + loads["netlist"].device_ff(typical, "CLKI", drains=False)
+        nand_input = typical.gate_ff(N, 2 * CLAMP_DRIVE_UM) + typical.gate_ff(P, self.ratio * CLAMP_DRIVE_UM)
+        effort = self.nand_effort("top") * load / nand_input
+        count, _ = best_stage_count(effort, False, 1, NAND_PARASITIC)
+        stage_effort = effort ** 0.5
+        nand = Stage("clock_nand", "nand2", band["clock_nand_n"], band["clock_nand_p"],
+                     wire_ff=loads["GCB"].total_ff, most=most)
+        buffer = Stage("clock_buf", "inverter", band["clock_buf_n"], band["clock_buf_p"],
+                       wire_ff=loads["CLKI"].total_ff, most=most)
+        size_back([nand, buffer], load - loads["CLKI"].total_ff, stage_effort, self.ratio, typical, {"clock_nand"})
+        band["clock_buf_n"], band["clock_buf_p"] = buffer.n, buffer.p
+        return {"load_ff": round(load, 2), "path_effort": round(effort, 1), "stages_by_effort": count,
+                "stages_drawn": 2, "stage_effort": round(stage_effort, 2)}
+
+    # VDDP
+
+    def decap_ff(self, corner, cells, loads):
+        entry = cells["always_on"]["devices"]["decap_n"]
+        return loads["decap_fingers"] * corner.gate_ff(N, entry["w_um"], entry["l_um"])
+
+    def vddp_ff(self, corner, cells, loads):
+        """VDDP's capacitance: its wiring, the decoupling and the periphery's nodes that it holds up."""
+        netlist = loads["netlist"]
+        nodes = sum(wire + netlist.device_ff(corner, net) for net, wire in loads["periphery"].items())
+        return loads["wire"]("VDDP").total_ff + self.decap_ff(corner, cells, loads) + HELD_PART * nodes
+
+    def header_width(self, cells):
+        return total_width(cells["always_on"]["devices"]["header_p"])
+
+    def supply_profile(self, corner):
+        """The worst edge's header current at a corner: the measured one at its own corner, else scaled.
+
+        At another corner the same capacitances switch at that corner's
+        supply and pmos speed: the charge scales with VDD, the times with the
+        in-chain pmos delay resistance.
+        """
+        worst = self.supply["worst"]
+        measured = self.supply_corner
+        speed = corner.value(P, "delay_resistance_ohm_um") / measured.value(P, "delay_resistance_ohm_um")
+        charge = corner.vdd / measured.vdd
+        after = [time * speed for time in worst["profile"]["after_ns"]]
+        current = [value * charge / speed for value in worst["profile"]["header_ma"]]
+        precharge = worst["precharge"]
+        return {"after_ns": after, "header_ma": current, "tail_ns": precharge["tail_after_ns"] * speed,
+                "end_ns": precharge["end_after_ns"] * speed}
+
+    def droop(self, corner, cells, loads, width=None):
+        """VDDP's drop at the worst edge's peak, greatest through the precharge tail, and at its end, in V."""
+        profile = self.supply_profile(corner)
+        ohm = corner.linear_ohm(P, width or self.header_width(cells))
+        capacitance = self.vddp_ff(corner, cells, loads)
+        try:
+            peak, peak_ns, _ = greatest_droop(profile["after_ns"], profile["header_ma"], ohm, capacitance)
+            tail, tail_ns, end = greatest_droop(profile["after_ns"], profile["header_ma"], ohm, capacitance,
+                                                profile["tail_ns"], profile["end_ns"])
+        except HeaderError as error:
+            raise SizerError(f"{self.supply_path}: {error}") from None
+        return {"peak_v": peak, "peak_after_ns": peak_ns, "tail_v": tail, "tail_after_ns": tail_ns, "end_v": end,
+                "header_ohm": ohm, "vddp_ff": capacitance}
+
+    def size_header(self, cells, loads):
+        """Least header whose drop stays within DROOP_MOST of VDD through the tail of the worst edge's
+        precharge, at the supply run's corner, in equal fingers as wide as the band holds."""
+        corner = self.supply_corner
+        profile = self.supply_profile(corner)
+        capacitance = self.vddp_ff(corner, cells, loads)
+        try:
+            wanted = least_width(DROOP_MOST * corner.vdd, corner.value(P, "linear_resistance_ohm_um"),
+                                 profile["after_ns"], profile["header_ma"], lambda width: capacitance,
+                                 profile["tail_ns"], profile["end_ns"])
+        except HeaderError as error:
+            raise SizerError(f"{self.supply_path}: {error}") from None
+        most = self.most["band"]
+        fingers = max(1, math.ceil(round(wanted / most, 6)))
+        each = round(math.ceil(round(wanted / fingers / STEP, 6)) * STEP, 2)
+        band = cells["always_on"]["devices"]
+        band["header_p"] = {"w_um": max(each, LEAST_WIDTH), "l_um": HEADER_LENGTH, "fingers": fingers}
+
+        # Take as many fingers as the band holds, where it holds fewer
+        drawn = fingers
+        while drawn > 1:
+            band["header_p"]["fingers"] = drawn
+            try:
+                self.tile(cells)
+                break
+            except SizerError:
+                drawn -= 1
+        if drawn < fingers:
+            band["header_p"] = {"w_um": round(most, 2), "l_um": HEADER_LENGTH, "fingers": drawn}
+            self.report(f"the header wants {fingers} fingers of {each:g} um ({wanted:.1f} um) but the always-on "
+                        f"band holds {drawn} of {most:g} um")
+        self.header_room = {"wanted_um": round(wanted, 2), "wanted_fingers": fingers, "fits": drawn == fingers}
+        return self.header_room
+
+    # Wake
+
+    def turn_on(self, corner, cells, loads, drive=None):
+        """The header's gate falling through the gate driver, and VDDP rising to the sense trip."""
+        band = cells["always_on"]["devices"]
+        drive = drive or band["gate_drive_n"]
+        netlist = loads["netlist"]
+        header = band["header_p"]
+        width = self.header_width(cells)
+        hg = f"{ALWAYS_ON}/HG"
+        drawn = sum(corner.gate_ff(kind, each, length) for kind, each, length, name in netlist.gates.get(hg, [])
+                    if name.split("_")[0] == "XH")
+        others = loads["wire"](hg).total_ff + netlist.device_ff(corner, hg) - drawn
+        drive_width = total_width(drive)
+        pull_ohm = corner.linear_ohm(N, drive_width) * corner.drive_factor(N, drive["l_um"])
+        sense_n, sense_p = band["sense_nand_n"], band["sense_nand_p"]
+        trip = self.trip_v(corner, total_width(sense_n) / 2, total_width(sense_p), sense_n["l_um"], sense_p["l_um"])
+        law = TurnOn(vdd=corner.vdd, pull_down_a=corner.saturation_a(N, drive_width, drive["l_um"]),
+                     pull_down_ohm=pull_ohm, gate_off_ff=others + corner.gate_off_ff(P, width, header["l_um"]),
+                     gate_on_ff=others + corner.gate_ff(P, width, header["l_um"]),
+                     header_a=corner.saturation_a(P, width, header["l_um"]), header_ohm=corner.linear_ohm(P, width),
+                     threshold=corner.threshold(P), alpha=ALPHA, vddp_ff=self.vddp_ff(corner, cells, loads), trip=trip)
+        try:
+            found = law.run()
+        except HeaderError as error:
+            raise SizerError(f"{corner.name}: {error}") from None
+        found["trip_v"] = trip
+        return found
+
+    def band_stage(self, cells, name, gate, device_name, output, loads, switching="top"):
+        band = cells["always_on"]["devices"]
+        return Stage(name, gate, band[f"{device_name}_n"], band[f"{device_name}_p"],
+                     wire_ff=loads["wire"](output).total_ff, most=self.most["band"], switching=switching)
+
+    def band_chain(self, corner, cells, loads, name, links, load_net, extra_ff=0.0):
+        """A chain of the always-on band: (stage, gate, devices, output net, switching input) per stage.
+
+        Each output carries its wiring and every gate on it; the chain adds
+        the next stage's input, so the rest are a fixed load.
+        """
+        netlist = loads["netlist"]
+        stages = [self.band_stage(cells, *link[:3], self.band_net(link[3]), loads, *link[4:]) for link in links]
+        for stage, after, link in zip(stages, stages[1:] + [None], links):
+            gates = netlist.device_ff(corner, self.band_net(link[3]), drains=False)
+            stage.fixed_ff = gates - (after.input_ff(corner) if after else 0.0)
+        stages[-1].fixed_ff += extra_ff
+        return Chain(name, stages, 0.0)
+
+    @staticmethod
+    def band_net(net):
+        return net if net in ("RST", "READY") else f"{ALWAYS_ON}/{net}"
+
+    def wake(self, corner, cells, loads, drive=None):
+        """EN rising to READY: the EN buffer, the gate's fall and VDDP's rise to the sense trip, the sense
+        gate, the release delay and the reset NAND, and the READY latch."""
+        enable = self.band_chain(corner, cells, loads, "EN", [
+            ("en_inv", "inverter", "en_inv", "ENB"), ("en_buf", "inverter", "en_buf", "ENO")], "ENO")
+        enable_timing = enable.timing(corner, "rise", ENABLE_EDGE_PS)
+        rise = self.turn_on(corner, cells, loads, drive)
+        slope_edge = 0.8 * corner.vdd / rise["slope_v_per_ps"]
+        release = self.band_chain(corner, cells, loads, "RST", [
+            ("sense_nand", "nand2", "sense_nand", "NR"), ("release_inv", "inverter", "release_inv", "REL"),
+            ("release_delay1", "inverter", "release_delay", "RD1"),
+            ("release_delay2", "inverter", "release_delay", "RD2"),
+            ("reset_nand", "nand2", "reset_nand", "RST", "bottom")], "RST")
+        release_timing = release.timing(corner, "rise", slope_edge)
+        ready = self.band_chain(corner, cells, loads, "READY", [
+            ("reset_inv", "inverter", "reset_inv", "RELS"), ("set_nand", "nand3", "set_nand", "SB"),
+            ("latch_x", "nand2", "latch_nand", "X"), ("latch_y", "nand2", "latch_nand", "Y"),
+            ("ready_buf", "inverter", "ready_buf", "READY")], "READY", READY_LOAD_FF)
+        ready_timing = ready.timing(corner, "fall", release_timing["slew_ps"])
+        parts = {"enable_ps": enable_timing["delay_ps"], "rise_ps": rise["trip_ps"],
+                 "release_ps": release_timing["delay_ps"], "ready_ps": ready_timing["delay_ps"]}
+        return {"parts_ps": {key: round(value, 1) for key, value in parts.items()},
+                "wake_ns": round(sum(parts.values()) * 1e-3, 3), "trip_v": round(rise["trip_v"], 3),
+                "inrush_ma": round(rise["peak_a"] * 1e3, 3), "inrush_after_ns": round(rise["peak_ps"] * 1e-3, 3)}
+
+    def size_gate_drive(self, cells, loads):
+        """The strongest gate driver of the least width whose inrush stays within INRUSH_MOST_MA at every
+        corner: the shortest characterised length that does."""
+        lengths = sorted((float(length) for length in SATURATION_LENGTHS_UM[N]), reverse=True)
+        chosen, worst = None, None
+        for length in lengths:
+            drive = {"w_um": LEAST_WIDTH, "l_um": length}
+            inrush = greatest([(self.turn_on(corner, cells, loads, drive)["peak_a"] * 1e3, corner.name)
+                               for corner in self.corners.values()])
+            if inrush[0] > INRUSH_MOST_MA and chosen is not None:
+                break
+            chosen, worst = drive, inrush
+            if inrush[0] > INRUSH_MOST_MA:
+                break
+        cells["always_on"]["devices"]["gate_drive_n"] = chosen
+        within = worst[0] <= INRUSH_MOST_MA
+        if not within:
+            self.report(f"the inrush is {worst[0]:.1f} mA at {worst[1]} even with the weakest gate driver, "
+                        f"{LEAST_WIDTH:g}/{chosen['l_um']:g} um")
+        return {"inrush_ma": round(worst[0], 3), "corner": worst[1], "within_limit": within}
+
     # Passes
 
     def size_once(self, cells, loads):
-        notes = {"clock": self.size_clock(cells, loads)}
+        notes = {"clamp": self.size_clamp(cells, loads)}
+        notes["clock"] = self.size_clock(cells, loads)
         notes["flipflop"] = self.size_flipflop(cells, loads)
         notes["word_lines"] = self.size_word_lines(cells, loads)
         self.size_bit_lines(cells, loads)
         self.size_sense(cells)
+
+        # The header last, since it takes the room that the band's other devices leave
+        notes["gate_drive"] = self.size_gate_drive(cells, loads)
+        notes["header"] = self.size_header(cells, loads)
         return notes
 
     def run(self):
@@ -986,10 +1400,23 @@ class Sizer:
         raise SizerError(f"sizes still moved after {PASSES_MOST} passes")
 
     def draw(self, cells):
-        """Draw the tile in memory at these sizes and measure its loads."""
-        tile = self.tile(cells)
+        """Draw the tile in memory at these sizes and measure its loads.
+
+        Where the band's other devices have grown since the header was
+        sized, the header takes the fingers the band still holds; its next
+        sizing sees that.
+        """
+        header = cells["always_on"]["devices"]["header_p"]
+        while True:
+            try:
+                tile = self.tile(cells)
+                break
+            except SizerError:
+                if header.get("fingers", 1) <= 1:
+                    raise
+                header["fingers"] -= 1
         self.most = {"row": finger_most(tile.slot_height), "head": finger_most(tile.write.head_height),
-                     "column": finger_most(COLUMN_HEIGHT)}
+                     "column": finger_most(COLUMN_HEIGHT), "band": finger_most(POWER_HEIGHT)}
         return self.measure(tile)
 
     # Predictions
@@ -1004,15 +1431,17 @@ class Sizer:
                            "rise_ps": round(rise["delay_ps"], 1), "fall_ps": round(fall["delay_ps"], 1),
                            "rise_slew_ps": round(rise["slew_ps"], 1), "fall_slew_ps": round(fall["slew_ps"], 1),
                            "rise_stages_ps": rise["stages_ps"], "fall_stages_ps": fall["stages_ps"],
-                           "energy_pj": round(Chain(chain.name, chain.stages[1:], chain.load_ff).energy_pj(corner), 3)}
+                           "energy_pj": round(Chain(chain.name, chain.stages[len(CLAMP) + 1:],
+                                                    chain.load_ff).energy_pj(corner), 3)}
         clock = {}
         for side in "WR":
-            chain = self.clock_chain(cells, loads, side)
+            chain = self.clock_chain(cells, loads, side, corner)
             chain.load_ff = self.clock_load(corner, loads, side)
             timing = chain.timing(corner, "rise")
             clock[side] = {"load_ff": round(loads[f"CLKP{side}"].total_ff + chain.load_ff, 2),
                            "delay_ps": round(timing["delay_ps"], 1), "slew_ps": round(timing["slew_ps"], 1),
-                           "energy_pj": round(chain.energy_pj(corner), 3)}
+                           "energy_pj": round(Chain(chain.name, chain.stages[len(CLAMP):],
+                                                    chain.load_ff).energy_pj(corner), 3)}
         found["clock"] = {"write": clock["W"], "read": clock["R"]}
         flipflop = self.flipflop_timing(corner, cells, loads, "W")
         found["flipflop"] = {key: round(value, 1) for key, value in flipflop.items()}
@@ -1026,11 +1455,23 @@ class Sizer:
                               "droop_v": round(self.droop_v(corner, cells, self.length_key(gain)), 4)}
         found["write_hold"] = self.hold(corner, cells, loads)
 
+        # Power switch: drop at the worst edge, inrush and wake
+        droop = self.droop(corner, cells, loads)
+        wake = self.wake(corner, cells, loads)
+        found["power"] = {"header_ohm": round(droop["header_ohm"], 2), "vddp_pf": round(droop["vddp_ff"] * 1e-3, 3),
+                          "decap_pf": round(self.decap_ff(corner, cells, loads) * 1e-3, 3),
+                          "droop_peak_mv": round(droop["peak_v"] * 1e3, 1),
+                          "droop_peak_after_ns": round(droop["peak_after_ns"], 3),
+                          "droop_tail_mv": round(droop["tail_v"] * 1e3, 1),
+                          "droop_end_mv": round(droop["end_v"] * 1e3, 1), **wake}
+
         # Energy of the sized parts for one word written and one read
         vdd2 = corner.vdd ** 2 * 1e-3
         pointer = sum(loads[f"P{side}"]["wire"].total_ff + loads["netlist"].device_ff(corner, loads[f"P{side}"]["net"])
                       for side in "WR") * vdd2
+        clamp = Chain("CLKI", self.word_line(cells, loads, "W", corner).stages[:len(CLAMP)])
         found["energy"] = {
+            "clock_clamp_pj": round(2 * clamp.energy_pj(corner), 3),
             "word_lines_pj": round(found["wwl"]["energy_pj"] + found["rwl"]["energy_pj"], 3),
             "pointer_clocks_pj": round(clock["W"]["energy_pj"] + clock["R"]["energy_pj"], 3),
             "pointer_outputs_pj": round(pointer, 3),
@@ -1067,6 +1508,27 @@ class Sizer:
             found[name]["stored_one_v"] = (round(self.stored_one_v(corner), 3) if data > low else None)
         return found
 
+    def power_notes(self, cells, loads, notes):
+        """The header, the decoupling, the gate driver and the supply run they were sized from."""
+        band = cells["always_on"]["devices"]
+        header = band["header_p"]
+        typical = self.typical
+        worst = self.supply["worst"]
+        room = notes.get("header") or self.header_room or {}
+        return {
+            "header": {"w_um": header["w_um"], "l_um": header["l_um"], "fingers": header.get("fingers", 1),
+                       "total_um": round(self.header_width(cells), 2), "wanted_um": room.get("wanted_um"),
+                       "wanted_fingers": room.get("wanted_fingers"), "fits_band": room.get("fits"),
+                       "droop_most": DROOP_MOST},
+            "decap": {"fingers": loads["decap_fingers"], "w_um": band["decap_n"]["w_um"],
+                      "l_um": band["decap_n"]["l_um"], "pf": round(self.decap_ff(typical, cells, loads) * 1e-3, 3)},
+            "gate_drive_n": dict(band["gate_drive_n"], inrush_most_ma=INRUSH_MOST_MA),
+            "supply": {"file": self.supply_path.name, "run": self.supply["source"]["run"],
+                       "corner": self.supply["source"]["corner"], "edge": worst["edge"], "at_ns": worst["at_ns"],
+                       "header_charge_pc": worst["header_charge_pc"], "tail_after_ns": [
+                           worst["precharge"]["tail_after_ns"], worst["precharge"]["end_after_ns"]]},
+        }
+
     def document(self, cells, loads, notes, passes):
         predictions = {corner.name: self.predict(corner, cells, loads) for corner in self.corners.values()}
         return {
@@ -1082,7 +1544,9 @@ class Sizer:
                       "droop_most_v": DROOP_MOST_V, "sense_trip": SENSE_TRIP,
                       "pointer_budget": POINTER_BUDGET, "efforts": list(EFFORTS)},
             "chains": notes,
+            "power": self.power_notes(cells, loads, notes),
             "loads_ff": {
+                "CLKI": round(loads["CLKI"].total_ff, 2), "VDDP": round(loads["wire"]("VDDP").total_ff, 2),
                 "WWL": {"net": f"WWL{loads['WWL']['word']}", "wire": round(loads["WWL"]["wire"].total_ff, 2)},
                 "RWL": {"net": f"RWL{loads['RWL']['word']}", "wire": round(loads["RWL"]["wire"].total_ff, 2)},
                 "WINW": round(loads["WINW"].total_ff, 2), "WINR": round(loads["WINR"].total_ff, 2),
@@ -1141,6 +1605,7 @@ SIZED = {
     "pointer_head": ("clock_inv_n", "clock_inv_p", "window_nand_n", "window_nand_p", "window_n", "window_p",
                      "gate_n", "gate_p", "clock_n", "clock_p"),
     "column": ("precharge_p", "write_n", "write_p", "sense_p"),
+    "always_on": ("clock_nand_n", "clock_nand_p", "clock_buf_n", "clock_buf_p", "header_p", "gate_drive_n"),
 }
 
 PREDICTED = (
@@ -1165,6 +1630,11 @@ PREDICTED = (
     ("Write hold margin with a twentieth, ps", ("write_hold", "twentieth", "margin_ps")),
     ("Stored 1 with a twentieth, V", ("write_hold", "twentieth", "stored_one_v")),
     ("Energy of the sized parts per word written and read, pJ", ("energy", "sized_parts_pj")),
+    ("VDDP capacitance, decoupling, pF", ("power", "vddp_pf"), ("power", "decap_pf")),
+    ("VDDP drop at the worst edge's peak, through the precharge tail, at its end, mV",
+     ("power", "droop_peak_mv"), ("power", "droop_tail_mv"), ("power", "droop_end_mv")),
+    ("Inrush of a wake, mA", ("power", "inrush_ma")),
+    ("Wake, EN to READY, ns", ("power", "wake_ns")),
 )
 
 

@@ -248,10 +248,17 @@ def test_a_keeper_stronger_than_the_driver_fails(sizer, typical):
 
 # Word-line stage count
 
+class FakeNetlist:
+    """Gates of the clock clamp's load, CLKI, and nothing on any other net."""
+
+    def device_ff(self, corner, net, gates=True, drains=True):
+        return 100.0 if net == "CLKI" and gates else 0.0
+
+
 def fake_loads(write_wire_ff):
     def wire(net, value):
         return WireLoad(net, value, {})
-    loads = {}
+    loads = {"netlist": FakeNetlist(), "CLKI": wire("CLKI", 213.0), "GCB": wire("GCB", 6.5)}
     for side, line, gates in (("W", "WWL", 9.0), ("R", "RWL", 18.0)):
         loads[line] = {"word": 0, "wire": wire(f"{line}0", write_wire_ff if side == "W" else 6.0),
                        "gates": (lambda corner, value=gates: value), "internal": wire("NB", 1.0)}
@@ -267,12 +274,12 @@ def test_the_write_chain_takes_two_more_stages_only_where_effort_asks(sizer, fin
     driver = cells["wwl_driver"]["devices"]
     for kind, length in (("final_n", 0.45), ("final_p", 0.40)):
         driver[kind] = {"w_um": final_um / 2, "l_um": length, "fingers": 2}
-    sizer.most = {"row": 40.0, "head": 4.6, "column": 4.4}
+    sizer.most = {"row": 40.0, "head": 4.6, "column": 4.4, "band": 5.85}
     notes = sizer.size_word_lines(cells, fake_loads(9.0))
     print(f"final stage {final_um} um: {notes['WWL']}")
     assert ("inv1_n" in cells["wwl_driver"]["devices"]) == taper
     assert notes["WWL"]["stages_drawn"] % 2 == 0
-    sizer.most = {"row": 4.6, "head": 4.6, "column": 4.4}
+    sizer.most = {"row": 4.6, "head": 4.6, "column": 4.4, "band": 5.85}
 
 
 # Sizes files
@@ -395,7 +402,7 @@ def test_a_word_line_budget_no_effort_meets_is_reported(sizer, monkeypatch, budg
     monkeypatch.setattr(sizer_module, "WORD_LINE_BUDGET", budget)
     said = []
     monkeypatch.setattr(sizer, "report", said.append)
-    sizer.most = {"row": 4.6, "head": 4.6, "column": 4.4}
+    sizer.most = {"row": 4.6, "head": 4.6, "column": 4.4, "band": 5.85}
     notes = sizer.size_word_lines(sizer.start(), fake_loads(9.0))
     print(f"budget {budget} of the phase: {notes['within_budget']}, {said}")
     assert notes["within_budget"] is within
