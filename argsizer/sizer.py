@@ -148,6 +148,9 @@ class Corner:
             return self.value(kind, "saturation_current_ua_per_um")
         table = self.value(kind, "saturation_current_ua_per_um_by_length")
         points = sorted((float(key), value) for key, value in table.items())
+        for key, value in points:
+            if abs(key - length) < 1e-9:
+                return value
         for (short, high), (long, low) in zip(points, points[1:]):
             if short - 1e-9 <= length <= long + 1e-9:
                 part = math.log(length / short) / math.log(long / short)

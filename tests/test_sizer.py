@@ -407,3 +407,135 @@ def test_a_word_line_budget_no_effort_meets_is_reported(sizer, monkeypatch, budg
     print(f"budget {budget} of the phase: {notes['within_budget']}, {said}")
     assert notes["within_budget"] is within
     assert bool(said) is not within
+
+
+# Saturation current by length
+
+def test_a_tabled_length_gives_its_entry_and_a_length_between_two_lies_between(typical):
+    table = typical.value(N, "saturation_current_ua_per_um_by_length")
+    assert typical.saturation_ua_per_um(N, 2.0) == table["2.0"]
+    between = typical.saturation_ua_per_um(N, 2.2)
+    print(f"2.2 um: {between:.2f} uA/um, between {table['2.5']} and {table['2.0']}")
+    assert table["2.5"] < between < table["2.0"]
+    assert typical.drive_factor(N, 0.45) == 1.0
+
+
+@pytest.mark.parametrize("length, refused", [(4.0, False), (4.01, True), (0.45, False), (0.44, True)])
+def test_a_length_just_past_the_table_is_refused(typical, length, refused):
+    if refused:
+        with pytest.raises(SizerError, match="no saturation current"):
+            typical.saturation_ua_per_um(N, length)
+    else:
+        assert typical.saturation_ua_per_um(N, length) > 0
+
+
+# CLK clamp
+
+def test_the_clamp_buffer_by_logical_effort_by_hand(sizer, typical):
+    cells = sizer.start()
+    sizer.most = {"row": 4.6, "head": 4.6, "column": 4.4, "band": 40.0}
+    loads = fake_loads(9.0)
+    note = sizer.size_clamp(cells, loads)
+    band = cells["always_on"]["devices"]
+    load = 213.0 + 100.0
+    nand_input = typical.gate_ff(N, 2.0) + typical.gate_ff(P, sizer.ratio)
+    effort = sizer.nand_effort("top") * load / nand_input
+    drive = (load - 213.0 + 213.0) / (effort ** 0.5 * typical.unit_ff(sizer.ratio))
+    print(f"clamp: {note}; buffer nmos {sizer_module.total_width(band['clock_buf_n'])} um, by hand {drive:.2f}")
+    assert note["path_effort"] == pytest.approx(effort, abs=0.05)
+    assert sizer_module.total_width(band["clock_buf_n"]) == pytest.approx(drive, abs=0.1)
+    assert band["clock_nand_n"] == {"w_um": 2.0, "l_um": 0.45}
+    sizer.most = {"row": 4.6, "head": 4.6, "column": 4.4, "band": 5.85}
+
+
+# Gate driver
+
+@pytest.mark.parametrize("order", [("tt", "ss", "ff"), ("ff", "ss", "tt")])
+@pytest.mark.parametrize("limit, length", [(7.01, 2.0), (6.99, 2.5)])
+def test_the_gate_driver_is_the_strongest_within_the_inrush_limit(sizer, monkeypatch, order, limit, length):
+    # Inrush in mA by length at the fastest corner; the others draw half
+    inrush = {4.0: 4.0, 3.0: 5.0, 2.5: 6.0, 2.0: 7.0, 1.6: 8.0}
+
+    def fake(corner, cells, loads, drive=None):
+        peak = inrush.get(drive["l_um"], 20.0)
+        return {"peak_a": (peak if corner.name == "ff" else peak / 2) * 1e-3}
+
+    monkeypatch.setattr(sizer, "turn_on", fake)
+    monkeypatch.setattr(sizer_module, "INRUSH_MOST_MA", limit)
+    monkeypatch.setattr(sizer, "corners", {name: sizer.corners[name] for name in order})
+    cells = sizer.start()
+    note = sizer.size_gate_drive(cells, {})
+    print(f"limit {limit} mA, corners {order}: {cells['always_on']['devices']['gate_drive_n']}, {note}")
+    assert cells["always_on"]["devices"]["gate_drive_n"] == {"w_um": 0.3, "l_um": length}
+    assert note["corner"] == "ff" and note["within_limit"]
+
+
+def test_a_gate_driver_over_the_limit_at_its_weakest_is_reported(sizer, monkeypatch):
+    said = []
+    monkeypatch.setattr(sizer, "turn_on", lambda corner, cells, loads, drive=None: {"peak_a": 0.1})
+    monkeypatch.setattr(sizer, "report", said.append)
+    cells = sizer.start()
+    note = sizer.size_gate_drive(cells, {})
+    print(said)
+    assert not note["within_limit"] and said
+    assert cells["always_on"]["devices"]["gate_drive_n"]["l_um"] == 4.0
+
+
+# Header
+
+@pytest.mark.parametrize("room, fits", [(60, True), (40, False)])
+def test_a_header_the_band_cannot_hold_takes_the_fingers_it_holds(sizer, monkeypatch, room, fits):
+    said = []
+
+    def tile(cells):
+        if cells["always_on"]["devices"]["header_p"].get("fingers", 1) > room:
+            raise SizerError("the always-on band has no room")
+
+    monkeypatch.setattr(sizer, "tile", tile)
+    monkeypatch.setattr(sizer, "report", said.append)
+    monkeypatch.setattr(sizer, "vddp_ff", lambda corner, cells, loads: 4000.0)
+    cells = sizer.start()
+    note = sizer.size_header(cells, {})
+    header = cells["always_on"]["devices"]["header_p"]
+    print(f"room {room}: {note}, drawn {header}, {said}")
+    assert note["fits"] is fits and bool(said) is not fits
+    assert header["fingers"] == (note["wanted_fingers"] if fits else room)
+    assert header["w_um"] <= 5.85
+
+
+# Precharge terms, on the sized tile
+
+@pytest.fixture(scope="module")
+def drawn(sized):
+    document, _ = sized
+    test = Sizer(load_spec(SPECS / "hub16x8.toml"), report=lambda line: None)
+    cells = json.loads(json.dumps(document["cells"]))
+    return test, cells, test.draw(cells)
+
+
+def test_the_precharge_counts_the_ramp_and_the_headers_drop(drawn):
+    test, cells, loads = drawn
+    corner = test.corners["ss"]
+    width = sizer_module.total_width(cells["column"]["devices"]["precharge_p"])
+    clean = test.precharge(corner, cells, loads, width, 0.0)
+    dropped = test.precharge(corner, cells, loads, width, 0.03)
+    print(f"no drop {clean['settle_ps']:.1f} ps (ramp {clean['ramp_ps']:.1f}), 30 mV low {dropped['settle_ps']:.1f} ps")
+    assert clean["ramp_ps"] > 0 and clean["settle_ps"] == pytest.approx(
+        clean["law_ps"] + clean["ramp_ps"] + clean["read_ps"])
+    assert dropped["settle_ps"] > clean["settle_ps"]
+    with pytest.raises(SizerError, match="never lets RBL reach"):
+        test.precharge(corner, cells, loads, width, 0.05 * corner.vdd + 1e-6)
+
+
+def test_a_read_word_line_still_on_at_pchb_delays_the_precharge(drawn, monkeypatch):
+    test, cells, loads = drawn
+    corner = test.corners["tt"]
+    width = sizer_module.total_width(cells["column"]["devices"]["precharge_p"])
+    late = test.precharge(corner, cells, loads, width, 0.0)
+    monkeypatch.setattr(test, "precharge_start", lambda corner, cells, loads, width: {"delay_ps": 0.0,
+                                                                                        "edge_ps": 500.0})
+    early = test.precharge(corner, cells, loads, width, 0.0)
+    print(f"PCHB at its own time: overlap {late['overlap_ps']:.0f} ps; at the edge: overlap {early['overlap_ps']:.0f} ps, "
+          f"read term {early['read_ps']:.1f} ps")
+    assert late["read_ps"] == 0.0
+    assert early["overlap_ps"] > 0 and early["read_ps"] > 0
