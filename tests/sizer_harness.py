@@ -58,13 +58,39 @@ def run_sizer_bench(sizes_path, work_folder, corner="tt", wires=()):
     return figures
 
 
-def read_figures(log):
-    """Every figure of the deck from an ngspice log; an error line, a missing or a garbled figure raises."""
+def run_tile_decks(sizes_path, work_folder, decks, corner="tt", wires=()):
+    """Compile hub16x8 with its wires, run each named deck at one corner, three at a time, as argsizer bench
+    makes them; return each deck's run folder and log."""
+    work_folder = Path(work_folder)
+    folder = work_folder / TILE
+    compile_tile(16, 8, sizes_path, folder)
+    netlist = folder / f"{TILE}.spice"
+    netlist.write_text(add_wires(netlist.read_text(), TILE, wires))
+    try:
+        design = bench.open_design(folder)
+        if corner not in design.corners:
+            raise SizerBenchError(f"unknown corner {corner!r}, expected one of {', '.join(design.corners)}")
+        found = {name: bench.Bench(name, Path(deck)) for name, deck in decks.items()}
+        runs = [bench.Run(found[name], design.corners[corner], 0, 1) for name in decks]
+        print(f"{', '.join(decks)}: {TILE} at {corner} with {len(wires)} wire(s), in {work_folder}")
+        bench.run_all(design, runs, {name: bench.read_deck(item, design) for name, item in found.items()},
+                      work_folder / "runs", min(3, len(runs)), report=print)
+    except bench.BenchError as error:
+        raise SizerBenchError(f"the run has an error ({error})") from None
+    result = {}
+    for run in runs:
+        run_folder = work_folder / "runs" / run.folder_name
+        result[run.bench.name] = (run_folder, (run_folder / "run.log").read_text(errors="replace"))
+    return result
+
+
+def read_figures(log, names=FIGURES):
+    """Every named figure from an ngspice log; an error line, a missing or a garbled figure raises."""
     trouble = TROUBLE.search(log)
     if trouble:
         raise SizerBenchError(f"the run has an error ({trouble.group(0).strip()}):\n{log[-TAIL:]}")
     figures = {}
-    for figure in FIGURES:
+    for figure in names:
         values = re.findall(rf"(?m)^{figure} = (.*)$", log)
         if not values:
             raise SizerBenchError(f"{figure} is missing:\n{log[-TAIL:]}")

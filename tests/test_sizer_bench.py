@@ -13,7 +13,7 @@ from sizer_harness import DECK, FIGURES, SizerBenchError, add_wires, read_figure
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 VDD = 3.3
-FIRST = 40.0
+EN_AT = 10.0
 HIGH_PHASE_PS = 10_000
 CLEAN = {name: f"{100 + 10 * index:g}" for index, name in enumerate(FIGURES)}
 
@@ -130,7 +130,7 @@ def stand_in(period=20.0, rbl_low=0.0, wbl_high=VDD, silent=()):
     wbl_high WBL3 after the write of edge 2, and a net in silent stays at rest.
     """
     def edge(n):
-        return FIRST + (n - 1) * period
+        return EN_AT + (n + 2) * period
 
     def ramp(points, start, length, low, high):
         return points + [(start, low), (start + length, high)]
@@ -161,11 +161,12 @@ def stand_in(period=20.0, rbl_low=0.0, wbl_high=VDD, silent=()):
         "write_settle_ps": (settled - edge(3) - 0.7) * 1000,
     }
 
-    ports = "CLK WE RE RST " + " ".join(f"D{bit}" for bit in range(8)) + " " + " ".join(
-        f"Q{bit}" for bit in range(8)) + " VDD VSS"
+    ports = "CLK WE RE EN " + " ".join(f"D{bit}" for bit in range(8)) + " " + " ".join(
+        f"Q{bit}" for bit in range(8)) + " READY VDD VSS"
     lines = [f".subckt hub16x8 {ports}"]
     lines += [f"V{net.lower()} {net} VSS pwl({pwl(points)})" for net, points in waves.items() if net != "LBX"]
     lines += [f"Rq{bit} Q{bit} VSS 1meg" for bit in range(8)]
+    lines += ["Rready READY VSS 1meg", f"Vvddp VDDP VSS {VDD}"]
     lines += ["Xcolumn3 VSS standin_column", ".ends", ".subckt standin_column VSS",
               f"Vlbx LBX VSS pwl({pwl(waves['LBX'])})", ".ends"]
     return "\n".join(lines) + "\n", expected
@@ -231,9 +232,9 @@ LOADS = {"clean": [], "wwl1": [("WWL1", "VSS", 50)], "coupled": [("WBL3", "RBL3"
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    """The four runs at once, each in its own folder on one thread."""
+    """The four runs, three at a time, each in its own folder on one thread."""
     folder = tmp_path_factory.mktemp("sizer_runs")
-    with ThreadPoolExecutor(len(LOADS)) as pool:
+    with ThreadPoolExecutor(3) as pool:
         found = pool.map(lambda name: run_sizer_bench(HAND_SIZES, folder / name, wires=LOADS[name]), LOADS)
         return dict(zip(LOADS, found))
 

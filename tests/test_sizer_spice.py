@@ -26,7 +26,8 @@ def chain_run(sized_hub16x8, tmp_path_factory):
             loads[net] = WireLoad(net, 0.0, {})
     for line in ("WWL", "RWL"):
         loads[line]["internal"] = WireLoad("NB", 0.0, {})
-    wires = [(net, "VSS", loads[net].total_ff) for net in ("WINW", "WINR")]
+    loads["GCB"] = WireLoad("GCB", 0.0, {})
+    wires = [(net, "VSS", loads[net].total_ff) for net in ("WINW", "WINR", "CLKI")]
     wires += [(f"{line}1", "VSS", loads[line]["wire"].total_ff) for line in ("WWL", "RWL")]
     typical = sizer.corners["tt"]
     predicted = {}
