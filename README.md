@@ -108,11 +108,13 @@ Benches that no row judges are studies. You run them by hand, and the design not
 signoff sim signoff/hub16x8.toml pointer                              # word lines after every edge, at tt, ss and ff
 signoff sim signoff/hub16x8.toml pointer_hold --corner ff --at temp=85  # CLK stopped low for 100 us
 signoff sim signoff/hub16x8.toml idle --corner tt                     # energy of an idle, a write and a read cycle
+signoff sim signoff/hub16x8.toml wake_check                           # EN to READY and the inrush, at tt, ss and ff
+signoff sim signoff/hub16x8.toml droop_check --corner ss              # VDDP's lowest level over six writes
 make race                                                             # race of two pointer rings with skewed clocks
 make drawn-cases                                                      # drc, lvs and pex of the layout size cases and hub8x8
 ```
 
-Four scripts report on a tile or a run's files. Each stops with a message and a non-zero exit when an input is missing or garbled.
+Five scripts report on a tile or a run's files. Each stops with a message and a non-zero exit when an input is missing or garbled.
 
 | Command | Reads | Prints |
 |---|---|---|
@@ -120,6 +122,7 @@ Four scripts report on a tile or a run's files. Each stops with a message and a 
 | `python3 -m argsizer.energy NETLIST benches/activity_hub16x8.toml` | An extracted netlist and an activity table | Energy of an idle, a write and a read cycle, estimated by part |
 | `python3 -m argsizer.runstats RUN_FOLDER` | A signoff run folder, run again with `rusage all` | Transistors, Newton iterations, time points and CPU seconds |
 | `python3 -m argsizer.loads --words 16 --bits 8 --sizes tests/cases/hand_sizes.json --nets 'WWL*'` | The tile's drawn geometry, built in memory | Wiring by layer and wiring capacitance of named nets, from the kit's extraction rules |
+| `python3 -m argsizer.supply build/signoff/hub16x8.sim.sizer/spec/sizer/ss` | A sizer bench run folder at ss | The worst edge's header current, written to argsizer/data/supply_current.json, which the sizer sizes the header from (sizer notes) |
 
 ## Device constants
 
