@@ -69,9 +69,9 @@ PASSES_MOST = 6
 
 # Header: VDDP within this part of VDD through the tail of the precharge of the worst edge
 DROOP_MOST = 0.015
-# Inrush of a wake, at every corner
+# Greatest inrush of a wake at any corner, under the worst access edge's peak at ff
 INRUSH_MOST_MA = 8.0
-# The header's fingers are at most as wide as the always-on band holds
+# Header length, the shortest pmos
 HEADER_LENGTH = 0.40
 # At rest about half of the periphery's nodes are high, and VDDP holds them
 HELD_PART = 0.5
@@ -432,9 +432,9 @@ GATE_DRIVE_UM = 1.0
 CLAMP_DRIVE_UM = 1.0
 CLAMP = ("clock_nand", "clock_buf")
 
-# The always-on part's instance, and the tile nets that it drives
+# The always-on part's instance, and the tile nets that only it drives or takes
 ALWAYS_ON = "Xalways_on"
-ALWAYS_ON_DRIVES = ("CLKI", "WEI", "REI", "RST", "READY", "EN", "CLK", "WE", "RE")
+ALWAYS_ON_NETS = ("CLKI", "WEI", "REI", "RST", "READY", "EN", "CLK", "WE", "RE")
 
 # Stage efforts tried above logical effort's, for less switched capacitance
 EFFORTS = (4.0, 5.0, 6.0, 8.0)
@@ -591,7 +591,7 @@ class Sizer:
             for found in leaf_devices(leaf):
                 for terminal in (found[2], found[3], found[4]):
                     nets.add(ports.get(terminal, f"{instance}/{terminal}"))
-        nets -= set(SUPPLIES) | set(ALWAYS_ON_DRIVES)
+        nets -= set(SUPPLIES) | set(ALWAYS_ON_NETS)
         return {net: sum(isolated(tile.wiring(net), self.wires).values()) for net in sorted(nets)}
 
     # Word-line chains
@@ -1112,8 +1112,8 @@ class Sizer:
     # Write data path, for the write hold
 
     def data_delay_ps(self, cells, loads, corner):
-        """CLK rising to WBL at 50 %: the write gate, its clock buffer, the delay chain and the write
-        window up to CW, then the write data latch's inverter and the write driver.  The latch's
+        """CLK rising to WBL at 50 %: the clamp, the write gate, its clock buffer, the delay chain and the
+        write window up to CW, then the write data latch's inverter and the write driver.  The latch's
         transfer gate is left out, which puts the change early, the safe side for the hold."""
         head = cells["column_head"]["devices"]
         column = cells["column"]["devices"]
