@@ -356,6 +356,8 @@ benches/wake_check.sp powers the tile with EN low and raises EN, with CLK, WE an
 | EN to RST at ss (ns) | 26.26 | 20.97 | 1.252 |
 | VDDP's lowest level over six writes at ss, against the drop at the worst edge's peak (mV) | 117.4 | 88.9 | 1.32 |
 
+The wake bench of branch power (benches/wake.sp and wake_post.py of commit f561f2d, a cold wake and a re-wake) was run on the same extracted tile at ss from a configuration outside the tree, with `signoff sim build/wakebench/hub16x8.toml wake --corner ss`: ready_ns 23.945 ns against 29.25 predicted (1.222), and an inrush of 2.37 mA against 2.71 (1.14).
+
 The writes draw their greatest drop 1.25 ns after a falling edge, where the word line rises; the prediction is that of the worst edge's peak, a rising edge with a read, a write and a precharge, so it lies above the writes' drop. The drop at edge 3 of the sizer bench itself was 127.1 mV at ss, 59.1 mV at most through its precharge tail and 7.2 mV at its end, on the run that the supply current file was then written from. Predicted from the file of the run before it, on the tile with 43 header fingers and the first guess of the clamp, the sizer gave 104.0, 58.1 and 7.6 mV for this tile.
 
 tests/test_power_spice.py keeps both comparisons on the schematic at ss, where it writes its own supply current file from a schematic sizer run and gives the sizer no wiring. It holds each ratio within 0.67 to 1.5, which catches a prediction off by a factor of 2. In the run for this page the wake came to 18.75 ns predicted against 18.59 ns (1.009) and the drop to 115.9 mV against 77.9 mV (1.488), close to the bound, for the same reason as on the extracted tile.
