@@ -41,6 +41,9 @@ HEAD_GAP = 1300     # between the column head and the first tier: two NWell marg
 BIT_LINE_VIA = 350  # Via2 under the array's lower edge, where the bit lines turn to Metal3
 POWER_HEIGHT = 7100  # always-on band: 16 tracks, and header fingers of up to 5.85 um
 POWER_TRACKS_MORE = 8  # track pairs that the always-on band may add to route
+# A header strip reaches at most this far from its well tap, inside the
+# 20 um that the latch-up rule LU.a allows from P+ diffusion to an n-well tie
+HEADER_REACH = 18000
 # Between the always-on band and the VDDP cells above and below it: their
 # n-wells reach 310 nm past their VDD rails, and the band's nmos sits 310 nm
 # inside its VSS rail, 620 nm from that well (NW.d1).  The band's own n-well
@@ -400,6 +403,19 @@ class Tile:
         def room(items):
             return RowCell.span(probe.devices, items) + ACROSS_WELL if items else 0
 
+        # Header fingers in strips of at most chunk, each behind its own well tap
+        header_count = header.get("fingers", 1)
+        chunk = 1
+        while (chunk < header_count and RowCell.span(probe.devices, fingers("XH", 0, chunk + 1, "well", header_count))
+               <= HEADER_REACH):
+            chunk += 1
+
+        def header_items(start, count):
+            items = []
+            for first in range(start, start + count, chunk):
+                items += fingers("XH", first, min(chunk, start + count - first), "well", header_count)
+            return items
+
         # Each group of output clamps takes the gap nearest its end of the
         # band, the other pieces the first gap with room, in order
         # The last gap runs on past the band's last lane, for tiles whose
@@ -420,14 +436,14 @@ class Tile:
         take("outputs_right", from_right)
         for name in ("enable", "clock", "write", "ready", "release"):
             take(name, range(len(gaps)))
-        header_count = header.get("fingers", 1)
+        # The header stays between the band's lanes, so that it never widens the tile
         header_done = 0
-        for gap, (start, end) in enumerate(gaps):
+        for gap, (start, end) in enumerate(gaps[:-1]):
             count = header_count - header_done
-            while count and room(chosen[gap] + fingers("XH", header_done, count, "well", header_count)) > end - start:
+            while count and room(chosen[gap] + header_items(header_done, count)) > end - start:
                 count -= 1
             if count:
-                chosen[gap] += fingers("XH", header_done, count, "well", header_count)
+                chosen[gap] += header_items(header_done, count)
                 header_done += count
         if header_done < header_count:
             raise TileError(f"the always-on band has room for {header_done} of the header's {header_count} fingers")
