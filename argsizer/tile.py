@@ -436,7 +436,10 @@ class Tile:
         take("outputs_right", from_right)
         for name in ("enable", "clock", "write", "ready", "release"):
             take(name, range(len(gaps)))
-        # The header stays between the band's lanes, so that it never widens the tile
+        take("read", from_right)
+
+        # The header takes the room that the other pieces leave between the
+        # band's lanes, so that it never widens the tile
         header_done = 0
         for gap, (start, end) in enumerate(gaps[:-1]):
             count = header_count - header_done
@@ -447,7 +450,6 @@ class Tile:
                 header_done += count
         if header_done < header_count:
             raise TileError(f"the always-on band has room for {header_done} of the header's {header_count} fingers")
-        take("read", from_right)
 
         # Decoupling in whatever room the gaps between lanes have left
         used = 0
