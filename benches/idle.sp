@@ -1,16 +1,17 @@
 idle bench: supply energy of an idle cycle, an isolated write and an isolated read
-* Reset, then CLK runs with WE and RE low but for two accesses.  Edges 3-6
+* EN rises, then CLK runs with WE and RE low but for two accesses.  Edges 3-6
 * start the idle cycles that are measured.  Edge 8 samples the write of 0xA5
 * into word 1, and edge 12 the read of word 1, whose data the Q register
 * samples at edge 13.  No other edge samples WE or RE high, and the run stops
 * at edge 16.  An access's energy is that of the cycles of its edge and the
 * next one, less one idle cycle.
 
-.param period=20n first=40n
+.param period=20n en_at=10n
+.param first={en_at+3*period}
 * The control block holds the same times as numbers, at 50 MHz
 
-* Tile under test, with 10 fF on each Q as in the pattern bench
-Xdut CLK WE RE RST D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD 0 hub16x8
+* Tile under test, with 10 fF on each Q and on READY as in the pattern bench
+Xdut CLK WE RE EN D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD 0 hub16x8
 Cq0 Q0 0 10f
 Cq1 Q1 0 10f
 Cq2 Q2 0 10f
@@ -19,16 +20,18 @@ Cq4 Q4 0 10f
 Cq5 Q5 0 10f
 Cq6 Q6 0 10f
 Cq7 Q7 0 10f
+Cready READY 0 10f
 
-* Power up from 0 V with reset held, through a stepped ramp as the pattern bench does
+* Power up from 0 V with EN low, through a stepped ramp as the pattern bench does
 Vdd VDD 0 pwl(0 0 0.5n {vdd*1/20} 1n {vdd*2/20} 1.5n {vdd*3/20} 2n {vdd*4/20} 2.5n
 + {vdd*5/20} 3n {vdd*6/20} 3.5n {vdd*7/20} 4n {vdd*8/20} 4.5n {vdd*9/20} 5n {vdd*10/20}
 + 5.5n {vdd*11/20} 6n {vdd*12/20} 6.5n {vdd*13/20} 7n {vdd*14/20} 7.5n {vdd*15/20} 8n
 + {vdd*16/20} 8.5n {vdd*17/20} 9n {vdd*18/20} 9.5n {vdd*19/20} 10n {vdd*20/20})
 
-* Rising edge n is at first + (n-1) period, and reset ends with CLK low
+* Raise EN once VDD has settled, and start the clock three cycles later,
+* so that the wake has ended.  Rising edge n is at first + (n-1) period.
+Ven EN 0 pwl(0 0 {en_at} 0 {en_at+0.2n} {vdd})
 Vclk CLK 0 pulse(0 {vdd} {first-0.1n} 0.2n 0.2n {period/2-0.2n} {period})
-Vrst RST 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
 
 * WE is high for edge 8 and RE for edge 12, each from 1 ns after the edge before
 Vwe WE 0 pwl(0 0 {first+6*period+1n} 0 {first+6*period+1.2n} {vdd}
@@ -57,7 +60,7 @@ Vd7 D7 0 pwl(0 0 {first+6*period+1n} 0 {first+6*period+1.2n} {vdd})
 + v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
 + v(xdut.xcell_3_0.sn) v(xdut.xcell_3_1.sn) v(xdut.xcell_3_2.sn) v(xdut.xcell_3_3.sn)
 + v(xdut.xcell_3_4.sn) v(xdut.xcell_3_5.sn) v(xdut.xcell_3_6.sn) v(xdut.xcell_3_7.sn)
-.tran 5n 340n uic
+.tran 5n 370n uic
 
 .control
 run
@@ -70,13 +73,13 @@ wrdata idle.txt all
 let power = -v(VDD)*i(Vdd)
 
 * Take the idle cycles of edges 3-6, and each edge of the cycle of edge 6
-meas tran idle_energy integ power from=79.5n to=159.5n
-meas tran rising integ power from=139.5n to=145n
-meas tran falling integ power from=149.5n to=155n
+meas tran idle_energy integ power from=109.5n to=189.5n
+meas tran rising integ power from=169.5n to=175n
+meas tran falling integ power from=179.5n to=185n
 
 * Take the cycles of edges 8-9 for the write and of edges 12-13 for the read
-meas tran write_energy integ power from=179.5n to=219.5n
-meas tran read_energy integ power from=259.5n to=299.5n
+meas tran write_energy integ power from=209.5n to=249.5n
+meas tran read_energy integ power from=289.5n to=329.5n
 
 let idle_cycle_pj = idle_energy/4*1e12
 let rising_edge_pj = rising*1e12

@@ -1,15 +1,20 @@
 pointer bench: ring pointers and word lines through the tile ports
-* Reset, then 20 write-enabled and 20 read-enabled cycles at 50 MHz.  WE
+* EN rises, then 20 write-enabled and 20 read-enabled cycles at 50 MHz.  WE
 * drops for the cycle of edge 11 and RE for the cycle of edge 16, each
 * 1 ns after the edge before.  After every edge, the word line of each side
 * that the count of enabled edges selects must be the only one high.
 
-.param period=20n first=40n
+.param period=20n en_at=10n
+.param first={en_at+3*period}
+.csparam period={period}
+.csparam first={first}
 
-* Tile under test; D is held low and Q left open, since the pointers use neither
-Xdut CLK WE RE RST D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD 0 hub16x8
+* Tile under test; D is held low and Q left open, since the pointers use
+* neither.  READY drives 10 fF, as in the write bench.
+Xdut CLK WE RE EN D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD 0 hub16x8
+Cready READY 0 10f
 
-* Power up from 0 V with reset held, so that no operating point is needed.
+* Power up from 0 V with EN low, so that no operating point is needed.
 * The ramp has a breakpoint every 0.5 ns: one long first step through
 * the ramp left some runs of the tile without convergence at 2 ns.
 Vdd VDD 0 pwl(0 0 0.5n {vdd*1/20} 1n {vdd*2/20} 1.5n {vdd*3/20} 2n {vdd*4/20} 2.5n
@@ -25,12 +30,13 @@ Vd5 D5 0 0
 Vd6 D6 0 0
 Vd7 D7 0 0
 
-* Rising edge n is at first + (n-1) period; reset ends with CLK low
+* Raise EN once VDD has settled, and start the accesses three cycles later,
+* so that the wake has ended.  Rising edge n is at first + (n-1) period.
+Ven EN 0 pwl(0 0 {en_at} 0 {en_at+0.2n} {vdd})
 Vclk CLK 0 pulse(0 {vdd} {first-0.1n} 0.2n 0.2n {period/2-0.2n} {period})
-Vrst RST 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
 
 * WE: enabled at edges 1-10 and 12-21; RE: edges 2-15 and 17-22
-Vwe WE 0 pwl(0 0 21n 0 21.2n {vdd}
+Vwe WE 0 pwl(0 0 {first-period+1n} 0 {first-period+1.2n} {vdd}
 + {first+9*period+1n} {vdd} {first+9*period+1.2n} 0
 + {first+10*period+1n} 0 {first+10*period+1.2n} {vdd}
 + {first+20*period+1n} {vdd} {first+20*period+1.2n} 0)
@@ -48,7 +54,7 @@ Vre RE 0 pwl(0 0 {first+1n} 0 {first+1.2n} {vdd}
 + v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
 
 * Coarse step: the sources' breakpoints set the steps at the edges
-.tran 1n 482n uic
+.tran 1n {first+22*period+2n} uic
 
 .control
 run
@@ -66,9 +72,9 @@ let write_previous = -1
 let read_previous = -1
 let n = 1
 while n <= 22
-  let edge = 40e-9 + (n - 1) * 20e-9
+  let edge = first + (n - 1) * period
   let sample = edge + 17e-9
-  let cycle_end = edge + 20e-9
+  let cycle_end = edge + period
   let write_selected = -1
   let read_selected = -1
   if (n le 21) and (n ne 11)
@@ -115,8 +121,8 @@ echo "rwl_errors = $&read_errors"
 * Delay and slew on word 5 of each side: write cycle 5, read cycle 6.
 * Each measure starts 1 ns before the cycle's rising edge, past any step of the
 * word line while the supply ramps up.
-let write_cycle = 40e-9 + 4 * 20e-9 - 1e-9
-let read_cycle = write_cycle + 20e-9
+let write_cycle = first + 4 * period - 1e-9
+let read_cycle = write_cycle + period
 meas tran wwl_rise_delay trig v(CLK) val=$&half fall=1 td=$&write_cycle targ v(xdut.wwl5) val=$&half rise=1 td=$&write_cycle
 meas tran wwl_fall_delay trig v(CLK) val=$&half rise=2 td=$&write_cycle targ v(xdut.wwl5) val=$&half fall=1 td=$&write_cycle
 meas tran wwl_rise trig v(xdut.wwl5) val=$&low_limit rise=1 td=$&write_cycle targ v(xdut.wwl5) val=$&high_limit rise=1 td=$&write_cycle

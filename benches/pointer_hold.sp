@@ -1,17 +1,24 @@
 pointer hold bench: CLK stopped low with the keepers holding
-* Reset, three write-enabled and two read-enabled cycles, one idle cycle,
-* then CLK stays low for 100 us.  The three enabled cycles after the stop
-* must select the next words of each side.  Run it at 85 C (--at temp=85).
+* EN rises, then three write-enabled and two read-enabled cycles and one
+* idle cycle follow, and CLK stays low for 100 us.  The three enabled cycles
+* after the stop must select the next words of each side.  Run it at 85 C
+* (--at temp=85).
 
-* The control block and benches/pointer_hold_post.py repeat stop and resume
-.param period=20n first=40n
+* benches/pointer_hold_post.py repeats stop and resume
+.param period=20n en_at=10n
+.param first={en_at+3*period}
 .param stop={first+3*period+period/2}
 .param resume={stop+100u}
+.csparam period={period}
+.csparam stop={stop}
+.csparam resume={resume}
 
-* Tile under test; D is held low and Q left open, since the pointers use neither
-Xdut CLK WE RE RST D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD 0 hub16x8
+* Tile under test; D is held low and Q left open, since the pointers use
+* neither.  READY drives 10 fF, as in the write bench.
+Xdut CLK WE RE EN D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD 0 hub16x8
+Cready READY 0 10f
 
-* Power up from 0 V with reset held, so that no operating point is needed.
+* Power up from 0 V with EN low, so that no operating point is needed.
 * The ramp has a breakpoint every 0.5 ns: one long first step through
 * the ramp left some runs of the tile without convergence at 2 ns.
 Vdd VDD 0 pwl(0 0 0.5n {vdd*1/20} 1n {vdd*2/20} 1.5n {vdd*3/20} 2n {vdd*4/20} 2.5n
@@ -31,13 +38,16 @@ Vd7 D7 0 0
 Vclk_before CLK_BEFORE 0 pulse(0 {vdd} {first-0.1n} 0.2n 0.2n {period/2-0.2n} {period} 4)
 Vclk_after CLK_AFTER 0 pulse(0 {vdd} {resume-0.1n} 0.2n 0.2n {period/2-0.2n} {period} 4)
 Bclk CLK 0 v=v(CLK_BEFORE)+v(CLK_AFTER)
-Vrst RST 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
+
+* Raise EN once VDD has settled, three cycles before the first edge, so that
+* the wake has ended
+Ven EN 0 pwl(0 0 {en_at} 0 {en_at+0.2n} {vdd})
 
 * WE: edges 1-3 and 5-7; RE: edges 1-2 and 5-7; both rise again during the stop
-Vwe WE 0 pwl(0 0 21n 0 21.2n {vdd} {first+2*period+1n} {vdd} {first+2*period+1.2n} 0
+Vwe WE 0 pwl(0 0 {first-period+1n} 0 {first-period+1.2n} {vdd} {first+2*period+1n} {vdd} {first+2*period+1.2n} 0
 + {first+3*period+1n} 0 {first+3*period+1.2n} {vdd}
 + {resume+2*period+1n} {vdd} {resume+2*period+1.2n} 0)
-Vre RE 0 pwl(0 0 21n 0 21.2n {vdd} {first+period+1n} {vdd} {first+period+1.2n} 0
+Vre RE 0 pwl(0 0 {first-period+1n} 0 {first-period+1.2n} {vdd} {first+period+1n} {vdd} {first+period+1.2n} 0
 + {first+3*period+1n} 0 {first+3*period+1.2n} {vdd}
 + {resume+2*period+1n} {vdd} {resume+2*period+1.2n} 0)
 
@@ -58,8 +68,6 @@ run
 let supply = vecmax(v(VDD))
 let low_limit = 0.1 * supply
 let high_limit = 0.9 * supply
-let stop = 110e-9
-let resume = stop + 100e-6
 
 * Every word line stays low through the stop
 let errors = 0
@@ -81,9 +89,9 @@ let write_previous = -1
 let read_previous = -1
 let n = 1
 while n <= 4
-  let edge = resume + (n - 1) * 20e-9
+  let edge = resume + (n - 1) * period
   let sample = edge + 17e-9
-  let cycle_end = edge + 20e-9
+  let cycle_end = edge + period
   let write_selected = -1
   let read_selected = -1
   if n le 3

@@ -7,7 +7,7 @@ from pathlib import Path
 from waveform import Unmeasurable, read_table, value_at
 
 # The deck's stop and resume
-STOP = 110e-9
+STOP = 140e-9
 RESUME = STOP + 100e-6
 
 # Flip-flop 3 keeps a 1 on Q and Y1, flip-flop 4 a 0 on Q and Y2

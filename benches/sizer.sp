@@ -1,5 +1,5 @@
 sizer bench: the delays, slews and settling times that the sizer predicts
-* Reset, then three cycles with both sides busy.  Edge 1 writes 0xFF into
+* EN rises, then three cycles with both sides busy.  Edge 1 writes 0xFF into
 * word 1.  Edge 2 writes 0xFF into word 2 and reads word 1, whose ones
 * discharge every RBL in the low phase.  Edge 3 writes 0x00 into word 3 and
 * reads word 2, so in its high phase every RBL is precharged from low while
@@ -16,14 +16,15 @@ sizer bench: the delays, slews and settling times that the sizer predicts
 * The last .param wins in ngspice 45, also for derived ones, so the row's
 * period_ns appended after this deck reaches every time below
 .param period_ns=20
-.param period={period_ns*1n} first=40n
+.param period={period_ns*1n} en_at=10n
+.param first={en_at+3*period}
 .csparam period={period}
 .csparam first={first}
 .csparam supply={vdd}
 
-* Tile under test, every D on one source.  Each Q drives 10 fF, as in the
-* write bench.
-Xdut CLK WE RE RST D D D D D D D D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD 0 hub16x8
+* Tile under test, every D on one source.  Each Q and READY drives 10 fF, as
+* in the write bench.
+Xdut CLK WE RE EN D D D D D D D D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD 0 hub16x8
 Cq0 Q0 0 10f
 Cq1 Q1 0 10f
 Cq2 Q2 0 10f
@@ -32,8 +33,9 @@ Cq4 Q4 0 10f
 Cq5 Q5 0 10f
 Cq6 Q6 0 10f
 Cq7 Q7 0 10f
+Cready READY 0 10f
 
-* Power up from 0 V with reset held, so that no operating point is needed.
+* Power up from 0 V with EN low, so that no operating point is needed.
 * The ramp has a breakpoint every 0.5 ns: one long first step through
 * the ramp left some runs of the tile without convergence at 2 ns.
 Vdd VDD 0 pwl(0 0 0.5n {vdd*1/20} 1n {vdd*2/20} 1.5n {vdd*3/20} 2n {vdd*4/20} 2.5n
@@ -41,9 +43,10 @@ Vdd VDD 0 pwl(0 0 0.5n {vdd*1/20} 1n {vdd*2/20} 1.5n {vdd*3/20} 2n {vdd*4/20} 2.
 + 5.5n {vdd*11/20} 6n {vdd*12/20} 6.5n {vdd*13/20} 7n {vdd*14/20} 7.5n {vdd*15/20} 8n
 + {vdd*16/20} 8.5n {vdd*17/20} 9n {vdd*18/20} 9.5n {vdd*19/20} 10n {vdd*20/20})
 
-* Rising edge n is at first + (n-1) period, and reset ends with CLK low
+* Raise EN once VDD has settled, and start the accesses three cycles later,
+* so that the wake has ended.  Rising edge n is at first + (n-1) period.
+Ven EN 0 pwl(0 0 {en_at} 0 {en_at+0.2n} {vdd})
 Vclk CLK 0 pulse(0 {vdd} {first-0.1n} 0.2n 0.2n {period/2-0.2n} {period})
-Vrst RST 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
 
 * WE is high for edges 1-3 and RE for edges 2-3, each changing 1 ns after an edge
 Vwe WE 0 pwl(0 0 {first-period+1n} 0 {first-period+1.2n} {vdd}

@@ -21,8 +21,8 @@ class Tile:
 
 def port_names(bits):
     """Ports of a tile of so many bits, in the order that the decks' Xdut lines follow."""
-    return ("CLK", "WE", "RE", "RST", *(f"D[{bit}]" for bit in range(bits)),
-            *(f"Q[{bit}]" for bit in range(bits)), "VDD", "VSS")
+    return ("CLK", "WE", "RE", "EN", *(f"D[{bit}]" for bit in range(bits)),
+            *(f"Q[{bit}]" for bit in range(bits)), "READY", "VDD", "VSS")
 
 
 def cards(text):

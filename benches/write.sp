@@ -1,5 +1,5 @@
 write bench: stored levels and write hold on the storage nodes
-* Reset, then writes on edges 1-17.  Writes 1-16 fill words 1-15 and 0, with
+* EN rises, then writes on edges 1-17.  Writes 1-16 fill words 1-15 and 0, with
 * 0x55 on odd and 0xAA on even write numbers, so that every bit flips between
 * consecutive writes and words 15 and 0 take both levels.  Write 17 puts 0x55
 * into word 1 again, only so that WBL changes at the edge that ends the pulse
@@ -10,11 +10,13 @@ write bench: stored levels and write hold on the storage nodes
 * The last .param wins in ngspice 45, also for derived ones, so the row's
 * period_ns appended after this deck reaches every time below
 .param period_ns=20
-.param period={period_ns*1n} first=40n
+.param period={period_ns*1n} en_at=10n
+.param first={en_at+3*period}
 
-* Tile under test.  Each Q drives 10 fF, the hub's input and its wire.  One
-* run with nothing on Q stopped on a time step too small while the Q outputs switched.
-Xdut CLK WE RE RST D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD 0 hub16x8
+* Tile under test.  Each Q and READY drives 10 fF, the hub's input and its
+* wire.  One run with nothing on Q stopped on a time step too small while the
+* Q outputs switched.
+Xdut CLK WE RE EN D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD 0 hub16x8
 Cq0 Q0 0 10f
 Cq1 Q1 0 10f
 Cq2 Q2 0 10f
@@ -23,8 +25,9 @@ Cq4 Q4 0 10f
 Cq5 Q5 0 10f
 Cq6 Q6 0 10f
 Cq7 Q7 0 10f
+Cready READY 0 10f
 
-* Power up from 0 V with reset held, so that no operating point is needed.
+* Power up from 0 V with EN low, so that no operating point is needed.
 * The ramp has a breakpoint every 0.5 ns: one long first step through
 * the ramp left some runs of the tile without convergence at 2 ns.
 Vdd VDD 0 pwl(0 0 0.5n {vdd*1/20} 1n {vdd*2/20} 1.5n {vdd*3/20} 2n {vdd*4/20} 2.5n
@@ -32,9 +35,10 @@ Vdd VDD 0 pwl(0 0 0.5n {vdd*1/20} 1n {vdd*2/20} 1.5n {vdd*3/20} 2n {vdd*4/20} 2.
 + 5.5n {vdd*11/20} 6n {vdd*12/20} 6.5n {vdd*13/20} 7n {vdd*14/20} 7.5n {vdd*15/20} 8n
 + {vdd*16/20} 8.5n {vdd*17/20} 9n {vdd*18/20} 9.5n {vdd*19/20} 10n {vdd*20/20})
 
-* Rising edge n is at first + (n-1) period, and reset ends with CLK low
+* Raise EN once VDD has settled, and start the accesses three cycles later,
+* so that the wake has ended.  Rising edge n is at first + (n-1) period.
+Ven EN 0 pwl(0 0 {en_at} 0 {en_at+0.2n} {vdd})
 Vclk CLK 0 pulse(0 {vdd} {first-0.1n} 0.2n 0.2n {period/2-0.2n} {period})
-Vrst RST 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
 Vre RE 0 0
 
 * WE is high for edges 1-17, and D changes 1 ns after each edge
@@ -51,7 +55,7 @@ Vd7 D7 0 pulse(0 {vdd} {first+1n} 0.2n 0.2n {period-0.2n} {2*period})
 
 * Storage nodes by physical row: words 0, 15, 14, 1, 2, 13, 12, 3, 4, 11,
 * 10, 5, 6, 9, 8, 7 from row 0 up
-.save v(CLK) v(VDD)
+.save v(CLK) v(VDD) v(EN) v(READY)
 + v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5)
 + v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11)
 + v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)

@@ -42,6 +42,53 @@ def sized_hub16x8(tmp_path_factory):
     return json.loads(out.read_text()), out
 
 
+# Bench timing: EN rises at 10 ns and the first rising CLK edge comes three cycles later
+EN_AT = 10.0
+LEAD_CYCLES = 3
+
+# Stand-in wake: READY rises this long after EN, about as on the schematic at tt
+WAKE = 7.5
+
+
+def first_edge(period):
+    """First rising CLK edge of a bench deck in ns, at a period in ns."""
+    return EN_AT + LEAD_CYCLES * period
+
+
+def stand_in_subcircuit(tile="hub16x8"):
+    """The .subckt line of a stand-in tile, with its ports in the tile's order."""
+    return (f".subckt {tile} CLK WE RE EN " + " ".join(f"D{bit}" for bit in range(8)) + " "
+            + " ".join(f"Q{bit}" for bit in range(8)) + " READY VDD VSS")
+
+
+def wake(vdd, delay=WAKE):
+    """Lines of a stand-in's always-on part, as the tile behaves at its ports.
+
+    READY rises delay ns after EN and falls with it.  The node enabled is 0
+    while EN is low and 1 once it is high, and held() multiplies the
+    stand-in's state by it, so the state is reset while EN is low.  wei and
+    rei are WE and RE clamped low until READY is high.
+    """
+    return [
+        "* Delay EN through a matched lossless line",
+        f"Twake EN VSS en_late VSS z0=1k td={delay}n",
+        "Rwake en_late VSS 1k",
+        "Bready READY VSS v=min(v(EN), v(en_late))",
+        f"Benabled enabled VSS v=min(max(v(EN)/{vdd}, 0), 1)",
+        f"Bwei wei VSS v=v(WE)*min(max(v(READY)/{vdd}, 0), 1)",
+        f"Brei rei VSS v=v(RE)*min(max(v(READY)/{vdd}, 0), 1)",
+    ]
+
+
+def held(net, wave):
+    """Lines of a stand-in net that plays a wave while EN is high and is held at 0 while it is low.
+
+    The wave is a list of PWL points in ns, or the value of a SPICE source such as pulse(...).
+    """
+    source = wave if isinstance(wave, str) else f"pwl({pwl(wave)})"
+    return [f"V{net}_played {net}_played VSS {source}", f"B{net} {net} VSS v=v({net}_played)*v(enabled)"]
+
+
 def run_on_stand_in(deck, folder, stand_in, vdd, period_ns=None, extra=""):
     """Run a bench deck as signoff lays it out, on a stand-in tile, with the row's parameters appended."""
     title, body = deck.read_text().split("\n", 1)

@@ -6,11 +6,12 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import EN_AT, ROOT, first_edge, held, stand_in_subcircuit, wake
 
 DECK = ROOT / "benches" / "pointer.sp"
 VDD = 3.3
-FIRST, PERIOD = 40.0, 20.0
+PERIOD = 20.0
+FIRST = first_edge(PERIOD)
 RISE_DELAY, FALL_DELAY, RAMP = 0.6, 0.7, 0.12
 CLOCK_DELAY, WINDOW_DELAY = 0.3, 0.4
 
@@ -34,7 +35,7 @@ READ = expected_words(set(range(2, 23)) - {16})
 
 
 def waveform(selected, word, level=VDD, glitch=None):
-    """PWL points of one word line that is high in the cycles where selected names it."""
+    """PWL points in ns of one word line that is high in the cycles where selected names it."""
     points = [(0.0, 0.0)]
     for edge, chosen in sorted(selected.items()):
         if chosen != word:
@@ -47,26 +48,24 @@ def waveform(selected, word, level=VDD, glitch=None):
         at, height = glitch
         points += [(at, 0.0), (at + 0.1, height), (at + 0.3, height), (at + 0.4, 0.0)]
         points.sort()
-    return " ".join(f"{time:.3f}n {value:.4f}" for time, value in points)
+    return points
 
 
 def stand_in(write=WRITE, read=READ, drop=None, levels=None, glitches=None):
-    """A hub16x8 of ideal sources with the given word-line sequence."""
+    """A hub16x8 of ideal sources with the given word-line sequence, held at 0 while EN is low."""
     levels, glitches = levels or {}, glitches or {}
-    lines = [".subckt hub16x8 CLK WE RE RST " + " ".join(f"D{b}" for b in range(8)) + " "
-             + " ".join(f"Q{b}" for b in range(8)) + " VDD VSS"]
+    lines = [stand_in_subcircuit()] + wake(VDD)
     for prefix, selected in (("wwl", write), ("rwl", read)):
         for word in range(16):
             name = f"{prefix}{word}"
             if name == drop:
                 continue
-            wave = waveform(selected, word, levels.get(name, VDD), glitches.get(name))
-            lines.append(f"V{name} {name} 0 pwl({wave})")
+            lines += held(name, waveform(selected, word, levels.get(name, VDD), glitches.get(name)))
 
     # Pointer clocks 0.3 ns after each rising CLK edge, windows 0.4 ns after each fall
     for side in ("w", "r"):
-        lines.append(f"Vclkp{side} clkp{side} 0 pulse(0 {VDD} {FIRST - 0.1 + CLOCK_DELAY}n 0.2n 0.2n 9.8n {PERIOD}n)")
-        lines.append(f"Vwin{side} win{side} 0 pulse(0 {VDD} {FIRST + PERIOD / 2 - 0.1 + WINDOW_DELAY}n 0.2n 0.2n 9.8n {PERIOD}n)")
+        lines += held(f"clkp{side}", f"pulse(0 {VDD} {FIRST - 0.1 + CLOCK_DELAY}n 0.2n 0.2n 9.8n {PERIOD}n)")
+        lines += held(f"win{side}", f"pulse(0 {VDD} {FIRST + PERIOD / 2 - 0.1 + WINDOW_DELAY}n 0.2n 0.2n 9.8n {PERIOD}n)")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -100,9 +99,9 @@ def test_clean_sequence_has_no_errors_and_the_set_delays(tmp_path):
     assert figures["window_delay_ns"] == pytest.approx(WINDOW_DELAY, abs=0.01)
 
 
-def test_step_while_the_supply_ramps_leaves_the_figures_alone(tmp_path):
-    # Word 5 of each side steps to 0.5 V during power-up, before any edge
-    figures = run_bench(tmp_path, glitches={"wwl5": (4.0, 0.5), "rwl5": (4.0, 0.5)})
+def test_step_during_the_wake_leaves_the_figures_alone(tmp_path):
+    # Word 5 of each side steps to 0.5 V while VDDP rises, before any edge
+    figures = run_bench(tmp_path, glitches={"wwl5": (EN_AT + 2.0, 0.5), "rwl5": (EN_AT + 2.0, 0.5)})
     assert figures["wwl_errors"] == 0 and figures["rwl_errors"] == 0
     assert figures["wwl_rise_ns"] == pytest.approx(0.8 * RAMP, abs=0.005)
     assert figures["wwl_fall_ns"] == pytest.approx(0.8 * RAMP, abs=0.005)

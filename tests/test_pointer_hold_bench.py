@@ -5,12 +5,15 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, run_post
+from conftest import ROOT, first_edge, held, run_post, stand_in_subcircuit, wake
 
 DECK = ROOT / "benches" / "pointer_hold.sp"
 POST = ROOT / "benches" / "pointer_hold_post.py"
 VDD = 3.63
-STOP, RESUME, PERIOD = 110.0, 110.0 + 100e3, 20.0
+PERIOD = 20.0
+FIRST = first_edge(PERIOD)
+STOP = FIRST + 3.5 * PERIOD
+RESUME = STOP + 100e3
 
 # Words selected in the cycles after the stop, and before it
 AFTER = {"wwl": [4, 5, 6], "rwl": [3, 4, 5]}
@@ -28,18 +31,17 @@ def stand_in(after=AFTER, stray=None, kept=None):
     kept = kept or {}
     lines = [".subckt stand_ff params: level_qb=0 level_y1=0 level_y2=0",
              "Vqb qb 0 {level_qb}", "Vy1 y1 0 {level_y1}", "Vy2 y2 0 {level_y2}", ".ends",
-             ".subckt hub16x8 CLK WE RE RST " + " ".join(f"D{b}" for b in range(8)) + " "
-             + " ".join(f"Q{b}" for b in range(8)) + " VDD VSS"]
+             stand_in_subcircuit()] + wake(VDD)
     for prefix in ("wwl", "rwl"):
         for word in range(16):
-            starts = [40.0 + 20.0 * n for n, w in enumerate(BEFORE[prefix]) if w == word]
+            starts = [FIRST + PERIOD * n for n, w in enumerate(BEFORE[prefix]) if w == word]
             starts += [RESUME + 20.0 * n for n, w in enumerate(after[prefix]) if w == word]
             wave = pulses(starts)
             if stray == f"{prefix}{word}":
                 wave += f" {STOP + 50e3:.3f}n 0 {STOP + 50e3 + 1:.3f}n {VDD} {STOP + 50e3 + 2:.3f}n {VDD} {STOP + 50e3 + 3:.3f}n 0"
-            lines.append(f"V{prefix}{word} {prefix}{word} 0 pwl({wave})")
-    lines.append(f"Vpw3 pw3 0 {kept.get('q3', VDD)}")
-    lines.append(f"Vpw4 pw4 0 {kept.get('q4', 0)}")
+            lines += held(f"{prefix}{word}", f"pwl({wave})")
+    lines += held("pw3", f"{kept.get('q3', VDD)}")
+    lines += held("pw4", f"{kept.get('q4', 0)}")
     lines.append(f"Xffw3 stand_ff level_qb={kept.get('qb3', 0)} level_y1={kept.get('y1_3', VDD)}")
     lines.append(f"Xffw4 stand_ff level_qb={kept.get('qb4', VDD)} level_y2={kept.get('y2_4', 0)}")
     lines.append(".ends")

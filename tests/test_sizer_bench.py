@@ -7,13 +7,12 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from argsizer.tile import compile_tile
-from conftest import HAND_SIZES, pwl
+from conftest import HAND_SIZES, first_edge, held, pwl, stand_in_subcircuit, wake
 from sizer_harness import DECK, FIGURES, SizerBenchError, add_wires, read_figures, run_sizer_bench
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 VDD = 3.3
-FIRST = 40.0
 HIGH_PHASE_PS = 10_000
 CLEAN = {name: f"{100 + 10 * index:g}" for index, name in enumerate(FIGURES)}
 
@@ -130,7 +129,7 @@ def stand_in(period=20.0, rbl_low=0.0, wbl_high=VDD, silent=()):
     wbl_high WBL3 after the write of edge 2, and a net in silent stays at rest.
     """
     def edge(n):
-        return FIRST + (n - 1) * period
+        return first_edge(period) + (n - 1) * period
 
     def ramp(points, start, length, low, high):
         return points + [(start, low), (start + length, high)]
@@ -161,10 +160,13 @@ def stand_in(period=20.0, rbl_low=0.0, wbl_high=VDD, silent=()):
         "write_settle_ps": (settled - edge(3) - 0.7) * 1000,
     }
 
-    ports = "CLK WE RE RST " + " ".join(f"D{bit}" for bit in range(8)) + " " + " ".join(
-        f"Q{bit}" for bit in range(8)) + " VDD VSS"
-    lines = [f".subckt hub16x8 {ports}"]
-    lines += [f"V{net.lower()} {net} VSS pwl({pwl(points)})" for net, points in waves.items() if net != "LBX"]
+    # The pointer's clock and word lines, and WBL, are held at 0 while EN is low
+    lines = [stand_in_subcircuit()] + wake(VDD)
+    for net, points in waves.items():
+        if net in ("CLKPW", "WWL1", "RWL1", "WBL3"):
+            lines += held(net, points)
+        elif net != "LBX":
+            lines.append(f"V{net.lower()} {net} VSS pwl({pwl(points)})")
     lines += [f"Rq{bit} Q{bit} VSS 1meg" for bit in range(8)]
     lines += ["Xcolumn3 VSS standin_column", ".ends", ".subckt standin_column VSS",
               f"Vlbx LBX VSS pwl({pwl(waves['LBX'])})", ".ends"]

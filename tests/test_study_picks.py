@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, pwl, run_on_stand_in, run_post, write_wrdata
+from conftest import ROOT, first_edge, pwl, run_on_stand_in, run_post, write_wrdata
 
 GAINCELL_DECK = ROOT / "benches" / "gaincell.sp"
 GAINCELL_POST = ROOT / "benches" / "gaincell_post.py"
@@ -14,7 +14,9 @@ LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "hub16x8
 
 VDD = 3.3
 HOLD_VDD = 3.63
-STOP, RESUME = 110.0, 110.0 + 100e3
+# Stop of the pointer hold bench: half a cycle after its fourth edge
+STOP = first_edge(20.0) + 3.5 * 20.0
+RESUME = STOP + 100e3
 
 # Levels the gain-cell study samples, in V, A and ns
 LEVELS = {

@@ -36,8 +36,8 @@ def test_cells_sit_on_the_footprint_pitch(hub16x8):
 
 def test_every_port_is_labelled_on_metal_inside_the_tile(hub16x8):
     layout, top = read_top(hub16x8)
-    ports = (["CLK", "WE", "RE", "RST"] + [f"D[{i}]" for i in range(8)]
-             + [f"Q[{i}]" for i in range(8)] + ["VDD", "VSS"])
+    ports = (["CLK", "WE", "RE", "EN"] + [f"D[{i}]" for i in range(8)]
+             + [f"Q[{i}]" for i in range(8)] + ["READY", "VDD", "VSS"])
     box = top.bbox()
     found = {}
     for metal in (8, 10, 30):
@@ -53,7 +53,7 @@ def test_every_port_is_labelled_on_metal_inside_the_tile(hub16x8):
     print(f"{len(found)} port labels on metal")
     assert sorted(found) == sorted(ports)
     assert all(found[f"D[{i}]"] == found[f"Q[{i}]"] == 10 for i in range(8))
-    assert found["CLK"] == found["RST"] == 10
+    assert found["CLK"] == found["EN"] == found["READY"] == 10
 
 
 def test_periphery_slots_abut_the_rows(hub16x8):

@@ -1,4 +1,4 @@
-"""Sizer deck placed on hub8x8, and the tile read from its netlist"""
+"""Bench decks and the tile they instantiate"""
 
 import subprocess
 import sys
@@ -64,17 +64,17 @@ def test_sizer_deck_placed_on_hub8x8_changes_only_its_tile(hub8x8):
                          "Edit the deck it names, not this copy.")
     changed = [(before, after) for before, after in zip(committed[1:], placed[2:]) if before != after]
     assert len(placed) == len(committed) + 1
-    assert changed == [("Xdut CLK WE RE RST D D D D D D D D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD 0 hub16x8",
-                        "Xdut CLK WE RE RST D D D D D D D D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD 0 hub8x8")]
+    assert changed == [("Xdut CLK WE RE EN D D D D D D D D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD 0 hub16x8",
+                        "Xdut CLK WE RE EN D D D D D D D D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD 0 hub8x8")]
 
 
 @pytest.mark.parametrize("change, message", [
     (("v(xdut.wwl1)", "v(xdut.wwl8)"), "probes xdut.wwl8, and hub8x8 has no net wwl8"),
     (("v(xdut.xcolumn3.lbx)", "v(xdut.xcolumn8.lbx)"), "probes xdut.xcolumn8.lbx, and hub8x8 has no instance xcolumn8"),
     (("VDD 0 hub16x8", "VDD 0 hub8x8"), "has 0 Xdut lines on hub16x8, not one"),
-    (("Cq7 Q7 0 10f", "Cq7 Q7 0 10f\nXdut CLK WE RE RST D D D D D D D D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD 0 hub16x8"),
+    (("Cq7 Q7 0 10f", "Cq7 Q7 0 10f\nXdut CLK WE RE EN D D D D D D D D Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD 0 hub16x8"),
      "has 2 Xdut lines on hub16x8, not one"),
-    (("Q7 VDD 0 hub16x8", "VDD 0 hub16x8"), "takes 21 nodes in the order of hub16x8"),
+    (("Q7 READY VDD 0 hub16x8", "Q7 VDD 0 hub16x8"), "takes 22 nodes in the order of hub16x8"),
 ], ids=["missing_net", "missing_instance", "no_instance", "two_instances", "short_instance"])
 def test_deck_that_does_not_fit_the_tile_fails(hub8x8, tmp_path, change, message):
     text = SIZER_DECK.read_text()
@@ -97,3 +97,23 @@ def test_missing_input_fails(hub8x8, tmp_path, missing):
     deck, folder = (tmp_path / "sizer.sp", hub8x8) if missing == "deck" else (SIZER_DECK, tmp_path / "hub8x8")
     result = place(deck, folder)
     assert result.returncode != 0 and "is missing" in result.stderr
+
+
+# Wake of every deck on the tile
+
+DECKS = ["write", "sizer", "pointer", "pointer_hold", "idle", "pattern"]
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_deck_raises_en_three_cycles_before_the_first_edge(name):
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    instance = next(line.split() for line in lines if line.startswith("Xdut "))
+    print(f"{name}.sp: {' '.join(instance)}")
+    assert instance[1:5] == ["CLK", "WE", "RE", "EN"] and instance[-4:] == ["READY", "VDD", "0", "hub16x8"]
+    assert len(instance) == 2 + 23
+    assert "Ven EN 0 pwl(0 0 {en_at} 0 {en_at+0.2n} {vdd})" in lines
+    assert "Cready READY 0 10f" in lines
+    assert any(line.startswith(".param ") and " en_at=10n" in line for line in lines)
+    assert ".param first={en_at+3*period}" in lines
+    assert any(line.startswith("Vclk") and " pulse(0 {vdd} {first-0.1n} " in line for line in lines)
+    assert not any("RST" in line for line in lines)

@@ -6,14 +6,15 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, pwl, read_columns, run_on_stand_in, run_post, value_at, write_wrdata
+from conftest import (EN_AT, ROOT, WAKE, first_edge, held, pwl, read_columns, run_on_stand_in, run_post,
+                      stand_in_subcircuit, value_at, wake, write_wrdata)
 
 DECK = ROOT / "benches" / "write.sp"
 POST = ROOT / "benches" / "write_post.py"
 LIMITS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "hub16x8.limits.toml").read_text())["spec"]}
 
 VDD = 3.3
-FIRST, PERIOD = 40.0, 20.0
+PERIOD = 20.0
 RISE_DELAY, RISE_RAMP = 0.6, 0.12
 FALL_DELAY, FALL_RAMP = 0.7, 0.2
 WBL_DELAY, WBL_RAMP = 2.0, 0.5
@@ -35,7 +36,7 @@ def data_of(write):
 
 
 def edge(n, period):
-    return FIRST + (n - 1) * period
+    return first_edge(period) + (n - 1) * period
 
 
 def waveforms(period=PERIOD, levels=None, fall_ramps=None, wbl_delays=None, silent=None, extracted=False):
@@ -93,16 +94,20 @@ def waveforms(period=PERIOD, levels=None, fall_ramps=None, wbl_delays=None, sile
 
 
 def stand_in(waves):
-    """A hub16x8 of ideal sources that play the given waveforms."""
+    """A hub16x8 of ideal sources that play the given waveforms, with the tile's wake.
+
+    Word lines and bit lines are held at 0 while EN is low; the storage
+    nodes, of the array, are not.
+    """
     lines = []
     for name, points in waves.items():
         if match := re.fullmatch(r"xdut\.(xcell_\d+_\d+)\.sn", name):
             lines += [f".subckt {match[1]} VSS", f"Vsn sn VSS pwl({pwl(points)})", ".ends"]
-    lines.append(".subckt hub16x8 CLK WE RE RST " + " ".join(f"D{b}" for b in range(8)) + " "
-                 + " ".join(f"Q{b}" for b in range(8)) + " VDD VSS")
+    lines.append(stand_in_subcircuit())
+    lines += wake(VDD)
     for name, points in waves.items():
         if match := re.fullmatch(r"xdut\.(w\w+)", name):
-            lines.append(f"V{match[1]} {match[1]} VSS pwl({pwl(points)})")
+            lines += held(match[1], points)
         elif match := re.fullmatch(r"xdut\.(xcell_\d+_\d+)\.sn", name):
             lines.append(f"X{match[1][1:]} VSS {match[1]}")
     lines += [f"Vq{b} Q{b} VSS 0" for b in range(8)]
@@ -160,10 +165,29 @@ def test_deck_drives_the_written_data_one_ns_after_each_edge(tmp_path):
 
 
 @needs_ngspice
+def test_deck_raises_en_and_writes_once_ready(tmp_path):
+    run_bench(tmp_path, waveforms(), extra=".save v(xdut.wei)\n")
+    columns = read_columns(tmp_path / "write.txt")
+
+    # EN rises at 10 ns over 0.2 ns, and the stand-in's READY follows it 7.5 ns
+    # later, within one of the deck's steps of up to 1 ns either way
+    assert sample(columns, "en", EN_AT - 0.1) < 0.01 * VDD
+    assert sample(columns, "en", EN_AT + 0.3) > 0.99 * VDD
+    assert sample(columns, "ready", EN_AT + WAKE - 1.1) < 0.01 * VDD
+    assert sample(columns, "ready", EN_AT + WAKE + 1.2) > 0.99 * VDD
+
+    # Every write's edge sees WE through the clamp, three cycles after EN
+    assert edge(1, PERIOD) == EN_AT + 3 * PERIOD == 70.0
+    for n in range(1, 18):
+        assert sample(columns, "xdut.wei", edge(n, PERIOD)) > 0.9 * VDD
+
+
+@needs_ngspice
 def test_period_appended_after_the_deck_halves_the_timing(tmp_path):
     result, figures = run_bench(tmp_path, waveforms(period=10.0), period_ns=10)
     assert result.returncode == 0
     columns = read_columns(tmp_path / "write.txt")
+    assert edge(1, 10.0) == 40.0
     assert max(columns["time"]) == pytest.approx(edge(18, 10.0) * 1e-9, rel=1e-6)
     for n in (1, 9, 17):
         assert sample(columns, "clk", edge(n, 10.0)) == pytest.approx(VDD / 2, abs=0.01)

@@ -2,7 +2,7 @@
 
 argsizer builds small burst buffers for the 3.3 V always-on domain of SG13G2 sensor hubs. A buffer is a ring-pointer FIFO of three-transistor gain cells: the hub powers it, fills it, drains it and powers it off. argsizer sizes the periphery from equations, writes one SPICE subcircuit and one klayout.db script per leaf cell, tiles them into one layout with make, and proves its numbers in ngspice.
 
-The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, and its column periphery with gated clocks, with ports CLK, WE, RE, RST, D[7:0], Q[7:0], VDD and VSS. The row band (array and pointers) sits above a column band (column head and column cells), sized by `argsizer size` from specs/hub16x8.toml and proved against its extraction in the sizer rows (sizer notes). hub8x8, 8 words of 8 bits, is built from specs/hub8x8.toml by the same sizer and generators as the second tile of the sizer proof, and signed off beside hub16x8. The wake logic and the views follow. signoff/pending lists every part that is not built or not met yet.
+The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, and its column periphery with gated clocks, with ports CLK, WE, RE, EN, D[7:0], Q[7:0], READY, VDD and VSS. The row band (array and pointers) sits above a column band (column head and column cells), sized by `argsizer size` from specs/hub16x8.toml and proved against its extraction in the sizer rows (sizer notes). hub8x8, 8 words of 8 bits, is built from specs/hub8x8.toml by the same sizer and generators as the second tile of the sizer proof, and signed off beside hub16x8. The wake logic and the views follow. signoff/pending lists every part that is not built or not met yet.
 
 ## Set-up
 
@@ -60,6 +60,14 @@ signoff sim signoff/hub16x8.toml pattern --corner tt --samples 0  # the 32-acces
 ```
 
 The write bench writes 16 words and prints write.stored_one_v, write.stored_zero_v and write.hold_margin_ns. The pattern bench writes 16 words and reads them back on the Q ports, and prints pattern.bit_errors and pattern.energy_pj. Both hand their data to a post script in benches/, which computes the figures. benches/pattern.sp is generated: edit the table in benches/make_pattern.py and run `python3 benches/make_pattern.py`.
+
+Every deck on the tile powers it up with EN low, VDD rising from 0 V to vdd over 10 ns. EN rises at en_at, 10 ns, and the first rising CLK edge comes three cycles later, at 70 ns at the 20 ns period and at 40 ns at the stretch rows' 10 ns. Each Q and READY drives 10 fF. In the write runs on the extracted tile (`signoff sim signoff/hub16x8.toml write`), READY rose well inside the shorter lead of 30 ns:
+
+| Corner | EN to READY, at half VDD |
+|---|---|
+| tt | 11.6 ns |
+| ss | 17.0 ns |
+| ff | 7.9 ns |
 
 The committed decks instantiate hub16x8. For another tile, `make all` writes its decks into its build folder from its netlist. signoff/hub8x8.toml runs the pattern and sizer decks from there:
 
