@@ -5,7 +5,8 @@ write bench: stored levels and write hold on the storage nodes
 * into word 1 again, only so that WBL changes at the edge that ends the pulse
 * of write 16, and is not judged.  write_post.py samples each storage node as
 * its WWL falls through 10 % of VDD and times the first WBL change after the
-* same edge.
+* same edge, and takes the largest drop of VDDP below VDD from the first
+* edge to the last.
 
 * The last .param wins in ngspice 45, also for derived ones, so the row's
 * period_ns appended after this deck reaches every time below
@@ -55,7 +56,7 @@ Vd7 D7 0 pulse(0 {vdd} {first+1n} 0.2n 0.2n {period-0.2n} {2*period})
 
 * Storage nodes by physical row: words 0, 15, 14, 1, 2, 13, 12, 3, 4, 11,
 * 10, 5, 6, 9, 8, 7 from row 0 up
-.save v(CLK) v(VDD) v(EN) v(READY)
+.save v(CLK) v(VDD) v(EN) v(READY) v(xdut.vddp)
 + v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5)
 + v(xdut.wwl6) v(xdut.wwl7) v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11)
 + v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)

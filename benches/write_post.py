@@ -19,6 +19,14 @@ def word_of(write):
     return write % 16
 
 
+def droop(table, start, end):
+    """Largest VDD minus VDDP from start to end, both ends included."""
+    time, supply, periphery = table["time"], table["vdd"], table["xdut.vddp"]
+    drops = [value_at(time, supply, at) - value_at(time, periphery, at) for at in (start, end)]
+    drops += [high - low for moment, high, low in zip(time, supply, periphery) if start < moment < end]
+    return max(drops)
+
+
 def figures(table):
     time = table["time"]
     supply, edges = supply_and_edges(table)
@@ -51,15 +59,20 @@ def figures(table):
             raise Unmeasurable(f"no WBL changes after the pulse of write {write}")
         margins.append(min(changes) - closed)
 
+    # Take the droop of VDDP over the accesses
+    drop = droop(table, edges[0], edges[-1])
+    print(f"took the VDDP droop from edge 1 at {edges[0] * 1e9:.2f} ns to edge {len(edges)} at {edges[-1] * 1e9:.2f} ns")
+
     print(f"sampled {len(ones)} written ones and {len(zeros)} written zeros over {WRITES} writes")
-    return {"stored_one_v": min(ones), "stored_zero_v": max(zeros), "hold_margin_ns": min(margins) * 1e9}
+    return {"stored_one_v": min(ones), "stored_zero_v": max(zeros), "hold_margin_ns": min(margins) * 1e9,
+            "vddp_droop_mv": drop * 1e3}
 
 
 def main():
     if "SIGNOFF_DIR" not in os.environ:
         sys.exit("write_post: SIGNOFF_DIR does not name the run folder")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    wanted = ["clk", "vdd"]
+    wanted = ["clk", "vdd", "xdut.vddp"]
     wanted += [f"xdut.wwl{word}" for word in range(16)]
     wanted += [f"xdut.wbl{bit}" for bit in range(8)]
     wanted += [f"xdut.xcell_{row}_{bit}.sn" for row in range(16) for bit in range(8)]
@@ -70,6 +83,7 @@ def main():
     print(f"stored_one_v = {results['stored_one_v']:.4f}")
     print(f"stored_zero_v = {results['stored_zero_v']:.4f}")
     print(f"hold_margin_ns = {results['hold_margin_ns']:.4f}")
+    print(f"vddp_droop_mv = {results['vddp_droop_mv']:.2f}")
 
 
 if __name__ == "__main__":

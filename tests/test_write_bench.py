@@ -20,6 +20,7 @@ FALL_DELAY, FALL_RAMP = 0.7, 0.2
 WBL_DELAY, WBL_RAMP = 2.0, 0.5
 ONE_PULSE, ONE_HELD, ONE_DISTURBED = 2.3, 2.0, 1.7
 ZERO_PULSE, ZERO_HELD, ZERO_DISTURBED = 0.1, -0.1, 0.4
+VDDP_RISE, DROOP = 5.0, 0.03
 ROW_OF_WORD = {0: 0, 15: 1, 14: 2, 1: 3, 2: 4, 13: 5, 12: 6, 3: 7, 4: 8, 11: 9, 10: 10, 5: 11, 6: 12, 9: 13, 8: 14, 7: 15}
 
 # Hand check: each node is sampled 0.9 of the way through its WWL fall, and
@@ -27,6 +28,7 @@ ROW_OF_WORD = {0: 0, 15: 1, 14: 2, 1: 3, 2: 4, 13: 5, 12: 6, 3: 7, 4: 8, 11: 9, 
 STORED_ONE = ONE_PULSE + 0.9 * (ONE_HELD - ONE_PULSE)
 STORED_ZERO = ZERO_PULSE + 0.9 * (ZERO_HELD - ZERO_PULSE)
 HOLD_MARGIN = (WBL_DELAY + 0.1 * WBL_RAMP) - (FALL_DELAY + 0.9 * FALL_RAMP)
+DROOP_MV = DROOP * 1e3
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
@@ -39,18 +41,26 @@ def edge(n, period):
     return first_edge(period) + (n - 1) * period
 
 
-def waveforms(period=PERIOD, levels=None, fall_ramps=None, wbl_delays=None, silent=None, extracted=False):
+def waveforms(period=PERIOD, levels=None, fall_ramps=None, wbl_delays=None, silent=None, extracted=False, dips=None):
     """PWL points in ns and V of each probed net, for writes on edges 1-17 into words 1-15, 0 and 1.
 
     levels sets the stored level of a (word, bit) flat through the fall, fall_ramps
     the WWL fall of a word, wbl_delays the WBL change of a (edge, bit), and the
-    word silent never raises its WWL.
+    word silent never raises its WWL.  VDDP rises over 5 ns from EN and dips
+    DROOP below VDD 0.5 ns after edges 1-17; dips adds (ns, V) dips below VDD.
     """
     levels, fall_ramps, wbl_delays = levels or {}, fall_ramps or {}, wbl_delays or {}
     waves = {"clk": [(0.0, 0.0)], "vdd": [(0.0, 0.0), (10.0, VDD)]}
     for n in range(1, 19):
         start = edge(n, period)
         waves["clk"] += [(start - 0.1, 0.0), (start + 0.1, VDD), (start + period / 2 - 0.1, VDD), (start + period / 2 + 0.1, 0.0)]
+
+    # VDDP: the wake, then a dip after each edge
+    centres = [(edge(n, period) + 0.5, DROOP) for n in range(1, 18)] + list(dips or [])
+    points = [(0.0, 0.0), (EN_AT, 0.0), (EN_AT + VDDP_RISE, VDD)]
+    for centre, depth in sorted(centres):
+        points += [(centre - 0.3, VDD), (centre, VDD - depth), (centre + 0.3, VDD)]
+    waves["xdut.vddp"] = points
 
     # Data on WBL from each edge on
     for bit in range(8):
@@ -96,8 +106,8 @@ def waveforms(period=PERIOD, levels=None, fall_ramps=None, wbl_delays=None, sile
 def stand_in(waves):
     """A hub16x8 of ideal sources that play the given waveforms, with the tile's wake.
 
-    Word lines and bit lines are held at 0 while EN is low; the storage
-    nodes, of the array, are not.
+    Word lines, bit lines and VDDP are held at 0 while EN is low; the
+    storage nodes, of the array, are not.
     """
     lines = []
     for name, points in waves.items():
@@ -106,7 +116,7 @@ def stand_in(waves):
     lines.append(stand_in_subcircuit())
     lines += wake(VDD)
     for name, points in waves.items():
-        if match := re.fullmatch(r"xdut\.(w\w+)", name):
+        if match := re.fullmatch(r"xdut\.(w\w+|vddp)", name):
             lines += held(match[1], points)
         elif match := re.fullmatch(r"xdut\.(xcell_\d+_\d+)\.sn", name):
             lines.append(f"X{match[1][1:]} VSS {match[1]}")
@@ -142,6 +152,7 @@ def test_clean_run_gives_the_hand_calculated_figures(tmp_path):
     assert figures["stored_one_v"] == pytest.approx(STORED_ONE, abs=0.005)
     assert figures["stored_zero_v"] == pytest.approx(STORED_ZERO, abs=0.005)
     assert figures["hold_margin_ns"] == pytest.approx(HOLD_MARGIN, abs=0.01)
+    assert figures["vddp_droop_mv"] == pytest.approx(DROOP_MV, abs=0.5)
 
 
 @needs_ngspice
@@ -206,7 +217,8 @@ def post_on(tmp_path, **changes):
 def test_post_gives_the_hand_calculated_figures(tmp_path):
     result, figures = post_on(tmp_path)
     assert result.returncode == 0
-    assert figures == pytest.approx({"stored_one_v": STORED_ONE, "stored_zero_v": STORED_ZERO, "hold_margin_ns": HOLD_MARGIN}, abs=1e-3)
+    assert figures == pytest.approx({"stored_one_v": STORED_ONE, "stored_zero_v": STORED_ZERO, "hold_margin_ns": HOLD_MARGIN,
+                                     "vddp_droop_mv": DROOP_MV}, abs=1e-3)
 
 
 def test_post_reads_the_extracted_names_of_the_storage_nodes(tmp_path):
@@ -256,6 +268,22 @@ def test_least_hold_margin_is_picked_in_either_order(tmp_path, early, late):
     assert figures["hold_margin_ns"] == pytest.approx(least, abs=1e-3)
 
 
+@pytest.mark.parametrize("early, late", [(0.06, 0.045), (0.045, 0.06)])
+def test_greatest_droop_is_picked_in_either_order(tmp_path, early, late):
+    # Dips of VDDP in the cycles of edges 4 and 13
+    _, figures = post_on(tmp_path, dips=[(edge(4, PERIOD) + 5.0, early), (edge(13, PERIOD) + 5.0, late)])
+    assert figures["vddp_droop_mv"] == pytest.approx(60.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset, droop_mv", [(-0.35, DROOP_MV), (-0.25, 50.0)], ids=["before_edge_1", "across_edge_1"])
+def test_droop_counts_from_the_first_edge(tmp_path, offset, droop_mv):
+    # A 300 mV dip with 0.3 ns flanks, centred just before edge 1: it has
+    # closed 0.05 ns before the edge, or is still 50 mV deep at the edge.
+    # VDDP's wake, from 0 V at 10 ns, lies before edge 1 too.
+    _, figures = post_on(tmp_path, dips=[(edge(1, PERIOD) + offset, 0.3)])
+    assert figures["vddp_droop_mv"] == pytest.approx(droop_mv, abs=1e-3)
+
+
 def test_slow_word_line_fall_sets_the_hold_margin(tmp_path):
     # Word 0 falls 5.8 times slower, as under the wl_driver_twentieth patch
     _, figures = post_on(tmp_path, fall_ramps={0: 5.8 * FALL_RAMP})
@@ -273,10 +301,11 @@ def test_data_change_before_the_word_line_falls_is_a_negative_margin(tmp_path, d
 @pytest.mark.parametrize("case, message", [
     ({"drop": "xdut.xcell_1_7.sn"}, "no column xdut.xcell_1_7.sn"),
     ({"drop": "clk"}, "no column clk"),
+    ({"drop": "xdut.vddp"}, "no column xdut.vddp"),
     ({"garble": 40}, "line 41 is not all numbers"),
     ({"silent": 9}, "WWL9 of write 9 does not rise"),
     ({"stop": edge(12, PERIOD) + 5}, "only 12 rising CLK edges"),
-], ids=["missing_column", "missing_clock", "garbled_line", "word_never_written", "too_few_cycles"])
+], ids=["missing_column", "missing_clock", "missing_vddp", "garbled_line", "word_never_written", "too_few_cycles"])
 def test_post_fails_where_a_figure_cannot_be_computed(tmp_path, case, message):
     result, figures = post_on(tmp_path, **case)
     assert result.returncode != 0 and not figures

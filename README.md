@@ -59,7 +59,7 @@ signoff sim signoff/hub16x8.toml write                          # stored 1 and 0
 signoff sim signoff/hub16x8.toml pattern --corner tt --samples 0  # the 32-access pattern and its energy
 ```
 
-The write bench writes 16 words and prints write.stored_one_v, write.stored_zero_v and write.hold_margin_ns. The pattern bench writes 16 words and reads them back on the Q ports, and prints pattern.bit_errors and pattern.energy_pj. Both hand their data to a post script in benches/, which computes the figures. benches/pattern.sp is generated: edit the table in benches/make_pattern.py and run `python3 benches/make_pattern.py`.
+The write bench writes 16 words and prints write.stored_one_v, write.stored_zero_v and write.hold_margin_ns. It also prints write.vddp_droop_mv, the largest drop of VDDP below VDD from the first rising CLK edge to the last, a study figure that no row judges. The pattern bench writes 16 words and reads them back on the Q ports, and prints pattern.bit_errors and pattern.energy_pj. Both hand their data to a post script in benches/, which computes the figures. benches/pattern.sp is generated: edit the table in benches/make_pattern.py and run `python3 benches/make_pattern.py`.
 
 Every deck on the tile powers it up with EN low, VDD rising from 0 V to vdd over 10 ns. EN rises at en_at, 10 ns, and the first rising CLK edge comes three cycles later, at 70 ns at the 20 ns period and at 40 ns at the stretch rows' 10 ns. Each Q and READY drives 10 fF. In the write runs on the extracted tile (`signoff sim signoff/hub16x8.toml write`), READY rose well inside the shorter lead of 30 ns:
 
