@@ -101,12 +101,13 @@ def waveforms(period=PERIOD, levels=None, swaps=None, late=False, load=LOAD, bur
 
 
 def stand_in(waves, tile="hub16x8", delay=WAKE):
-    """A tile of ideal sources with the tile's wake: Q plays the given waveforms while EN is high, and the load
-    draws from VDD."""
+    """A tile of ideal sources with the tile's wake.
+
+    Q plays the given waveforms while EN is high and is held low while it is low, and the load draws from VDD.
+    """
     lines = [stand_in_subcircuit(tile)] + wake(VDD, delay)
     for b in range(8):
-        lines += held(f"q{b}", waves[f"q{b}"])
-        lines.append(f"Rq{b} q{b} Q{b} 1")
+        lines += held(f"Q{b}", waves[f"q{b}"])
     lines.append(f"Iload VDD VSS pwl({pwl(waves['load'])})")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
@@ -141,8 +142,7 @@ def applied(columns, at_ns):
 
 
 def check_stimulus(columns, period, hand=HUB16X8):
-    """Replay the enables after the stand-in's clamps, and the data, through two ring pointers that reset to
-    word 0."""
+    """Replay the data, and the enables after the stand-in's clamps, through two ring pointers that reset to 0."""
     times = [time * 1e9 for time in columns["time"]]
 
     def high(name, at):
@@ -314,7 +314,8 @@ def test_deck_applies_the_pattern_one_ns_after_each_edge(tmp_path):
 
 
 @needs_ngspice
-@pytest.mark.parametrize("delay, lost", [(58.0, False), (61.0, True)], ids=["ready_before_edge_1", "ready_after_edge_1"])
+@pytest.mark.parametrize("delay, lost", [(58.0, False), (61.0, True)],
+                         ids=["ready_before_edge_1", "ready_after_edge_1"])
 def test_wake_longer_than_the_lead_loses_the_first_write(tmp_path, delay, lost):
     # EN leads edge 1 by 60 ns; a READY later than edge 1 keeps its write out
     # through the clamp, and every later write lands one word early
