@@ -2,7 +2,7 @@
 
 argsizer builds small burst buffers for the 3.3 V always-on domain of SG13G2 sensor hubs. A buffer is a ring-pointer FIFO of three-transistor gain cells: the hub powers it, fills it, drains it and powers it off. argsizer sizes the periphery from equations, writes one SPICE subcircuit and one klayout.db script per leaf cell, tiles them into one layout with make, and proves its numbers in ngspice.
 
-The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, and its column periphery with gated clocks, with ports CLK, WE, RE, RST, D[7:0], Q[7:0], VDD and VSS. The row band (array and pointers) sits above a column band (column head and column cells), sized by `argsizer size` from specs/hub16x8.toml and proved against its extraction in the sizer rows (sizer notes). hub8x8, 8 words of 8 bits, is built from specs/hub8x8.toml by the same sizer and generators as the second tile of the sizer proof, and signed off beside hub16x8. The wake logic and the views follow. signoff/pending lists every part that is not built or not met yet.
+The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, and its column periphery with gated clocks, with ports CLK, WE, RE, EN, D[7:0], Q[7:0], READY, VDD and VSS. The row band (array and pointers) sits above a column band (column head and column cells), sized by `argsizer size` from specs/hub16x8.toml and proved against its extraction in the sizer rows (sizer notes). hub8x8, 8 words of 8 bits, is built from specs/hub8x8.toml by the same sizer and generators as the second tile of the sizer proof, and signed off beside hub16x8. The wake logic and the views follow. signoff/pending lists every part that is not built or not met yet.
 
 ## Set-up
 
@@ -61,7 +61,9 @@ signoff sim signoff/hub16x8.toml wake                           # a cold wake an
 signoff sim signoff/hub16x8.toml leakage --corner ff --at temp=85  # supply current with EN low
 ```
 
-The write bench writes 16 words and prints write.stored_one_v, write.stored_zero_v and write.hold_margin_ns. The pattern bench writes 16 words and reads them back on the Q ports, and prints pattern.bit_errors and pattern.energy_pj. The wake bench wakes the tile from VDD at 0 V, writes five words and reads three, holds EN low for 200 ns and wakes it again, and prints wake.ready_ns, the later wake from EN to READY, and wake.inrush_ma (wake notes). The leakage bench powers the tile up with EN low and never raises it, holds CLK, WE, RE and D low and then high, and prints leakage.low_ua and leakage.high_ua, the mean VDD current of each state, leakage.off_ua, the larger, and VDDP's mean level in each window. Each bench hands its data to a post script in benches/, which computes the figures. `python3 benches/leakage_op.py RUN_FOLDER` compares each state's window of a leakage run with an operating point of the same netlist, with VDDP held at the window's level, and exits non-zero when they differ by more than 5 % (leakage notes). benches/pattern.sp is generated: edit the table in benches/make_pattern.py and run `python3 benches/make_pattern.py`.
+The write bench writes 16 words and prints write.stored_one_v, write.stored_zero_v and write.hold_margin_ns, and write.vddp_droop_mv, the largest drop of VDDP below VDD from the first rising CLK edge to the last, a study figure that no row judges. The pattern bench writes 16 words and reads them back on the Q ports, and prints pattern.bit_errors and pattern.energy_pj. The wake bench wakes the tile from VDD at 0 V, writes five words and reads three, holds EN low for 200 ns and wakes it again, and prints wake.ready_ns, the later wake from EN to READY, and wake.inrush_ma (wake notes). The leakage bench powers the tile up with EN low and never raises it, holds CLK, WE, RE and D low and then high, and prints leakage.low_ua and leakage.high_ua, the mean VDD current of each state, leakage.off_ua, the larger, and VDDP's mean level in each window. Each bench hands its data to a post script in benches/, which computes the figures. `python3 benches/leakage_op.py RUN_FOLDER` compares each state's window of a leakage run with an operating point of the same netlist, with VDDP held at the window's level, and exits non-zero when they differ by more than 5 % (leakage notes). benches/pattern.sp is generated: edit the table in benches/make_pattern.py and run `python3 benches/make_pattern.py`.
+
+Every deck on the tile powers it up with EN low, VDD rising from 0 V to vdd over 10 ns. EN rises at en_at, 10 ns, and the first rising CLK edge comes three cycles later, at 70 ns at the 20 ns period and at 40 ns at the stretch rows' 10 ns, after the wake has ended (power notes). Each Q and READY drives 10 fF.
 
 The committed decks instantiate hub16x8. For another tile, `make all` writes its decks into its build folder from its netlist. signoff/hub8x8.toml runs the pattern and sizer decks from there:
 
