@@ -1201,11 +1201,14 @@ class Sizer:
         measured = self.supply_corner
         speed = corner.value(P, "delay_resistance_ohm_um") / measured.value(P, "delay_resistance_ohm_um")
         charge = corner.vdd / measured.vdd
-        after = [time * speed for time in worst["profile"]["after_ns"]]
-        current = [value * charge / speed for value in worst["profile"]["header_ma"]]
+        found = {}
+        for name in ("worst", "write"):
+            edge = self.supply[name]["profile"]
+            found[name] = {"after_ns": [time * speed for time in edge["after_ns"]],
+                           "header_ma": [value * charge / speed for value in edge["header_ma"]]}
         precharge = worst["precharge"]
-        return {"after_ns": after, "header_ma": current, "tail_ns": precharge["tail_after_ns"] * speed,
-                "end_ns": precharge["end_after_ns"] * speed}
+        return found["worst"] | {"tail_ns": precharge["tail_after_ns"] * speed,
+                                 "end_ns": precharge["end_after_ns"] * speed, "write": found["write"]}
 
     def droop(self, corner, cells, loads, width=None):
         """VDDP's drop at the worst edge's peak, greatest through the precharge tail, and at its end, in V."""
@@ -1216,10 +1219,12 @@ class Sizer:
             peak, peak_ns, _ = greatest_droop(profile["after_ns"], profile["header_ma"], ohm, capacitance)
             tail, tail_ns, end = greatest_droop(profile["after_ns"], profile["header_ma"], ohm, capacitance,
                                                 profile["tail_ns"], profile["end_ns"])
+            write, _, _ = greatest_droop(profile["write"]["after_ns"], profile["write"]["header_ma"], ohm,
+                                         capacitance)
         except HeaderError as error:
             raise SizerError(f"{self.supply_path}: {error}") from None
         return {"peak_v": peak, "peak_after_ns": peak_ns, "tail_v": tail, "tail_after_ns": tail_ns, "end_v": end,
-                "header_ohm": ohm, "vddp_ff": capacitance}
+                "write_v": write, "header_ohm": ohm, "vddp_ff": capacitance}
 
     def size_header(self, cells, loads):
         """Least header whose drop stays within DROOP_MOST of VDD through the tail of the worst edge's
@@ -1466,7 +1471,8 @@ class Sizer:
                           "droop_peak_mv": round(droop["peak_v"] * 1e3, 1),
                           "droop_peak_after_ns": round(droop["peak_after_ns"], 3),
                           "droop_tail_mv": round(droop["tail_v"] * 1e3, 1),
-                          "droop_end_mv": round(droop["end_v"] * 1e3, 1), **wake}
+                          "droop_end_mv": round(droop["end_v"] * 1e3, 1),
+                          "droop_write_mv": round(droop["write_v"] * 1e3, 1), **wake}
 
         # Energy of the sized parts for one word written and one read
         vdd2 = corner.vdd ** 2 * 1e-3

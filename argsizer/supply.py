@@ -27,6 +27,9 @@ DEFINITIONS = {
     "edges": ("Each CLK crossing of half VDD after the first rising one, with its window up to the next "
               "crossing or the end of the run."),
     "worst": "The edge whose window draws the most charge through the header, of those with a precharge.",
+    "reads": "Whether RBL3 falls through half VDD or is precharged within the edge's window.",
+    "write": ("The edge of the greatest header peak among those that neither read nor precharge, the edges of "
+              "a write cycle alone, with its profile."),
     "precharge": ("PCHB falling through half VDD, RBL3 rising through the knee of the precharge law (VDD less "
                   "the pmos saturation current times its linear-region resistance) and RBL3 reaching 95 % of VDD, "
                   "each in ns after the edge. The tail runs from the knee to 95 %."),
@@ -182,6 +185,19 @@ def worst_edge(edges):
     return best
 
 
+def write_edge(edges):
+    """The edge of the greatest header peak among those that neither read nor precharge; of equal ones the first."""
+    best = None
+    for edge in edges:
+        if edge["reads"]:
+            continue
+        if best is None or edge["header_peak_ma"] > best["header_peak_ma"]:
+            best = edge
+    if best is None:
+        raise SupplyError("every edge of the run reads or precharges, so none is a write cycle alone")
+    return best
+
+
 def profile(folder, constants=CONSTANTS, corner="ss"):
     """The supply document of one run folder."""
     folder = Path(folder)
@@ -230,13 +246,19 @@ def profile(folder, constants=CONSTANTS, corner="ss"):
                 "header_mean_ma": round(integral(times, header_a, tail, settled) / (settled - tail) * 1e3, 4),
                 "vdd_greatest_ma": round(max(within(times, vdd_a, tail, settled)) * 1e3, 4),
                 "vdd_mean_ma": round(integral(times, vdd_a, tail, settled) / (settled - tail) * 1e3, 4)}
+        falls = crossing(times, columns["v(xdut.rbl3)"], vdd / 2, at, False, end)
+        entry["reads"] = start is not None or falls is not None
         edges.append(entry)
-    worst = json.loads(json.dumps(worst_edge(edges)))
-    start, end = worst["at_ns"] * 1e-9, worst["end_ns"] * 1e-9
-    points = [k for k, time in enumerate(times) if start <= time <= end]
-    worst["profile"] = {"after_ns": [round((times[k] - start) * 1e9, 4) for k in points],
-                        "header_ma": [round(header_a[k] * 1e3, 4) for k in points],
-                        "vdd_ma": [round(vdd_a[k] * 1e3, 4) for k in points]}
+
+    # Profiles of the worst edge and of the worst write cycle
+    picked = {}
+    for pick, edge in (("worst", worst_edge(edges)), ("write", write_edge(edges))):
+        picked[pick] = json.loads(json.dumps(edge))
+        start, end = edge["at_ns"] * 1e-9, edge["end_ns"] * 1e-9
+        points = [k for k, time in enumerate(times) if start <= time <= end]
+        picked[pick]["profile"] = {"after_ns": [round((times[k] - start) * 1e9, 4) for k in points],
+                                   "header_ma": [round(header_a[k] * 1e3, 4) for k in points],
+                                   "vdd_ma": [round(vdd_a[k] * 1e3, 4) for k in points]}
     return {
         "generated": GENERATED,
         "command": None,
@@ -245,7 +267,8 @@ def profile(folder, constants=CONSTANTS, corner="ss"):
                    "header_ohm": round(header_ohm, 4), "knee_v": round(knee, 4)},
         "definitions": DEFINITIONS,
         "edges": edges,
-        "worst": worst,
+        "worst": picked["worst"],
+        "write": picked["write"],
     }
 
 
@@ -260,16 +283,23 @@ def load_supply(path=SUPPLY):
         raise SupplyError(f"{path}: cannot read the supply current ({error})") from None
     try:
         worst = document["worst"]
-        after, header = worst["profile"]["after_ns"], worst["profile"]["header_ma"]
         precharge = worst["precharge"]
         window = (precharge["tail_after_ns"], precharge["end_after_ns"])
-        numbers = [document["source"]["vdd_v"], *window, *after, *header]
+        numbers = [document["source"]["vdd_v"], *window]
     except (KeyError, TypeError) as error:
         raise SupplyError(f"{path}: the worst edge lacks {error}") from None
-    if (len(after) != len(header) or len(after) < 2
-            or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers)
-            or any(later <= earlier for earlier, later in zip(after, after[1:])) or not 0 < window[0] < window[1]):
-        raise SupplyError(f"{path}: the worst edge's profile or precharge is garbled")
+    if not 0 < window[0] < window[1]:
+        raise SupplyError(f"{path}: the worst edge's precharge is garbled")
+    for name in ("worst", "write"):
+        try:
+            after, header = document[name]["profile"]["after_ns"], document[name]["profile"]["header_ma"]
+        except (KeyError, TypeError) as error:
+            raise SupplyError(f"{path}: the {name} edge lacks {error}") from None
+        values = [*numbers, *after, *header]
+        if (len(after) != len(header) or len(after) < 2
+                or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values)
+                or any(later <= earlier for earlier, later in zip(after, after[1:]))):
+            raise SupplyError(f"{path}: the {name} edge's profile is garbled")
     return document
 
 

@@ -44,7 +44,7 @@ def power_run(sized_hub16x8, tmp_path_factory):
         loads = sizer.draw(cells)
         corner = sizer.corners[CORNER]
         predicted = {"ready_ns": sizer.wake(corner, cells, loads)["wake_ns"],
-                     "vddp_droop_mv": sizer.droop(corner, cells, loads)["peak_v"] * 1e3}
+                     "vddp_droop_mv": sizer.droop(corner, cells, loads)["write_v"] * 1e3}
     finally:
         patch.undo()
     simulated = read_figures(runs["wake_check"][1], ("ready_ns", "gate_on_ns", "vddp_half_ns", "reset_ns",

@@ -26,22 +26,27 @@ X3 out in VDD VDD sg13_hv_pmos w=2u l=0.4u
 """
 
 
-def waveform(first_mv, second_mv, rbl_top=0.99):
+def waveform(first_mv, second_mv, rbl_top=0.99, writes_mv=(0.0, 0.0), reads=False):
     """Two rising CLK edges at 10 and 30 ns, each with a precharge; the header drops first_mv and second_mv.
 
     Rows every 0.1 ns: CLK high from 10 to 20 and 30 to 40 ns, PCHB low
     from 11 to 15 and 31 to 35 ns, RBL3 rising from 0 to rbl_top of VDD
-    over 2 ns after each PCHB edge.
+    over 2 ns after each PCHB edge.  The falling edges at 20 and 40 ns
+    write alone, with drops of writes_mv, unless reads pulls RBL3 low in
+    their windows.
     """
     rows = []
     for step in range(0, 501):
         time = step * 0.1
         clock = VDD if 10 <= time < 20 or 30 <= time < 40 else 0.0
         low = 11 <= time < 15 or 31 <= time < 35
-        start = 11 if time < 30 else 31
+        start = 11 if time < 30.5 else 31
         rbl = rbl_top * VDD * min(1.0, max(0.0, (time - start) / 2.0)) if low else (0.0 if time < start else
                                                                                      rbl_top * VDD)
-        drop = (first_mv if 10 <= time < 20 else second_mv if 30 <= time < 40 else 0.0) * 1e-3
+        if reads and (25 <= time < 30 or 45 <= time):
+            rbl = 0.0
+        drop = (first_mv if 10 <= time < 20 else second_mv if 30 <= time < 40 else writes_mv[0] if 20 <= time < 30
+                else writes_mv[1] if 40 <= time else 0.0) * 1e-3
         rows.append((time * 1e-9, drop / HEADER_OHM + 1e-4, VDD - drop, clock, 0.0 if low else VDD, rbl))
     return rows
 
@@ -68,6 +73,22 @@ def test_the_worst_edge_is_the_greater_header_charge_in_either_order(tmp_path, d
     # CLK crosses half VDD 0.05 ns before its row at 10 ns, RBL3 leaves 0 V at 11 ns
     knee_after = 1.05 + 2.0 * KNEE / (0.99 * VDD)
     assert worst["precharge"]["tail_after_ns"] == pytest.approx(knee_after, abs=0.01)
+
+
+@pytest.mark.parametrize("writes, write_at", [((30.0, 10.0), 20.0), ((10.0, 30.0), 40.0)])
+def test_the_write_edge_is_the_greater_header_peak_in_either_order(tmp_path, writes, write_at):
+    document = profile(run_folder(tmp_path / "run", waveform(40.0, 20.0, writes_mv=writes)))
+    write = document["write"]
+    print(f"write drops {writes} mV: write edge at {write['at_ns']} ns, peak {write['header_peak_ma']} mA")
+    assert write["at_ns"] == pytest.approx(write_at, abs=0.06)
+    assert write["header_peak_ma"] == pytest.approx(max(writes) / HEADER_OHM, rel=1e-3)
+    assert not write["reads"] and document["worst"]["reads"]
+    assert max(write["profile"]["header_ma"]) == pytest.approx(write["header_peak_ma"], rel=1e-3)
+
+
+def test_a_run_whose_every_edge_reads_has_no_write_edge(tmp_path):
+    with pytest.raises(SupplyError, match="none is a write cycle alone"):
+        profile(run_folder(tmp_path / "run", waveform(40.0, 20.0, reads=True)))
 
 
 @pytest.mark.parametrize("top, reaches", [(0.9501, True), (0.9499, False)])

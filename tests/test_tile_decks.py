@@ -56,7 +56,7 @@ def test_tile_with_unequal_word_lines_fails(hub8x8, tmp_path):
 def test_sizer_deck_placed_on_hub8x8_changes_only_its_tile(hub8x8):
     result = place(SIZER_DECK, hub8x8)
     assert result.returncode == 0
-    assert "holds the 7 nets that the deck probes" in result.stdout
+    assert "holds the 8 nets that the deck probes" in result.stdout
     placed = (hub8x8 / "sizer.sp").read_text().splitlines()
     committed = SIZER_DECK.read_text().splitlines()
     assert placed[0] == committed[0]
