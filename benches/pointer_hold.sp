@@ -34,10 +34,12 @@ Vd5 D5 0 0
 Vd6 D6 0 0
 Vd7 D7 0 0
 
-* Four edges, the stop after the fourth, then four more edges
-Vclk_before CLK_BEFORE 0 pulse(0 {vdd} {first-0.1n} 0.2n 0.2n {period/2-0.2n} {period} 4)
+* Four edges, the stop after the fourth, then four more edges.  The two
+* sources are in series: with a B source that summed them, the tile with its
+* power switch took about 30 Newton iterations a time point and did not end
+* within signoff's 30 minutes.
+Vclk_before CLK CLK_AFTER pulse(0 {vdd} {first-0.1n} 0.2n 0.2n {period/2-0.2n} {period} 4)
 Vclk_after CLK_AFTER 0 pulse(0 {vdd} {resume-0.1n} 0.2n 0.2n {period/2-0.2n} {period} 4)
-Bclk CLK 0 v=v(CLK_BEFORE)+v(CLK_AFTER)
 
 * Raise EN once VDD has settled, three cycles before the first edge, so that
 * the wake has ended
