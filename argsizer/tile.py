@@ -381,7 +381,9 @@ class Tile:
         left = columns.left
         lanes = self.power_lanes()
         half = columns.half
-        edges = {"EN": ("left", 15), "CLK": ("left", 14), "WE": ("left", 13),
+        # CLK takes the track beside the VDD rail and EN, quiet while the tile
+        # works, the next one, so that no clock runs beside WE or a Q
+        edges = {"CLK": ("left", 15), "EN": ("left", 14), "WE": ("left", 13),
                  "RE": ("right", 14), "READY": ("right", 15)}
         for index, bit in enumerate(range(half)):
             edges[f"Q{bit}"] = ("left", index)

@@ -36,10 +36,37 @@ Vdd VDD 0 pwl(0 0 0.5n {vdd*1/20} 1n {vdd*2/20} 1.5n {vdd*3/20} 2n {vdd*4/20} 2.
 Vclk CLK 0 pulse(0 {vdd} {first-0.1n} 0.2n 0.2n {period/2-0.2n} {period})
 
 * EN rises after edge 1, falls after edge 17 and rises again 200 ns later
+* EN carries a breakpoint every 0.5 ns for 30 ns after it rises, while VDDP
+* rises behind the header: with steps of 1 ns there, the write run at ff
+* stopped on a time step too small, as runs did with the supply raised in one step.
 Ven EN 0 pwl(0 0
 + {first+1n} 0 {first+1.2n} {vdd}
++ {first+1.2n+0.5n} {vdd} {first+1.2n+1n} {vdd} {first+1.2n+1.5n} {vdd} {first+1.2n+2n} {vdd} {first+1.2n+2.5n} {vdd}
++ {first+1.2n+3n} {vdd} {first+1.2n+3.5n} {vdd} {first+1.2n+4n} {vdd} {first+1.2n+4.5n} {vdd} {first+1.2n+5n} {vdd}
++ {first+1.2n+5.5n} {vdd} {first+1.2n+6n} {vdd} {first+1.2n+6.5n} {vdd} {first+1.2n+7n} {vdd} {first+1.2n+7.5n} {vdd}
++ {first+1.2n+8n} {vdd} {first+1.2n+8.5n} {vdd} {first+1.2n+9n} {vdd} {first+1.2n+9.5n} {vdd} {first+1.2n+10n} {vdd}
++ {first+1.2n+10.5n} {vdd} {first+1.2n+11n} {vdd} {first+1.2n+11.5n} {vdd} {first+1.2n+12n} {vdd} {first+1.2n+12.5n} {vdd}
++ {first+1.2n+13n} {vdd} {first+1.2n+13.5n} {vdd} {first+1.2n+14n} {vdd} {first+1.2n+14.5n} {vdd} {first+1.2n+15n} {vdd}
++ {first+1.2n+15.5n} {vdd} {first+1.2n+16n} {vdd} {first+1.2n+16.5n} {vdd} {first+1.2n+17n} {vdd} {first+1.2n+17.5n} {vdd}
++ {first+1.2n+18n} {vdd} {first+1.2n+18.5n} {vdd} {first+1.2n+19n} {vdd} {first+1.2n+19.5n} {vdd} {first+1.2n+20n} {vdd}
++ {first+1.2n+20.5n} {vdd} {first+1.2n+21n} {vdd} {first+1.2n+21.5n} {vdd} {first+1.2n+22n} {vdd} {first+1.2n+22.5n} {vdd}
++ {first+1.2n+23n} {vdd} {first+1.2n+23.5n} {vdd} {first+1.2n+24n} {vdd} {first+1.2n+24.5n} {vdd} {first+1.2n+25n} {vdd}
++ {first+1.2n+25.5n} {vdd} {first+1.2n+26n} {vdd} {first+1.2n+26.5n} {vdd} {first+1.2n+27n} {vdd} {first+1.2n+27.5n} {vdd}
++ {first+1.2n+28n} {vdd} {first+1.2n+28.5n} {vdd} {first+1.2n+29n} {vdd} {first+1.2n+29.5n} {vdd} {first+1.2n+30n} {vdd}
 + {first+16*period+1n} {vdd} {first+16*period+1.2n} 0
-+ {first+26*period+1n} 0 {first+26*period+1.2n} {vdd})
++ {first+26*period+1n} 0 {first+26*period+1.2n} {vdd}
++ {first+26*period+1.2n+0.5n} {vdd} {first+26*period+1.2n+1n} {vdd} {first+26*period+1.2n+1.5n} {vdd} {first+26*period+1.2n+2n} {vdd} {first+26*period+1.2n+2.5n} {vdd}
++ {first+26*period+1.2n+3n} {vdd} {first+26*period+1.2n+3.5n} {vdd} {first+26*period+1.2n+4n} {vdd} {first+26*period+1.2n+4.5n} {vdd} {first+26*period+1.2n+5n} {vdd}
++ {first+26*period+1.2n+5.5n} {vdd} {first+26*period+1.2n+6n} {vdd} {first+26*period+1.2n+6.5n} {vdd} {first+26*period+1.2n+7n} {vdd} {first+26*period+1.2n+7.5n} {vdd}
++ {first+26*period+1.2n+8n} {vdd} {first+26*period+1.2n+8.5n} {vdd} {first+26*period+1.2n+9n} {vdd} {first+26*period+1.2n+9.5n} {vdd} {first+26*period+1.2n+10n} {vdd}
++ {first+26*period+1.2n+10.5n} {vdd} {first+26*period+1.2n+11n} {vdd} {first+26*period+1.2n+11.5n} {vdd} {first+26*period+1.2n+12n} {vdd} {first+26*period+1.2n+12.5n} {vdd}
++ {first+26*period+1.2n+13n} {vdd} {first+26*period+1.2n+13.5n} {vdd} {first+26*period+1.2n+14n} {vdd} {first+26*period+1.2n+14.5n} {vdd} {first+26*period+1.2n+15n} {vdd}
++ {first+26*period+1.2n+15.5n} {vdd} {first+26*period+1.2n+16n} {vdd} {first+26*period+1.2n+16.5n} {vdd} {first+26*period+1.2n+17n} {vdd} {first+26*period+1.2n+17.5n} {vdd}
++ {first+26*period+1.2n+18n} {vdd} {first+26*period+1.2n+18.5n} {vdd} {first+26*period+1.2n+19n} {vdd} {first+26*period+1.2n+19.5n} {vdd} {first+26*period+1.2n+20n} {vdd}
++ {first+26*period+1.2n+20.5n} {vdd} {first+26*period+1.2n+21n} {vdd} {first+26*period+1.2n+21.5n} {vdd} {first+26*period+1.2n+22n} {vdd} {first+26*period+1.2n+22.5n} {vdd}
++ {first+26*period+1.2n+23n} {vdd} {first+26*period+1.2n+23.5n} {vdd} {first+26*period+1.2n+24n} {vdd} {first+26*period+1.2n+24.5n} {vdd} {first+26*period+1.2n+25n} {vdd}
++ {first+26*period+1.2n+25.5n} {vdd} {first+26*period+1.2n+26n} {vdd} {first+26*period+1.2n+26.5n} {vdd} {first+26*period+1.2n+27n} {vdd} {first+26*period+1.2n+27.5n} {vdd}
++ {first+26*period+1.2n+28n} {vdd} {first+26*period+1.2n+28.5n} {vdd} {first+26*period+1.2n+29n} {vdd} {first+26*period+1.2n+29.5n} {vdd} {first+26*period+1.2n+30n} {vdd})
 
 * WE high for edges 8-12 and 18-34, RE for edges 13-15 and 35-36
 Vwe WE 0 pwl(0 0

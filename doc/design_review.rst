@@ -3,8 +3,9 @@ Design review table
 
 This table follows the design review of the architecture, finding by
 finding, the three cases of the second review of the plan, the five
-findings of the review of the sizer plan and the five findings of the
-review of the lean tile and the floorplan. For each it
+findings of the review of the sizer plan, the five findings of the
+review of the lean tile and the floorplan and the five findings of the
+review of the power switch, retention and energy plan. For each it
 gives the case that fails, its severity, the fix, and the test or run that
 covers it today. A part that is not built yet is named as such, with its row
 in signoff/pending.
@@ -61,14 +62,20 @@ Findings of the design review
      - high
      - EN low asserts the pointer reset as an always-on level and clamps CLK,
        WE and RE; reset is released after EN, VDDP and a fixed delay.
-     - Not built yet: the wake bench. Pending row hub16x8:spec:wake_ready.
+     - The always-on part (power notes). The wake bench makes the cold wake,
+       the five writes and three reads, EN low for 200 ns with CLK running and
+       WE high, and the second wake, in ``signoff run`` at tt, ss and ff
+       (row wake_ready).
    * - 4
      - pointer_reset_missing passes whenever flip-flop 0 happens to power up
        at 1, and a .ic of pointer nodes cannot hold over an unpowered well.
      - high
      - READY is a latch set by flip-flop 0 of both pointers after reset;
        the bench makes a cold wake and a re-wake after real shifting.
-     - Not built yet. Pending row unbuilt:fault:pointer_reset_missing.
+     - READY is the always-on part's latch. The pointer_reset_missing fault
+       (fails spec:wake_ready) is caught in ``signoff run``: the patched
+       tile passes its cold wake and never becomes ready on the second
+       (wake notes).
    * - 5
      - A twentieth of a logical-effort final word-line stage is narrower than
        any legal device, so wl_driver_twentieth cannot be drawn.
@@ -298,6 +305,83 @@ floorplan band had a review of their own, with five findings.
        largest coupling over all 64 D and Q pairs is 0.07 fF (floorplan and
        column notes).
 
+Findings of the review of the power switch, retention and energy plan
+---------------------------------------------------------------------
+
+The changed parts of the plan (power switch and wake-up, retention, energy,
+the faults and the budgets) had a review of their own, with five findings.
+The power switch and wake-up are built; retention and the energy levers are
+not yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - A held read of a 0 at ff and 85 C with the pmos RBL keeper of one bit
+       removed: on the built tile each RBL carries 28 to 35 fF of wiring, so
+       RBL reaches half VDD only 120 to 165 us after the read, and a 100 us
+       held read passes the faulted tile.
+     - high
+     - The held read stops CLK for 1 ms in every retention run and counts in
+       retention.bit_errors; WBL is low through it.
+     - Not built yet: the retention bench. Pending rows hub16x8:spec:retention
+       and unbuilt:survivor:rbl_keeper_bit3.
+   * - 21
+     - The energy row integrates VDD only. Behind the always-on CLK clamp the
+       CLK net, which the bench's source charged before, is charged from VDD,
+       about 3.5 pJ a cycle, so the row starts near 57 pJ; and the pointer
+       clock by group does not fit a budget of 2,000 devices.
+     - high
+     - The CLK net behind the clamp is its own part of every energy table;
+       the device budget is 2,075 with the power switch and 2,200 with the
+       pointer clock by group.
+     - ``python3 -m argsizer.energy`` gives the CLK net as the part clk net
+       (tests/test_netcap.py holds the table). The idle study and the
+       pattern bench with the clamp in place, and the extracted device
+       count, in the budget notes. The energy row stays pending.
+   * - 22
+     - The first-release budget counted a retention run of about 20 cycles,
+       two faults still to come and no wake preamble, so CI would take 53 to
+       64 min.
+     - medium
+     - One fill, two holds and one read-back; three faults counted; the
+       wake preamble in the pattern run's budget; CI measured at every
+       landing.
+     - The budget notes' CI table, at this landing on a clean clone.
+   * - 23
+     - Decoupling that supplies an edge's charge alone needs about 23 pF. A
+       header sized only for 5 % at the peak leaves VDDP 2 to 3.5 % low
+       through the precharge tail, which takes the precharge ratio below
+       its 0.667 bound.
+     - medium
+     - The header carries the access current: ``argsizer size`` sizes it for
+       the worst edge's current at ss, from the extracted tile's VDD
+       current, with VDDP within 1.5 % through the precharge tail.
+       Decoupling fills only free room.
+     - argsizer/data/supply_current.json, written by ``python3 -m
+       argsizer.supply`` from a sizer bench run at ss; the header and droop
+       in the sizer notes; the sizer bench's precharge ratio at ss with the
+       header in the path in ``signoff run``; tests/test_power_spice.py
+       holds the predicted drop of a write cycle against ngspice.
+   * - 24
+     - The column head's read register had no reset. After a cold wake
+       every RBL is near 0 V, the first edge after the reset release pulses
+       CKQ and Q shows 0xFF with no read; at a re-wake the old word returns.
+     - medium
+     - The wake reset clears the column head's read register and the Q
+       registers. The wake bench checks Q at every edge from READY to the
+       first read of each wake, and a 1 there or a wrong read-back makes that
+       wake count as never ready.
+     - benches/wake.sp in ``signoff run`` at tt, ss and ff (row
+       wake_ready); tests/test_wake_bench.py holds the post script's
+       picks and refusals (wake notes).
+
 Cases of the second review
 --------------------------
 
@@ -345,8 +429,10 @@ written. Case 2 was also shown on the extracted array.
      - WE and RE stay low from before EN rises until the hub has sampled
        READY high. The wake logic clamps both until READY, and the wake bench
        keeps the rule.
-     - Not built yet: the wake logic. Pending row
-       unbuilt:case:enable_until_ready.
+     - Built: the always-on part clamps WE and RE until READY (power
+       notes). The wake bench's second wake keeps WE high from before EN
+       rises and its read-back shows the first write in word 1, in
+       ``signoff run`` at tt, ss and ff.
 
 Cases found while building
 --------------------------

@@ -111,7 +111,11 @@ def test_deck_raises_en_three_cycles_before_the_first_edge(name):
     print(f"{name}.sp: {' '.join(instance)}")
     assert instance[1:5] == ["CLK", "WE", "RE", "EN"] and instance[-4:] == ["READY", "VDD", "0", "hub16x8"]
     assert len(instance) == 2 + 23
-    assert "Ven EN 0 pwl(0 0 {en_at} 0 {en_at+0.2n} {vdd})" in lines
+    assert "Ven EN 0 pwl(0 0 {en_at} 0 {en_at+0.2n} {vdd}" in lines
+    source = "\n".join(lines[lines.index("Ven EN 0 pwl(0 0 {en_at} 0 {en_at+0.2n} {vdd}"):])
+    breakpoints = source[:source.index(")")]
+    print(f"{name}.sp: {breakpoints.count('{vdd}') - 1} breakpoints on EN after it rises")
+    assert breakpoints.count("{vdd}") == 61 and breakpoints.endswith("{en_at+30n} {vdd}")
     assert "Cready READY 0 10f" in lines
     assert any(line.startswith(".param ") and " en_at=10n" in line for line in lines)
     assert ".param first={en_at+3*period}" in lines

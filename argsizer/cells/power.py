@@ -64,7 +64,11 @@ class AlwaysOn:
         add("RN2", "nmos", "RX", last, "VSS", "reset_nand_n")
 
         # READY latch: set by the released reset and both pointers at word 0,
-        # cleared while EN is low
+        # cleared while EN is low.  In each nmos stack the device that is on
+        # through normal operation sits at VSS: a stack node that only a
+        # device above it can reach is never pulled below that device's
+        # gate less a threshold, and in simulation it drifted far above
+        # VDD and stopped runs on a time step too small.
         add("RIP", "pmos", "RELS", "RST", "VDD", "reset_inv_p")
         add("RIN", "nmos", "RELS", "RST", "VSS", "reset_inv_n")
         add("TP1", "pmos", "SB", "RELS", "VDD", "set_nand_p")
@@ -75,8 +79,8 @@ class AlwaysOn:
         add("TN3", "nmos", "TX2", "RELS", "VSS", "set_nand_n")
         add("XP1", "pmos", "X", "SB", "VDD", "latch_nand_p")
         add("XP2", "pmos", "X", "Y", "VDD", "latch_nand_p")
-        add("XN1", "nmos", "X", "SB", "XX", "latch_nand_n")
-        add("XN2", "nmos", "XX", "Y", "VSS", "latch_nand_n")
+        add("XN1", "nmos", "X", "Y", "XX", "latch_nand_n")
+        add("XN2", "nmos", "XX", "SB", "VSS", "latch_nand_n")
         add("YP1", "pmos", "Y", "X", "VDD", "latch_nand_p")
         add("YP2", "pmos", "Y", "ENO", "VDD", "latch_nand_p")
         add("YN1", "nmos", "Y", "X", "YX", "latch_nand_n")

@@ -1,6 +1,6 @@
 # Floorplan
 
-hub16x8 is laid out as two bands. The row band holds the array between the write side and the read side, with the pointer heads and the port buses under it. The column band hangs below the buses and holds the column head and the column cells, two to a tier. The tiler computes every place from the leaf cells' footprints, for any even word count of at least 4 and any bit count of at least 2. The architecture's Floorplan section gives the plan.
+hub16x8 is laid out as two bands with the always-on band between them. The row band holds the array between the write side and the read side, with the pointer heads under it. The always-on band, on VDD, lies under the heads, and the column band, on VDDP like the row band, hangs below it and holds the column head and the column cells, two to a tier. The tiler computes every place from the leaf cells' footprints, for any even word count of at least 4 and any bit count of at least 2. The architecture's Floorplan section gives the plan.
 
 ![Floorplan of hub16x8](floorplan.png)
 
@@ -8,19 +8,23 @@ The picture shows NWell, Activ, GatPoly and Metal3 of the built GDS, with each l
 
 ## Blocks
 
+These are the blocks of the sized hub16x8 that `make all` builds, from its floorplan.json.
+
 | Block | Cells | Size of one, um | Place |
 |---|---|---|---|
-| Gain-cell array | 128 | 1.89 x 2.94 | Middle of the row band, 15.12 um wide |
-| Row edges | 2 x 16 | 1.20 x 2.94 | Either side of the array |
-| Pointer flip-flops | 2 x 16 | 33.42 x 5.88 | Two columns on each side, the ring up one and down the other |
-| Write word-line drivers | 16 | 14.57 and 14.78 x 5.88 | Two columns beside the write flip-flops |
-| Read word-line drivers | 16 | 12.96 and 13.17 x 5.88 | Two columns beside the read flip-flops |
+| Gain-cell array | 128 | 1.89 x 2.54 | Middle of the row band, 15.12 um wide |
+| Row edges | 2 x 16 | 1.20 x 2.54 | Either side of the array |
+| Pointer flip-flops | 2 x 16 | 33.42 x 5.08 | Two columns on each side, the ring up one and down the other |
+| Write word-line drivers | 16 | 14.57 and 14.78 x 5.08 | Two columns beside the write flip-flops |
+| Read word-line drivers | 16 | 12.96 and 13.17 x 5.08 | Two columns beside the read flip-flops |
 | Pointer heads | 2 | 99.09 and 97.48 x 5.88 | Under each side; the last group reaches under the array |
-| Port buses | | | CLK, RST, the WE and RE pins and VDD, a hop apart under the heads |
-| Column head | 1 | 207.63 x 6.30 | Under the buses, across the whole band |
-| Column cells | 8 | 99.18 x 5.67 | Four tiers, the left cell of each mirrored, both facing the channel |
+| Always-on band | 1 | 216.98 x 7.10 | Under the heads, 0.62 um from each VDDP cell, across the whole column band |
+| Column head | 1 | 196.95 x 7.12 | Under the always-on band |
+| Column cells | 8 | 100.93 x 5.67 | Four tiers, the left cell of each mirrored, both facing the channel |
 
-The write side is 96.19 um wide and the read side 92.97 um, and the row band 206.68 um. The column band is 213.48 um wide, two column cells and the channel.
+The write side is 96.19 um wide and the read side 92.97 um, and the row band 206.68 um. The column band is 216.98 um wide, two column cells and the channel.
+
+The always-on band keeps its n-wells on VDD. Each VDDP cell's n-well reaches 310 nm past its VDD rail, and the band's nmos sits 310 nm inside its VSS rail, so the band stands 0.62 um from the heads above it (NW.d1) and from the column head below it, whose VSS rail faces the band's own n-well. Its lanes line up with the lines that cross it: flip-flop 0's output of each pointer, the heads' clamped CLK, WE and RE and reset, the supply straps of the second flip-flop column of each side and the column band's VDDP lanes. Its pieces fill the gaps between the lanes: the output clamps at the band's ends, the input clamps, the wake logic and then the header in the room left, in strips of at most 21 fingers with a well tap each (latch-up rule LU.a). Where a tile's band carries more Q and QI lines than its 16 tracks, it grows a track above and below at a time.
 
 ## Wires
 
