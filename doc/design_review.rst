@@ -341,10 +341,11 @@ not yet.
      - The CLK net behind the clamp is its own part of every energy table;
        the device budget is 2,075 with the power switch and 2,200 with the
        pointer clock by group.
-     - ``python3 -m argsizer.energy`` gives the CLK net as the part clk net
-       (tests/test_netcap.py holds the table). The idle study and the
-       pattern bench with the clamp in place, and the extracted device
-       count, in the budget notes. The energy row stays pending.
+     - ``python3 -m argsizer.energy`` gives the CLK net as the part clk net,
+       4.4 pJ a cycle at tt (tests/test_netcap.py holds the table). With the
+       clamp in place the idle cycle of the idle study costs 5.75 pJ against
+       0.95 before, the pattern 62.8 pJ a word, and the extracted tile has
+       2,056 devices (budget notes). The energy row stays pending.
    * - 22
      - The first-release budget counted a retention run of about 20 cycles,
        two faults still to come and no wake preamble, so CI would take 53 to
@@ -367,8 +368,11 @@ not yet.
      - argsizer/data/supply_current.json, written by ``python3 -m
        argsizer.supply`` from a sizer bench run at ss; the header and droop
        in the sizer notes; the sizer bench's precharge ratio at ss with the
-       header in the path in ``signoff run``; tests/test_power_spice.py
-       holds the predicted drop of a write cycle against ngspice.
+       header in the path in ``signoff run``, 0.82 at ss with 52 of the 58
+       fingers the sizer wants, which is all the always-on band holds
+       (pending row sizer:header:hub16x8); the predicted drop of a write
+       cycle at ss, 72.6 mV, against the write bench's 73.4 mV;
+       tests/test_power_spice.py holds that prediction against ngspice.
    * - 24
      - The column head's read register had no reset. After a cold wake
        every RBL is near 0 V, the first edge after the reset release pulses
@@ -379,8 +383,9 @@ not yet.
        first read of each wake, and a 1 there or a wrong read-back makes that
        wake count as never ready.
      - benches/wake.sp in ``signoff run`` at tt, ss and ff (row
-       wake_ready); tests/test_wake_bench.py holds the post script's
-       picks and refusals (wake notes).
+       wake_ready, 17.3, 25.0 and 11.3 ns), with Q 0 at every checked edge
+       and both read-backs right; tests/test_wake_bench.py holds the post
+       script's picks and refusals (wake notes).
 
 Cases of the second review
 --------------------------

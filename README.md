@@ -2,7 +2,7 @@
 
 argsizer builds small burst buffers for the 3.3 V always-on domain of SG13G2 sensor hubs. A buffer is a ring-pointer FIFO of three-transistor gain cells: the hub powers it, fills it, drains it and powers it off. argsizer sizes the periphery from equations, writes one SPICE subcircuit and one klayout.db script per leaf cell, tiles them into one layout with make, and proves its numbers in ngspice.
 
-The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, and its column periphery with gated clocks, with ports CLK, WE, RE, EN, D[7:0], Q[7:0], READY, VDD and VSS. The row band (array and pointers) sits above a column band (column head and column cells), sized by `argsizer size` from specs/hub16x8.toml and proved against its extraction in the sizer rows (sizer notes). hub8x8, 8 words of 8 bits, is built from specs/hub8x8.toml by the same sizer and generators as the second tile of the sizer proof, and signed off beside hub16x8. The wake logic and the views follow. signoff/pending lists every part that is not built or not met yet.
+The first product is hub16x8, 16 words of 8 bits. Today hub16x8 holds the gain-cell array, its two ring pointers and word-line drivers, its column periphery with gated clocks, and its power switch, with ports CLK, WE, RE, EN, D[7:0], Q[7:0], READY, VDD and VSS. The periphery runs on VDDP behind a header that EN turns on; an always-on band on VDD holds the header, the wake logic that raises READY, and the clamps on CLK, WE, RE and Q (power notes). The row band (array and pointers) sits above the always-on band and a column band (column head and column cells), sized by `argsizer size` from specs/hub16x8.toml and proved against its extraction in the sizer rows (sizer notes). hub8x8, 8 words of 8 bits, is built from specs/hub8x8.toml by the same sizer and generators as the second tile of the sizer proof, and signed off beside hub16x8. Retention, the energy levers and the views follow. signoff/pending lists every part that is not built or not met yet.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make signoff      # builds hub16x8 and hub8x8 from source and runs signoff run o
 make test         # passes the tests
 ```
 
-Both commands first install the package and its Python dependencies into build/venv. A whole sign-off of hub16x8 runs 56 simulations of the extracted tile and of a copy with a planted fault, and that of hub8x8 six more; doc/budget.md gives their time on eight cores.
+Both commands first install the package and its Python dependencies into build/venv. A whole sign-off of hub16x8 runs 62 simulations of the extracted tile and of copies with planted faults, and that of hub8x8 six more; doc/budget.md gives their time on eight cores.
 
 ## Tools you need
 
@@ -118,7 +118,7 @@ make race                                                             # race of 
 make drawn-cases                                                      # drc, lvs and pex of the layout size cases and hub8x8
 ```
 
-Five scripts report on a tile or a run's files. Each stops with a message and a non-zero exit when an input is missing or garbled.
+Six scripts report on a tile or a run's files. Each stops with a message and a non-zero exit when an input is missing or garbled.
 
 | Command | Reads | Prints |
 |---|---|---|
@@ -126,6 +126,7 @@ Five scripts report on a tile or a run's files. Each stops with a message and a 
 | `python3 -m argsizer.energy NETLIST benches/activity_hub16x8.toml` | An extracted netlist and an activity table | Energy of an idle, a write and a read cycle, estimated by part |
 | `python3 -m argsizer.runstats RUN_FOLDER` | A signoff run folder, run again with `rusage all` | Transistors, Newton iterations, time points and CPU seconds |
 | `python3 -m argsizer.loads --words 16 --bits 8 --sizes tests/cases/hand_sizes.json --nets 'WWL*'` | The tile's drawn geometry, built in memory | Wiring by layer and wiring capacitance of named nets, from the kit's extraction rules |
+| `python3 -m argsizer.domains build/hub16x8/hub16x8.spice` | A tile netlist | The supply of each instance's pmos n-wells and sources; fails where the always-on part is off VDD or another periphery cell off VDDP |
 | `python3 -m argsizer.supply build/signoff/hub16x8.sim.sizer/spec/sizer/ss` | A sizer bench run folder at ss | The worst edge's header current, written to argsizer/data/supply_current.json, which the sizer sizes the header from (sizer notes) |
 
 ## Device constants

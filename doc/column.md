@@ -44,7 +44,7 @@ Every column clock is gated. An edge with no access moves no column register, wr
 | Precharge | PC | Pulls RBL to VDD while PCHB is low |
 | Keeper | KP | Weak pmos, 0.3/2.0 um, holds a high RBL while SO is low |
 | Sense inverter | SN, SP | SO from RBL, with a strong pmos so that it trips above half VDD |
-| Q register | Q-prefixed pointer flip-flop without reset | Samples SO at the rising edge of CKQ into Q |
+| Q register | Q-prefixed pointer flip-flop, cleared by RSTQ and RSTQB from the wake reset | Samples SO at the rising edge of CKQ into Q, which goes on to the always-on part's output clamp as QI |
 
 The two registers are the pointer flip-flop of the pointer notes without its reset devices, with smaller devices of their own in the sizes file. Each keeps its local clock inverter. With a CKB shared by all column cells, CKB fell more than 1 ns after CK rose at ss, and the Y2 keeper it gates held the first write's 1 at 0.9 V. The write data latch holds WBL while CLK is low, for as long as the clock stops, because its feedback is static. It is built of transfer gates, so none of its nodes hangs between two off transistors. The first latch was a clocked inverter, and the node between its two series nmos, with a few attofarads on it, stopped runs at tt and ff on a time step too small. The D register's clock comes through the column head's clock gate, so the hold delay keeps D at the register stable until that edge has passed.
 
@@ -58,10 +58,10 @@ The column head gates CLK three times, each time with a latch that is transparen
 | Write window | | CW, CWB | CW = AND(CKW, CKW after four inverters), so WBL changes only after the word line has fallen (design review, finding 1); the latch closes with CKW, before the write pulse |
 | Read gate | RE | CKR | Clocks the precharge window in the read's own cycle (design review, finding 15) |
 | Precharge window | | PCHB | PCHB = NAND(CKR, CKR after two inverters), so the precharge starts after the Q register has sampled |
-| Read register | | ENR | RE registered at the rising edge, a pointer flip-flop without reset; high through the read's cycle |
+| Read register | | ENR | RE registered at the rising edge, a pointer flip-flop cleared by the wake reset; high through the read's cycle |
 | Output gate | ENR | CKQ | Clocks the Q registers at the edge after a read |
 
-One CLKB inverter serves the three latches. The read register powers up at either level, so the first edge after reset may clock the Q registers once; Q means nothing before the first read. Each window gate has its own delay chain, beside the gate. A delayed edge that ran along the head picked up its wire and was three times slower in the extracted tile than in the schematic.
+One CLKB inverter serves the three latches. The wake reset clears the read register and the Q registers, so no edge after a wake clocks the Q registers before the first read and Q is 0 until then (design review, finding 24); the head buffers RST into RSTQ and RSTQB for the column cells. Each window gate has its own delay chain, beside the gate. A delayed edge that ran along the head picked up its wire and was three times slower in the extracted tile than in the schematic.
 
 The output gate's latch must close before ENR changes after the read's edge, or CKQ would pulse in the read's own cycle. Its pmos side closes with CLK itself, and its nmos side with CLKB, one small inverter later, while ENR moves only after the read register's clock-to-output delay.
 

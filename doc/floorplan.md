@@ -32,11 +32,14 @@ The always-on band keeps its n-wells on VDD. Each VDDP cell's n-well reaches 310
 |---|---|
 | Bit lines | Out of the array's lower edge on Metal2, down the channel under the array on Metal3, then along their tier on Metal2 to the cell's end |
 | Clock lanes | Metal1 lines down from the column head through every tier: CKW, CKQ, CW, CWB and PCHB on each side |
-| Supply lanes | Metal1 lines through every rail of their net, VSS up to the head's top rail and VDD on to the VDD bus |
-| CLK, WE and RE | Metal1 lines on from the pointer heads' port lines down into the column head |
-| D and Q | Labelled on Metal2 at the cells' outer ends, the band's left and right edges |
+| Supply lanes | Metal1 lines through every rail of their net, VSS up to the column head's top rail and VDDP on to the always-on band's VDDP track |
+| CLKI, WEI, REI and RST | Metal1 lines from the always-on band up to the pointer heads and down into the column head |
+| RSTQ and RSTQB | Metal1 lines down from the column head through every tier, to the Q registers' clear devices |
+| QI | Metal3 lines from each column cell's Q track up the band's outer ends to the always-on band |
+| D | Labelled on Metal2 at the cells' outer ends, the band's left and right edges |
+| Q | Labelled on Metal2 at the always-on band's left and right ends |
 
-Inside a column cell, D and Q take the tracks beside the rails at the outer end. The Q track runs only from the Q register's output to the end, so no D line runs beside a Q line for more than a micron.
+Inside a column cell, D and the register's output QI take the tracks beside the rails at the outer end. The QI track runs only from the Q register's output to the end, and QI's Metal3 line crosses the D tracks of the tiers above it at right angles, so no D line runs beside a Q or QI line. The extracted coupling of every D to every Q port is 0 fF.
 
 The column head's pieces (clock inverter, three latches and gates, read register, precharge and write windows) are placed by the tiler in the gaps between the lanes that line up with the column cells, the widest piece first into the tightest gap that takes it. The head grows a track above and below, up to three times, where its nets find no free track.
 
@@ -44,9 +47,9 @@ The column head's pieces (clock inverter, three latches and gates, read register
 
 | Tile | Bounding box, um | Area, um2 | Per bit, um2 |
 |---|---|---|---|
-| hub16x8 | 214.68 x 90.29 | 19,383 | 151 |
-| hub8x8 | | 14,334 | 224 |
+| hub16x8 | 218.18 x 89.55 | 19,538 | 153 |
+| hub8x8 | 218.18 x 69.23 | 15,105 | 236 |
 
-The areas are the hub16x8.area_um2 and hub8x8.area_um2 figures of `signoff run --only drawn` on the tiles of this floorplan; the bounding box includes the thick-oxide margin. The tower floorplan before it measured 98,903 um2 and, with the lean tile, 75,977 um2.
+The areas are the hub16x8.area_um2 and hub8x8.area_um2 figures of this landing's `signoff run` of the sized tiles; the bounding box includes the thick-oxide margin. The always-on band and its two gaps add 8.34 um to the height, the reset lanes of the column cells 1.75 um to each cell's length, and the column head's two more tracks 0.82 um, so the sized band of 294468c, 18,010 um2, grew by 1,528 um2 against the 20,000 um2 that the plan allows with the power switch. The tower floorplan before the band measured 98,903 um2 and, with the lean tile, 75,977 um2.
 
 The six layout size cases of tests/cases and hub8x8 pass drc, lvs and pex in `make drawn-cases`, which compiles each with its sizes file and runs `signoff run --only drawn` on it. The smallest gain cell, with bit lines 510 nm apart, no longer fails: the band needs no bit-line jogs.

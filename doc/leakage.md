@@ -21,11 +21,11 @@ benches/leakage_post.py averages the VDD current and VDDP over each window by th
 | leakage.off_ua | uA | The larger of the two, judged by leakage_off |
 | leakage.vddp_low_v, leakage.vddp_high_v | V | Mean VDDP in each window |
 
-The deck integrates by Gear's method with steps of up to 4 us. Under the trapezoidal rule the VDD current of the settled schematic tile alternated between 2.9 and 11.7 nA from one step to the next.
+The deck integrates by Gear's method with steps of up to 4 us. Under the trapezoidal rule the VDD current of the settled schematic tile alternated between 2.9 and 11.7 nA from one step to the next, on the earlier build described below.
 
-Each window starts 90 us into its state. On the extracted tile the VDD current outside the header fell from 2.4 nA at 5 us to 1.1 nA at 60 us after power-up. VDDP does not reach its DC level within the run:
+Each window starts 90 us into its state. The settling below was measured on an earlier build, the tile of commit 778e137 with a header of 43 fingers (251.6 um) and a gate driver of 0.30 / 1.0 um, and has not been measured again on this tile. On that extracted tile the VDD current outside the header fell from 2.4 nA at 5 us to 1.1 nA at 60 us after power-up, and VDDP did not reach its DC level within the run.
 
-| Extracted tile, inputs low, ff, 85 C | VDD current, nA | Header, nA | VDDP, V |
+| Build of commit 778e137, inputs low, ff, 85 C | VDD current, nA | Header, nA | VDDP, V |
 |---|---|---|---|
 | 4.8 us | 7.45 | 5.06 | 0.198 |
 | 27 us | 6.40 | 5.06 | 0.161 |
@@ -34,27 +34,18 @@ Each window starts 90 us into its state. On the extracted tile the VDD current o
 | 292 us | 6.19 | 5.14 | 0.107 |
 | Operating point, VDDP free | 6.23 | 5.19 | 0.075 |
 
-From 90 us into each state on, the mean current moved by under 1 % in the next 200 us on the extracted tile and by under 1.5 % on the schematic one, while VDDP crept down towards its DC level and the header's current rose with it.
+On that build, from 90 us into each state on, the mean current moved by under 1 % in the next 200 us on the extracted tile and by under 1.5 % on the schematic one, while VDDP crept down towards its DC level and the header's current rose with it.
 
 ## Figures at ff and 85 C
 
-The extracted figures come from:
+The figures are those of the leakage run of `signoff run signoff/hub16x8.toml` on this tree, build/signoff/hub16x8/spec/leakage/ff_temp_85 (post.log). The extracted tile has 2,056 transistors and a header of 52 fingers of 5.85 / 0.40 um, 304.2 um.
 
-```
-signoff run signoff/hub16x8.toml --only drawn
-signoff sim signoff/hub16x8.toml leakage --corner ff --at temp=85
-```
+| Tile | State | VDD current, nA | VDDP, V |
+|---|---|---|---|
+| Extracted | low | 7.1667 | 0.1852 |
+| | high | 7.2175 | 0.2005 |
 
-The schematic figures are the run of tests/test_leakage_bench.py on the sized tile. The header's current was measured in copies of both netlists with a 0 V source between VDD and the sources and well of the 43 header fingers, which left the VDD current unchanged.
-
-| Tile | State | VDD current, nA | Header, nA | Header share | VDDP, V |
-|---|---|---|---|---|---|
-| Extracted, 2,046 transistors | low | 6.148 | 5.085 | 82.7 % | 0.138 |
-| | high | 6.214 | 5.079 | 81.7 % | 0.143 |
-| Schematic | low | 7.346 | 6.034 | 82.1 % | 0.311 |
-| | high | 7.366 | 5.978 | 81.2 % | 0.330 |
-
-leakage.off_ua is 0.006214 on the extracted tile, against the 1 uA row and the 10 nA aim. The header's 251.6 um of sg13_hv_pmos carry about 5.1 nA, against 6.8 nA from the kit's 27 pA/um at the whole supply. The rest is the always-on part. The extracted netlist holds transistors and capacitors only, so the leakage of the n-wells on VDD to the substrate is not in the figure.
+leakage.off_ua is 0.0072175, against the 1 uA row and the 10 nA aim. The kit's 27 pA/um puts the header's 304.2 um of sg13_hv_pmos at 8.2 nA at the whole supply. The header's own share was not measured on this tile. On the build of commit 778e137, with 251.6 um of header, a 0 V source between VDD and the header's sources and well measured 5.1 nA of 6.15 nA, 83 %, against 6.8 nA from the kit's figure, and the rest was the always-on part. The extracted netlist holds transistors and capacitors only, so the leakage of the n-wells on VDD to the substrate is not in the figure.
 
 ## Operating-point check
 
@@ -62,13 +53,11 @@ leakage.off_ua is 0.006214 on the extracted tile, against the 1 uA row and the 1
 
 | Tile | State | Transient, nA | Operating point, nA | Ratio |
 |---|---|---|---|---|
-| Extracted | low | 6.148 | 6.117 | 0.995 |
-| | high | 6.214 | 6.180 | 0.995 |
-| Schematic | low | 7.346 | 7.334 | 0.998 |
-| | high | 7.366 | 7.343 | 0.997 |
+| Extracted | low | 7.1667 | 7.158 | 0.9988 |
+| | high | 7.2175 | 7.199 | 0.9975 |
 
-The extracted line is `python3 benches/leakage_op.py build/signoff/hub16x8.sim.leakage/spec/leakage/ff_temp_85.0`. tests/test_leakage_bench.py runs the same check on the schematic.
+The line is `python3 benches/leakage_op.py build/signoff/hub16x8/spec/leakage/ff_temp_85` on the run folder above, which reported that both states agree. tests/test_leakage_bench.py runs the same check on the schematic.
 
 ## Cost
 
-The extracted run took 662 Newton iterations and 200 accepted and 1 rejected time points (`python3 -m argsizer.runstats` on its folder, budget notes). Its CPU time was 10.8 s in one run of runstats and 14.6 s in another beside a run of the tests, with other work on the machine both times.
+The leakage run of this tile saved 207 time points (run.log). The bench's runstats figures, in the budget notes, are from the build of commit 778e137: 662 Newton iterations, 200 accepted and 1 rejected time points, and 10.8 s and 14.6 s of CPU in two runs of `python3 -m argsizer.runstats`, with other work on the machine both times.

@@ -1,6 +1,6 @@
 # Periphery rules
 
-The pointers and word-line drivers of hub16x8 are built (see the pointer notes). The column cells, the power switch and the wake logic are not built yet. This page holds the rules that it must keep beyond the plan, each from a case of the second review of the plan. Each rule has a project row in signoff/pending until the part that keeps it is built and its check runs.
+The pointers, word-line drivers, column cells, power switch and wake logic of hub16x8 are built (pointer, column and power notes). This page holds the rules that it must keep beyond the plan, each from a case of the second review of the plan. Each rule has a project row in signoff/pending until the part that keeps it is built and its check runs.
 
 | Rule | Part | Check | Pending row |
 |---|---|---|---|

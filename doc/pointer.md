@@ -79,7 +79,7 @@ The tile is 276.72 um wide: 166.23 um of write side, 17.52 um of array with its 
 
 The runs on this page were made on the tile before its column periphery was added, when the bit lines were ports, and with a power-up ramp of one 10 ns step. The pointer benches now hold D low and leave Q open, and ramp the supply in 0.5 ns steps; they have not been run again on the whole tile.
 
-benches/pointer.sp runs on the extracted tile. After a reset it gives 20 write-enabled and 20 read-enabled cycles at 50 MHz, with WE and RE each dropped for one cycle 1 ns after an edge (WE at edge 11, RE at edge 16). After every edge it checks both sides. The word line that the count of enabled edges selects must be above 90 % of VDD late in the low phase, and every other word line must stay below 10 % of VDD for the whole cycle, except the one selected before, which is falling. The tile powers up from 0 V with RST high, so no operating point is needed. The figures below come from this run, on the extracted netlist:
+benches/pointer.sp runs on the extracted tile. After a reset it gives 20 write-enabled and 20 read-enabled cycles at 50 MHz, with WE and RE each dropped for one cycle 1 ns after an edge (WE at edge 11, RE at edge 16). After every edge it checks both sides. The word line that the count of enabled edges selects must be above 90 % of VDD late in the low phase, and every other word line must stay below 10 % of VDD for the whole cycle, except the one selected before, which is falling. The tile powers up from 0 V, so no operating point is needed; at the time of the figures below its reset was the RST port, held high at power-up, where EN now wakes it three cycles before the first edge. The figures below come from this run, on the extracted netlist of that tile:
 
 ```
 signoff sim signoff/hub16x8.toml pointer

@@ -54,3 +54,35 @@ The wake reset RST clears the pointers (flip-flop 0 of each ring to 1, the other
 | 5 | The READY latch sets; WEI and REI follow WE and RE from then on |
 
 READY is latched, not timed, so READY itself shows that both pointers came up at word 0 (finding 4).
+
+WEI and REI follow READY, which falls four gate delays after EN, two after CLKI. A WE or RE that rises as EN falls therefore shows on WEI or REI for about a nanosecond (wake notes), when no CLKI edge can reach the pointers any more and the reset is rising.
+
+In every nmos stack of the READY latch the device that is on through normal operation sits at VSS. A stack node that only the device above it reaches is never pulled below that device's gate less a threshold: in the latch's first drawing that node drifted in simulation to 9.9 V and stopped the tt pattern run (budget notes).
+
+## Layout
+
+The always-on band is a strip cell like the others, 7.1 um high, between the pointer heads and the column head, 0.62 um from each so that its n-wells keep their distance from the VDDP ones (floorplan notes). Its ends hold the output clamps, reached by each column cell's Q on Metal3 up the column band's outer ends, and the Q ports leave on Metal2 at the band's left and right ends. EN, CLK and WE enter at its left end, with CLK on the track beside the VDD rail and EN between it and WE, and RE and READY leave at its right end. The header's fingers fill the room left between the lanes, in strips of at most 21 fingers each behind its own well tap (latch-up rule LU.a). On hub16x8 no room is left for decoupling, so VDDP's own 4.3 pF of wells, junctions and wiring (sizer notes) takes each edge's first charge.
+
+## Figures
+
+Every figure below comes from the `signoff run signoff/hub16x8.toml` of this landing, on the extracted tile, unless it names another run.
+
+| Figure | tt | ss | ff | Row or aim |
+|---|---|---|---|---|
+| EN to READY, wake.ready_ns, later of two wakes, ns | 17.27 | 24.96 | 11.33 | 100 or less, aim 30 |
+| Peak VDD current of the cold wake, wake.inrush_ma, mA | 2.58 | 1.38 | 4.03 | a few milliamperes |
+| VDDP below VDD in the write bench, write.vddp_droop_mv, mV | 76.96 | 73.42 | 79.69 | study |
+| Leakage with EN low at 85 C, leakage.off_ua, uA | | | 0.0072 | 1 or less, aim 0.01 |
+
+| Part | hub16x8 | hub8x8 |
+|---|---|---|
+| Header, fingers x width x length, um | 52 x 5.85 x 0.40 (304.2 um) | 53 x 5.85 x 0.40 (310.1 um) |
+| Header the sizer wants, um | 335.2 | 332.5 |
+| Gate driver gate_drive_n, um | 0.30 / 2.5 | 0.30 / 1.6 |
+| Decoupling fingers | 0 | 0 |
+| Extracted devices | 2,056 | 1,433 |
+| Area, um2 | 19,538 | 15,105 |
+
+The header is sized by `argsizer size` for the worst edge's current at ss, taken from a sizer bench run on the extracted tile, so that VDDP stays within 1.5 % of VDD through the precharge tail (design review, finding 23). The band holds 52 of the 58 fingers that this asks, so the sizer predicts 1.66 % there, and the precharge ratio of the sizer rows is 0.82 at ss with the header in the path. Its predictions of the wake and of a write cycle's drop are held against the wake and write benches in the sizer notes.
+
+The leakage is 7.2 nA, most of it the header's off current (leakage notes). The two wakes, the read-back and the Q checks of the wake bench, and the pointer_reset_missing fault, which it catches, are in the wake notes.

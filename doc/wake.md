@@ -4,7 +4,7 @@ The wake bench proves row 3, wake_ready, on the extracted hub16x8. It wakes the 
 
 ## Bench
 
-benches/wake.sp has no .ic. VDD ramps from 0 V in 20 steps of 0.5 ns with EN low, so the cold wake starts from unpowered nodes (design review, finding 4). CLK runs from edge 1 at 10 ns, and edge n is at 10 + 20 (n - 1) ns. EN, WE, RE and D change 1 ns after an edge, as a registered source drives them. Each Q and READY drives 10 fF.
+benches/wake.sp has no .ic. VDD ramps from 0 V in 20 steps of 0.5 ns with EN low, so the cold wake starts from unpowered nodes (design review, finding 4). CLK runs from edge 1 at 10 ns, and edge n is at 10 + 20 (n - 1) ns. EN, WE, RE and D change 1 ns after an edge, as a registered source drives them. EN carries a breakpoint every 0.5 ns for 30 ns after each rise, because with 1 ns steps through VDDP's rise the write run at ff stopped on a time step too small. Each Q and READY drives 10 fF.
 
 | Edges | EN | WE | RE | D | Checked |
 |---|---|---|---|---|---|
@@ -25,21 +25,21 @@ benches/wake_post.py times each wake from EN crossing half VDD to READY crossing
 
 ## Figures
 
-Made with `signoff run signoff/hub16x8.toml --only drawn` and then `signoff sim signoff/hub16x8.toml wake -j 3`, with the deck and post script of commit f7337f8. The faults check (Fault pointer_reset_missing, below) ran the same clean corners again and gave the same figures.
+The figures are those of the wake runs of `signoff run signoff/hub16x8.toml` on this tree (build/signoff/hub16x8/spec/wake, post.log of each corner). The tile has 2,056 transistors, a header of 52 fingers of 5.85 / 0.40 um and a gate driver of 0.30 / 2.5 um.
 
 | Corner | Cold wake, ns | Second wake, ns | ready_ns | inrush_ma |
 |---|---|---|---|---|
-| tt | 11.698 | 7.723 | 11.698 | 5.962 |
-| ss | 16.332 | 11.955 | 16.332 | 3.871 |
-| ff | 7.931 | 5.273 | 7.931 | 9.666 |
+| tt | 17.272 | 6.879 | 17.272 | 2.5755 |
+| ss | 24.960 | 10.067 | 24.960 | 1.3791 |
+| ff | 11.330 | 4.687 | 11.330 | 4.0301 |
 
-Every wake read back its words and showed Q low at every checked edge: 13 edges in the cold wake and 9 in the second. The second wake is shorter because VDDP has not fallen in the 200 ns with EN low. On the schematic at tt (`signoff sim signoff/hub16x8.toml wake --corner tt --schematic`) the wakes take 6.567 and 2.821 ns and the inrush is 2.934 mA, so the extraction lengthens the cold wake by 78 % and doubles the inrush.
+Every wake read back its words and showed Q low at every checked edge: 13 edges in the cold wake at tt and ff and 12 at ss, where READY comes after edge 2, and 9 in the second wake. The cold wake read back 0x35, 0xCA and 0x71, the second 0x96 and 0x69. The second wake is shorter. In the study of the inner nets below, on an earlier build, VDDP fell by only 64 mV in the 200 ns with EN low.
 
 ### Inner nets at tt
 
-A copy of the clean tt run folder of the faults check below, with v(xdut.vddp), v(xdut.rst), v(xdut.pw0), v(xdut.pr0), v(xdut.clki) and v(xdut.wei) added to its .save line, was run by hand with `ngspice -b run.sp`. It gave the same READY times. Times are from EN crossing half VDD.
+This study was made on the build of commit f7337f8, with a header of 43 fingers and a gate driver of 0.30 / 1.0 um (2,046 transistors), and has not been made again on this tile. A copy of the clean tt run folder of that build's faults check, with v(xdut.vddp), v(xdut.rst), v(xdut.pw0), v(xdut.pr0), v(xdut.clki) and v(xdut.wei) added to its .save line, was run with `ngspice -b run.sp`. It gave the same READY times as that build's wake run, 11.70 and 7.72 ns. Times are from EN crossing half VDD.
 
-| Event | Cold wake, ns | Second wake, ns |
+| Event, build of commit f7337f8 | Cold wake, ns | Second wake, ns |
 |---|---|---|
 | VDDP when EN rises | 0.39 V | 3.233 V |
 | VDDP crosses half VDD | 4.31 | already up |
@@ -48,20 +48,22 @@ A copy of the clean tt run folder of the faults check below, with v(xdut.vddp), 
 | RST crosses half VDD, falling | 9.65 | 5.85 |
 | READY crosses half VDD | 11.70 | 7.72 |
 
-When EN fell after five writes and three reads, PW0 and PR0 were low. The reset set PW0 and PR0 within 4.9 ns, and both stayed above 3.23 V until the second wake, while VDDP fell by 64 mV. The second wake therefore waits only for the release delay. WE rises in the same nanosecond as EN falls, and WEI followed it to 3.37 V for about 1.5 ns, until READY, the clamp's other input, fell 0.75 ns after EN. CLKI fell with it, and the second wake's read-back found the first write in word 1.
+When EN fell after five writes and three reads, PW0 and PR0 were low. The reset set PW0 and PR0 within 4.9 ns, and both stayed above 3.23 V until the second wake, while VDDP fell by 64 mV. The second wake therefore waited only for the release delay. WE rises in the same nanosecond as EN falls, and WEI followed it to 3.37 V for about 1.5 ns, until READY, the clamp's other input, fell 0.75 ns after EN. CLKI fell with it, and the second wake's read-back found the first write in word 1.
 
 ## Run cost
 
-`python3 -m argsizer.runstats build/signoff/hub16x8.sim.wake/spec/wake/tt` gave 2,046 transistors, 14,893 Newton iterations, 2,945 accepted and 603 rejected time points and 186 CPU seconds, 30.5 M device evaluations. Other helpers' runs shared the machine. The deck runs 38 edges, 751 ns, and keeps ngspice's default tolerances, as the write bench does. The three corners took 3 min 26 s side by side.
+The wake runs' cost, six simulations of a sign-off with the three of the pointer_reset_missing fault, is kept with the other benches' in the budget notes (Runs of one sign-off).
 
 ## Fault pointer_reset_missing
 
-tests/faults/pointer_reset_missing.patch leaves both reset devices of flip-flop 0 of the write pointer, MR1 on Y1 and MR2 on QB, out of the netlist and the layout. The write pointer takes a leaf of its own, tspc_set_first_reset_missing, of the clean cell's width with every other device in its place. The tile's reset lines no longer land on it, and the read pointer keeps tspc_set_first. On a copy of the tree with the patch applied, `make hub16x8` and `signoff run signoff/hub16x8.toml --only drawn` passed DRC, LVS and extraction, with 2,044 transistors against 2,046.
+tests/faults/pointer_reset_missing.patch leaves both reset devices of flip-flop 0 of the write pointer, MR1 on Y1 and MR2 on QB, out of the netlist and the layout. The write pointer takes a leaf of its own, tspc_set_first_reset_missing, of the clean cell's width with every other device in its place. The tile's reset lines no longer land on it, and the read pointer keeps tspc_set_first.
+
+The faults check of the same `signoff run` built and extracted the patched copy (build/signoff/hub16x8/faults/pointer_reset_missing), whose layout and schematic netlists matched in netgen with 2,054 transistors against 2,056, and ran the wake bench on it at tt, ss and ff. It reported pointer_reset_missing caught by spec:wake_ready.
 
 | Corner | Clean ready_ns | Patched ready_ns | Patched cold wake, ns |
 |---|---|---|---|
-| tt | 11.698 | 1000 | 11.694 |
-| ss | 16.332 | 1000 | 16.668 |
-| ff | 7.931 | 1000 | 7.873 |
+| tt | 17.272 | 1000 | 17.271 |
+| ss | 24.960 | 1000 | 24.954 |
+| ff | 11.330 | 1000 | 11.329 |
 
-The patched figures come from `signoff run signoff/hub16x8.toml --only faults -j 3`, which reported pointer_reset_missing caught by spec:wake_ready. The tt figure was first made by hand with `signoff sim signoff/hub16x8.toml wake --corner tt` on the patched copy. At all three corners flip-flop 0 powered up at 1, so the cold wake alone passed on the patched tile. After the writes of the cold wake nothing set it again, and READY stayed low through the second wake.
+At all three corners the patched cold wake passed with its read-back, so flip-flop 0 powered up at 1. After the writes of the cold wake nothing set it again, and READY was not high by edge 33 of the second wake.
