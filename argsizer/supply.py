@@ -172,30 +172,27 @@ def edges_of(times, clock, vdd):
     return found
 
 
-def worst_edge(edges):
-    """The edge of the greatest header charge among those with a precharge; of equal ones the first."""
+def greatest_edge(edges, taken, figure, none):
+    """The edge of the greatest figure among those taken; of equal ones the first."""
     best = None
     for edge in edges:
-        if edge.get("precharge") is None:
-            continue
-        if best is None or edge["header_charge_pc"] > best["header_charge_pc"]:
+        if taken(edge) and (best is None or edge[figure] > best[figure]):
             best = edge
     if best is None:
-        raise SupplyError("no edge of the run precharges RBL3")
+        raise SupplyError(none)
     return best
+
+
+def worst_edge(edges):
+    """The edge of the greatest header charge among those with a precharge."""
+    return greatest_edge(edges, lambda edge: edge.get("precharge") is not None, "header_charge_pc",
+                         "no edge of the run precharges RBL3")
 
 
 def write_edge(edges):
-    """The edge of the greatest header peak among those that neither read nor precharge; of equal ones the first."""
-    best = None
-    for edge in edges:
-        if edge["reads"]:
-            continue
-        if best is None or edge["header_peak_ma"] > best["header_peak_ma"]:
-            best = edge
-    if best is None:
-        raise SupplyError("every edge of the run reads or precharges, so none is a write cycle alone")
-    return best
+    """The edge of the greatest header peak among those that neither read nor precharge."""
+    return greatest_edge(edges, lambda edge: not edge["reads"], "header_peak_ma",
+                         "every edge of the run reads or precharges, so none is a write cycle alone")
 
 
 def profile(folder, constants=CONSTANTS, corner="ss"):
