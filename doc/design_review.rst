@@ -575,3 +575,10 @@ These cases were found by the project's own runs, not by a review.
        already. The ff run that had stopped then went through.
      - ``signoff run`` of commit 69aff33, 49 of 49 runs, and of the
        floorplan band.
+   * - 11
+     - WE changing 0.95 ns after the rising edge at ss, 2.97 V and 85 C
+       loses the write while the pointer moves.
+     - medium
+     - The input timing is stated, the circuit unchanged (column notes,
+       Input timing).
+     - Runs of issue 27, outside ``signoff run``.

@@ -9,14 +9,22 @@ These are the ports of hub16x8. The power notes describe EN, READY and the alway
 | Port | Direction | Function |
 |---|---|---|
 | CLK | input | Clock; may stop low for any time |
-| WE | input | Write enable, sampled at the rising CLK edge |
-| RE | input | Read enable, sampled at the rising CLK edge |
+| WE | input | Write enable, sampled at the rising CLK edge; changes 1 ns after a rising edge (Input timing) |
+| RE | input | Read enable, sampled at the rising CLK edge; changes 1 ns after a rising edge (Input timing) |
 | EN | input | High powers the periphery and starts the wake sequence |
-| D[7:0] | input | Write data, sampled at the rising CLK edge |
+| D[7:0] | input | Write data, sampled at the rising CLK edge; changes 1 ns after a rising edge (Input timing) |
 | Q[7:0] | output | Read data, from the edge after the read's edge until the edge after the next read; low while EN is low |
 | READY | output | High once the periphery is powered and both pointers hold word 0 |
 | VDD | supply | 3.3 V, always on |
 | VSS | ground | |
+
+### Input timing
+
+The tile is proved only with WE, RE and D changing 1 ns after a rising CLK edge and then steady until the same point of the next cycle, as the benches drive them. Each bench's sources ramp from 1.0 to 1.2 ns after the CLK source crosses half VDD. If your hub launches them from flip-flops on the same CLK edge with a shorter clock-to-output delay, delay them to that point.
+
+A change sooner after the edge loses the access without a sign: a write leaves its word unwritten while the write pointer still moves. The pointer heads' enable registers and the column head's read register sample on CLKI, which comes through the always-on clamp and reaches half VDD about 0.8 ns after CLK at ss. At ss, 2.97 V and 85 C the tile has no margin at 1 ns, and a change 0.95 ns after the edge already fails, so leave more where you can. D passes the hold delay before its register, about 3 ns at tt and 4.6 ns at ss, and needs about 5 ns of setup at ss. A D that changes late in the cycle can be written a cycle late. No Liberty view carries these times yet.
+
+These figures come from the runs reported in issue 27, on the extracted hub16x8 at 50 MHz with the input change moved, made outside `signoff run`. No bench keeps them. The design review keeps the case as case 11 found while building.
 
 ## Operation
 
@@ -129,7 +137,7 @@ The pattern bench, benches/pattern.sp, runs the 32 accesses of the specification
 | tt, 40 mismatch samples | 0 in every sample, both | 69.62 to 69.81, 47.87 to 48.05 |
 | 100 MHz (stretch), tt, ss, ff | 0, 0, 0 in both | 68.94, 52.97, 86.90; 47.68, 37.62, 60.15 |
 
-So the pattern and pattern_mismatch rows are met, and so is the 100 MHz stretch row. The energy row (at most 40 pJ at tt) and its 20 pJ stretch bound are missed.
+So the pattern and pattern_mismatch rows are met, and so is the 100 MHz stretch row, with WE, RE and D changing 1 ns after each rising edge (Input timing). The energy row (at most 40 pJ at tt) and its 20 pJ stretch bound are missed.
 
 ### Energy
 

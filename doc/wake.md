@@ -4,7 +4,7 @@ The wake bench proves row 3, wake_ready, on the extracted hub16x8. It wakes the 
 
 ## Bench
 
-benches/wake.sp has no .ic. VDD ramps from 0 V in 20 steps of 0.5 ns with EN low, so the cold wake starts from unpowered nodes (design review, finding 4). CLK runs from edge 1 at 10 ns, and edge n is at 10 + 20 (n - 1) ns. EN, WE, RE and D change 1 ns after an edge, as a registered source drives them. EN carries a breakpoint every 0.5 ns for 30 ns after each rise, because with 1 ns steps through VDDP's rise the write run at ff stopped on a time step too small. Each Q and READY drives 10 fF.
+benches/wake.sp has no .ic. VDD ramps from 0 V in 20 steps of 0.5 ns with EN low, so the cold wake starts from unpowered nodes (design review, finding 4). CLK runs from edge 1 at 10 ns, and edge n is at 10 + 20 (n - 1) ns. EN, WE, RE and D change 1 ns after an edge, the input timing that the port table of the column notes asks for. EN carries a breakpoint every 0.5 ns for 30 ns after each rise, because with 1 ns steps through VDDP's rise the write run at ff stopped on a time step too small. Each Q and READY drives 10 fF.
 
 | Edges | EN | WE | RE | D | Checked |
 |---|---|---|---|---|---|
