@@ -412,8 +412,8 @@ written. Case 2 was also shown on the extracted array.
        time near zero.
      - Built: the D register takes D at the rising edge of CK, the buffered
        CLK, and the write data latch only passes its output on (column
-       notes). The benches still change D 1 ns after the edge, as the
-       specification states; no run changes it at a hold near zero yet.
+       notes). The benches still change D 1 ns after the edge, the input
+       timing of the column notes; no run changes it at a hold near zero yet.
        Pending row unbuilt:case:write_data_capture.
    * - 2
      - A read of 0 held by a clock stopped low leaves RBL floating. The off
@@ -579,6 +579,6 @@ These cases were found by the project's own runs, not by a review.
      - WE changing 0.95 ns after the rising edge at ss, 2.97 V and 85 C
        loses the write while the pointer moves.
      - medium
-     - The input timing is stated, the circuit unchanged (column notes,
-       Input timing).
-     - Runs of issue 27, outside ``signoff run``.
+     - Input timing stated, circuit unchanged (column notes).
+     - Runs of issue 27, outside ``signoff run``. Pending row
+       unbuilt:case:write_data_capture.

@@ -24,7 +24,7 @@ The tile is proved only with WE, RE and D changing 1 ns after a rising CLK edge 
 
 A change sooner after the edge loses the access without a sign: a write leaves its word unwritten while the write pointer still moves. The pointer heads' enable registers and the column head's read register sample on CLKI, which comes through the always-on clamp and reaches half VDD about 0.8 ns after CLK at ss. At ss, 2.97 V and 85 C the tile has no margin at 1 ns, and a change 0.95 ns after the edge already fails, so leave more where you can. D passes the hold delay before its register, about 3 ns at tt and 4.6 ns at ss, and needs about 5 ns of setup at ss. A D that changes late in the cycle can be written a cycle late. No Liberty view carries these times yet.
 
-These figures come from the runs reported in issue 27, on the extracted hub16x8 at 50 MHz with the input change moved, made outside `signoff run`. No bench keeps them. The design review keeps the case as case 11 found while building.
+These figures come from the runs reported in issue 27, on the extracted hub16x8 at 50 MHz with the input change moved, made outside `signoff run`. No bench moves the change yet (pending row unbuilt:case:write_data_capture). The design review keeps the case as case 11 found while building.
 
 ## Operation
 
@@ -137,7 +137,7 @@ The pattern bench, benches/pattern.sp, runs the 32 accesses of the specification
 | tt, 40 mismatch samples | 0 in every sample, both | 69.62 to 69.81, 47.87 to 48.05 |
 | 100 MHz (stretch), tt, ss, ff | 0, 0, 0 in both | 68.94, 52.97, 86.90; 47.68, 37.62, 60.15 |
 
-So the pattern and pattern_mismatch rows are met, and so is the 100 MHz stretch row, with WE, RE and D changing 1 ns after each rising edge (Input timing). The energy row (at most 40 pJ at tt) and its 20 pJ stretch bound are missed.
+So the pattern and pattern_mismatch rows are met, and so is the 100 MHz stretch row, at the bench's input timing (Input timing). The energy row (at most 40 pJ at tt) and its 20 pJ stretch bound are missed.
 
 ### Energy
 
